@@ -1,0 +1,1 @@
+"""IDRAS: Independent Distributions for Read Access Statistics."""

@@ -1,0 +1,57 @@
+"""Command line of IDRAS."""
+
+import argparse
+import sys
+
+from idras import corners, decks, fits, kit, report, runs, spec, studies, sweep, tables
+
+ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError)
+PENDING_STUDIES = ("offset", "keff", "timer", "readpath", "macro")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="idras", description="Read-access statistics of a sky130 SRAM macro")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("cells", help="prepare the cells in build/cells")
+    characterise = commands.add_parser("characterise", help="run one study and write its table")
+    characterise.add_argument("study", choices=("device", "inventory") + PENDING_STUDIES)
+    characterise.add_argument("--corner", default=corners.DEFAULT.name)
+    characterise.add_argument("--samples", type=int)
+    for name, text in (("sweep", "compare the nominal I_read with a DC sweep of the cell alone"),
+                       ("spec", "write signoff rows from the tables"),
+                       ("report", "write the short report")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--corner", default=corners.DEFAULT.name)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "cells":
+            for path in kit.prepare_all(kit.open_kit()):
+                print(f"prepared {path.relative_to(kit.ROOT)}")
+        elif arguments.command == "characterise":
+            if arguments.study in PENDING_STUDIES:
+                print(f"idras: the {arguments.study} study is not built yet (see signoff/pending)", file=sys.stderr)
+                return 2
+            if arguments.study == "device":
+                studies.device(arguments.corner, arguments.samples or 200)
+            else:
+                studies.inventory(arguments.corner, arguments.samples or 100)
+        elif arguments.command == "sweep":
+            values, misses = sweep.check(arguments.corner)
+            for name, value in values.items():
+                print(f"{name} = {value:.6g}")
+            for miss in misses:
+                print(f"miss: {miss}")
+            return 1 if misses else 0
+        elif arguments.command == "spec":
+            spec.write(arguments.corner)
+        elif arguments.command == "report":
+            report.write(arguments.corner)
+    except ERRORS as error:
+        print(f"idras: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+"""Deck templates rendered for one run."""
+
+import re
+from pathlib import Path
+
+from idras import kit as kitmod
+
+DECKS = kitmod.ROOT / "decks"
+
+LIB = re.compile(r"^\.lib\s+\S+\s+(\S+)\s*$", re.I)
+INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
+TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.I)
+OPTION = re.compile(r"^\.option\s+(.*)$", re.I)
+
+
+class DeckError(Exception):
+    pass
+
+
+def template(name: str) -> Path:
+    path = DECKS / name
+    if not path.is_file():
+        raise DeckError(f"missing deck template {path}")
+    return path
+
+
+def option(path: Path, key: str) -> float:
+    """A numeric .option value written in a template."""
+    for line in path.read_text().splitlines():
+        match = OPTION.match(line.strip())
+        if match:
+            for item in match.group(1).split():
+                name, _, value = item.partition("=")
+                if name.lower() == key.lower():
+                    return float(value)
+    raise DeckError(f"{path.name} sets no .option {key}")
+
+
+def render(path: Path, kit: kitmod.Kit, section: str, seed: int, temp: float, params: dict) -> str:
+    """Text of one run deck: the kit section inlined, cells by absolute path, seed, temperature and params."""
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise DeckError(f"{path.name} has no title line")
+    unset = dict(params)
+    out = [lines[0], f".option seed={seed}"]
+    for line in lines[1:]:
+        stripped = line.strip()
+        lib = LIB.match(stripped)
+        include = INCLUDE.match(stripped)
+        param = PARAM.match(stripped)
+        if lib:
+            out.extend(kitmod.section_lines(kit, section))
+        elif include and not Path(include.group(1)).is_absolute():
+            target = (path.parent / include.group(1)).resolve()
+            if not target.is_file():
+                raise DeckError(f"{path.name} includes {include.group(1)}, which is not built (run idras cells)")
+            out.append(f".include {target}")
+        elif param and param.group(1) in unset:
+            out.append(f".param {param.group(1)}={unset.pop(param.group(1))}")
+        elif TEMP.match(stripped):
+            out.append(f".temp {temp:g}")
+        elif OPTION.match(stripped) and "seed" in stripped.lower():
+            continue
+        else:
+            out.append(line)
+    if unset:
+        raise DeckError(f"{path.name} has no .param {', '.join(sorted(unset))}")
+    return "\n".join(out) + "\n"

@@ -1,0 +1,54 @@
+"""Short report of the embedded default."""
+
+from pathlib import Path
+
+import pandas as pd
+
+from idras import corners, tables
+from idras.kit import ROOT
+
+REPORT = ROOT / "report"
+
+
+def _inventory(corner: str) -> pd.DataFrame:
+    source = tables.MODELS / corner / "inventory.csv"
+    if not source.is_file():
+        raise tables.TableError(f"missing inventory {source}")
+    return pd.read_csv(source, comment="#")
+
+
+def write(corner_name: str = corners.DEFAULT.name) -> Path:
+    corner = corners.parse(corner_name)
+    table = tables.read(tables.path(corner.name, "bitcell"))
+    inventory = _inventory(corner.name)
+    provenance = tables.path(corner.name, "bitcell").read_text().splitlines()[0][2:]
+    lines = [f"# Bit cell statistics at {corner.name}", "",
+             f"The table below was {provenance.replace('made by: ', 'made by ')}.", "",
+             "| quantity | unit | samples | mean | sigma/mu | nominal |", "|---|---|---|---|---|---|"]
+    for quantity in ["iread0", "iread1", "iread0_dual", "iread1_dual", "leak"]:
+        entry = table.loc[quantity]
+        lines.append(f"| {quantity} | {entry['unit']} | {int(entry['samples'])} | {entry['mean']:.4g} | "
+                     f"{entry['sigma_over_mu']:.4f} | {entry['nominal']:.4g} |")
+    ratio = table.loc["n_leak_over_iread", "mean"]
+    leak = table.loc["leak"]
+    lines += ["", f"The leakage fits a lognormal with ln mu = {leak['ln_mu']:.3f} and ln sigma = "
+              f"{leak['ln_sigma']:.3f} (ln of pA). N mu_leak / I_read is {ratio:.2e} for N = 128 cells on a bitline, "
+              "so leakage is negligible on this macro at this corner.", "",
+              "The dual rows are reads during which port 1 reads the same row, so both wordlines are high.", "",
+              "## Mismatch inventory", "",
+              "| model | W (um) | L (um) | cells | on current (uA) | sigma/mu |", "|---|---|---|---|---|---|"]
+    for _, row in inventory.iterrows():
+        spread = "no mismatch statistics" if row["mismatch"] != "yes" else f"{row['sigma_over_mu']:.4f}"
+        lines.append(f"| {row['model']} | {row['w_um']:g} | {row['l_um']:g} | {row['cells']} | "
+                     f"{row['mean_on_current_ua']:.4g} | {spread} |")
+    lines.append("")
+    absent = inventory[inventory["mismatch"] != "yes"]
+    if len(absent):
+        lines.append("The devices marked 'no mismatch statistics' carry no spread in the kit's models, "
+                     "and IDRAS gives them no sigma.")
+        lines.append("")
+    REPORT.mkdir(exist_ok=True)
+    target = REPORT / f"bitcell_{corner.name}.md"
+    target.write_text("\n".join(lines))
+    print(f"wrote {target.relative_to(ROOT)}", flush=True)
+    return target

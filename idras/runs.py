@@ -1,0 +1,95 @@
+"""Pool of ngspice runs, one folder and one thread each."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import threading
+import zlib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import Callable
+
+from idras.kit import BUILD
+
+RUNS = BUILD / "runs"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"error|aborted|singular matrix|failed", re.I)
+SAMPLE_LIMIT = 10_000
+
+
+class StudyError(Exception):
+    pass
+
+
+def seed_for(study: str, corner: str, sample: int) -> int:
+    """Fixed seed of one sample: a hash of study and corner, then the sample index."""
+    if not 0 <= sample < SAMPLE_LIMIT:
+        raise StudyError(f"sample index {sample} is outside 0 to {SAMPLE_LIMIT - 1}")
+    base = zlib.crc32(f"{study}/{corner}".encode()) % 100_000
+    return base * SAMPLE_LIMIT + sample + 1
+
+
+def parse_log(text: str, figures: list[str], folder: Path) -> dict[str, float]:
+    """Figures printed as 'name = value'; any error line, missing or garbled figure fails."""
+    values: dict[str, float] = {}
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise StudyError(f"ngspice reported '{line.strip()}' in {folder}")
+        match = FIGURE.match(line)
+        if match and match.group(1) in figures:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise StudyError(f"garbled value '{line.strip()}' in {folder}") from None
+            if not math.isfinite(value):
+                raise StudyError(f"garbled value '{line.strip()}' in {folder}")
+            values[match.group(1)] = value
+    missing = [name for name in figures if name not in values]
+    if missing:
+        raise StudyError(f"no figure {', '.join(missing)} in {folder}")
+    return values
+
+
+def run_deck(folder: Path, text: str, figures: list[str]) -> dict[str, float]:
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    output = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
+    return parse_log(output, figures, folder)
+
+
+def workers() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def run_study(study: str, corner: str, samples: int, deck: Callable[[int, int], str],
+              figures: list[str], base: Path = RUNS) -> list[dict[str, float]]:
+    """Run every sample of a study; the first failed run stops it and names its folder."""
+    if samples < 1:
+        raise StudyError(f"{study}: a study needs at least one sample, not {samples}")
+    done = [0]
+    lock = threading.Lock()
+    step = max(1, samples // 10)
+
+    def one(sample: int) -> dict[str, float]:
+        seed = seed_for(study, corner, sample)
+        folder = base / study / corner / f"sample_{sample:04d}"
+        values = run_deck(folder, deck(sample, seed), figures)
+        with lock:
+            done[0] += 1
+            if done[0] % step == 0 or done[0] == samples:
+                print(f"  {study} {corner}: {done[0]}/{samples} runs done", flush=True)
+        return values
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        return list(pool.map(one, range(samples)))

@@ -1,0 +1,180 @@
+"""Device and mismatch-inventory studies."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from idras import corners, decks, fits, kit as kitmod, runs, tables
+
+N_BITLINE = 128
+IREADS = ["iread0", "iread1", "iread0_dual", "iread1_dual"]
+STORAGE_NODES = ["low_read0_v", "low_read1_v", "low_dual0_v", "low_dual1_v"]
+LEAK_FLOOR_GMINS = 10
+ZERO_SPREAD = 1e-9
+INVENTORY_DEVICE = re.compile(r"^X(\w+)\s+.*?(sky130_fd_pr__\w+)\s+W=(\S+)\s+L=(\S+)", re.I)
+
+
+def _seeds(study: str, corner: str, samples: int) -> str:
+    return f"{study} seeds {runs.seed_for(study, corner, 0)} to {runs.seed_for(study, corner, samples - 1)}"
+
+
+def _runner(template: Path, kit: kitmod.Kit, section: str, corner: corners.Corner):
+    def deck(sample: int, seed: int) -> str:
+        return decks.render(template, kit, section, seed, corner.temp, {"vdd": corner.vdd})
+    return deck
+
+
+def check_storage(results: list[dict], nodes: list[str], vdd: float, study: str, corner: str) -> None:
+    """A cell that flipped while biased is a failed sample, never a reading."""
+    for sample, values in enumerate(results):
+        for node in nodes:
+            if values[node] >= vdd / 2:
+                folder = runs.RUNS / study / corner / f"sample_{sample:04d}"
+                raise runs.StudyError(f"{node} = {values[node]:g} V: the cell flipped, in {folder}")
+
+
+def check_leak_floor(leaks_pa: list[float], gmin: float, vdd: float, study: str, corner: str) -> None:
+    """Fail a leakage that gmin could explain: below 10 gmin VDD."""
+    floor_pa = LEAK_FLOOR_GMINS * gmin * vdd * 1e12
+    for sample, leak in enumerate(leaks_pa):
+        if leak < floor_pa:
+            folder = runs.RUNS / study / corner / f"sample_{sample:04d}"
+            raise runs.StudyError(f"leakage {leak:g} pA is below {floor_pa:g} pA (10 gmin VDD), in {folder}")
+
+
+def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None) -> Path:
+    corner = corners.parse(corner_name)
+    kit = kit or kitmod.open_kit()
+    kitmod.prepare_all(kit)
+    iread_deck = decks.template("iread_dc.sp")
+    leak_deck = decks.template("leak_dc.sp")
+    iread_figures = [f"{name}_ua" for name in IREADS] + STORAGE_NODES
+
+    # run mismatch samples and one nominal
+    print(f"device study at {corner.name}: {samples} samples of I_read and of leakage", flush=True)
+    mismatch = _runner(iread_deck, kit, corner.mismatch_section, corner)
+    ireads = runs.run_study("device_iread", corner.name, samples, mismatch, iread_figures)
+    check_storage(ireads, STORAGE_NODES, corner.vdd, "device_iread", corner.name)
+    leaks = runs.run_study("device_leak", corner.name, samples, _runner(leak_deck, kit, corner.mismatch_section, corner),
+                           ["leak_pa", "low_leak_v"])
+    check_storage(leaks, ["low_leak_v"], corner.vdd, "device_leak", corner.name)
+    check_leak_floor([v["leak_pa"] for v in leaks], decks.option(leak_deck, "gmin"), corner.vdd,
+                     "device_leak", corner.name)
+    nominal_iread = runs.run_study("device_iread_nominal", corner.name, 1,
+                                   _runner(iread_deck, kit, corner.process, corner), iread_figures)[0]
+    nominal_leak = runs.run_study("device_leak_nominal", corner.name, 1,
+                                  _runner(leak_deck, kit, corner.process, corner), ["leak_pa"])[0]
+
+    # fit and write
+    rows = []
+    for name in IREADS:
+        fit = fits.normal([v[f"{name}_ua"] for v in ireads], name)
+        rows.append({"quantity": name, "unit": "uA", "distribution": "normal", **fit,
+                     "nominal": nominal_iread[f"{name}_ua"]})
+    leak_fit = fits.lognormal([v["leak_pa"] for v in leaks], "leak")
+    rows.append({"quantity": "leak", "unit": "pA", "distribution": "lognormal", **leak_fit,
+                 "nominal": nominal_leak["leak_pa"]})
+    rows.append({"quantity": "n_leak_over_iread", "unit": "1", "distribution": "derived", "samples": samples,
+                 "mean": leak_ratio(leak_fit["mean"], [rows[0]["mean"], rows[1]["mean"]]),
+                 "sigma": 0.0, "sigma_over_mu": 0.0})
+    provenance = (f"made by: idras characterise device --corner {corner.name} --samples {samples}; "
+                  f"{_seeds('device_iread', corner.name, samples)}; {_seeds('device_leak', corner.name, samples)}; "
+                  f"{samples} samples each from {corner.mismatch_section}, nominal from {corner.process}; "
+                  f"kit {kit.name}")
+    target = tables.path(corner.name, "bitcell")
+    tables.write(target, provenance, rows)
+    print(f"wrote {target.relative_to(kitmod.ROOT)}", flush=True)
+    return target
+
+
+def leak_ratio(mean_leak_pa: float, mean_ireads_ua: list[float]) -> float:
+    """N mu_leak / I_read for one bitline of N cells, against the weaker read."""
+    return N_BITLINE * mean_leak_pa * 1e-12 / (min(mean_ireads_ua) * 1e-6)
+
+
+def relative_spread(values: np.ndarray) -> float | None:
+    """sigma/mu of a device's current, or None where the model carries no mismatch."""
+    if values.size < 2:
+        raise runs.StudyError("a spread needs at least two samples")
+    spread = float(values.std(ddof=1) / abs(values.mean()))
+    return spread if spread > ZERO_SPREAD else None
+
+
+def inventory_devices(template: Path) -> list[dict]:
+    devices = []
+    for line in template.read_text().splitlines():
+        match = INVENTORY_DEVICE.match(line.strip())
+        if match:
+            name, model, width, length = match.groups()
+            devices.append({"name": name, "model": model, "w": float(width), "l": float(length)})
+    if not devices:
+        raise runs.StudyError(f"{template.name} instantiates no device")
+    return devices
+
+
+def cell_geometries(names: list[str], cells_dir: Path) -> dict[tuple, list[str]]:
+    """(model, W, L) of every device in the prepared cells, with the cells that use it."""
+    found: dict[tuple, list[str]] = {}
+    for name in names:
+        for line in (cells_dir / f"{name}.spice").read_text().splitlines():
+            words = line.split()
+            if not words or words[0][0] not in "xX":
+                continue
+            model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                continue
+            sizes = dict(w.lower().split("=", 1) for w in words if "=" in w)
+            key = (model, float(sizes["w"]), float(sizes["l"]))
+            found.setdefault(key, [])
+            if name not in found[key]:
+                found[key].append(name)
+    return found
+
+
+def inventory(corner_name: str = corners.DEFAULT.name, samples: int = 100, section: str | None = None,
+              kit: kitmod.Kit | None = None, target: Path | None = None, cells_dir: Path | None = None) -> Path:
+    corner = corners.parse(corner_name)
+    kit = kit or kitmod.open_kit()
+    if cells_dir is None:
+        cells_dir = kitmod.CELLS_DIR
+        kitmod.prepare_all(kit, cells_dir)
+    section = section or corner.mismatch_section
+    template = decks.template("device_mc.sp")
+    devices = inventory_devices(template)
+
+    # check that the deck holds every size in the cells
+    used = cell_geometries(list(kitmod.PORT0_CELLS.values()), cells_dir)
+    placed = {(d["model"], d["w"], d["l"]): d for d in devices}
+    missing = [key for key in used if key not in placed]
+    if missing:
+        raise runs.StudyError(f"{template.name} lacks devices {missing} used in the cells")
+
+    # run and measure the spread
+    print(f"mismatch inventory at {corner.name} ({section}): {samples} samples of {len(devices)} devices", flush=True)
+    figures = [f"i_{d['name']}_ua" for d in devices]
+    results = runs.run_study(f"inventory_{section}", corner.name, samples,
+                             _runner(template, kit, section, corner), figures)
+    rows = []
+    for key, cells in used.items():
+        device = placed[key]
+        values = np.array([r[f"i_{device['name']}_ua"] for r in results])
+        spread = relative_spread(values)
+        rows.append({"model": key[0], "w_um": key[1], "l_um": key[2], "cells": " ".join(cells),
+                     "samples": samples, "mean_on_current_ua": float(values.mean()),
+                     "sigma_over_mu": spread,
+                     "mismatch": "yes" if spread is not None else "no mismatch statistics"})
+    target = target or tables.MODELS / corner.name / "inventory.csv"
+    provenance = (f"made by: idras characterise inventory --corner {corner.name} --samples {samples}; "
+                  f"{_seeds(f'inventory_{section}', corner.name, samples)}; {samples} samples from {section}; "
+                  f"kit {kit.name}")
+    write_inventory(target, provenance, rows)
+    print(f"wrote {target}", flush=True)
+    return target
+
+
+def write_inventory(target: Path, provenance: str, rows: list[dict]) -> None:
+    frame = pd.DataFrame(rows)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"# {provenance}\n" + frame.to_csv(index=False, float_format="%.6g"))

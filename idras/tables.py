@@ -1,0 +1,60 @@
+"""Fitted tables in models/, with their provenance line."""
+
+import io
+import math
+from pathlib import Path
+
+import pandas as pd
+
+from idras.kit import ROOT
+
+MODELS = ROOT / "models"
+COLUMNS = ["quantity", "unit", "distribution", "samples", "mean", "sigma", "sigma_over_mu",
+           "se_sigma_over_mu", "ln_mu", "ln_sigma", "nominal"]
+NUMERIC = COLUMNS[3:]
+
+
+class TableError(Exception):
+    pass
+
+
+def path(corner: str, name: str) -> Path:
+    return MODELS / corner / f"{name}.csv"
+
+
+def write(target: Path, provenance: str, rows: list[dict]) -> None:
+    """Write rows whole; a partial table never replaces a complete one."""
+    frame = pd.DataFrame(rows, columns=COLUMNS)
+    text = f"# {provenance}\n" + frame.to_csv(index=False, float_format="%.6g")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    temporary = target.with_suffix(".tmp")
+    temporary.write_text(text)
+    temporary.replace(target)
+
+
+def read(source: Path) -> pd.DataFrame:
+    """A table indexed by quantity; a missing file, provenance line, column or number fails."""
+    if not source.is_file():
+        raise TableError(f"missing table {source}")
+    text = source.read_text()
+    first, _, body = text.partition("\n")
+    if not first.startswith("# ") or "samples" not in first:
+        raise TableError(f"{source}: first line must name the command, seeds and sample count")
+    try:
+        frame = pd.read_csv(io.StringIO(body), dtype={"quantity": str, "unit": str, "distribution": str})
+    except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise TableError(f"{source}: {error}") from None
+    if list(frame.columns) != COLUMNS:
+        raise TableError(f"{source}: columns {list(frame.columns)} are not {COLUMNS}")
+    for column in NUMERIC:
+        converted = pd.to_numeric(frame[column], errors="coerce")
+        bad = converted.isna() & frame[column].notna()
+        if bad.any():
+            raise TableError(f"{source}: garbled {column} of {frame.loc[bad, 'quantity'].tolist()}")
+        frame[column] = converted
+    for column in ["samples", "mean", "sigma", "sigma_over_mu"]:
+        if frame[column].isna().any() or not all(math.isfinite(v) for v in frame[column]):
+            raise TableError(f"{source}: {column} is missing for a quantity")
+    if frame["quantity"].duplicated().any():
+        raise TableError(f"{source}: a quantity appears twice")
+    return frame.set_index("quantity")

@@ -1,0 +1,87 @@
+"""Device study checks, the mismatch inventory and the second simulation of I_read."""
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from idras import corners, kit, runs, studies, sweep, tables
+
+VDD = 1.8
+GMIN = 1e-18
+FLOOR_PA = 10 * GMIN * VDD * 1e12
+
+
+def test_leak_floor_just_past_the_limit():
+    studies.check_leak_floor([FLOOR_PA * 1.01, 0.05], GMIN, VDD, "leak", "c")
+    with pytest.raises(runs.StudyError, match=r"below .*sample_0001"):
+        studies.check_leak_floor([0.05, FLOOR_PA * 0.99], GMIN, VDD, "leak", "c")
+
+
+def test_flipped_cell_fails_the_study():
+    studies.check_storage([{"low": 0.89}], ["low"], VDD, "iread", "c")
+    with pytest.raises(runs.StudyError, match=r"flipped, in .*sample_0000"):
+        studies.check_storage([{"low": 0.91}], ["low"], VDD, "iread", "c")
+
+
+def test_leak_ratio_by_hand_against_the_weaker_read_in_both_orders():
+    # 128 * 0.087 pA / 70.0 uA = 1.5909e-7
+    assert studies.leak_ratio(0.087, [70.0, 72.0]) == pytest.approx(1.5909e-7, rel=1e-4)
+    assert studies.leak_ratio(0.087, [72.0, 70.0]) == pytest.approx(1.5909e-7, rel=1e-4)
+
+
+def test_zero_spread_is_no_mismatch_and_a_tiny_one_is_kept():
+    assert studies.relative_spread(np.full(5, 42.0)) is None
+    tiny = 42.0 * (1 + 2e-9 * np.array([1, -1, 1, -1, 1]))
+    assert studies.relative_spread(tiny) is not None
+
+
+def test_inventory_without_mismatch_lists_every_model_and_gives_no_sigma(sky130, prepared, tmp_path):
+    target = studies.inventory(samples=5, section="tt", kit=sky130, target=tmp_path / "inventory.csv")
+    inventory = pd.read_csv(target, comment="#")
+    used = studies.cell_geometries(list(kit.PORT0_CELLS.values()), kit.CELLS_DIR)
+    listed = {(row.model, row.w_um, row.l_um) for row in inventory.itertuples()}
+    print(f"{len(listed)} device sizes listed from the tt section")
+    assert listed == set(used)
+    assert (inventory["mismatch"] == "no mismatch statistics").all()
+    assert inventory["sigma_over_mu"].isna().all()
+
+
+def test_inventory_deck_missing_a_size_fails(sky130, tmp_path):
+    cells = tmp_path / "cells"
+    kit.prepare_all(sky130, cells)
+    changed = cells / "sense_amp.spice"
+    changed.write_text(changed.read_text().replace("W=0.65 L=0.15", "W=0.66 L=0.15", 1))
+    with pytest.raises(runs.StudyError, match="0.66"):
+        studies.inventory(samples=2, kit=sky130, target=tmp_path / "inventory.csv", cells_dir=cells)
+
+
+def bitcell_table(read0=71.2, read1=71.1, nominal0=71.1, nominal1=71.1):
+    return pd.DataFrame([{"quantity": "iread0", "mean": read0, "nominal": nominal0},
+                         {"quantity": "iread1", "mean": read1, "nominal": nominal1}]).set_index("quantity")
+
+
+SWEEP = {"sweep_read0_ua": 71.0954, "sweep_read1_ua": 71.0954,
+         "opposite_read0_ua": 1.8e-6, "opposite_read1_ua": 1.8e-6}
+
+
+def test_sweep_agrees_with_a_correct_table():
+    assert sweep.compare(bitcell_table(), SWEEP) == []
+
+
+@pytest.mark.parametrize("changed", [{"read0": 142.4}, {"read1": 35.6}, {"nominal0": 71.1 * 1.011}])
+def test_sweep_catches_a_factor_of_two_or_a_drift(changed):
+    misses = sweep.compare(bitcell_table(**changed), SWEEP)
+    print(misses)
+    assert misses
+
+
+def test_sweep_catches_a_swapped_side():
+    swapped = dict(SWEEP, opposite_read0_ua=71.0, sweep_read0_ua=1.8e-6)
+    assert sweep.compare(bitcell_table(), swapped)
+
+
+def test_sweep_against_the_written_table(sky130, prepared):
+    table = tables.read(tables.path(corners.DEFAULT.name, "bitcell"))
+    values = sweep.run(corners.DEFAULT, sky130)
+    print(f"sweep {values}")
+    assert sweep.compare(table, values) == []
