@@ -50,5 +50,6 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"bitcell_{corner.name}.md"
     target.write_text("\n".join(lines))
+    print("\n".join(lines))
     print(f"wrote {target.relative_to(ROOT)}", flush=True)
     return target

@@ -1,0 +1,43 @@
+# IDRAS: set-up, characterisation, tests and sign-off
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CORNER := tt_1v80_27C
+SAMPLES := 200
+INVENTORY_SAMPLES := 100
+
+.PHONY: install cells characterise run unit signoff test full clean
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e .
+	touch $@
+
+cells: install
+	$(PYTHON) -m idras cells
+
+characterise: cells
+	$(PYTHON) -m idras characterise device --corner $(CORNER) --samples $(SAMPLES)
+	$(PYTHON) -m idras characterise inventory --corner $(CORNER) --samples $(INVENTORY_SAMPLES)
+	$(PYTHON) -m idras sweep --corner $(CORNER)
+	$(PYTHON) -m idras spec --corner $(CORNER)
+	$(PYTHON) -m idras report --corner $(CORNER)
+
+run: characterise
+
+unit: cells
+	$(PYTHON) -m pytest -q -rA tests
+
+signoff: cells
+	signoff run signoff/idras-tables.toml
+
+test: characterise unit signoff
+
+full:
+	$(MAKE) characterise SAMPLES=1000
+
+clean:
+	rm -rf build

@@ -1,0 +1,159 @@
+Design review
+=============
+
+IDRAS was reviewed before design work by reviewers who saw only the specification and the plan.
+Each finding below keeps its ID from the review of the first plan (R1 to R10) or its number from
+the second review (S1 to S5). The last column names the test or run that covers the fix, or the
+part of the design that will build it while it stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``sense_amp`` gates only its NMOS tail, so it holds its last result on its inputs, and the
+       NMOS column mux charges the low side only to VDD - Vt. A read 0 after a read 1 failed at
+       every window up to 200 ps in a two-column path.
+     - blocks the mission
+     - Work in the bitline frame: V_SAin is the bitline differential at sense enable 50%, K the
+       bitline slope, and each amplifier has thresholds T0 and T1 measured through precharge, mux
+       and amplifier, primed by a read of the opposite data.
+     - Threshold study, not built (``idras:threshold``). Its cells are listed in
+       ``signoff/idras-tables.toml`` with the ``threshold`` bench, whose rows
+       ``threshold_read0_right`` and ``threshold_read1_right`` are pending.
+   * - R2
+     - An isolated amplifier flips at +75 to +157 mV, so a read 0 fails at most 0.37% at a window
+       shared with the read 1, and the 10 to 50% failure row cannot pass.
+     - breaks a requirement
+     - Each read has its own test window near 30% predicted failure. A read that still shows 0%
+       is a listed miss with its Clopper-Pearson interval.
+     - Read-path Monte Carlo, not built (``idras:readpath``).
+   * - R3
+     - Counting dies cannot resolve a 0.999 or 0.9999 target with 1,000 dies, and keeping draws
+       for common random numbers needs 8 to 17 GB.
+     - breaks a requirement
+     - The window comes from the exact yield by quadrature. The literal sampler checks it at
+       yields of 0.3 to 0.8 with at least 10/(1 - Y) dies, and regenerates each die from its seed.
+     - Yield engine, not built (``idras:yield``).
+   * - R4
+     - Rows at 95% each on 30 grid points all pass a correct model with probability 0.215, and
+       bilinear interpolation reads 0.55% high at 76 C.
+     - blocks the mission
+     - Each bound is z sigma sqrt(1/n_table + 1/n_signoff) with a two-sided Bonferroni z for the
+       whole family, plus a measured interpolation allowance.
+     - ``idras spec`` writes ``signoff/rows.toml`` with z = 2.807 for its 10 rows.
+       ``tests/test_spec.py`` checks z, the half width by hand, a table off by 1.01 of the bound
+       on both sides, and a false-failure rate of 0.0054 per mean row in 20,000 synthetic
+       trials against 0.005 designed. The interpolation allowance comes with the grid (S4).
+   * - R5
+     - The macro's Liberty cannot be judged arc by arc on any macro netlist here: 2,000 sky130
+       FETs load in 94 s, and a full read of the macro ran over 30 minutes.
+     - blocks the mission
+     - The macro cell is judged by signoff's ``liberty`` check and, for timing, by a ``[[cell]]``
+       with ``bench`` and ``reason`` whose rows hold each value to the reduced macro netlist. CI
+       holds tt only.
+     - Macro Liberty, not built (``idras:macro-liberty``).
+   * - R6
+     - 127 unaccessed cells lumped with ``mult = 127`` made a column 5.7 times too light, because
+       the latch wrapper uses ``mult`` only in its mismatch term.
+     - breaks a requirement
+     - Use the instance multiplier ``m``, and hold a lumped column's bitline slope to a full
+       column's within 2%.
+     - Slope study, not built (``idras:slope``). No deck of this issue lumps devices.
+   * - R7
+     - CI did not fit 60 minutes on 2 cores, with the read-path Monte Carlo run twice and 6 MB of
+       raw file per sample.
+     - breaks a requirement
+     - The read-path Monte Carlo runs once, as signoff's row. Decks print ``.meas`` and ``print``
+       results and write no raw file. Each issue measures its CPU-seconds.
+     - The CPU-second table in the README. The device decks write no raw file.
+   * - R8
+     - Access leakage is 0.058 pA at 27 C while the default gmin adds 1.81 pA, so the leakage deck
+       measured gmin. N mu_leak / I_read is 1e-7 to 2e-5, so the fault "leakage added to I_read"
+       moves the window by at most 4e-5.
+     - breaks a requirement
+     - Leakage decks set ``.option gmin=1e-18`` and fail below 10 gmin VDD. The report gives
+       N mu_leak / I_read and says that leakage is negligible. The fault is caught on a case with
+       N mu_leak = 0.3 I_read.
+     - ``decks/leak_dc.sp``; ``test_leak_floor_just_past_the_limit``; the device study measured a
+       nominal leakage of 0.0578 pA and N mu_leak / I_read = 1.57e-7 at tt, 1.8 V, 27 C. The
+       fault comes with the yield engine (``idras:fault:leakage_added``).
+   * - R9
+     - A pass gate of L = 0.30 stops ngspice, because ``special_nfet_latch`` has one bin up to
+       L = 0.1505 um, and signoff counts a crash as no catch.
+     - breaks a requirement
+     - The fault builds each port-0 access device as two L = 0.15 devices in series.
+     - ``tests/faults/bitcell_passgate_length.patch`` and its three ``[[fault]]`` entries. signoff
+       measured a mean I_read of 46.4 uA under the fault against a row of 70.2 to 72.3 uA, and
+       ``tests/test_kit.py`` fails on the changed netlist.
+   * - R10
+     - The macro has two read ports with their own amplifiers and control, so 0.999 on port 0
+       alone gives about 0.998 for the macro.
+     - breaks a requirement
+     - The default memory is two banks, one per port. Port 1's precharge and mux equal port 0's
+       device for device.
+     - ``test_port1_twins_equal_port0``. The two-bank memory comes with the yield engine.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A port 1 read of the same row raises the cell's low node, so port 0's I_read falls, while
+       every study drove port 0 alone. Nominal I_read measured 71.1 uA alone and 55.2 uA with
+       both wordlines high.
+     - breaks a requirement
+     - The device study measures I_read in both states (``iread0_dual``, ``iread1_dual``) and
+       signoff holds both. The slope, the read-path Monte Carlo and the default window must use
+       the dual state.
+     - ``decks/iread_dc.sp``, the rows ``iread0_dual_mean`` to ``iread1_dual_sigma_over_mu``, and
+       ``test_dual_port_read_lowers_iread``, which measures both states. The rest is pending as
+       ``idras:review:dual-port-read``.
+   * - S2
+     - A cycle time bisected on a nominal sample until the read fails leaves the amplifier at its
+       trip point, so about half of real amplifiers fail at the published min_period.
+     - breaks a requirement
+     - Publish no min_period or pulse width shorter than the precharge time of the threshold
+       study, or bisect only until T0 or T1 rises by an allowance that the window includes.
+     - Not built (``idras:review:cycle-time-margin``).
+   * - S3
+     - A one-bit reduced macro drives 2 columns from a wordline driver that drives 64 in the
+       macro, and one amplifier from a sense-enable driver that drives 32, so access and cycle
+       times come out fast, and the Liberty is checked against the same netlist.
+     - breaks a requirement
+     - Load every shared net with ``m``-multiplied copies of the omitted gates, and test each
+       net's connected gate width against the full macro netlist.
+     - Not built (``idras:review:reduced-macro-loads``).
+   * - S4
+     - Leakage rises roughly exponentially with temperature, so a bilinear table is far off
+       between grid points, and an uncapped interpolation allowance lets the row pass. Nominal
+       leakage measured 0.0578, 0.987 and 9.52 pA at 27, 76 and 125 C, so linear interpolation
+       reads 4.86 times high at 76 C and interpolating its logarithm reads 0.75 times.
+     - breaks a requirement
+     - Interpolate the logarithm of leakage, cap the allowance at 5% apart from the sampling
+       term, and add temperature points until it is met.
+     - ``test_leakage_interpolation_at_76C`` measures the three points and keeps the miss listed
+       as ``idras:review:grid-allowance`` until the grid is built.
+   * - S5
+     - The window search varies the mean of t without saying how n and m follow, though sigma_t
+       is sqrt(n^2 + m^2) sigma_td, so the window can be too short for the chain that makes it.
+     - breaks a requirement
+     - Make m an input with a non-zero default counted from the macro netlist, set n = m + t/t_d
+       at every step, and print n and m with the window.
+     - Not built (``idras:review:window-chain``).
