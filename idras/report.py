@@ -53,3 +53,38 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
     print("\n".join(lines))
     print(f"wrote {target.relative_to(ROOT)}", flush=True)
     return target
+
+
+def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, dict]) -> Path:
+    """Histograms of the device samples with their fitted densities."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    from scipy import stats
+
+    names = list(samples)
+    figure, axes = plt.subplots(1, len(names), figsize=(3.2 * len(names), 3.2))
+    for axis, name in zip(axes, names):
+        values = np.asarray(samples[name])
+        fit = fitted[name]
+        if "ln_mu" in fit:
+            logs = np.log(values)
+            axis.hist(logs, bins=25, density=True, alpha=0.6)
+            grid = np.linspace(logs.min(), logs.max(), 200)
+            axis.plot(grid, stats.norm.pdf(grid, fit["ln_mu"], fit["ln_sigma"]))
+            axis.set_xlabel(f"ln {name} (ln pA)")
+        else:
+            axis.hist(values, bins=25, density=True, alpha=0.6)
+            grid = np.linspace(values.min(), values.max(), 200)
+            axis.plot(grid, stats.norm.pdf(grid, fit["mean"], fit["sigma"]))
+            axis.set_xlabel(f"{name} (uA)")
+        axis.set_title(f"{name}, {len(values)} samples", fontsize=9)
+    axes[0].set_ylabel("density")
+    figure.suptitle(f"Bit cell Monte Carlo at {corner} with fitted distributions", fontsize=10, y=1.04)
+    REPORT.mkdir(exist_ok=True)
+    target = REPORT / f"bitcell_histograms_{corner}.png"
+    figure.savefig(target, dpi=90, bbox_inches="tight")
+    plt.close(figure)
+    return target

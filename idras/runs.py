@@ -72,6 +72,10 @@ def workers() -> int:
     return max(1, os.cpu_count() or 1)
 
 
+def run_folder(study: str, corner: str, sample: int, base: Path = RUNS) -> Path:
+    return base / study / corner / f"sample_{sample:04d}"
+
+
 def run_study(study: str, corner: str, samples: int, deck: Callable[[int, int], str],
               figures: list[str], base: Path = RUNS) -> list[dict[str, float]]:
     """Run every sample of a study; the first failed run stops it and names its folder."""
@@ -83,8 +87,7 @@ def run_study(study: str, corner: str, samples: int, deck: Callable[[int, int], 
 
     def one(sample: int) -> dict[str, float]:
         seed = seed_for(study, corner, sample)
-        folder = base / study / corner / f"sample_{sample:04d}"
-        values = run_deck(folder, deck(sample, seed), figures)
+        values = run_deck(run_folder(study, corner, sample, base), deck(sample, seed), figures)
         with lock:
             done[0] += 1
             if done[0] % step == 0 or done[0] == samples:

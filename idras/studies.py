@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from idras import corners, decks, fits, kit as kitmod, runs, tables
+from idras import corners, decks, fits, kit as kitmod, report, runs, tables
 
 N_BITLINE = 128
 IREADS = ["iread0", "iread1", "iread0_dual", "iread1_dual"]
@@ -31,8 +31,8 @@ def check_storage(results: list[dict], nodes: list[str], vdd: float, study: str,
     for sample, values in enumerate(results):
         for node in nodes:
             if values[node] >= vdd / 2:
-                folder = runs.RUNS / study / corner / f"sample_{sample:04d}"
-                raise runs.StudyError(f"{node} = {values[node]:g} V: the cell flipped, in {folder}")
+                raise runs.StudyError(f"{node} = {values[node]:g} V: the cell flipped, "
+                                      f"in {runs.run_folder(study, corner, sample)}")
 
 
 def check_leak_floor(leaks_pa: list[float], gmin: float, vdd: float, study: str, corner: str) -> None:
@@ -40,8 +40,8 @@ def check_leak_floor(leaks_pa: list[float], gmin: float, vdd: float, study: str,
     floor_pa = LEAK_FLOOR_GMINS * gmin * vdd * 1e12
     for sample, leak in enumerate(leaks_pa):
         if leak < floor_pa:
-            folder = runs.RUNS / study / corner / f"sample_{sample:04d}"
-            raise runs.StudyError(f"leakage {leak:g} pA is below {floor_pa:g} pA (10 gmin VDD), in {folder}")
+            raise runs.StudyError(f"leakage {leak:g} pA is below {floor_pa:g} pA (10 gmin VDD), "
+                                  f"in {runs.run_folder(study, corner, sample)}")
 
 
 def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None) -> Path:
@@ -68,12 +68,15 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
                                   _runner(leak_deck, kit, corner.process, corner), ["leak_pa"])[0]
 
     # fit and write
+    samples_by_name = {name: [v[f"{name}_ua"] for v in ireads] for name in IREADS}
+    samples_by_name["leak"] = [v["leak_pa"] for v in leaks]
+    fitted = {}
     rows = []
     for name in IREADS:
-        fit = fits.normal([v[f"{name}_ua"] for v in ireads], name)
+        fit = fitted[name] = fits.normal(samples_by_name[name], name)
         rows.append({"quantity": name, "unit": "uA", "distribution": "normal", **fit,
                      "nominal": nominal_iread[f"{name}_ua"]})
-    leak_fit = fits.lognormal([v["leak_pa"] for v in leaks], "leak")
+    leak_fit = fitted["leak"] = fits.lognormal(samples_by_name["leak"], "leak")
     rows.append({"quantity": "leak", "unit": "pA", "distribution": "lognormal", **leak_fit,
                  "nominal": nominal_leak["leak_pa"]})
     rows.append({"quantity": "n_leak_over_iread", "unit": "1", "distribution": "derived", "samples": samples,
@@ -86,6 +89,8 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
     target = tables.path(corner.name, "bitcell")
     tables.write(target, provenance, rows)
     print(f"wrote {target.relative_to(kitmod.ROOT)}", flush=True)
+    plotted = report.histograms(corner.name, samples_by_name, fitted)
+    print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
     return target
 
 

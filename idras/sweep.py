@@ -1,11 +1,21 @@
-"""Second simulation of the nominal I_read: the bit cell alone in a DC sweep."""
+"""Second simulation of the nominal I_read and leakage: the bit cell alone in a DC sweep."""
+
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from spicelib import RawRead
 
 from idras import corners, decks, kit as kitmod, runs, tables
+from idras.report import REPORT
 
-FIGURES = ["sweep_read0_ua", "sweep_read1_ua", "opposite_read0_ua", "opposite_read1_ua"]
+FIGURES = ["sweep_read0_ua", "sweep_read1_ua", "sweep_leak_pa", "opposite_read0_ua", "opposite_read1_ua"]
 NOMINAL_TOLERANCE = 0.01
 MEAN_TOLERANCE = 0.05
 OPPOSITE_SHARE = 0.01
+STUDY = "iread_sweep"
 
 
 def run(corner: corners.Corner, kit: kitmod.Kit) -> dict[str, float]:
@@ -14,11 +24,14 @@ def run(corner: corners.Corner, kit: kitmod.Kit) -> dict[str, float]:
     def deck(sample: int, seed: int) -> str:
         return decks.render(template, kit, corner.process, seed, corner.temp, {"vdd": corner.vdd})
 
-    return runs.run_study("iread_sweep", corner.name, 1, deck, FIGURES)[0]
+    return runs.run_study(STUDY, corner.name, 1, deck, FIGURES)[0]
 
 
 def compare(table, sweep: dict[str, float]) -> list[str]:
     """Misses of the table against the sweep; an empty list agrees."""
+    missing = [name for name in FIGURES if name not in sweep]
+    if missing:
+        raise runs.StudyError(f"the sweep printed no {', '.join(missing)}")
     misses = []
     for read in ("read0", "read1"):
         entry = table.loc[f"i{read}"]
@@ -34,7 +47,29 @@ def compare(table, sweep: dict[str, float]) -> list[str]:
             misses.append(f"{read}: table mean {entry['mean']:g} uA is {mean_error:+.1%} from the sweep")
         if abs(sweep[f"opposite_{read}_ua"]) > OPPOSITE_SHARE * swept:
             misses.append(f"{read}: the opposite bitline carries {sweep[f'opposite_{read}_ua']:g} uA")
+    leak_error = table.loc["leak", "nominal"] / sweep["sweep_leak_pa"] - 1
+    if abs(leak_error) > NOMINAL_TOLERANCE:
+        misses.append(f"leak: table nominal {table.loc['leak', 'nominal']:g} pA is {leak_error:+.1%} from the sweep")
     return misses
+
+
+def plot(corner: corners.Corner, raw: Path) -> Path:
+    """I-V curves of the sweep, read from its raw file."""
+    data = RawRead(str(raw))
+    voltage = data.get_trace(data.get_trace_names()[0]).get_wave()
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for trace, label in (("i(vsense0)", "read 0 (bl0, Q low)"), ("i(vsense1)", "read 1 (br0, Q high)")):
+        axis.plot(voltage, data.get_trace(trace).get_wave() * 1e6, label=label)
+    axis.set_xlabel("bitline voltage (V)")
+    axis.set_ylabel("I_read (uA)")
+    axis.set_title(f"Bit cell alone, nominal models, {corner.name}")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    REPORT.mkdir(exist_ok=True)
+    target = REPORT / f"iread_sweep_{corner.name}.png"
+    figure.savefig(target, dpi=100, bbox_inches="tight")
+    plt.close(figure)
+    return target
 
 
 def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
@@ -43,4 +78,6 @@ def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
     kitmod.prepare_all(kit)
     table = tables.read(tables.path(corner.name, "bitcell"))
     sweep = run(corner, kit)
+    plotted = plot(corner, runs.run_folder(STUDY, corner.name, 0) / "sweep.raw")
+    print(f"wrote {plotted.relative_to(kitmod.ROOT)}")
     return sweep, compare(table, sweep)

@@ -55,29 +55,50 @@ def test_inventory_deck_missing_a_size_fails(sky130, tmp_path):
         studies.inventory(samples=2, kit=sky130, target=tmp_path / "inventory.csv", cells_dir=cells)
 
 
-def bitcell_table(read0=71.2, read1=71.1, nominal0=71.1, nominal1=71.1):
+def bitcell_table(read0=71.2, read1=71.1, nominal0=71.1, nominal1=71.1, leak=0.0578):
     return pd.DataFrame([{"quantity": "iread0", "mean": read0, "nominal": nominal0},
-                         {"quantity": "iread1", "mean": read1, "nominal": nominal1}]).set_index("quantity")
+                         {"quantity": "iread1", "mean": read1, "nominal": nominal1},
+                         {"quantity": "leak", "mean": 0.087, "nominal": leak}]).set_index("quantity")
 
 
-SWEEP = {"sweep_read0_ua": 71.0954, "sweep_read1_ua": 71.0954,
-         "opposite_read0_ua": 1.8e-6, "opposite_read1_ua": 1.8e-6}
+SWEEP = {"sweep_read0_ua": 71.0954, "sweep_read1_ua": 71.0954, "sweep_leak_pa": 0.0578406,
+         "opposite_read0_ua": 1.0e-8, "opposite_read1_ua": 1.0e-8}
 
 
 def test_sweep_agrees_with_a_correct_table():
     assert sweep.compare(bitcell_table(), SWEEP) == []
 
 
-@pytest.mark.parametrize("changed", [{"read0": 142.4}, {"read1": 35.6}, {"nominal0": 71.1 * 1.011}])
-def test_sweep_catches_a_factor_of_two_or_a_drift(changed):
+@pytest.mark.parametrize("changed", [{"read0": 142.4}, {"read1": 35.6}, {"leak": 0.1157},
+                                     {"nominal0": 71.0954 * 1.0101}, {"nominal1": 71.0954 * 0.9899},
+                                     {"read0": 71.0954 * 1.0501}, {"read1": 71.0954 * 0.9499},
+                                     {"leak": 0.0578406 * 1.0101}])
+def test_sweep_catches_a_factor_of_two_or_a_step_past_its_tolerance(changed):
     misses = sweep.compare(bitcell_table(**changed), SWEEP)
     print(misses)
     assert misses
 
 
+@pytest.mark.parametrize("changed", [{"nominal0": 71.0954 * 1.0099}, {"read1": 71.0954 * 0.9501},
+                                     {"leak": 0.0578406 * 0.9901}])
+def test_sweep_accepts_a_step_inside_its_tolerance(changed):
+    assert sweep.compare(bitcell_table(**changed), SWEEP) == []
+
+
 def test_sweep_catches_a_swapped_side():
-    swapped = dict(SWEEP, opposite_read0_ua=71.0, sweep_read0_ua=1.8e-6)
+    swapped = dict(SWEEP, opposite_read0_ua=71.0, sweep_read0_ua=1.0e-8)
     assert sweep.compare(bitcell_table(), swapped)
+
+
+def test_sweep_opposite_current_just_past_its_share():
+    assert sweep.compare(bitcell_table(), dict(SWEEP, opposite_read1_ua=0.0099 * 71.0954)) == []
+    assert sweep.compare(bitcell_table(), dict(SWEEP, opposite_read1_ua=0.0101 * 71.0954))
+
+
+def test_sweep_missing_figure_fails():
+    partial = {k: v for k, v in SWEEP.items() if k != "sweep_leak_pa"}
+    with pytest.raises(runs.StudyError, match="sweep_leak_pa"):
+        sweep.compare(bitcell_table(), partial)
 
 
 def test_sweep_against_the_written_table(sky130, prepared):
@@ -85,3 +106,31 @@ def test_sweep_against_the_written_table(sky130, prepared):
     values = sweep.run(corners.DEFAULT, sky130)
     print(f"sweep {values}")
     assert sweep.compare(table, values) == []
+
+
+def mismatch_slope(kit_root, model, parameter):
+    path = kit_root / "libs.ref" / "sky130_fd_pr" / "spice" / f"{model}__mismatch.corner.spice"
+    for line in path.read_text().splitlines():
+        if line.startswith(f".param {model}__{parameter}_slope="):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{path} gives no {parameter} slope")
+
+
+def test_inventory_spread_against_hand_calculation(sky130, prepared):
+    # sigma_Id / Id = sqrt((gm/Id sigma_vth0)^2 + (sigma_tox / tox)^2), each slope / sqrt(W L)
+    from idras import decks
+    model, width, length = "sky130_fd_pr__special_nfet_latch", 0.21, 0.15
+    case = kit.ROOT / "tests" / "cases" / "latch_gm.sp"
+    render = lambda sample, seed: decks.render(case, sky130, "tt", seed, 27, {"vdd": 1.8})
+    values = runs.run_study("hand_gm", "tt", 1, render, ["id_low_ua", "id_high_ua", "id_ua"])[0]
+    gm_over_id = (values["id_high_ua"] - values["id_low_ua"]) / 0.02 / values["id_ua"]
+    area = (width * length) ** 0.5
+    sigma_vth = mismatch_slope(sky130.root, model, "vth0") / area
+    sigma_tox = mismatch_slope(sky130.root, model, "tox") / area
+    hand = ((gm_over_id * sigma_vth) ** 2 + sigma_tox**2) ** 0.5
+    inventory = pd.read_csv(tables.MODELS / corners.DEFAULT.name / "inventory.csv", comment="#")
+    row = inventory[(inventory.model == model) & (inventory.w_um == width) & (inventory.l_um == length)]
+    measured = float(row["sigma_over_mu"].iloc[0])
+    print(f"gm/Id {gm_over_id:.3f} /V, sigma_vth0 {sigma_vth * 1e3:.1f} mV, sigma_tox/tox {sigma_tox:.4f}: "
+          f"hand {hand:.4f} against inventory {measured:.4f}")
+    assert 1 / 1.5 < measured / hand < 1.5

@@ -1,0 +1,130 @@
+# IDRAS
+
+IDRAS (Independent Distributions for Read Access Statistics) sets the sensing window of an SRAM
+for a required read yield without stacking worst cases. It characterises the read path of the
+smallest installed sky130 SRAM macro, `sram_1rw1r_32_256_8_sky130`, with ngspice Monte Carlo, and
+applies the statistical method of *A Methodology for Statistical Estimation of Read Access Yield
+in SRAMs* (Sections 2 and 3). This release holds the first input of that method: the bit cell's
+read current and leakage at tt, 1.8 V, 27 C, with the kit's local mismatch switched on.
+
+## Set-up
+
+You need the machine's own tools on PATH: ngspice 45, the sky130A kit under `$PDK_ROOT`
+(default `/opt/pdk`), and `signoff`, the project's sign-off command (read `signoff help`).
+Everything else is installed by the two commands below, into a virtual environment in `.venv`.
+
+```
+make run     # installs, characterises the bit cell at tt_1v80_27C and prints its table
+make test    # installs, characterises, runs the tests and signoff
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/idras-tables.toml` is signed off.
+While the figures listed in `signoff/pending` are unmet, signoff ends `SIGNOFF OPEN`, and CI
+prints that list after every run. `make full` repeats the characterisation with 1,000 samples.
+
+The Python packages are numpy, scipy, pandas, matplotlib, pytest, spicelib and liberty-parser,
+all served by PyPI. Deck parameters are set by `idras/decks.py` as text, because spicelib's
+`SpiceEditor` copies every include file it can find into the deck it writes, which would put the
+kit's model files into each run deck.
+
+## Commands
+
+| command | does |
+|---|---|
+| `idras cells` | copies the port 0 read-path cells and the timer cells from the kit into `build/cells/` |
+| `idras characterise device [--corner C] [--samples N]` | I_read and leakage Monte Carlo, writes `models/C/bitcell.csv` |
+| `idras characterise inventory [--corner C] [--samples N]` | the spread of every device size in the cells, writes `models/C/inventory.csv` |
+| `idras sweep [--corner C]` | compares the table's nominal I_read with a DC sweep of the cell alone |
+| `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the table |
+| `idras report [--corner C]` | writes and prints `report/bitcell_C.md` |
+
+Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
+is written as `tt_1v80_27C`. A bad corner, a missing kit file or subckt, a failed ngspice run, a
+missing or garbled figure, a flipped cell or a leakage below 10 gmin VDD stops the command with a
+message that names it and, for a run, its folder under `build/runs/`.
+
+## Cells
+
+The cells are taken from the kit's SPICE files by their netlist names. The bit cell calls the
+legacy alias `sky130_fd_pr__special_pfet_pass`, which ngspice 45 refuses, so that name is
+replaced by `sky130_fd_pr__special_pfet_latch`, and each prepared file states the rewrite in its
+header. `tests/test_kit.py` parses the kit files on its own and holds every prepared device's
+model, W, L and nets to them.
+
+| role | subckt |
+|---|---|
+| bit cell | `sky130_fd_bd_sram__openram_dp_cell` |
+| sense amplifier | `sense_amp` |
+| precharge | `precharge_0` (port 1: `precharge_1`) |
+| column mux | `single_level_column_mux` (port 1: `single_level_column_mux_0`) |
+| wordline driver | `wordline_driver`, with `nand2_dec` and `pinv_dec_0` |
+| timer | `sky130_fd_sc_hd__inv_1`, `__clkinv_2`, `__buf_4`, `__dfxtp_1` |
+
+## Decks
+
+Each deck in `decks/` is a template that you can run by hand from that folder after
+`idras cells` (`ngspice -b iread_dc.sp`). It loads the kit through `.lib`, which takes about 4 s.
+IDRAS replaces that line with the section's `.include` lines, sets the seed with `.option seed`,
+and runs one deck per sample in its own folder with one ngspice thread.
+
+| deck | measures |
+|---|---|
+| `iread_dc.sp` | I_read of a read 0 and a read 1 through port 0, with port 1 idle and with port 1 reading the same row |
+| `leak_dc.sp` | leakage of an unaccessed cell through its port 0 access device, bitline at VDD, `gmin = 1e-18` |
+| `iread_sweep.sp` | nominal I_read of the cell alone over a bitline sweep, the second simulation of the table |
+| `device_mc.sp` | the on-current of one device of each model and size in the cells |
+
+## Results at tt, 1.8 V, 27 C
+
+These figures come from `make characterise` (200 samples of each device deck from section
+`tt_mm`, 100 of the inventory deck). Each table in `models/` names its seeds in its first line.
+
+| quantity | mean | sigma/mu | nominal |
+|---|---|---|---|
+| I_read, read 0 | 71.22 uA | 0.0533 | 71.10 uA |
+| I_read, read 1 | 71.17 uA | 0.0508 | 71.10 uA |
+| I_read, read 0, port 1 on the same row | 55.51 uA | 0.0699 | 55.16 uA |
+| I_read, read 1, port 1 on the same row | 55.23 uA | 0.0604 | 55.16 uA |
+| leakage (lognormal, ln sigma 0.726) | 0.0871 pA | 0.980 | 0.0578 pA |
+| N mu_leak / I_read, N = 128 | 1.57e-7 | | |
+
+Leakage is negligible on this macro at this corner. The inventory found one device size with no
+mismatch statistics in the kit's models, the bit cell's drain-only `special_pfet_latch` at
+L = 0.08 um, and IDRAS gives it no sigma. The DC sweep gives a nominal I_read of 71.10 uA on both
+sides, equal to the table's nominal within 1%.
+
+## Sign-off
+
+`signoff/idras-tables.toml` judges the statistics through `[[spec]]` rows. `idras spec` writes
+one row for the mean and one for sigma/mu of each quantity, each bounded by
+z sigma sqrt(1/n_table + 1/n_signoff), with z = 2.807 for the family of 10 rows (two-sided
+Bonferroni at 0.05), and signoff runs 200 fresh samples of each bench. The five cells are
+`[[cell]]` entries with a bench and a reason, and rows hold each cell's stored state below VDD/2
+in every sample. The planted fault `tests/faults/bitcell_passgate_length.patch` builds each port
+0 access device as two L = 0.15 devices in series. signoff measured a mean I_read of 46.4 uA
+under it, outside both I_read rows, and the prepared-netlist test fails on it.
+
+## CI budget
+
+CI must end within 60 minutes on 2 cores. These CPU-seconds (user plus system) were measured
+with `/usr/bin/time` on each `make` step of a clean clone on this machine, on 2026-12-19.
+
+| step | CPU-seconds | wall on 2 cores, estimated |
+|---|---|---|
+| install | 34 | 0.6 min |
+| characterise (device 2 x 200, inventory 100, sweep, spec, report) | 130 | 1.1 min |
+| unit tests | 12 | 0.1 min |
+| signoff (2 x 200 samples and 3 faults) | 221 | 1.8 min |
+| total | 397 | 3.6 min |
+
+## Layout
+
+| path | holds |
+|---|---|
+| `idras/` | the kit access, run pool, deck rendering, fits, tables, studies, spec rows, report and command line |
+| `decks/` | the SPICE templates |
+| `models/` | the fitted tables, committed, each with the command and seeds that made it |
+| `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |
+| `tests/` | the tests, with `cases/`, `fixtures/` and `faults/` |
+| `report/` | the report of the embedded default |
+| `doc/design_review.rst` | the design review table |
