@@ -4,7 +4,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 
 from idras import corners, decks, fits, kit as kitmod, report, runs, tables
 
@@ -13,6 +12,7 @@ IREADS = ["iread0", "iread1", "iread0_dual", "iread1_dual"]
 STORAGE_NODES = ["low_read0_v", "low_read1_v", "low_dual0_v", "low_dual1_v"]
 LEAK_FLOOR_GMINS = 10
 ZERO_SPREAD = 1e-9
+INVENTORY_COLUMNS = ["model", "w_um", "l_um", "cells", "samples", "mean_on_current_ua", "sigma_over_mu", "mismatch"]
 INVENTORY_DEVICE = re.compile(r"^X(\w+)\s+.*?(sky130_fd_pr__\w+)\s+W=(\S+)\s+L=(\S+)", re.I)
 
 
@@ -174,12 +174,6 @@ def inventory(corner_name: str = corners.DEFAULT.name, samples: int = 100, secti
     provenance = (f"made by: idras characterise inventory --corner {corner.name} --samples {samples}; "
                   f"{_seeds(f'inventory_{section}', corner.name, samples)}; {samples} samples from {section}; "
                   f"kit {kit.name}")
-    write_inventory(target, provenance, rows)
+    tables.write(target, provenance, rows, INVENTORY_COLUMNS)
     print(f"wrote {target}", flush=True)
     return target
-
-
-def write_inventory(target: Path, provenance: str, rows: list[dict]) -> None:
-    frame = pd.DataFrame(rows)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"# {provenance}\n" + frame.to_csv(index=False, float_format="%.6g"))

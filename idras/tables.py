@@ -22,9 +22,9 @@ def path(corner: str, name: str) -> Path:
     return MODELS / corner / f"{name}.csv"
 
 
-def write(target: Path, provenance: str, rows: list[dict]) -> None:
+def write(target: Path, provenance: str, rows: list[dict], columns: list[str] = COLUMNS) -> None:
     """Write rows whole; a partial table never replaces a complete one."""
-    frame = pd.DataFrame(rows, columns=COLUMNS)
+    frame = pd.DataFrame(rows, columns=columns)
     text = f"# {provenance}\n" + frame.to_csv(index=False, float_format="%.6g")
     target.parent.mkdir(parents=True, exist_ok=True)
     temporary = target.with_suffix(".tmp")
