@@ -20,7 +20,8 @@ Xleak bl0 br0 port1 port1 wl wl vdd 0 sky130_fd_bd_sram__openram_dp_cell
 .control
 op
 let leak_pa = -i(vbl0)*1e12
+let ln_leak = ln(leak_pa)
 let low_leak_v = v(xleak.q)
-print leak_pa low_leak_v
+print leak_pa ln_leak low_leak_v
 .endc
 .end

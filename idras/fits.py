@@ -1,9 +1,7 @@
 """Distribution fits of per-sample values."""
 
 import numpy as np
-
-BOOTSTRAP_RESAMPLES = 2000
-BOOTSTRAP_SEED = 20261219
+from scipy import stats
 
 
 class FitError(Exception):
@@ -19,13 +17,13 @@ def _checked(values, name: str) -> np.ndarray:
     return array
 
 
-def sigma_over_mu_error(array: np.ndarray) -> float:
-    """Standard error of sigma/mu, by bootstrap with a fixed seed."""
-    rng = np.random.default_rng(BOOTSTRAP_SEED)
-    picks = rng.integers(0, array.size, size=(BOOTSTRAP_RESAMPLES, array.size))
-    resampled = array[picks]
-    ratios = resampled.std(axis=1, ddof=1) / resampled.mean(axis=1)
-    return float(ratios.std(ddof=1))
+def sigma_over_mu_error(ratio: float, samples: int) -> float:
+    """Standard error of sigma/mu of a normal sample: cv sqrt((1 + 2 cv^2) / 2n).
+
+    A bootstrap error was tried first; its own sample-to-sample spread of 9% doubled the rate
+    at which a correct table fails its row, so the normal formula is used with a normality test.
+    """
+    return ratio * np.sqrt((1 + 2 * ratio**2) / (2 * samples))
 
 
 def normal(values, name: str) -> dict:
@@ -39,7 +37,8 @@ def normal(values, name: str) -> dict:
         "mean": mean,
         "sigma": sigma,
         "sigma_over_mu": sigma / mean,
-        "se_sigma_over_mu": sigma_over_mu_error(array),
+        "se_sigma_over_mu": float(sigma_over_mu_error(sigma / mean, array.size)),
+        "normality_p": float(stats.shapiro(array).pvalue),
     }
 
 
@@ -49,6 +48,8 @@ def lognormal(values, name: str) -> dict:
         raise FitError(f"{name}: a lognormal fit needs positive samples")
     logs = np.log(array)
     fit = normal(array, name)
+    fit["se_sigma_over_mu"] = None
     fit["ln_mu"] = float(logs.mean())
     fit["ln_sigma"] = float(logs.std(ddof=1))
+    fit["normality_p"] = float(stats.shapiro(logs).pvalue)
     return fit

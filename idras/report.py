@@ -24,17 +24,19 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
     provenance = tables.path(corner.name, "bitcell").read_text().splitlines()[0][2:]
     lines = [f"# Bit cell statistics at {corner.name}", "",
              f"The table below was {provenance.replace('made by: ', 'made by ')}.", "",
-             "| quantity | unit | samples | mean | sigma/mu | nominal |", "|---|---|---|---|---|---|"]
+             "| quantity | unit | samples | mean | sigma/mu | Shapiro-Wilk p | nominal |",
+             "|---|---|---|---|---|---|---|"]
     for quantity in ["iread0", "iread1", "iread0_dual", "iread1_dual", "leak"]:
         entry = table.loc[quantity]
         lines.append(f"| {quantity} | {entry['unit']} | {int(entry['samples'])} | {entry['mean']:.4g} | "
-                     f"{entry['sigma_over_mu']:.4f} | {entry['nominal']:.4g} |")
+                     f"{entry['sigma_over_mu']:.4f} | {entry['normality_p']:.3f} | {entry['nominal']:.4g} |")
     ratio = table.loc["n_leak_over_iread", "mean"]
     leak = table.loc["leak"]
     lines += ["", f"The leakage fits a lognormal with ln mu = {leak['ln_mu']:.3f} and ln sigma = "
               f"{leak['ln_sigma']:.3f} (ln of pA). N mu_leak / I_read is {ratio:.2e} for N = 128 cells on a bitline, "
               "so leakage is negligible on this macro at this corner.", "",
-              "The dual rows are reads during which port 1 reads the same row, so both wordlines are high.", "",
+              "The dual rows are reads during which port 1 reads the same row, so both wordlines are high. "
+              "The Shapiro-Wilk p-value tests I_read for normality, and the logarithm of the leakage.", "",
               "## Mismatch inventory", "",
               "| model | W (um) | L (um) | cells | on current (uA) | sigma/mu |", "|---|---|---|---|---|---|"]
     for _, row in inventory.iterrows():

@@ -26,7 +26,13 @@ def half_width(spread: float, n_table: int, n_signoff: int, z: float, allowance:
     return z * spread * math.sqrt(1 / n_table + 1 / n_signoff) + allowance
 
 
+def _row(name: str, figure: str, statistic: str, centre: float, width: float, unit: str) -> dict:
+    return {"name": name, "figure": figure, "statistic": statistic,
+            "min": centre - width, "max": centre + width, "unit": unit}
+
+
 def rows(table, n_signoff: int = SIGNOFF_SAMPLES) -> list[dict]:
+    """Two rows a quantity: mean and sigma/mu of a normal, ln mean and ln sigma of a lognormal."""
     quantities = [q for q in BENCHES if q in table.index]
     if len(quantities) != len(BENCHES):
         raise tables.TableError(f"the table lacks {sorted(set(BENCHES) - set(quantities))}")
@@ -35,20 +41,28 @@ def rows(table, n_signoff: int = SIGNOFF_SAMPLES) -> list[dict]:
     for quantity in quantities:
         entry = table.loc[quantity]
         n_table = int(entry["samples"])
-        figure = f"{BENCHES[quantity]}.{quantity}_{entry['unit'].lower()}"
+        bench = BENCHES[quantity]
+        if entry["distribution"] == "lognormal":
+            # judge the fit on the log scale, where the sample is normal
+            ln_sigma = entry["ln_sigma"]
+            if math.isnan(ln_sigma) or math.isnan(entry["ln_mu"]):
+                raise tables.TableError(f"{quantity} has no lognormal fit")
+            figure = f"{bench}.ln_{quantity}"
+            out.append(_row(f"{quantity}_ln_mean", figure, "mean", entry["ln_mu"],
+                            half_width(ln_sigma, n_table, n_signoff, z), f"ln {entry['unit']}"))
+            out.append(_row(f"{quantity}_ln_sigma", figure, "sigma", ln_sigma,
+                            half_width(ln_sigma / math.sqrt(2), n_table, n_signoff, z), "1"))
+            continue
 
-        # mean row: the spread of one sample is sigma
-        width = half_width(entry["sigma"], n_table, n_signoff, z)
-        out.append({"name": f"{quantity}_mean", "figure": figure, "statistic": "mean",
-                    "min": entry["mean"] - width, "max": entry["mean"] + width, "unit": entry["unit"]})
-
-        # sigma/mu row: the bootstrap error scaled back to one sample
+        # a normal: the spread of one sample is sigma, and sigma/mu's bootstrap error scaled back
+        figure = f"{bench}.{quantity}_{entry['unit'].lower()}"
+        out.append(_row(f"{quantity}_mean", figure, "mean", entry["mean"],
+                        half_width(entry["sigma"], n_table, n_signoff, z), entry["unit"]))
         if math.isnan(entry["se_sigma_over_mu"]):
             raise tables.TableError(f"{quantity} has no standard error of sigma/mu")
         spread = entry["se_sigma_over_mu"] * math.sqrt(n_table)
-        width = half_width(spread, n_table, n_signoff, z)
-        out.append({"name": f"{quantity}_sigma_over_mu", "figure": figure, "statistic": "sigma/mean",
-                    "min": entry["sigma_over_mu"] - width, "max": entry["sigma_over_mu"] + width, "unit": "1"})
+        out.append(_row(f"{quantity}_sigma_over_mu", figure, "sigma/mean", entry["sigma_over_mu"],
+                        half_width(spread, n_table, n_signoff, z), "1"))
     return out
 
 

@@ -14,14 +14,19 @@ def test_normal_fit_recovers_known_sample():
     assert fit["sigma_over_mu"] == pytest.approx(0.05, rel=0.05)
 
 
-def test_bootstrap_error_matches_hand_formula():
-    # hand formula for a normal sample: cv sqrt((1 + 2 cv^2) / (2 n))
-    values = np.random.default_rng(2).normal(70.0, 3.5, 200)
-    fit = fits.normal(values, "iread")
-    cv = fit["sigma_over_mu"]
-    hand = cv * np.sqrt((1 + 2 * cv**2) / (2 * 200))
-    print(f"bootstrap {fit['se_sigma_over_mu']:.5f} against hand {hand:.5f}")
-    assert fit["se_sigma_over_mu"] == pytest.approx(hand, rel=0.15)
+def test_sigma_over_mu_error_against_repeated_draws():
+    # the spread of sigma/mu over 20,000 samples of 200 is the error that one table reports
+    draws = np.random.default_rng(2).normal(70.0, 3.5, (20000, 200))
+    ratios = draws.std(axis=1, ddof=1) / draws.mean(axis=1)
+    error = fits.sigma_over_mu_error(0.05, 200)
+    print(f"formula {error:.5f} against repeated draws {ratios.std(ddof=1):.5f}")
+    assert error == pytest.approx(ratios.std(ddof=1), rel=0.03)
+
+
+def test_normality_p_separates_normal_from_skewed_samples():
+    rng = np.random.default_rng(4)
+    assert fits.normal(rng.normal(70.0, 3.5, 200), "iread")["normality_p"] > 0.05
+    assert fits.normal(rng.lognormal(0.0, 0.8, 200), "skewed")["normality_p"] < 0.001
 
 
 def test_lognormal_fit_recovers_known_sample():

@@ -5,7 +5,7 @@ import pytest
 from idras import tables
 
 ROW = {"quantity": "iread0", "unit": "uA", "distribution": "normal", "samples": 200, "mean": 71.2,
-       "sigma": 3.8, "sigma_over_mu": 0.0534, "se_sigma_over_mu": 0.0027, "nominal": 71.1}
+       "sigma": 3.8, "sigma_over_mu": 0.0534, "se_sigma_over_mu": 0.0027, "normality_p": 0.4, "nominal": 71.1}
 
 
 def write_table(tmp_path):

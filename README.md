@@ -60,6 +60,9 @@ model, W, L and nets to them.
 | wordline driver | `wordline_driver`, with `nand2_dec` and `pinv_dec_0` |
 | timer | `sky130_fd_sc_hd__inv_1`, `__clkinv_2`, `__buf_4`, `__dfxtp_1` |
 
+The wordline driver's devices are `nfet_01v8` and `pfet_01v8`. The kit's `special_nfet_01v8`
+appears only in `pinv_dec` and the flip-flops, which the driver does not call.
+
 ## Decks
 
 Each deck in `decks/` is a template that you can run by hand from that folder after
@@ -79,26 +82,35 @@ and runs one deck per sample in its own folder with one ngspice thread.
 These figures come from `make characterise` (200 samples of each device deck from section
 `tt_mm`, 100 of the inventory deck). Each table in `models/` names its seeds in its first line.
 
-| quantity | mean | sigma/mu | nominal |
-|---|---|---|---|
-| I_read, read 0 | 71.22 uA | 0.0533 | 71.10 uA |
-| I_read, read 1 | 71.17 uA | 0.0508 | 71.10 uA |
-| I_read, read 0, port 1 on the same row | 55.51 uA | 0.0699 | 55.16 uA |
-| I_read, read 1, port 1 on the same row | 55.23 uA | 0.0604 | 55.16 uA |
-| leakage (lognormal, ln sigma 0.726) | 0.0871 pA | 0.980 | 0.0578 pA |
-| N mu_leak / I_read, N = 128 | 1.57e-7 | | |
+| quantity | mean | sigma/mu | Shapiro-Wilk p | nominal |
+|---|---|---|---|---|
+| I_read, read 0 | 71.22 uA | 0.0533 | 0.53 | 71.10 uA |
+| I_read, read 1 | 71.17 uA | 0.0508 | 0.80 | 71.10 uA |
+| I_read, read 0, port 1 on the same row | 55.51 uA | 0.0699 | 0.39 | 55.16 uA |
+| I_read, read 1, port 1 on the same row | 55.23 uA | 0.0604 | 0.97 | 55.16 uA |
+| leakage (lognormal: ln mu -2.727, ln sigma 0.726, ln of pA) | 0.0871 pA | 0.980 | 0.021 (of ln) | 0.0578 pA |
+| N mu_leak / I_read, N = 128 | 1.57e-7 | | | |
 
-Leakage is negligible on this macro at this corner. The inventory found one device size with no
+Leakage is negligible on this macro at this corner. Its logarithm departs from a normal at the
+5% level (p = 0.021), so the lognormal is an approximation in the tails. The inventory found one device size with no
 mismatch statistics in the kit's models, the bit cell's drain-only `special_pfet_latch` at
 L = 0.08 um, and IDRAS gives it no sigma. The DC sweep gives a nominal I_read of 71.10 uA on both
-sides, equal to the table's nominal within 1%.
+sides and a leakage of 0.0578 pA, equal to the table's nominals within 1%. A hand calculation of
+the latch NMOS spread from the kit's mismatch slopes and a nominal gm/Id gives 0.046 against the
+inventory's 0.059. The plots are `report/bitcell_histograms_tt_1v80_27C.png` and
+`report/iread_sweep_tt_1v80_27C.png`.
 
 ## Sign-off
 
 `signoff/idras-tables.toml` judges the statistics through `[[spec]]` rows. `idras spec` writes
-one row for the mean and one for sigma/mu of each quantity, each bounded by
-z sigma sqrt(1/n_table + 1/n_signoff), with z = 2.807 for the family of 10 rows (two-sided
-Bonferroni at 0.05), and signoff runs 200 fresh samples of each bench. The five cells are
+two rows for each quantity: the mean and sigma/mu of each I_read, and the mean and sigma of the
+logarithm of the leakage, where its lognormal fit is normal. Each row is bounded by
+z s sqrt(1/n_table + 1/n_signoff), where s is the spread of one sample of the statistic
+(sigma for a mean, sigma/sqrt(2) for a sigma, and sqrt(n) times cv sqrt((1 + 2 cv^2) / 2n) for
+sigma/mu), with z = 2.807 for the family of 10 rows (two-sided Bonferroni at 0.05). signoff runs
+200 fresh samples of each bench. On synthetic tables of this size a correct table fails a mean
+row at 0.0054 and a sigma or sigma/mu row at 0.0066 to 0.0067 per row, against 0.005 designed,
+because the bound uses the table's own estimate of the spread (`tests/test_spec.py`). The five cells are
 `[[cell]]` entries with a bench and a reason, and rows hold each cell's stored state below VDD/2
 in every sample. The planted fault `tests/faults/bitcell_passgate_length.patch` builds each port
 0 access device as two L = 0.15 devices in series. signoff measured a mean I_read of 46.4 uA

@@ -2,17 +2,17 @@
 
 The table below was made by idras characterise device --corner tt_1v80_27C --samples 200; device_iread seeds 432810001 to 432810200; device_leak seeds 590310001 to 590310200; 200 samples each from tt_mm, nominal from tt; kit sky130A.
 
-| quantity | unit | samples | mean | sigma/mu | nominal |
-|---|---|---|---|---|---|
-| iread0 | uA | 200 | 71.22 | 0.0533 | 71.1 |
-| iread1 | uA | 200 | 71.17 | 0.0508 | 71.1 |
-| iread0_dual | uA | 200 | 55.51 | 0.0699 | 55.16 |
-| iread1_dual | uA | 200 | 55.23 | 0.0604 | 55.16 |
-| leak | pA | 200 | 0.08707 | 0.9803 | 0.05784 |
+| quantity | unit | samples | mean | sigma/mu | Shapiro-Wilk p | nominal |
+|---|---|---|---|---|---|---|
+| iread0 | uA | 200 | 71.22 | 0.0533 | 0.530 | 71.1 |
+| iread1 | uA | 200 | 71.17 | 0.0508 | 0.803 | 71.1 |
+| iread0_dual | uA | 200 | 55.51 | 0.0699 | 0.390 | 55.16 |
+| iread1_dual | uA | 200 | 55.23 | 0.0604 | 0.967 | 55.16 |
+| leak | pA | 200 | 0.08707 | 0.9803 | 0.021 | 0.05784 |
 
 The leakage fits a lognormal with ln mu = -2.727 and ln sigma = 0.726 (ln of pA). N mu_leak / I_read is 1.57e-07 for N = 128 cells on a bitline, so leakage is negligible on this macro at this corner.
 
-The dual rows are reads during which port 1 reads the same row, so both wordlines are high.
+The dual rows are reads during which port 1 reads the same row, so both wordlines are high. The Shapiro-Wilk p-value tests I_read for normality, and the logarithm of the leakage.
 
 ## Mismatch inventory
 
