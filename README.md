@@ -60,8 +60,9 @@ model, W, L and nets to them.
 | wordline driver | `wordline_driver`, with `nand2_dec` and `pinv_dec_0` |
 | timer | `sky130_fd_sc_hd__inv_1`, `__clkinv_2`, `__buf_4`, `__dfxtp_1` |
 
-The wordline driver's devices are `nfet_01v8` and `pfet_01v8`. The kit's `special_nfet_01v8`
-appears only in `pinv_dec` and the flip-flops, which the driver does not call.
+The wordline driver's devices are `nfet_01v8` and `pfet_01v8`. In the macro netlist
+`special_nfet_01v8` appears in `pinv_dec`, four other inverters and `write_driver`, none of which
+the driver calls. Of the timer cells, `sky130_fd_sc_hd__dfxtp_1` uses it.
 
 ## Decks
 
