@@ -80,8 +80,7 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
     rows.append({"quantity": "leak", "unit": "pA", "distribution": "lognormal", **leak_fit,
                  "nominal": nominal_leak["leak_pa"]})
     rows.append({"quantity": "n_leak_over_iread", "unit": "1", "distribution": "derived", "samples": samples,
-                 "mean": leak_ratio(leak_fit["mean"], [rows[0]["mean"], rows[1]["mean"]]),
-                 "sigma": 0.0, "sigma_over_mu": 0.0})
+                 "mean": leak_ratio(leak_fit["mean"], [rows[0]["mean"], rows[1]["mean"]])})
     provenance = (f"made by: idras characterise device --corner {corner.name} --samples {samples}; "
                   f"{_seeds('device_iread', corner.name, samples)}; {_seeds('device_leak', corner.name, samples)}; "
                   f"{samples} samples each from {corner.mismatch_section}, nominal from {corner.process}; "

@@ -52,8 +52,10 @@ def read(source: Path) -> pd.DataFrame:
         if bad.any():
             raise TableError(f"{source}: garbled {column} of {frame.loc[bad, 'quantity'].tolist()}")
         frame[column] = converted
-    for column in ["samples", "mean", "sigma", "sigma_over_mu"]:
-        if frame[column].isna().any() or not all(math.isfinite(v) for v in frame[column]):
+    fitted = frame["distribution"].isin(["normal", "lognormal"])
+    for column, rows in [("samples", frame), ("mean", frame), ("sigma", frame[fitted]),
+                         ("sigma_over_mu", frame[fitted])]:
+        if not all(math.isfinite(v) for v in rows[column]):
             raise TableError(f"{source}: {column} is missing for a quantity")
     if frame["quantity"].duplicated().any():
         raise TableError(f"{source}: a quantity appears twice")

@@ -40,6 +40,17 @@ def test_garbled_number_fails(tmp_path, old, new):
         tables.read(target)
 
 
+def test_fitted_row_without_sigma_fails_and_derived_row_passes(tmp_path):
+    target = tmp_path / "bitcell.csv"
+    derived = {"quantity": "n_leak_over_iread", "unit": "1", "distribution": "derived", "samples": 200,
+               "mean": 1.6e-7}
+    tables.write(target, "made by: test; seeds 1 to 200; 200 samples", [ROW, derived])
+    assert tables.read(target).loc["n_leak_over_iread", "mean"] == pytest.approx(1.6e-7)
+    tables.write(target, "made by: test; seeds 1 to 200; 200 samples", [dict(ROW, sigma=None), derived])
+    with pytest.raises(tables.TableError, match="sigma is missing"):
+        tables.read(target)
+
+
 def test_wrong_columns_fail(tmp_path):
     target = write_table(tmp_path)
     target.write_text(target.read_text().replace("sigma_over_mu,", "sigma_mu,", 1))
