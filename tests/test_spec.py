@@ -57,46 +57,49 @@ def test_table_off_by_just_past_the_bound_fails(name):
         assert not row["min"] <= centre + sign * 1.01 * width <= row["max"]
 
 
-def test_correct_tables_pass_at_the_family_rate():
-    # draw table and signoff samples of one normal; a mean row fails at most alpha / rows
-    rng = np.random.default_rng(7)
-    trials, n, rows = 20000, 200, 10
-    table_means = rng.normal(71.2, 3.8, (trials, n)).mean(axis=1)
-    signoff_means = rng.normal(71.2, 3.8, (trials, n)).mean(axis=1)
-    width = spec.half_width(3.8, n, n, spec.family_z(rows))
-    rate = np.mean(np.abs(table_means - signoff_means) > width)
-    print(f"false failures per mean row: {rate:.4f}, designed {0.05 / rows:.4f}")
-    assert rate < 1.5 * 0.05 / rows
+TRIALS, SAMPLES, ROWS = 20000, 200, 10
+DESIGNED = 0.05 / ROWS
+
+
+def paired_draws(seed, mean, sigma):
+    """Table and signoff samples of one normal, TRIALS pairs of SAMPLES each."""
+    rng = np.random.default_rng(seed)
+    return rng.normal(mean, sigma, (TRIALS, SAMPLES)), rng.normal(mean, sigma, (TRIALS, SAMPLES))
+
+
+def false_failures(table_figure, signoff_figure, spread):
+    width = spec.half_width(1, SAMPLES, SAMPLES, spec.family_z(ROWS)) * spread
+    return float(np.mean(np.abs(table_figure - signoff_figure) > width))
+
+
+def sigma(draws):
+    return draws.std(axis=1, ddof=1)
+
+
+def test_correct_mean_rows_pass_at_the_family_rate():
+    table_draws, signoff_draws = paired_draws(7, 71.2, 3.8)
+    rate = false_failures(table_draws.mean(axis=1), signoff_draws.mean(axis=1), sigma(table_draws))
+    print(f"false failures per mean row: {rate:.4f}, designed {DESIGNED:.4f}")
+    assert rate < 1.5 * DESIGNED
 
 
 def test_correct_sigma_over_mu_rows_pass_at_the_family_rate():
-    rng = np.random.default_rng(9)
-    trials, n, rows = 20000, 200, 10
-    table_draws = rng.normal(71.2, 3.8, (trials, n))
-    signoff_draws = rng.normal(71.2, 3.8, (trials, n))
-    table_ratio = table_draws.std(axis=1, ddof=1) / table_draws.mean(axis=1)
-    signoff_ratio = signoff_draws.std(axis=1, ddof=1) / signoff_draws.mean(axis=1)
-    spread = fits.sigma_over_mu_error(table_ratio, n) * np.sqrt(n)
-    width = spec.half_width(1, n, n, spec.family_z(rows)) * spread
-    rate = np.mean(np.abs(table_ratio - signoff_ratio) > width)
-    print(f"false failures per sigma/mu row: {rate:.4f}, designed {0.05 / rows:.4f}")
-    assert rate < 1.5 * 0.05 / rows
+    table_draws, signoff_draws = paired_draws(9, 71.2, 3.8)
+    table_ratio = sigma(table_draws) / table_draws.mean(axis=1)
+    signoff_ratio = sigma(signoff_draws) / signoff_draws.mean(axis=1)
+    spread = fits.sigma_over_mu_error(table_ratio, SAMPLES) * np.sqrt(SAMPLES)
+    rate = false_failures(table_ratio, signoff_ratio, spread)
+    print(f"false failures per sigma/mu row: {rate:.4f}, designed {DESIGNED:.4f}")
+    assert rate < 1.5 * DESIGNED
 
 
-def test_correct_lognormal_tables_pass_at_the_family_rate():
-    # ln mean and ln sigma rows of a lognormal leakage, table and signoff drawn alike
-    rng = np.random.default_rng(8)
-    trials, n, rows = 20000, 200, 10
-    table_logs = rng.normal(-2.727, 0.726, (trials, n))
-    signoff_logs = rng.normal(-2.727, 0.726, (trials, n))
-    z = spec.family_z(rows)
-    table_sigma = table_logs.std(axis=1, ddof=1)
-    mean_width = spec.half_width(1, n, n, z) * table_sigma
-    sigma_width = spec.half_width(1 / np.sqrt(2), n, n, z) * table_sigma
-    mean_rate = np.mean(np.abs(table_logs.mean(axis=1) - signoff_logs.mean(axis=1)) > mean_width)
-    sigma_rate = np.mean(np.abs(table_sigma - signoff_logs.std(axis=1, ddof=1)) > sigma_width)
-    print(f"false failures: ln mean row {mean_rate:.4f}, ln sigma row {sigma_rate:.4f}, designed {0.05 / rows:.4f}")
-    assert mean_rate < 1.5 * 0.05 / rows and sigma_rate < 1.5 * 0.05 / rows
+def test_correct_lognormal_rows_pass_at_the_family_rate():
+    # ln mean and ln sigma rows of a lognormal leakage
+    table_logs, signoff_logs = paired_draws(8, -2.727, 0.726)
+    mean_rate = false_failures(table_logs.mean(axis=1), signoff_logs.mean(axis=1), sigma(table_logs))
+    sigma_rate = false_failures(sigma(table_logs), sigma(signoff_logs), sigma(table_logs) / np.sqrt(2))
+    print(f"false failures: ln mean row {mean_rate:.4f}, ln sigma row {sigma_rate:.4f}, designed {DESIGNED:.4f}")
+    assert mean_rate < 1.5 * DESIGNED and sigma_rate < 1.5 * DESIGNED
 
 
 def test_table_missing_a_quantity_fails():
