@@ -51,8 +51,9 @@ First review
        whole family, plus a measured interpolation allowance.
      - ``idras spec`` writes ``signoff/rows.toml`` with z = 2.807 for its 10 rows.
        ``tests/test_spec.py`` checks z, the half width by hand, a table off by 1.01 of the bound
-       on both sides, and the false-failure rate per row in 20,000 synthetic trials: 0.0053 to 0.0056 for
-       a mean row and 0.0066 to 0.0067 for a sigma or sigma/mu row, against 0.005 designed. A
+       on both sides, and the false-failure rate per row in 20,000 synthetic trials: 0.0053 to
+       0.0056 for a mean row and 0.0066 to 0.0067 for a sigma or sigma/mu row, against 0.005
+       designed. A
        bootstrap error of sigma/mu gave 0.010 and was replaced by the normal formula, and the
        leakage is judged on its logarithm, where its linear mean gave 0.0104. The interpolation
        allowance comes with the grid (S4).

@@ -110,7 +110,7 @@ z s sqrt(1/n_table + 1/n_signoff), where s is the spread of one sample of the st
 (sigma for a mean, sigma/sqrt(2) for a sigma, and sqrt(n) times cv sqrt((1 + 2 cv^2) / 2n) for
 sigma/mu), with z = 2.807 for the family of 10 rows (two-sided Bonferroni at 0.05). signoff runs
 200 fresh samples of each bench. On synthetic tables of this size a correct table fails a mean
-row at 0.0054 and a sigma or sigma/mu row at 0.0066 to 0.0067 per row, against 0.005 designed,
+row at 0.0053 to 0.0056 and a sigma or sigma/mu row at 0.0066 to 0.0067 per row, against 0.005 designed,
 because the bound uses the table's own estimate of the spread (`tests/test_spec.py`). The five cells are
 `[[cell]]` entries with a bench and a reason, and rows hold each cell's stored state below VDD/2
 in every sample. The planted fault `tests/faults/bitcell_passgate_length.patch` builds each port
