@@ -69,7 +69,8 @@ def run_deck(folder: Path, text: str, figures: list[str]) -> dict[str, float]:
 
 
 def workers() -> int:
-    return max(1, os.cpu_count() or 1)
+    """One worker per core that this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def run_folder(study: str, corner: str, sample: int, base: Path = RUNS) -> Path:

@@ -122,13 +122,13 @@ under it, outside both I_read rows, and the prepared-netlist test fails on it.
 CI must end within 60 minutes on 2 cores. These CPU-seconds (user plus system) were measured
 with `/usr/bin/time` on each `make` step of a clean clone on this machine, on 2026-12-19.
 
-| step | CPU-seconds | wall on 2 cores, estimated |
-|---|---|---|
-| install | 34 | 0.6 min |
-| characterise (device 2 x 200, inventory 100, sweep, spec, report) | 130 | 1.1 min |
-| unit tests | 12 | 0.1 min |
-| signoff (2 x 200 samples and 3 faults) | 221 | 1.8 min |
-| total | 397 | 3.6 min |
+| step | CPU-seconds |
+|---|---|
+| install | 34 |
+| characterise (device 2 x 200, inventory 100, sweep, spec, report) | 135 |
+| unit tests | 13 |
+| signoff (2 x 200 samples and 3 faults) | 226 |
+| total | 408 |
 
 ## Layout
 
