@@ -130,6 +130,9 @@ with `/usr/bin/time` on each `make` step of a clean clone on this machine, on 20
 | signoff (2 x 200 samples and 3 faults) | 226 |
 | total | 408 |
 
+A whole `bash .ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1` and run with an
+empty HOME, took 219 s of wall time on the same day.
+
 ## Layout
 
 | path | holds |
