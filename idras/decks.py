@@ -37,6 +37,13 @@ def option(path: Path, key: str) -> float:
     raise DeckError(f"{path.name} sets no .option {key}")
 
 
+def runner(path: Path, kit: kitmod.Kit, section: str, temp: float, vdd: float):
+    """A deck function for run_study: one sample's text from its seed."""
+    def deck(sample: int, seed: int) -> str:
+        return render(path, kit, section, seed, temp, {"vdd": vdd})
+    return deck
+
+
 def render(path: Path, kit: kitmod.Kit, section: str, seed: int, temp: float, params: dict) -> str:
     """Text of one run deck: the kit section inlined, cells by absolute path, seed, temperature and params."""
     lines = path.read_text().splitlines()

@@ -2,7 +2,14 @@
 
 from pathlib import Path
 
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
 import pandas as pd
+from scipy import stats
+from spicelib import RawRead
 
 from idras import corners, tables
 from idras.kit import ROOT
@@ -59,13 +66,6 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
 
 def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, dict]) -> Path:
     """Histograms of the device samples with their fitted densities."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    import numpy as np
-    from scipy import stats
-
     names = list(samples)
     figure, axes = plt.subplots(1, len(names), figsize=(3.2 * len(names), 3.2))
     for axis, name in zip(axes, names):
@@ -88,5 +88,24 @@ def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, d
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"bitcell_histograms_{corner}.png"
     figure.savefig(target, dpi=90, bbox_inches="tight")
+    plt.close(figure)
+    return target
+
+
+def sweep_curves(corner: str, raw: Path) -> Path:
+    """I-V curves of the bit cell sweep, read from its raw file."""
+    data = RawRead(str(raw))
+    voltage = data.get_trace(data.get_trace_names()[0]).get_wave()
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for trace, label in (("i(vsense0)", "read 0 (bl0, Q low)"), ("i(vsense1)", "read 1 (br0, Q high)")):
+        axis.plot(voltage, data.get_trace(trace).get_wave() * 1e6, label=label)
+    axis.set_xlabel("bitline voltage (V)")
+    axis.set_ylabel("I_read (uA)")
+    axis.set_title(f"Bit cell alone, nominal models, {corner}")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    REPORT.mkdir(exist_ok=True)
+    target = REPORT / f"iread_sweep_{corner}.png"
+    figure.savefig(target, dpi=100, bbox_inches="tight")
     plt.close(figure)
     return target

@@ -54,7 +54,7 @@ def rows(table, n_signoff: int = SIGNOFF_SAMPLES) -> list[dict]:
                             half_width(ln_sigma / math.sqrt(2), n_table, n_signoff, z), "1"))
             continue
 
-        # a normal: the spread of one sample is sigma, and sigma/mu's bootstrap error scaled back
+        # a normal: the spread of one sample is sigma, and sigma/mu's standard error scaled back
         figure = f"{bench}.{quantity}_{entry['unit'].lower()}"
         out.append(_row(f"{quantity}_mean", figure, "mean", entry["mean"],
                         half_width(entry["sigma"], n_table, n_signoff, z), entry["unit"]))

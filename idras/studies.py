@@ -20,12 +20,6 @@ def _seeds(study: str, corner: str, samples: int) -> str:
     return f"{study} seeds {runs.seed_for(study, corner, 0)} to {runs.seed_for(study, corner, samples - 1)}"
 
 
-def _runner(template: Path, kit: kitmod.Kit, section: str, corner: corners.Corner):
-    def deck(sample: int, seed: int) -> str:
-        return decks.render(template, kit, section, seed, corner.temp, {"vdd": corner.vdd})
-    return deck
-
-
 def check_storage(results: list[dict], nodes: list[str], vdd: float, study: str, corner: str) -> None:
     """A cell that flipped while biased is a failed sample, never a reading."""
     for sample, values in enumerate(results):
@@ -54,18 +48,22 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
 
     # run mismatch samples and one nominal
     print(f"device study at {corner.name}: {samples} samples of I_read and of leakage", flush=True)
-    mismatch = _runner(iread_deck, kit, corner.mismatch_section, corner)
-    ireads = runs.run_study("device_iread", corner.name, samples, mismatch, iread_figures)
+
+    def deck(template: Path, section: str):
+        return decks.runner(template, kit, section, corner.temp, corner.vdd)
+
+    ireads = runs.run_study("device_iread", corner.name, samples, deck(iread_deck, corner.mismatch_section),
+                            iread_figures)
     check_storage(ireads, STORAGE_NODES, corner.vdd, "device_iread", corner.name)
-    leaks = runs.run_study("device_leak", corner.name, samples, _runner(leak_deck, kit, corner.mismatch_section, corner),
+    leaks = runs.run_study("device_leak", corner.name, samples, deck(leak_deck, corner.mismatch_section),
                            ["leak_pa", "low_leak_v"])
     check_storage(leaks, ["low_leak_v"], corner.vdd, "device_leak", corner.name)
     check_leak_floor([v["leak_pa"] for v in leaks], decks.option(leak_deck, "gmin"), corner.vdd,
                      "device_leak", corner.name)
-    nominal_iread = runs.run_study("device_iread_nominal", corner.name, 1,
-                                   _runner(iread_deck, kit, corner.process, corner), iread_figures)[0]
-    nominal_leak = runs.run_study("device_leak_nominal", corner.name, 1,
-                                  _runner(leak_deck, kit, corner.process, corner), ["leak_pa"])[0]
+    nominal_iread = runs.run_study("device_iread_nominal", corner.name, 1, deck(iread_deck, corner.process),
+                                   iread_figures)[0]
+    nominal_leak = runs.run_study("device_leak_nominal", corner.name, 1, deck(leak_deck, corner.process),
+                                  ["leak_pa"])[0]
 
     # fit and write
     samples_by_name = {name: [v[f"{name}_ua"] for v in ireads] for name in IREADS}
@@ -159,7 +157,7 @@ def inventory(corner_name: str = corners.DEFAULT.name, samples: int = 100, secti
     print(f"mismatch inventory at {corner.name} ({section}): {samples} samples of {len(devices)} devices", flush=True)
     figures = [f"i_{d['name']}_ua" for d in devices]
     results = runs.run_study(f"inventory_{section}", corner.name, samples,
-                             _runner(template, kit, section, corner), figures)
+                             decks.runner(template, kit, section, corner.temp, corner.vdd), figures)
     rows = []
     for key, cells in used.items():
         device = placed[key]

@@ -1,15 +1,6 @@
 """Second simulation of the nominal I_read and leakage: the bit cell alone in a DC sweep."""
 
-from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-from spicelib import RawRead
-
-from idras import corners, decks, kit as kitmod, runs, tables
-from idras.report import REPORT
+from idras import corners, decks, kit as kitmod, report, runs, tables
 
 FIGURES = ["sweep_read0_ua", "sweep_read1_ua", "sweep_leak_pa", "opposite_read0_ua", "opposite_read1_ua"]
 NOMINAL_TOLERANCE = 0.01
@@ -19,11 +10,7 @@ STUDY = "iread_sweep"
 
 
 def run(corner: corners.Corner, kit: kitmod.Kit) -> dict[str, float]:
-    template = decks.template("iread_sweep.sp")
-
-    def deck(sample: int, seed: int) -> str:
-        return decks.render(template, kit, corner.process, seed, corner.temp, {"vdd": corner.vdd})
-
+    deck = decks.runner(decks.template("iread_sweep.sp"), kit, corner.process, corner.temp, corner.vdd)
     return runs.run_study(STUDY, corner.name, 1, deck, FIGURES)[0]
 
 
@@ -53,31 +40,12 @@ def compare(table, sweep: dict[str, float]) -> list[str]:
     return misses
 
 
-def plot(corner: corners.Corner, raw: Path) -> Path:
-    """I-V curves of the sweep, read from its raw file."""
-    data = RawRead(str(raw))
-    voltage = data.get_trace(data.get_trace_names()[0]).get_wave()
-    figure, axis = plt.subplots(figsize=(6, 4))
-    for trace, label in (("i(vsense0)", "read 0 (bl0, Q low)"), ("i(vsense1)", "read 1 (br0, Q high)")):
-        axis.plot(voltage, data.get_trace(trace).get_wave() * 1e6, label=label)
-    axis.set_xlabel("bitline voltage (V)")
-    axis.set_ylabel("I_read (uA)")
-    axis.set_title(f"Bit cell alone, nominal models, {corner.name}")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    REPORT.mkdir(exist_ok=True)
-    target = REPORT / f"iread_sweep_{corner.name}.png"
-    figure.savefig(target, dpi=100, bbox_inches="tight")
-    plt.close(figure)
-    return target
-
-
 def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
     corner = corners.parse(corner_name)
     kit = kitmod.open_kit()
     kitmod.prepare_all(kit)
     table = tables.read(tables.path(corner.name, "bitcell"))
     sweep = run(corner, kit)
-    plotted = plot(corner, runs.run_folder(STUDY, corner.name, 0) / "sweep.raw")
+    plotted = report.sweep_curves(corner.name, runs.run_folder(STUDY, corner.name, 0) / "sweep.raw")
     print(f"wrote {plotted.relative_to(kitmod.ROOT)}")
     return sweep, compare(table, sweep)

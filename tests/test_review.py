@@ -8,8 +8,7 @@ from idras import decks, runs
 
 
 def nominal(kit, deck, temp, figure):
-    template = decks.template(deck)
-    render = lambda sample, seed: decks.render(template, kit, "tt", seed, temp, {"vdd": 1.8})
+    render = decks.runner(decks.template(deck), kit, "tt", temp, 1.8)
     return runs.run_study(f"review_{deck[:-3]}", f"t{temp}", 1, render, [figure])[0][figure]
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from idras import corners, kit, runs, studies, sweep, tables
+from idras import corners, decks, kit, runs, studies, sweep, tables
 
 VDD = 1.8
 GMIN = 1e-18
@@ -118,10 +118,9 @@ def mismatch_slope(kit_root, model, parameter):
 
 def test_inventory_spread_against_hand_calculation(sky130, prepared):
     # sigma_Id / Id = sqrt((gm/Id sigma_vth0)^2 + (sigma_tox / tox)^2), each slope / sqrt(W L)
-    from idras import decks
     model, width, length = "sky130_fd_pr__special_nfet_latch", 0.21, 0.15
     case = kit.ROOT / "tests" / "cases" / "latch_gm.sp"
-    render = lambda sample, seed: decks.render(case, sky130, "tt", seed, 27, {"vdd": 1.8})
+    render = decks.runner(case, sky130, "tt", 27, 1.8)
     values = runs.run_study("hand_gm", "tt", 1, render, ["id_low_ua", "id_high_ua", "id_ua"])[0]
     gm_over_id = (values["id_high_ua"] - values["id_low_ua"]) / 0.02 / values["id_ua"]
     area = (width * length) ** 0.5
