@@ -23,6 +23,10 @@ characterise: cells
 	$(PYTHON) -m idras characterise device --corner $(CORNER) --samples $(SAMPLES)
 	$(PYTHON) -m idras characterise inventory --corner $(CORNER) --samples $(INVENTORY_SAMPLES)
 	$(PYTHON) -m idras sweep --corner $(CORNER)
+	$(PYTHON) -m idras characterise keff --corner $(CORNER)
+	$(PYTHON) -m idras check keff --corner $(CORNER)
+	$(PYTHON) -m idras characterise threshold --corner $(CORNER) --samples $(SAMPLES)
+	$(PYTHON) -m idras check threshold --corner $(CORNER)
 	$(PYTHON) -m idras spec --corner $(CORNER)
 	$(PYTHON) -m idras report --corner $(CORNER)
 

@@ -2,9 +2,10 @@ Design review
 =============
 
 IDRAS was reviewed before design work by reviewers who saw only the specification and the plan.
-Each finding below keeps its ID from the review of the first plan (R1 to R10) or its number from
-the second review (S1 to S5). The last column names the test or run that covers the fix, or the
-part of the design that will build it while it stands in ``signoff/pending``.
+Each finding below keeps its ID from the review of the first plan (R1 to R10), the second review
+(S1 to S5) or the review of the threshold and slope measurement (T1 to T4). The last column names
+the test or run that covers the fix, or the part of the design that will build it while it stands
+in ``signoff/pending``.
 
 First review
 ------------
@@ -26,16 +27,21 @@ First review
      - Work in the bitline frame: V_SAin is the bitline differential at sense enable 50%, K the
        bitline slope, and each amplifier has thresholds T0 and T1 measured through precharge, mux
        and amplifier, primed by a read of the opposite data.
-     - Threshold study, not built (``idras:threshold``). Its cells are listed in
-       ``signoff/idras-tables.toml`` with the ``threshold`` bench, whose rows
-       ``threshold_read0_right`` and ``threshold_read1_right`` are pending.
+     - ``decks/readpath.sp`` and ``decks/threshold_tran.sp`` prime every measured read with a
+       read of the opposite data. ``test_read_against_primed_amplifier_fails_with_a_large_differential``
+       shows both reads wrong with more than 0.5 V of bitline differential. The threshold study
+       measured T0 and T1 on 200 amplifiers, signoff's rows ``threshold_read0_right`` to
+       ``threshold_read1_wrong_short`` hold every sample's range, and ``idras check threshold``
+       holds the nominal amplifier's boundary to the read path's within 2% (0.3% and 0.1%).
    * - R2
      - An isolated amplifier flips at +75 to +157 mV, so a read 0 fails at most 0.37% at a window
        shared with the read 1, and the 10 to 50% failure row cannot pass.
      - breaks a requirement
      - Each read has its own test window near 30% predicted failure. A read that still shows 0%
        is a listed miss with its Clopper-Pearson interval.
-     - Read-path Monte Carlo, not built (``idras:readpath``).
+     - Each read has its own enable window in ``decks/readpath.sp`` (``window0``, ``window1``),
+       and the threshold study fits T0 and T1 apart. The direct Monte Carlo that sets each
+       read's test window is not built (``idras:readpath``).
    * - R3
      - Counting dies cannot resolve a 0.999 or 0.9999 target with 1,000 dies, and keeping draws
        for common random numbers needs 8 to 17 GB.
@@ -71,7 +77,9 @@ First review
      - breaks a requirement
      - Use the instance multiplier ``m``, and hold a lumped column's bitline slope to a full
        column's within 2%.
-     - Slope study, not built (``idras:slope``). No deck of this issue lumps devices.
+     - ``test_lumped_column_slope_equals_full_column`` writes out every cell of the ``m = 126``
+       and ``m = 62`` instances of ``decks/readpath.sp`` and holds K0 and K1 within 2%. They
+       agreed to six digits, because the lumped cells are nominal.
    * - R7
      - CI did not fit 60 minutes on 2 cores, with the read-path Monte Carlo run twice and 6 MB of
        raw file per sample.
@@ -161,3 +169,62 @@ Second review
      - Make m an input with a non-zero default counted from the macro netlist, set n = m + t/t_d
        at every step, and print n and m with the window.
      - Not built (``idras:review:window-chain``).
+
+Review of the threshold and slope measurement
+---------------------------------------------
+
+The plan measured T0 and T1 with ideal voltage ramps on the bitlines. The first runs showed
+that the primed amplifier pulls the falling bitline back through the mux, which stalls it near
+0.9 V, so an ideal source would hide the effect that sets the boundary. The thresholds are
+therefore measured with the bit cells held nominal on the real column, and T is the slope times
+the boundary time. That change was reviewed in the same way, with the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A boundary that scales as 1/I_read through the origin is wrong for weaker cells. The read
+       0 boundary of a cell of strength k measured 715.5, 543.3, 447.5 and 414.0 ps at k = 0.5,
+       0.7, 0.9 and 1, which fits 112.5 ps + 301.5 ps / k, while the frame predicted 459.5 ps at
+       k = 0.9. A 0.999 window came out 12% long.
+     - breaks a requirement
+     - Take V_SAin = K (t - t0), with t0 from the nominal read path's boundaries at k = 1 and
+       k = 0.7, T = K (t - t0), and a check at k = 0.5.
+     - The slope study measured t0 = 112.3 and 115.6 ps. ``idras check keff`` predicted the
+       k = 0.5 boundaries within 0.1% and 0.5% of a search. ``test_offset_by_hand`` and
+       ``test_tail_check_just_past_its_tolerance_and_swapped``.
+   * - T2
+     - The 50 ps ideal sense enable is far from the real one. A buf_4 driving the enables of 32
+       amplifiers rises in 647 ps (10% to 90%) and moves the read 0 boundary from 414 to 666 ps.
+     - blocks the mission
+     - Drive both enables through the timer's buffers with their real loads, in the threshold
+       deck and the read path alike.
+     - Not built: the brief of this step allows ideal enables. A run with buf_4 on both enables
+       showed that the wordline enable, loaded by 128 NAND inputs, rises in 1.05 ns, so the
+       bitlines float about 1 ns after precharge and the reference bitline droops 0.26 V into
+       the primed latch. The read 0 boundary became 679 ps, and a read 1 read right when sense
+       enable met wordline 50%. The control timing must come from the macro's own control logic
+       with the timer (``idras:review:enable-edges``).
+   * - T3
+     - The boundary is counted from wordline 50%, but the timer's t = (n - m) t_d runs between
+       the enables. The wordline driver adds 174 and 176 ps, 42% of the read 0 boundary.
+     - blocks the mission
+     - Add the wordline driver's delay and spread to the timer's t, or count the boundary from
+       the wordline enable.
+     - Not built (``idras:review:window-frame``). The threshold deck prints the driver's delay
+       of each sample (``delay0_ps``, ``delay1_ps``).
+   * - T4
+     - K0 and K1 differ by 1.5%, so a swap of the two passes the hand check, and the deck built T
+       with its own sample's slope.
+     - minor
+     - Store each sample's boundary time and apply the nominal K in the study. Compare the
+       boundary times read by read, which differ by 9%.
+     - The deck prints the boundary time, and ``threshold.compare`` holds it per read within 2%
+       (``test_second_simulation_just_past_its_tolerance_and_a_swap``). A consistent swap of K0
+       and K1 in the slope table is still not caught, and moves T by 1.5%.

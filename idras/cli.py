@@ -3,10 +3,19 @@
 import argparse
 import sys
 
-from idras import corners, decks, fits, kit, report, runs, spec, studies, sweep, tables
+from idras import corners, decks, fits, keff, kit, report, runs, spec, studies, sweep, tables, threshold
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError)
-PENDING_STUDIES = ("offset", "keff", "timer", "readpath", "macro")
+PENDING_STUDIES = ("timer", "readpath", "macro")
+CHECKS = {"keff": keff.check, "threshold": threshold.check}
+
+
+def report_check(values: dict, misses: list[str]) -> int:
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for miss in misses:
+        print(f"miss: {miss}")
+    return 1 if misses else 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -14,9 +23,12 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="prepare the cells in build/cells")
     characterise = commands.add_parser("characterise", help="run one study and write its table")
-    characterise.add_argument("study", choices=("device", "inventory") + PENDING_STUDIES)
+    characterise.add_argument("study", choices=("device", "inventory", "keff", "threshold") + PENDING_STUDIES)
     characterise.add_argument("--corner", default=corners.DEFAULT.name)
     characterise.add_argument("--samples", type=int)
+    check = commands.add_parser("check", help="compare a table with a hand calculation or a second simulation")
+    check.add_argument("study", choices=tuple(CHECKS))
+    check.add_argument("--corner", default=corners.DEFAULT.name)
     for name, text in (("sweep", "compare the nominal I_read with a DC sweep of the cell alone"),
                        ("spec", "write signoff rows from the tables"),
                        ("report", "write the short report")):
@@ -34,15 +46,16 @@ def main(argv: list[str] | None = None) -> int:
                 return 2
             if arguments.study == "device":
                 studies.device(arguments.corner, arguments.samples or 200)
-            else:
+            elif arguments.study == "inventory":
                 studies.inventory(arguments.corner, arguments.samples or 100)
+            elif arguments.study == "keff":
+                keff.study(arguments.corner)
+            else:
+                threshold.study(arguments.corner, arguments.samples or 200)
+        elif arguments.command == "check":
+            return report_check(*CHECKS[arguments.study](arguments.corner))
         elif arguments.command == "sweep":
-            values, misses = sweep.check(arguments.corner)
-            for name, value in values.items():
-                print(f"{name} = {value:.6g}")
-            for miss in misses:
-                print(f"miss: {miss}")
-            return 1 if misses else 0
+            return report_check(*sweep.check(arguments.corner))
         elif arguments.command == "spec":
             spec.write(arguments.corner)
         elif arguments.command == "report":

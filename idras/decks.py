@@ -37,10 +37,10 @@ def option(path: Path, key: str) -> float:
     raise DeckError(f"{path.name} sets no .option {key}")
 
 
-def runner(path: Path, kit: kitmod.Kit, section: str, temp: float, vdd: float):
+def runner(path: Path, kit: kitmod.Kit, section: str, temp: float, vdd: float, params: dict | None = None):
     """A deck function for run_study: one sample's text from its seed."""
     def deck(sample: int, seed: int) -> str:
-        return render(path, kit, section, seed, temp, {"vdd": vdd})
+        return render(path, kit, section, seed, temp, {"vdd": vdd, **(params or {})})
     return deck
 
 

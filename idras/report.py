@@ -24,13 +24,17 @@ def _inventory(corner: str) -> pd.DataFrame:
     return pd.read_csv(source, comment="#")
 
 
+def _provenance(corner: str, name: str) -> str:
+    return tables.path(corner, name).read_text().splitlines()[0][2:].replace("made by: ", "made by ")
+
+
 def write(corner_name: str = corners.DEFAULT.name) -> Path:
     corner = corners.parse(corner_name)
     table = tables.read(tables.path(corner.name, "bitcell"))
     inventory = _inventory(corner.name)
-    provenance = tables.path(corner.name, "bitcell").read_text().splitlines()[0][2:]
-    lines = [f"# Bit cell statistics at {corner.name}", "",
-             f"The table below was {provenance.replace('made by: ', 'made by ')}.", "",
+    lines = [f"# Read-path statistics at {corner.name}", "",
+             "## Bit cell", "",
+             f"The table below was {_provenance(corner.name, 'bitcell')}.", "",
              "| quantity | unit | samples | mean | sigma/mu | Shapiro-Wilk p | nominal |",
              "|---|---|---|---|---|---|---|"]
     for quantity in ["iread0", "iread1", "iread0_dual", "iread1_dual", "leak"]:
@@ -56,12 +60,53 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
         lines.append("The devices marked 'no mismatch statistics' carry no spread in the kit's models, "
                      "and IDRAS gives them no sigma.")
         lines.append("")
+    lines += _sensing(corner.name)
     REPORT.mkdir(exist_ok=True)
-    target = REPORT / f"bitcell_{corner.name}.md"
+    target = REPORT / f"{corner.name}.md"
     target.write_text("\n".join(lines))
     print("\n".join(lines))
     print(f"wrote {target.relative_to(ROOT)}", flush=True)
     return target
+
+
+def _sensing(corner: str) -> list[str]:
+    """Sections on the bitline slopes and the sense amplifier thresholds."""
+    from idras import keff, threshold
+
+    slopes = keff.read(tables.path(corner, "slope"))
+    thresholds = threshold.read(tables.path(corner, "threshold"))
+    lines = ["## Bitline slopes", "",
+             f"The slopes were {_provenance(corner, 'slope')}.", "",
+             "| quantity | port 1 | K (V/ns) | sigma_K (V/ns) | sigma/mu from | boundary (ps) | offset t0 (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for quantity, entry in slopes.iterrows():
+        state = "reads the same row" if entry["state"] == "dual" else "idle"
+        lines.append(f"| {quantity} | {state} | {entry['mean']:.4g} | {entry['sigma']:.4g} | {entry['source']} | "
+                     f"{entry['boundary_ps']:.4g} | {entry['offset_ps']:.4g} |")
+    lines += ["", "K is the slope of the bitline differential between its 10% and 30% of VDD crossings, and sigma_K "
+              "is K times sigma/mu of the matching I_read. The boundary is the time from wordline 50% to sense "
+              "enable 50% at which the nominal read path, primed against the data, starts reading right. A cell "
+              "of strength k reads right from t0 + (boundary - t0) / k, where t0 comes from the boundaries at "
+              "k = 1 and k = 0.7, so the yield engine takes V_SAin = K (t - t0).", "",
+              "## Sense amplifier thresholds", "",
+              f"The thresholds were {_provenance(corner, 'threshold')}.", "",
+              "| quantity | samples | mean (mV) | sigma (mV) | nominal (mV) | boundary mean (ps) | boundary sigma (ps) | "
+              "Shapiro-Wilk p | Anderson-Darling p | KS distance |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for quantity, entry in thresholds.iterrows():
+        lines.append(f"| {quantity} | {int(entry['samples'])} | {entry['mean']:.1f} | {entry['sigma']:.1f} | "
+                     f"{entry['nominal']:.1f} | {entry['window_mean_ps']:.1f} | {entry['window_sigma_ps']:.2f} | "
+                     f"{entry['shapiro_p']:.3g} | {entry['anderson_p']:.3g} | {entry['ks_distance']:.3f} |")
+    correlation = thresholds.loc["threshold0", "correlation"]
+    lines += ["", f"T0 and T1 are fitted as a bivariate normal with a correlation of {correlation:+.3f}. Each is "
+              "K (t - t0) at the amplifier's own boundary t, found with the bit cells held nominal, so that the "
+              "cell's spread enters only through K. They lie far above an isolated amplifier's offset, because "
+              "the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V "
+              "while the cell overpowers the latch. They are differentials of the linear frame, not voltages that "
+              "the bitline reaches. A p-value below 0.05 means that the normal fit is not supported in the tails. "
+              "The plot is "
+              f"`report/threshold_cdf_{corner}.png`.", ""]
+    return lines
 
 
 def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, dict]) -> Path:
@@ -107,5 +152,30 @@ def sweep_curves(corner: str, raw: Path) -> Path:
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"iread_sweep_{corner}.png"
     figure.savefig(target, dpi=100, bbox_inches="tight")
+    plt.close(figure)
+    return target
+
+
+def threshold_cdf(corner: str, samples: dict, fitted: tuple) -> Path:
+    """Empirical CDF of T0 and T1 against the fitted normals."""
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
+    for axis, read, fit in zip(axes, ("0", "1"), fitted[:2]):
+        values = np.sort(np.asarray(samples[read]))
+        empirical = np.arange(1, values.size + 1) / values.size
+        grid = np.linspace(values.min(), values.max(), 200)
+        axis.step(values, empirical, where="post", label=f"{values.size} samples")
+        axis.plot(grid, stats.norm.cdf(grid, fit["mean"], fit["sigma"]),
+                  label=f"normal, mean {fit['mean']:.0f} mV, sigma {fit['sigma']:.1f} mV")
+        axis.set_xlabel(f"T{read} (mV, as K (t - t0))")
+        axis.set_title(f"T{read}: Shapiro-Wilk p {fit['shapiro_p']:.2f}, Anderson-Darling p {fit['anderson_p']:.2f}",
+                       fontsize=8)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, loc="lower right")
+    axes[0].set_ylabel("cumulative probability")
+    figure.suptitle(f"Sense amplifier thresholds at {corner}, primed against the data "
+                    f"(correlation {fitted[2]:+.2f})", fontsize=10)
+    REPORT.mkdir(exist_ok=True)
+    target = REPORT / f"threshold_cdf_{corner}.png"
+    figure.savefig(target, dpi=90, bbox_inches="tight")
     plt.close(figure)
     return target

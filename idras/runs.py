@@ -32,8 +32,12 @@ def seed_for(study: str, corner: str, sample: int) -> int:
     return base * SAMPLE_LIMIT + sample + 1
 
 
-def parse_log(text: str, figures: list[str], folder: Path) -> dict[str, float]:
-    """Figures printed as 'name = value'; any error line, missing or garbled figure fails."""
+def parse_log(text: str, figures: list[str], folder: Path, verdicts: dict[str, str] | None = None) -> dict[str, float]:
+    """Figures printed as 'name = value'; any error line, missing or garbled figure fails.
+
+    A verdict is a 0/1 figure that the deck prints in place of a result it could not reach; a 0
+    fails the run with the verdict's message.
+    """
     values: dict[str, float] = {}
     for line in text.splitlines():
         if FAILURE.search(line):
@@ -47,13 +51,16 @@ def parse_log(text: str, figures: list[str], folder: Path) -> dict[str, float]:
             if not math.isfinite(value):
                 raise StudyError(f"garbled value '{line.strip()}' in {folder}")
             values[match.group(1)] = value
+    for name, message in (verdicts or {}).items():
+        if values.get(name) == 0:
+            raise StudyError(f"{message} ({name} = 0) in {folder}")
     missing = [name for name in figures if name not in values]
     if missing:
         raise StudyError(f"no figure {', '.join(missing)} in {folder}")
     return values
 
 
-def run_deck(folder: Path, text: str, figures: list[str]) -> dict[str, float]:
+def run_deck(folder: Path, text: str, figures: list[str], verdicts: dict[str, str] | None = None) -> dict[str, float]:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -65,7 +72,7 @@ def run_deck(folder: Path, text: str, figures: list[str]) -> dict[str, float]:
     output = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
-    return parse_log(output, figures, folder)
+    return parse_log(output, figures, folder, verdicts)
 
 
 def workers() -> int:
@@ -78,7 +85,7 @@ def run_folder(study: str, corner: str, sample: int, base: Path = RUNS) -> Path:
 
 
 def run_study(study: str, corner: str, samples: int, deck: Callable[[int, int], str],
-              figures: list[str], base: Path = RUNS) -> list[dict[str, float]]:
+              figures: list[str], base: Path = RUNS, verdicts: dict[str, str] | None = None) -> list[dict[str, float]]:
     """Run every sample of a study; the first failed run stops it and names its folder."""
     if samples < 1:
         raise StudyError(f"{study}: a study needs at least one sample, not {samples}")
@@ -88,7 +95,7 @@ def run_study(study: str, corner: str, samples: int, deck: Callable[[int, int], 
 
     def one(sample: int) -> dict[str, float]:
         seed = seed_for(study, corner, sample)
-        values = run_deck(run_folder(study, corner, sample, base), deck(sample, seed), figures)
+        values = run_deck(run_folder(study, corner, sample, base), deck(sample, seed), figures, verdicts)
         with lock:
             done[0] += 1
             if done[0] % step == 0 or done[0] == samples:

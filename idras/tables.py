@@ -12,6 +12,7 @@ MODELS = ROOT / "models"
 COLUMNS = ["quantity", "unit", "distribution", "samples", "mean", "sigma", "sigma_over_mu",
            "se_sigma_over_mu", "ln_mu", "ln_sigma", "normality_p", "nominal"]
 NUMERIC = COLUMNS[3:]
+TEXT = ("quantity", "unit", "distribution", "state", "source")
 
 
 class TableError(Exception):
@@ -32,8 +33,8 @@ def write(target: Path, provenance: str, rows: list[dict], columns: list[str] = 
     temporary.replace(target)
 
 
-def read(source: Path) -> pd.DataFrame:
-    """A table indexed by quantity; a missing file, provenance line, column or number fails."""
+def read_frame(source: Path, columns: list[str], required: list[str]) -> pd.DataFrame:
+    """A table indexed by quantity; a missing file, provenance line, column, number or required value fails."""
     if not source.is_file():
         raise TableError(f"missing table {source}")
     text = source.read_text()
@@ -41,22 +42,32 @@ def read(source: Path) -> pd.DataFrame:
     if not first.startswith("# ") or "samples" not in first:
         raise TableError(f"{source}: first line must name the command, seeds and sample count")
     try:
-        frame = pd.read_csv(io.StringIO(body), dtype={"quantity": str, "unit": str, "distribution": str})
+        frame = pd.read_csv(io.StringIO(body), dtype={name: str for name in TEXT if name in columns})
     except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
         raise TableError(f"{source}: {error}") from None
-    if list(frame.columns) != COLUMNS:
-        raise TableError(f"{source}: columns {list(frame.columns)} are not {COLUMNS}")
-    for column in NUMERIC:
+    if list(frame.columns) != columns:
+        raise TableError(f"{source}: columns {list(frame.columns)} are not {columns}")
+    for column in columns:
+        if column in TEXT:
+            continue
         converted = pd.to_numeric(frame[column], errors="coerce")
         bad = converted.isna() & frame[column].notna()
         if bad.any():
             raise TableError(f"{source}: garbled {column} of {frame.loc[bad, 'quantity'].tolist()}")
         frame[column] = converted
-    fitted = frame["distribution"].isin(["normal", "lognormal"])
-    for column, rows in [("samples", frame), ("mean", frame), ("sigma", frame[fitted]),
-                         ("sigma_over_mu", frame[fitted])]:
-        if not all(math.isfinite(v) for v in rows[column]):
+    for column in required:
+        if not all(math.isfinite(v) for v in frame[column]):
             raise TableError(f"{source}: {column} is missing for a quantity")
-    if frame["quantity"].duplicated().any():
-        raise TableError(f"{source}: a quantity appears twice")
+    if frame["quantity"].isna().any() or frame["quantity"].duplicated().any():
+        raise TableError(f"{source}: a quantity is missing or appears twice")
     return frame.set_index("quantity")
+
+
+def read(source: Path) -> pd.DataFrame:
+    """The bit cell table: every row has samples and a mean, every fitted row a sigma and sigma/mu."""
+    frame = read_frame(source, COLUMNS, ["samples", "mean"])
+    fitted = frame[frame["distribution"].isin(["normal", "lognormal"])]
+    for column in ("sigma", "sigma_over_mu"):
+        if not all(math.isfinite(v) for v in fitted[column]):
+            raise TableError(f"{source}: {column} is missing for a quantity")
+    return frame

@@ -17,3 +17,14 @@ def test_corner_names_round_trip():
     for name in ("tt_1v80_27C", "ss_1v60_125C", "ff_1v95_n55C"):
         assert corners.parse(name).name == name
     assert corners.parse("ff_1v95_n55C").temp == -55
+
+
+def test_check_with_unknown_corner_is_named(capsys):
+    assert cli.main(["check", "threshold", "--corner", "warm_corner"]) == 1
+    assert "warm_corner" in capsys.readouterr().err
+
+
+def test_check_prints_figures_and_misses(capsys):
+    assert cli.report_check({"error0": 0.01}, []) == 0
+    assert cli.report_check({"error0": 0.5}, ["read 0: off by half"]) == 1
+    assert "miss: read 0: off by half" in capsys.readouterr().out

@@ -71,3 +71,21 @@ def test_seed_sets_the_mismatch_draw(sky130, prepared, tmp_path):
 def test_zero_samples_fails(tmp_path):
     with pytest.raises(runs.StudyError, match="at least one sample"):
         runs.run_study("none", "corner", 0, one_deck(""), ["x"], base=tmp_path)
+
+
+VERDICTS = {"read0_right": "the read 0 never reads right"}
+
+
+def test_verdict_of_zero_fails_with_its_message(tmp_path):
+    with pytest.raises(runs.StudyError, match=r"never reads right \(read0_right = 0\) in "):
+        runs.parse_log("read0_right = 0\n", ["read0_right", "window0_ps"], tmp_path, VERDICTS)
+
+
+def test_verdict_of_one_leaves_the_figures_to_be_read(tmp_path):
+    values = runs.parse_log("read0_right = 1\nwindow0_ps = 412.6\n", ["read0_right", "window0_ps"], tmp_path, VERDICTS)
+    assert values == {"read0_right": 1.0, "window0_ps": 412.6}
+
+
+def test_missing_verdict_is_a_missing_figure(tmp_path):
+    with pytest.raises(runs.StudyError, match="no figure read0_right"):
+        runs.parse_log("window0_ps = 412.6\n", ["read0_right", "window0_ps"], tmp_path, VERDICTS)

@@ -33,31 +33,76 @@ def test_half_width_by_hand():
     assert spec.half_width(3.8, 200, 200, 2.80703) == pytest.approx(1.06667, rel=1e-4)
 
 
+def thresholds():
+    return pd.DataFrame([{"quantity": f"threshold{read}", "samples": 200, "window_mean_ps": mean,
+                          "window_sigma_ps": sigma} for read, mean, sigma in (("0", 414.3, 15.7), ("1", 452.3, 14.1))]
+                        ).set_index("quantity")
+
+
+def slopes(first=5.02, second=5.10):
+    return pd.DataFrame([{"quantity": "slope0", "mean": first}, {"quantity": "slope1", "mean": second}]
+                        ).set_index("quantity")
+
+
+def made():
+    return spec.rows(table(), thresholds(), slopes(), 200)
+
+
 def test_rows_bound_each_mean_and_sigma_over_mu():
-    made = spec.rows(table(), 200)
-    assert len(made) == 10
-    z = spec.family_z(10)
-    row = next(r for r in made if r["name"] == "iread0_mean")
+    rows, z = made()
+    assert len(rows) == 16
+    assert z == pytest.approx(spec.family_z(14))
+    row = next(r for r in rows if r["name"] == "iread0_mean")
     width = z * 71.2 * 0.053 * math.sqrt(2 / 200)
     assert (row["min"], row["max"]) == pytest.approx((71.2 - width, 71.2 + width))
     assert row["figure"] == "iread.iread0_ua"
-    leak = next(r for r in made if r["name"] == "leak_ln_sigma")
+    leak = next(r for r in rows if r["name"] == "leak_ln_sigma")
     width = z * 0.726 / math.sqrt(2) * math.sqrt(2 / 200)
     assert leak["figure"] == "leak.ln_leak" and leak["statistic"] == "sigma"
     assert (leak["min"], leak["max"]) == pytest.approx((0.726 - width, 0.726 + width))
 
 
-@pytest.mark.parametrize("name", ["iread0_mean", "iread1_sigma_over_mu", "leak_ln_mean", "leak_ln_sigma"])
+def test_threshold_rows_bound_the_window_by_hand():
+    # z = 2.9137 for 14 rows: mean half width 2.9137 * 15.7 ps * 0.1 = 4.5745 ps,
+    # sigma half width 2.9137 * 14.1 ps / sqrt(2) * 0.1 = 2.9050 ps
+    rows, z = made()
+    assert z == pytest.approx(2.9137, abs=1e-4)
+    mean = next(r for r in rows if r["name"] == "threshold0_window_mean")
+    assert mean["figure"] == "threshold.window0_ps" and mean["statistic"] == "mean"
+    assert (mean["min"], mean["max"]) == pytest.approx((414.3 - 4.5745, 414.3 + 4.5745), abs=1e-3)
+    sigma = next(r for r in rows if r["name"] == "threshold1_window_sigma")
+    assert (sigma["min"], sigma["max"]) == pytest.approx((14.1 - 2.9050, 14.1 + 2.9050), abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(5.02, 5.10), (5.10, 5.02)])
+def test_slope_rows_hold_each_read_within_one_percent_in_both_orders(first, second):
+    rows = {r["name"]: r for r in spec.slope_rows(slopes(first, second))}
+    assert rows["slope0_nominal"]["figure"] == "keff.slope0_v_per_ns"
+    assert (rows["slope0_nominal"]["min"], rows["slope0_nominal"]["max"]) == pytest.approx((first * 0.99, first * 1.01))
+    assert (rows["slope1_nominal"]["min"], rows["slope1_nominal"]["max"]) == pytest.approx((second * 0.99, second * 1.01))
+    assert rows["slope1_nominal"]["samples"] is None
+
+
+@pytest.mark.parametrize("name", ["iread0_mean", "iread1_sigma_over_mu", "leak_ln_mean", "leak_ln_sigma",
+                                  "threshold0_window_mean", "threshold1_window_sigma", "slope0_nominal"])
 def test_table_off_by_just_past_the_bound_fails(name):
     # a figure 0.99 of the half width away passes, 1.01 away fails, on both sides
-    row = next(r for r in spec.rows(table(), 200) if r["name"] == name)
+    row = next(r for r in made()[0] if r["name"] == name)
     centre, width = (row["min"] + row["max"]) / 2, (row["max"] - row["min"]) / 2
     for sign in (1, -1):
         assert row["min"] <= centre + sign * 0.99 * width <= row["max"]
         assert not row["min"] <= centre + sign * 1.01 * width <= row["max"]
 
 
-TRIALS, SAMPLES, ROWS = 20000, 200, 10
+def test_rendered_rows_carry_samples_only_where_statistical():
+    rows, z = made()
+    blocks = spec.render("tt_1v80_27C", rows, z).split("[[spec]]")[1:]
+    assert len(blocks) == 16
+    assert sum("samples = 200" in block for block in blocks) == 14
+    assert all("statistic" not in block for block in blocks if "slope" in block)
+
+
+TRIALS, SAMPLES, ROWS = 20000, 200, 14
 DESIGNED = 0.05 / ROWS
 
 
@@ -104,18 +149,18 @@ def test_correct_lognormal_rows_pass_at_the_family_rate():
 
 def test_table_missing_a_quantity_fails():
     with pytest.raises(tables.TableError, match="leak"):
-        spec.rows(table().drop(index="leak"), 200)
+        spec.rows(table().drop(index="leak"), thresholds(), slopes(), 200)
 
 
 def test_lognormal_without_fit_fails():
     broken = table()
     broken.loc["leak", "ln_sigma"] = float("nan")
     with pytest.raises(tables.TableError, match="lognormal"):
-        spec.rows(broken, 200)
+        spec.rows(broken, thresholds(), slopes(), 200)
 
 
 def test_table_without_standard_error_fails():
     broken = table()
     broken.loc["iread1", "se_sigma_over_mu"] = float("nan")
     with pytest.raises(tables.TableError, match="standard error"):
-        spec.rows(broken, 200)
+        spec.rows(broken, thresholds(), slopes(), 200)

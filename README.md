@@ -4,8 +4,9 @@ IDRAS (Independent Distributions for Read Access Statistics) sets the sensing wi
 for a required read yield without stacking worst cases. It characterises the read path of the
 smallest installed sky130 SRAM macro, `sram_1rw1r_32_256_8_sky130`, with ngspice Monte Carlo, and
 applies the statistical method of *A Methodology for Statistical Estimation of Read Access Yield
-in SRAMs* (Sections 2 and 3). This release holds the first input of that method: the bit cell's
-read current and leakage at tt, 1.8 V, 27 C, with the kit's local mismatch switched on.
+in SRAMs* (Sections 2 and 3). This release holds three of the method's inputs at tt, 1.8 V, 27 C,
+with the kit's local mismatch switched on: the bit cell's read current and leakage, the bitline
+slopes K0 and K1, and each sense amplifier's thresholds T0 and T1 at the bitlines.
 
 ## Set-up
 
@@ -14,7 +15,7 @@ You need the machine's own tools on PATH: ngspice 45, the sky130A kit under `$PD
 Everything else is installed by the two commands below, into a virtual environment in `.venv`.
 
 ```
-make run     # installs, characterises the bit cell at tt_1v80_27C and prints its table
+make run     # installs, characterises the read path's inputs at tt_1v80_27C and prints the report
 make test    # installs, characterises, runs the tests and signoff
 ```
 
@@ -35,13 +36,18 @@ kit's model files into each run deck.
 | `idras characterise device [--corner C] [--samples N]` | I_read and leakage Monte Carlo, writes `models/C/bitcell.csv` |
 | `idras characterise inventory [--corner C] [--samples N]` | the spread of every device size in the cells, writes `models/C/inventory.csv` |
 | `idras sweep [--corner C]` | compares the table's nominal I_read with a DC sweep of the cell alone |
-| `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the table |
-| `idras report [--corner C]` | writes and prints `report/bitcell_C.md` |
+| `idras characterise keff [--corner C]` | K0 and K1 from one nominal read path per port state, and the frame's offset t0, writes `models/C/slope.csv` |
+| `idras check keff [--corner C]` | compares K with I_read over the bitline capacitance, and the frame with a weak cell's boundary |
+| `idras characterise threshold [--corner C] [--samples N]` | T0 and T1 of each sense amplifier sample, writes `models/C/threshold.csv` and the CDF plot |
+| `idras check threshold [--corner C]` | compares the nominal amplifier's boundary with the read path's own |
+| `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the tables |
+| `idras report [--corner C]` | writes and prints `report/C.md` |
 
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
 is written as `tt_1v80_27C`. A bad corner, a missing kit file or subckt, a failed ngspice run, a
-missing or garbled figure, a flipped cell or a leakage below 10 gmin VDD stops the command with a
-message that names it and, for a run, its folder under `build/runs/`.
+missing or garbled figure, a flipped cell, a leakage below 10 gmin VDD, or a read that never comes
+out right inside its search range stops the command with a message that names it and, for a run,
+its folder under `build/runs/`. A check that misses prints each miss and exits with 1.
 
 ## Cells
 
@@ -77,8 +83,20 @@ and runs one deck per sample in its own folder with one ngspice thread.
 | `leak_dc.sp` | leakage of an unaccessed cell through its port 0 access device, bitline at VDD, `gmin = 1e-18` |
 | `iread_sweep.sp` | nominal I_read of the cell alone over a bitline sweep, the second simulation of the table |
 | `device_mc.sp` | the on-current of one device of each model and size in the cells |
+| `readpath.sp` | the reduced read path of port 0: a read 0 and a read 1, each primed by a read of the opposite data, with its slope, window, V_SAin and outcome |
+| `threshold_tran.sp` | one sense amplifier sample in the read path with the bit cells nominal, searched for the window at which each read starts coming out right |
+| `bitline_cap.sp` | the column's bitline capacitance from a constant current, the second simulation of the slope |
+
+The read path holds, per read, two columns of 128 bit cells through the column mux into one sense
+amplifier, with the precharge and the wordline drivers of the two accessed rows. The 126
+unaccessed cells of each column are one instance with `m = 126`, the other 62 columns on an
+accessed wordline one instance with `m = 62`. Port 1 reads the same row by default (`dual = 1`).
+The enables are ideal ramps of 50 ps in the order of the macro's control logic: a priming read
+at a 1 ns window, 1 ns of precharge, then the measured read.
 
 ## Results at tt, 1.8 V, 27 C
+
+### Bit cell
 
 These figures come from `make characterise` (200 samples of each device deck from section
 `tt_mm`, 100 of the inventory deck). Each table in `models/` names its seeds in its first line.
@@ -101,21 +119,83 @@ the latch NMOS spread from the kit's mismatch slopes and a nominal gm/Id gives 0
 inventory's 0.059. The plots are `report/bitcell_histograms_tt_1v80_27C.png` and
 `report/iread_sweep_tt_1v80_27C.png`.
 
+### Bitline slopes
+
+These figures come from `idras characterise keff` and `idras check keff` in `make characterise`.
+K is the slope of the bitline differential between its 10% and 30% of VDD crossings, from wordline
+50%, and sigma_K is K times sigma/mu of the matching I_read. The boundary is the window, from
+wordline 50% to sense enable 50%, at which the nominal read path starts reading right against
+the primed amplifier.
+
+| read | port 1 | K (V/ns) | sigma_K (V/ns) | boundary (ps) | offset t0 (ps) |
+|---|---|---|---|---|---|
+| read 0 | reads the same row | 5.023 | 0.351 | 413.9 | 112.3 |
+| read 1 | reads the same row | 5.098 | 0.308 | 452.3 | 115.6 |
+| read 0 | idle | 6.413 | 0.342 | 333.7 | 101.1 |
+| read 1 | idle | 6.406 | 0.325 | 364.1 | 104.9 |
+
+A weaker cell does not read right at a window that scales as 1/I_read from wordline 50%. The
+boundary of a cell of strength k (the measured cell as an instance with `m = k`) follows
+t0 + (boundary - t0) / k, so the yield engine takes V_SAin = K (t - t0), with t0 from the
+boundaries at k = 1 and k = 0.7. At k = 0.5 the frame predicts 715.6 and 789.0 ps against
+searched boundaries of 715.2 and 785.4 ps. The hand calculation divides the table's nominal
+I_read of 55.16 uA by the bitline capacitance of `decks/bitline_cap.sp` (10.43 and 10.30 fF) and
+gives 5.29 and 5.36 V/ns, 5.0% and 4.8% above K. It is allowed 10%, because the table's I_read is
+taken with the bitline at VDD, while a probe in the read path measured 52.5 uA over the slope's
+window. Written out cell by cell, the columns gave the same K to six digits.
+
+### Sense amplifier thresholds
+
+These figures come from `idras characterise threshold` (200 samples from `tt_mm`, seeds in the
+first line of `models/tt_1v80_27C/threshold.csv`) and `idras check threshold`. Each sample's
+boundary t is searched in one ngspice run with the bit cells held nominal, so that the cell's
+spread enters only through K, and T = K (t - t0).
+
+| quantity | mean | sigma | Shapiro-Wilk p | Anderson-Darling p | nominal |
+|---|---|---|---|---|---|
+| T0 | 1517.0 mV | 78.6 mV | 0.00076 | 0.0055 | 1508.8 mV |
+| T1 | 1716.4 mV | 71.8 mV | 0.149 | 0.38 | 1714.6 mV |
+| boundary of a read 0 | 414.3 ps | 15.65 ps | | | 412.6 ps |
+| boundary of a read 1 | 452.3 ps | 14.09 ps | | | 452.0 ps |
+
+The correlation of T0 and T1 is -0.760. T0 departs from a normal, with a heavier upper tail
+(`report/threshold_cdf_tt_1v80_27C.png`), so the normal fit is an approximation in its tail. The
+thresholds lie far above an isolated amplifier's offset (+75 to +157 mV), because the amplifier
+holds its previous result: once the falling bitline drops about a threshold voltage, the mux
+conducts and the latch pulls it back, so it stalls near 0.9 V while the cell overpowers the latch.
+T is therefore a differential of the linear frame, not a voltage that the bitline reaches. The
+search took 8 to 22 trials a read and stops when the bracket is narrower than 0.1 mV of K t. The
+nominal amplifier's boundary is 0.3% and 0.1% short of the read path's own, against an allowance
+of 2%.
+
+The enables are ideal in this release. A buf_4 driving the enables of the port's 32 amplifiers
+rises in 647 ps and moves the read 0 boundary from 414 to 666 ps, so every threshold here holds
+only for the ideal enable, and the studies must run again on the timer's drivers
+(`idras:review:enable-edges` in `signoff/pending`).
+
 ## Sign-off
 
 `signoff/idras-tables.toml` judges the statistics through `[[spec]]` rows. `idras spec` writes
-two rows for each quantity: the mean and sigma/mu of each I_read, and the mean and sigma of the
-logarithm of the leakage, where its lognormal fit is normal. Each row is bounded by
+two rows for each quantity: the mean and sigma/mu of each I_read, the mean and sigma of the
+logarithm of the leakage, where its lognormal fit is normal, and the mean and sigma of each
+read's boundary, which signoff searches afresh in every sample. Each row is bounded by
 z s sqrt(1/n_table + 1/n_signoff), where s is the spread of one sample of the statistic
 (sigma for a mean, sigma/sqrt(2) for a sigma, and sqrt(n) times cv sqrt((1 + 2 cv^2) / 2n) for
-sigma/mu), with z = 2.807 for the family of 10 rows (two-sided Bonferroni at 0.05). signoff runs
+sigma/mu), with z = 2.914 for the family of 14 rows (two-sided Bonferroni at 0.05). signoff runs
 200 fresh samples of each bench. On synthetic tables of this size a correct table fails a mean
-row at 0.0053 to 0.0056 and a sigma or sigma/mu row at 0.0066 to 0.0067 per row, against 0.005 designed,
-because the bound uses the table's own estimate of the spread (`tests/test_spec.py`). The five cells are
-`[[cell]]` entries with a bench and a reason, and rows hold each cell's stored state below VDD/2
-in every sample. The planted fault `tests/faults/bitcell_passgate_length.patch` builds each port
+row at 0.0040 to 0.0043 and a sigma or sigma/mu row at 0.0050 to 0.0053 per row, against 0.0036
+designed, because the bound uses the table's own estimate of the spread (`tests/test_spec.py`).
+Two more rows hold the nominal K0 and K1 to signoff's own run of `decks/readpath.sp` within 1%,
+which covers only numerical differences, since the run is the same deck at the same models. The
+five cells are `[[cell]]` entries with a bench and a reason. Rows hold each cell's stored state
+below VDD/2 in every sample, each amplifier sample right at the longest window and wrong when
+sense enable meets wordline 50%, and the nominal read path right at its long window with the
+accessed wordline above 0.9 VDD. The planted fault `tests/faults/bitcell_passgate_length.patch` builds each port
 0 access device as two L = 0.15 devices in series. signoff measured a mean I_read of 46.4 uA
-under it, outside both I_read rows, and the prepared-netlist test fails on it.
+under it, outside both I_read rows, and the prepared-netlist test fails on it. The planted fault
+`tests/faults/threshold_mv_as_v.patch` makes the threshold reader take the table's millivolts as
+volts, and `tests/test_threshold.py` catches it against a hand conversion. Its catch by the
+minimum window comes with the yield engine.
 
 ## CI budget
 
@@ -137,7 +217,7 @@ empty HOME, took 219 s of wall time on the same day.
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits, tables, studies, spec rows, report and command line |
+| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`), spec rows, report and command line |
 | `decks/` | the SPICE templates |
 | `models/` | the fitted tables, committed, each with the command and seeds that made it |
 | `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |

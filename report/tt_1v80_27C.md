@@ -1,0 +1,61 @@
+# Read-path statistics at tt_1v80_27C
+
+## Bit cell
+
+The table below was made by idras characterise device --corner tt_1v80_27C --samples 200; device_iread seeds 432810001 to 432810200; device_leak seeds 590310001 to 590310200; 200 samples each from tt_mm, nominal from tt; kit sky130A.
+
+| quantity | unit | samples | mean | sigma/mu | Shapiro-Wilk p | nominal |
+|---|---|---|---|---|---|---|
+| iread0 | uA | 200 | 71.22 | 0.0533 | 0.530 | 71.1 |
+| iread1 | uA | 200 | 71.17 | 0.0508 | 0.803 | 71.1 |
+| iread0_dual | uA | 200 | 55.51 | 0.0699 | 0.390 | 55.16 |
+| iread1_dual | uA | 200 | 55.23 | 0.0604 | 0.967 | 55.16 |
+| leak | pA | 200 | 0.08707 | 0.9803 | 0.021 | 0.05784 |
+
+The leakage fits a lognormal with ln mu = -2.727 and ln sigma = 0.726 (ln of pA). N mu_leak / I_read is 1.57e-07 for N = 128 cells on a bitline, so leakage is negligible on this macro at this corner.
+
+The dual rows are reads during which port 1 reads the same row, so both wordlines are high. The Shapiro-Wilk p-value tests I_read for normality, and the logarithm of the leakage.
+
+## Mismatch inventory
+
+| model | W (um) | L (um) | cells | on current (uA) | sigma/mu |
+|---|---|---|---|---|---|
+| sky130_fd_pr__special_nfet_latch | 0.21 | 0.15 | sky130_fd_bd_sram__openram_dp_cell | 90.59 | 0.0591 |
+| sky130_fd_pr__special_pfet_latch | 0.14 | 0.15 | sky130_fd_bd_sram__openram_dp_cell | 21.05 | 0.0923 |
+| sky130_fd_pr__special_pfet_latch | 0.14 | 0.08 | sky130_fd_bd_sram__openram_dp_cell | 42.07 | no mismatch statistics |
+| sky130_fd_pr__special_nfet_latch | 0.21 | 0.08 | sky130_fd_bd_sram__openram_dp_cell | 112.6 | 0.0676 |
+| sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | sense_amp | 295.7 | 0.0391 |
+| sky130_fd_pr__pfet_01v8 | 1.26 | 0.15 | sense_amp | 232.4 | 0.0163 |
+| sky130_fd_pr__pfet_01v8 | 2 | 0.15 | sense_amp | 371.4 | 0.0121 |
+| sky130_fd_pr__pfet_01v8 | 0.55 | 0.15 | precharge_0 | 100.6 | 0.0291 |
+| sky130_fd_pr__nfet_01v8 | 3 | 0.15 | single_level_column_mux | 1492 | 0.0101 |
+| sky130_fd_pr__pfet_01v8 | 1.12 | 0.15 | wordline_driver | 205.9 | 0.0150 |
+| sky130_fd_pr__nfet_01v8 | 0.74 | 0.15 | wordline_driver | 343.2 | 0.0359 |
+| sky130_fd_pr__pfet_01v8 | 7 | 0.15 | wordline_driver | 1342 | 0.0069 |
+| sky130_fd_pr__nfet_01v8 | 7 | 0.15 | wordline_driver | 3523 | 0.0061 |
+
+The devices marked 'no mismatch statistics' carry no spread in the kit's models, and IDRAS gives them no sigma.
+
+## Bitline slopes
+
+The slopes were made by idras characterise keff --corner tt_1v80_27C; one nominal run of decks/readpath.sp per port state from tt, seed 716030001, and boundary searches at cell strength 1 and 0.7; sigma/mu of I_read from models/tt_1v80_27C/bitcell.csv (200 samples); kit sky130A.
+
+| quantity | port 1 | K (V/ns) | sigma_K (V/ns) | sigma/mu from | boundary (ps) | offset t0 (ps) |
+|---|---|---|---|---|---|---|
+| slope0 | reads the same row | 5.023 | 0.351 | iread0_dual | 413.9 | 112.3 |
+| slope1 | reads the same row | 5.098 | 0.3077 | iread1_dual | 452.3 | 115.6 |
+| slope0_single | idle | 6.413 | 0.342 | iread0 | 333.7 | 101.1 |
+| slope1_single | idle | 6.406 | 0.3251 | iread1 | 364.1 | 104.9 |
+
+K is the slope of the bitline differential between its 10% and 30% of VDD crossings, and sigma_K is K times sigma/mu of the matching I_read. The boundary is the time from wordline 50% to sense enable 50% at which the nominal read path, primed against the data, starts reading right. A cell of strength k reads right from t0 + (boundary - t0) / k, where t0 comes from the boundaries at k = 1 and k = 0.7, so the yield engine takes V_SAin = K (t - t0).
+
+## Sense amplifier thresholds
+
+The thresholds were made by idras characterise threshold --corner tt_1v80_27C --samples 200; threshold seeds 518980001 to 518980200; 200 samples from tt_mm with the bit cells nominal, nominal amplifier from tt; T = K (t - t0) with K and t0 from models/tt_1v80_27C/slope.csv; kit sky130A.
+
+| quantity | samples | mean (mV) | sigma (mV) | nominal (mV) | boundary mean (ps) | boundary sigma (ps) | Shapiro-Wilk p | Anderson-Darling p | KS distance |
+|---|---|---|---|---|---|---|---|---|---|
+| threshold0 | 200 | 1517.0 | 78.6 | 1508.8 | 414.3 | 15.65 | 0.000761 | 0.00552 | 0.060 |
+| threshold1 | 200 | 1716.4 | 71.8 | 1714.6 | 452.3 | 14.09 | 0.149 | 0.38 | 0.049 |
+
+T0 and T1 are fitted as a bivariate normal with a correlation of -0.760. Each is K (t - t0) at the amplifier's own boundary t, found with the bit cells held nominal, so that the cell's spread enters only through K. They lie far above an isolated amplifier's offset, because the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V while the cell overpowers the latch. They are differentials of the linear frame, not voltages that the bitline reaches. A p-value below 0.05 means that the normal fit is not supported in the tails. The plot is `report/threshold_cdf_tt_1v80_27C.png`.
