@@ -205,10 +205,10 @@ the boundary time. That change was reviewed in the same way, with the findings b
      - blocks the mission
      - Drive both enables through the timer's buffers with their real loads, in the threshold
        deck and the read path alike.
-     - Not built: the brief of this step allows ideal enables. A run with buf_4 on both enables
-       showed that the wordline enable, loaded by 128 NAND inputs, rises in 1.05 ns, so the
-       bitlines float about 1 ns after precharge and the reference bitline droops 0.26 V into
-       the primed latch. The read 0 boundary became 679 ps, and a read 1 read right when sense
+     - Not built in this release, which drives the enables with ideal ramps. A run with buf_4
+       on both enables showed that the wordline enable, loaded by 128 NAND inputs, rises in
+       1.05 ns, so the bitlines float about 1 ns after precharge and the reference bitline
+       droops 0.26 V into the primed latch. The read 0 boundary became 679 ps, and a read 1 read right when sense
        enable met wordline 50%. The control timing must come from the macro's own control logic
        with the timer (``idras:review:enable-edges``).
    * - T3

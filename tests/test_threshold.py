@@ -227,3 +227,13 @@ def test_second_simulation_just_past_its_tolerance_and_a_swap(changed, missed):
     _, misses = threshold.compare(*tables_for_compare(**changed))
     print(misses)
     assert bool(misses) == missed
+
+
+def test_ks_distance_by_hand():
+    # sample 0, 1, 2, 3: mean 1.5, sigma 1.2910; F at the points 0.1226, 0.3493, 0.6507, 0.8774;
+    # the largest gap is at the second point, 0.5 - 0.3493 = 0.1507 (and again at the third)
+    values = [0.0, 1.0, 2.0, 3.0]
+    points = stats.norm.cdf(values, 1.5, np.std(values, ddof=1))
+    hand = max(max(np.arange(1, 5) / 4 - points), max(points - np.arange(0, 4) / 4))
+    assert hand == pytest.approx(0.1507, abs=1e-4)
+    assert fits.spread(values, "four")["ks_distance"] == pytest.approx(hand, rel=1e-9)
