@@ -29,11 +29,10 @@ def iread_name(read: str, state: str) -> str:
     return f"iread{read}_dual" if state == "dual" else f"iread{read}"
 
 
-def read_path(corner: corners.Corner, kit: kitmod.Kit, study: str, params: dict, section: str | None = None,
+def read_path(corner: corners.Corner, kit: kitmod.Kit, study: str, params: dict,
               verdicts: dict | None = None) -> dict[str, float]:
     """One nominal run of the reduced read path with the given deck parameters."""
-    deck = decks.runner(decks.template("readpath.sp"), kit, section or corner.process, corner.temp, corner.vdd,
-                        params)
+    deck = decks.runner(decks.template("readpath.sp"), kit, corner.process, corner.temp, corner.vdd, params)
     return runs.run_study(study, corner.name, 1, deck, FIGURES, verdicts=verdicts)[0]
 
 

@@ -11,7 +11,7 @@ import pandas as pd
 from scipy import stats
 from spicelib import RawRead
 
-from idras import corners, tables
+from idras import corners, keff, tables, threshold
 from idras.kit import ROOT
 
 REPORT = ROOT / "report"
@@ -71,8 +71,6 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
 
 def _sensing(corner: str) -> list[str]:
     """Sections on the bitline slopes and the sense amplifier thresholds."""
-    from idras import keff, threshold
-
     slopes = keff.read(tables.path(corner, "slope"))
     thresholds = threshold.read(tables.path(corner, "threshold"))
     lines = ["## Bitline slopes", "",

@@ -11,7 +11,6 @@ from idras.kit import ROOT
 MODELS = ROOT / "models"
 COLUMNS = ["quantity", "unit", "distribution", "samples", "mean", "sigma", "sigma_over_mu",
            "se_sigma_over_mu", "ln_mu", "ln_sigma", "normality_p", "nominal"]
-NUMERIC = COLUMNS[3:]
 TEXT = ("quantity", "unit", "distribution", "state", "source")
 
 

@@ -200,18 +200,21 @@ minimum window comes with the yield engine.
 ## CI budget
 
 CI must end within 60 minutes on 2 cores. These CPU-seconds (user plus system) were measured
-with `/usr/bin/time` on each `make` step of a clean clone on this machine, on 2026-12-19.
+with `/usr/bin/time` on each `make` step of a clean clone on this machine, held to 2 cores with
+`taskset -c 0,1`, on 2026-12-19.
 
-| step | CPU-seconds |
-|---|---|
-| install | 34 |
-| characterise (device 2 x 200, inventory 100, sweep, spec, report) | 135 |
-| unit tests | 13 |
-| signoff (2 x 200 samples and 3 faults) | 226 |
-| total | 408 |
+| step | CPU-seconds | wall seconds |
+|---|---|---|
+| install | 69 | 71 |
+| characterise (device 2 x 200, inventory 100, sweep, keff with four boundary searches and its check, threshold 200 and its check, spec, report) | 1,456 | 773 |
+| unit tests | 130 | 129 |
+| signoff (iread, leak and threshold benches at 200 samples each, the nominal read path, 4 faults) | 1,441 | 755 |
+| total | 3,096 | 1,728 |
 
-A whole `bash .ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1` and run with an
-empty HOME, took 219 s of wall time on the same day.
+The threshold searches take most of it: 8 to 22 trials a read, once in the study and once in
+signoff. Against the previous release's 135 and 226 CPU-seconds for these two steps, that is
+about 6 CPU-seconds a sample. A whole `bash .ci/run` on another clean clone, held to 2
+other cores with an empty HOME and `CI=true`, took 1,736 s of wall time on the same day.
 
 ## Layout
 
