@@ -44,7 +44,7 @@ def offset(full: float, weak_boundary: float, weak: float = WEAK) -> tuple[float
     return full - scale, scale
 
 
-def rows(slopes: dict[str, dict[str, float]], bitcell, boundaries: dict[str, dict[str, dict[str, float]]]) -> list[dict]:
+def rows(slopes: dict[str, dict[str, float]], bitcell, searched: dict[str, dict[str, dict[str, float]]]) -> list[dict]:
     """One row per read and state: K, sigma_K = K times sigma/mu of the matching I_read, and t0."""
     out = []
     for state in STATES:
@@ -56,7 +56,7 @@ def rows(slopes: dict[str, dict[str, float]], bitcell, boundaries: dict[str, dic
             slope = slopes[state][f"slope{read}_v_per_ns"]
             if not slope > 0:
                 raise runs.StudyError(f"{name(read, state)} is {slope:g} V/ns; the bitline did not fall")
-            full, weak = boundaries[state]["full"][read], boundaries[state]["weak"][read]
+            full, weak = searched[state]["full"][read], searched[state]["weak"][read]
             out.append({"quantity": name(read, state), "unit": "V/ns", "state": state, "mean": slope,
                         "sigma": slope * ratio, "sigma_over_mu": ratio, "source": source, "boundary_ps": full,
                         "offset_ps": offset(full, weak)[0]})

@@ -10,7 +10,7 @@ from idras import corners, decks, fits, keff, kit as kitmod, report, runs, table
 COLUMNS = ["quantity", "unit", "samples", "mean", "sigma", "correlation", "shapiro_p", "anderson_p",
            "ks_distance", "nominal", "window_mean_ps", "window_sigma_ps", "window_nominal_ps", "slope_v_per_ns",
            "offset_ps"]
-READS = ("0", "1")
+READS = keff.READS
 FIGURES = [f"{name}{read}{unit}" for read in READS
            for name, unit in (("read", "_right"), ("read", "_wrong_short"), ("read", "_converged"),
                               ("window", "_ps"), ("slope", "_v_per_ns"), ("trials", ""), ("bracket", "_mv"),
@@ -46,14 +46,14 @@ def threshold_mv(window_ps, slope: float, offset_ps: float):
     return slope * (np.asarray(window_ps, dtype=float) - offset_ps)
 
 
-def thresholds(results: list[dict], slopes: dict[str, float], offsets: dict[str, float]) -> dict[str, np.ndarray]:
+def thresholds(windows: dict[str, np.ndarray], slopes: dict[str, float],
+               offsets: dict[str, float]) -> dict[str, np.ndarray]:
     """Each sample's T0 and T1 from its boundary windows, at the nominal slope and offset of each read."""
     out = {}
     for read in READS:
-        windows = np.array([values[f"window{read}_ps"] for values in results])
-        if np.any(windows <= offsets[read]):
+        if np.any(windows[read] <= offsets[read]):
             raise runs.StudyError(f"a read {read} boundary lies before the frame's offset {offsets[read]:g} ps")
-        out[read] = threshold_mv(windows, slopes[read], offsets[read])
+        out[read] = threshold_mv(windows[read], slopes[read], offsets[read])
     return out
 
 
@@ -90,7 +90,7 @@ def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitm
     print(f"  {int(min(trials))} to {int(max(trials))} trials a read", flush=True)
 
     # fit and write
-    values = thresholds(results, slopes, offsets)
+    values = thresholds(windows, slopes, offsets)
     made, fitted = rows(values, windows, nominal, slopes, offsets)
     provenance = (f"made by: idras characterise threshold --corner {corner.name} --samples {samples}; "
                   f"{STUDY} seeds {runs.seed_for(STUDY, corner.name, 0)} to "

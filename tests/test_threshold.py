@@ -82,14 +82,14 @@ def test_deck_holds_every_latch_mismatch_slope_at_zero(sky130):
 
 def test_thresholds_are_k_times_the_window_past_the_offset_by_hand():
     # 5.0 V/ns * (412 - 112) ps = 1500 mV, 5.1 V/ns * (452 - 115) ps = 1718.7 mV
-    values = threshold.thresholds([{"window0_ps": 412.0, "window1_ps": 452.0}], SLOPES, OFFSETS)
+    values = threshold.thresholds({"0": np.array([412.0]), "1": np.array([452.0])}, SLOPES, OFFSETS)
     assert values["0"][0] == pytest.approx(1500.0)
     assert values["1"][0] == pytest.approx(1718.7)
 
 
 def test_a_boundary_before_the_offset_fails():
     with pytest.raises(runs.StudyError, match="read 1"):
-        threshold.thresholds([{"window0_ps": 412.0, "window1_ps": 114.0}], SLOPES, OFFSETS)
+        threshold.thresholds({"0": np.array([412.0]), "1": np.array([114.0])}, SLOPES, OFFSETS)
 
 
 def draws(seed=5, samples=200, correlation=-0.85):
