@@ -6,7 +6,7 @@ CORNER := tt_1v80_27C
 SAMPLES := 200
 INVENTORY_SAMPLES := 100
 
-.PHONY: install cells characterise run unit signoff test full clean
+.PHONY: install cells characterise window report run unit signoff test full clean
 
 install: $(VENV)/installed
 
@@ -27,10 +27,17 @@ characterise: cells
 	$(PYTHON) -m idras check keff --corner $(CORNER)
 	$(PYTHON) -m idras characterise threshold --corner $(CORNER) --samples $(SAMPLES)
 	$(PYTHON) -m idras check threshold --corner $(CORNER)
+	$(PYTHON) -m idras characterise timer --corner $(CORNER) --samples $(SAMPLES)
 	$(PYTHON) -m idras spec --corner $(CORNER)
+
+window: cells
+	$(PYTHON) -m idras check window --corner $(CORNER)
+	$(PYTHON) -m idras window --corner $(CORNER)
+
+report: cells
 	$(PYTHON) -m idras report --corner $(CORNER)
 
-run: characterise
+run: characterise window report
 
 unit: cells
 	$(PYTHON) -m pytest -q -rA tests
@@ -38,7 +45,7 @@ unit: cells
 signoff: cells
 	signoff run signoff/idras-tables.toml
 
-test: characterise unit signoff
+test: characterise window report unit signoff
 
 full:
 	$(MAKE) characterise SAMPLES=1000

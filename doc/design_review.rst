@@ -48,7 +48,13 @@ First review
      - breaks a requirement
      - The window comes from the exact yield by quadrature. The literal sampler checks it at
        yields of 0.3 to 0.8 with at least 10/(1 - Y) dies, and regenerates each die from its seed.
-     - Yield engine, not built (``idras:yield``).
+     - ``idras/yieldsim.py`` finds the window on the exact yield, by Gauss-Hermite quadrature
+       in t, T0 and T1 (64 nodes, within 1.4e-4 of 128 nodes in failure at the default window).
+       ``test_exact_yield_against_literal_sampler`` runs 1,000 dies at yields of 0.3, 0.55 and
+       0.8, and the 99.9% interval of each count holds the exact yield and excludes a failure
+       twice or half as likely. ``test_literal_regenerates_each_die_from_its_seed`` and
+       ``test_die_count_just_past_what_resolves_the_target_is_flagged`` (10,000 dies resolve 0.999,
+       9,999 are flagged).
    * - R4
      - Rows at 95% each on 30 grid points all pass a correct model with probability 0.215, and
        bilinear interpolation reads 0.55% high at 76 C.
@@ -96,8 +102,11 @@ First review
        N mu_leak / I_read and says that leakage is negligible. The fault is caught on a case with
        N mu_leak = 0.3 I_read.
      - ``decks/leak_dc.sp``; ``test_leak_floor_just_past_the_limit``; the device study measured a
-       nominal leakage of 0.0578 pA and N mu_leak / I_read = 1.57e-7 at tt, 1.8 V, 27 C. The
-       fault comes with the yield engine (``idras:fault:leakage_added``).
+       nominal leakage of 0.0578 pA and N mu_leak / I_read = 1.57e-7 at tt, 1.8 V, 27 C (2.0e-7
+       against the dual-port I_read that the window uses). Under the planted fault the default
+       window did not move in its printed digits (711.906 ps). ``tests/cases/leakage_heavy.toml``
+       gives 385.714 ps by hand, and ``test_leakage_lowers_the_slope_as_by_hand`` fails under the
+       fault, which gives 253.8 ps.
    * - R9
      - A pass gate of L = 0.30 stops ngspice, because ``special_nfet_latch`` has one bin up to
        L = 0.1505 um, and signoff counts a crash as no catch.
@@ -112,7 +121,10 @@ First review
      - breaks a requirement
      - The default memory is two banks, one per port. Port 1's precharge and mux equal port 0's
        device for device.
-     - ``test_port1_twins_equal_port0``. The two-bank memory comes with the yield engine.
+     - ``test_port1_twins_equal_port0``. The default memory of ``idras window`` is two banks of
+       32 amplifiers of 256 cells, each with its own window draw, and
+       ``test_banks_in_either_order_give_the_same_window`` holds two unequal banks to one window
+       in either order.
 
 Second review
 -------------
@@ -135,7 +147,8 @@ Second review
        signoff holds both. The slope, the read-path Monte Carlo and the default window must use
        the dual state.
      - ``decks/iread_dc.sp``, the rows ``iread0_dual_mean`` to ``iread1_dual_sigma_over_mu``, and
-       ``test_dual_port_read_lowers_iread``, which measures both states. The rest is pending as
+       ``test_dual_port_read_lowers_iread``, which measures both states. The slopes, thresholds
+       and default window use the dual state. The read-path Monte Carlo is pending as
        ``idras:review:dual-port-read``.
    * - S2
      - A cycle time bisected on a nominal sample until the read fails leaves the amplifier at its
@@ -168,7 +181,10 @@ Second review
      - breaks a requirement
      - Make m an input with a non-zero default counted from the macro netlist, set n = m + t/t_d
        at every step, and print n and m with the window.
-     - Not built (``idras:review:window-chain``).
+     - ``yieldsim.window_sigma`` sets n = m + t/t_d at every step of the search, and
+       ``idras window`` prints m, n and sigma_t with the window. m defaults to the 17 gates from
+       the macro's clock pin to a wordline, found by ``timer.clock_to_wordline``.
+       ``test_window_sigma_by_hand`` and ``test_macro_clock_to_wordline_stages_by_hand``.
 
 Review of the threshold and slope measurement
 ---------------------------------------------
@@ -205,7 +221,9 @@ the boundary time. That change was reviewed in the same way, with the findings b
      - blocks the mission
      - Drive both enables through the timer's buffers with their real loads, in the threshold
        deck and the read path alike.
-     - Not built in this release, which drives the enables with ideal ramps. A run with buf_4
+     - Not built in this release, which drives the enables with ideal ramps. The timer study
+       measured buf_4 rises of 1,059 ps on the wordline enable and 638 ps on the sense enable,
+       10% to 90%, over 200 samples. A run with buf_4
        on both enables showed that the wordline enable, loaded by 128 NAND inputs, rises in
        1.05 ns, so the bitlines float about 1 ns after precharge and the reference bitline
        droops 0.26 V into the primed latch. The read 0 boundary became 679 ps, and a read 1 read right when sense
@@ -217,8 +235,10 @@ the boundary time. That change was reviewed in the same way, with the findings b
      - blocks the mission
      - Add the wordline driver's delay and spread to the timer's t, or count the boundary from
        the wordline enable.
-     - Not built (``idras:review:window-frame``). The threshold deck prints the driver's delay
-       of each sample (``delay0_ps``, ``delay1_ps``).
+     - The timer deck drives a wordline through the macro's ``wordline_driver``, and the timer
+       study measures t from wordline 50%. The driver behind buf_4 took 349 ps, with a sigma of
+       20 and 21 ps over 200 samples, and m counts its two gates. The lead paper's form
+       does not cover that spread (``idras:timer-sigma-form``).
    * - T4
      - K0 and K1 differ by 1.5%, so a swap of the two passes the hand check, and the deck built T
        with its own sample's slope.

@@ -3,11 +3,12 @@
 import argparse
 import sys
 
-from idras import corners, decks, fits, keff, kit, report, runs, spec, studies, sweep, tables, threshold
+from idras import corners, decks, fits, keff, kit, report, runs, spec, studies, sweep, tables, threshold, timer, window, yieldsim
 
-ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError)
-PENDING_STUDIES = ("timer", "readpath", "macro")
-CHECKS = {"keff": keff.check, "threshold": threshold.check}
+ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
+          yieldsim.YieldError)
+PENDING_STUDIES = ("readpath", "macro")
+CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check}
 
 
 def report_check(values: dict, misses: list[str]) -> int:
@@ -23,12 +24,18 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="prepare the cells in build/cells")
     characterise = commands.add_parser("characterise", help="run one study and write its table")
-    characterise.add_argument("study", choices=("device", "inventory", "keff", "threshold") + PENDING_STUDIES)
+    characterise.add_argument("study", choices=("device", "inventory", "keff", "threshold", "timer") + PENDING_STUDIES)
     characterise.add_argument("--corner", default=corners.DEFAULT.name)
     characterise.add_argument("--samples", type=int)
     check = commands.add_parser("check", help="compare a table with a hand calculation or a second simulation")
     check.add_argument("study", choices=tuple(CHECKS))
     check.add_argument("--corner", default=corners.DEFAULT.name)
+    search = commands.add_parser("window", help="the smallest mean window that meets a read yield, and the worst case")
+    search.add_argument("--corner", default=corners.DEFAULT.name)
+    search.add_argument("--yield", dest="target", type=float, default=window.DEFAULT_YIELD)
+    search.add_argument("--memory", default=window.DEFAULT_MEMORY, help=f"one of {', '.join(yieldsim.MEMORIES)}")
+    search.add_argument("--stages-to-wordline", type=int, help="m; by default counted from the macro netlist")
+    search.add_argument("--dies", type=int, help="dies of the literal sampler; by default 10 / (1 - Y)")
     for name, text in (("sweep", "compare the nominal I_read with a DC sweep of the cell alone"),
                        ("spec", "write signoff rows from the tables"),
                        ("report", "write the short report")):
@@ -50,10 +57,15 @@ def main(argv: list[str] | None = None) -> int:
                 studies.inventory(arguments.corner, arguments.samples or 100)
             elif arguments.study == "keff":
                 keff.study(arguments.corner)
+            elif arguments.study == "timer":
+                timer.study(arguments.corner, arguments.samples or 200)
             else:
                 threshold.study(arguments.corner, arguments.samples or 200)
         elif arguments.command == "check":
             return report_check(*CHECKS[arguments.study](arguments.corner))
+        elif arguments.command == "window":
+            window.run(arguments.corner, arguments.target, arguments.memory, arguments.stages_to_wordline,
+                       arguments.dies)
         elif arguments.command == "sweep":
             return report_check(*sweep.check(arguments.corner))
         elif arguments.command == "spec":

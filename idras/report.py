@@ -11,7 +11,7 @@ import pandas as pd
 from scipy import stats
 from spicelib import RawRead
 
-from idras import corners, keff, tables, threshold
+from idras import corners, keff, tables, threshold, timer
 from idras.kit import ROOT
 
 REPORT = ROOT / "report"
@@ -60,11 +60,10 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
         lines.append("The devices marked 'no mismatch statistics' carry no spread in the kit's models, "
                      "and IDRAS gives them no sigma.")
         lines.append("")
-    lines += _sensing(corner.name)
+    lines += _sensing(corner.name) + _timing(corner.name) + _window(corner.name)
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"{corner.name}.md"
     target.write_text("\n".join(lines))
-    print("\n".join(lines))
     print(f"wrote {target.relative_to(ROOT)}", flush=True)
     return target
 
@@ -105,6 +104,47 @@ def _sensing(corner: str) -> list[str]:
               "The plot is "
               f"`report/threshold_cdf_{corner}.png`.", ""]
     return lines
+
+
+def _timing(corner: str) -> list[str]:
+    """Timer stages, drivers and each pair's window against the lead paper's form."""
+    table = timer.read(tables.path(corner, "timer"))
+    stage = table.loc["stage"]
+    lines = ["## Timer", "", f"The timer table was {_provenance(corner, 'timer')}.", "",
+             f"The mean inv_1 stage delay is t_d = {stage['mean']:.2f} ps and sigma_td = {stage['sigma']:.3f} ps, "
+             "pooled over the stages that an inv_1 drives.", "",
+             "| quantity | mean (ps) | sigma (ps) |", "|---|---|---|"]
+    for quantity in ["clock_to_q", "stage_w6_1", "driver_w6", "driver_s10", "wordline_driver_6", "wl_en_6_rise",
+                     "s_en_10_rise"]:
+        entry = table.loc[quantity]
+        lines.append(f"| {quantity} | {entry['mean']:.1f} | {entry['sigma']:.2f} |")
+    lines += ["", "| t of (m, n) | mean (ps) | sigma (ps) | sqrt(n^2 + m^2) sigma_td (ps) | sqrt(n + m) sigma_td (ps) | "
+              "variance ratio | chi-square 95% band |", "|---|---|---|---|---|---|---|"]
+    for pair in timer.PAIRS:
+        for kind, label in (("window", "from wordline 50%"), ("enables", "between the enables")):
+            entry = table.loc[f"{kind}_{pair}"]
+            lines.append(f"| ({int(entry['stages_m'])}, {int(entry['stages_n'])}) {label} | {entry['mean']:.1f} | "
+                         f"{entry['sigma']:.2f} | {entry['lead_paper_sigma']:.2f} | {entry['independent_sigma']:.2f} | "
+                         f"{entry['variance_ratio']:.3g} | {entry['band_low']:.3f} to {entry['band_high']:.3f} |")
+    lines += ["", "A ratio outside the band is a miss of the lead paper's form, listed in `signoff/pending`. The "
+              "windows are negative at these pairs, because the buf_4 that drives the 128 wordline drivers' enables "
+              "and the wordline driver behind its slow edge take longer than the sense side's buf_4.", ""]
+    return lines
+
+
+def _window(corner: str) -> list[str]:
+    """The minimum window of the embedded default, as idras window wrote it."""
+    if corner != corners.DEFAULT.name:
+        return []
+    summary = tables.read_frame(REPORT / "window.csv", ["quantity", "unit", "value"], ["value"])["value"]
+    return ["## Minimum window", "",
+            f"At a read yield of {summary['target']:g} for the macro (two banks of 32 amplifiers of 256 cells), the "
+            f"exact yield gives t = {summary['window']:.1f} ps from wordline 50% to sense enable 50%, with "
+            f"m = {summary['stages_m']:.0f}, n = {summary['stages_n']:.1f} and sigma_t = {summary['sigma_t']:.1f} ps. "
+            f"The literal sampler passed {summary['literal_passed']:.0f} of {summary['literal_dies']:.0f} dies there "
+            f"(95% interval {summary['literal_low']:.5f} to {summary['literal_high']:.5f}). The worst-case design "
+            f"needs {summary['worst_case_window']:.1f} ps, {summary['ratio']:.3f} times as long. The curve is "
+            "`report/yield_vs_window.png`.", ""]
 
 
 def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, dict]) -> Path:
@@ -177,3 +217,29 @@ def threshold_cdf(corner: str, samples: dict, fitted: tuple) -> Path:
     figure.savefig(target, dpi=90, bbox_inches="tight")
     plt.close(figure)
     return target
+
+
+def yield_curve(target_path: Path, points: pd.DataFrame, result, goal: float, corner: str, memory: str) -> Path:
+    """Exact yield and failure against the mean window, with the statistical and worst-case windows."""
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 6), sharex=True)
+    ps = 1e3
+    for axis in (upper, lower):
+        axis.axvline(result.window * ps, color="C1", label=f"statistical, {result.window * ps:.0f} ps")
+        axis.axvline(result.worst * ps, color="C3", linestyle="--", label=f"worst case, {result.worst * ps:.0f} ps")
+        axis.grid(True, alpha=0.3)
+    upper.plot(points["window_ps"], points["yield"], color="C0", label="exact yield")
+    upper.errorbar([result.window * ps], [result.passed / result.dies],
+                   yerr=[[result.passed / result.dies - result.low], [result.high - result.passed / result.dies]],
+                   fmt="o", color="k", label=f"literal sampler, {result.dies} dies (95%)")
+    upper.set_ylabel("read yield of the die")
+    upper.legend(fontsize=7, loc="lower right")
+    lower.semilogy(points["window_ps"], points["failure"], color="C0")
+    lower.axhline(1 - goal, color="grey", linestyle=":", label=f"1 - Y = {1 - goal:.3g}")
+    lower.set_ylabel("failing dies")
+    lower.set_xlabel("mean window t_wl2saen, wordline 50% to sense enable 50% (ps)")
+    lower.legend(fontsize=7, loc="lower left")
+    figure.suptitle(f"Read yield against the window at {corner}, memory {memory}", fontsize=10)
+    target_path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target_path, dpi=90, bbox_inches="tight")
+    plt.close(figure)
+    return target_path

@@ -9,7 +9,7 @@ def test_unknown_corner_is_named(capsys):
 
 
 def test_study_not_built_says_so(capsys):
-    assert cli.main(["characterise", "timer"]) == 2
+    assert cli.main(["characterise", "readpath"]) == 2
     assert "not built yet" in capsys.readouterr().err
 
 

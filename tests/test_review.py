@@ -17,7 +17,7 @@ def test_dual_port_read_lowers_iread(sky130, prepared):
     dual = nominal(sky130, "iread_dc.sp", 27, "iread0_dual_ua")
     print(f"nominal I_read {alone:.2f} uA alone, {dual:.2f} uA with port 1 on the same row")
     assert dual < 0.9 * alone
-    listed_miss("idras:review:dual-port-read", False, "the window and read path do not use the dual state yet")
+    listed_miss("idras:review:dual-port-read", False, "the direct read-path Monte Carlo, which must use the dual state, is not built")
 
 
 def test_leakage_interpolation_at_76C(sky130, prepared):

@@ -1,0 +1,276 @@
+"""Timer stage study."""
+
+import math
+from collections import deque
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import chi2
+
+from idras import corners, decks, kit as kitmod, runs, tables
+
+STUDY = "timer"
+CHAINS = {"w2": 2, "s6": 6, "w6": 6, "s10": 10}
+PAIRS = {"2_6": ("w2", "s6"), "6_10": ("w6", "s10")}
+COLUMNS = ["quantity", "unit", "samples", "mean", "sigma", "stages_m", "stages_n", "lead_paper_sigma",
+           "independent_sigma", "variance_ratio", "band_low", "band_high"]
+CONFIDENCE = 0.95
+
+# macro netlist: the port's control logic and the row path behind it
+CONTROL = {0: "control_logic_rw", 1: "control_logic_r"}
+ROW_PATH = ("port_address", "wl_en", "wl_0")
+OUTPUT_PINS = ("Z", "Q")
+SUPPLY_PINS = ("vdd", "gnd")
+
+
+def stage_figure(chain: str, stage: int) -> str:
+    return f"stage_{chain}_{stage}_ps"
+
+
+def stage_names() -> list[str]:
+    return [stage_figure(chain, k) for chain, length in CHAINS.items() for k in range(1, length + 1)]
+
+
+def inner_stages() -> list[str]:
+    """Stages driven by an inv_1; the first stage of each chain is driven by the flip-flop."""
+    return [stage_figure(chain, k) for chain, length in CHAINS.items() for k in range(2, length + 1)]
+
+
+def pair_stages(pair: str) -> tuple[int, int]:
+    wordline, sense = PAIRS[pair]
+    return CHAINS[wordline], CHAINS[sense]
+
+
+FIGURES = (["clock_to_q_ps", "stage_mean_ps"] + stage_names()
+           + [f"driver_{chain}_ps" for chain in CHAINS]
+           + [f"wordline_driver_{CHAINS[w]}_ps" for w, _ in PAIRS.values()]
+           + [f"{kind}_{pair}_ps" for pair in PAIRS for kind in ("window", "enables")]
+           + [f"wl_en_{CHAINS[w]}_rise_ps" for w, _ in PAIRS.values()]
+           + [f"s_en_{CHAINS[s]}_rise_ps" for _, s in PAIRS.values()])
+
+
+@dataclass(frozen=True)
+class Stages:
+    """The fitted stage, in ps, as the yield engine takes it."""
+    delay: float
+    sigma: float
+
+
+def runner(corner: corners.Corner, kit: kitmod.Kit, section: str):
+    return decks.runner(decks.template("timer_tran.sp"), kit, section, corner.temp, corner.vdd)
+
+
+def pooled_stage(samples: dict[str, np.ndarray], names: list[str]) -> tuple[float, float]:
+    """t_d as the mean over stages and samples, sigma_td as the root mean of each stage's variance."""
+    if not names:
+        raise runs.StudyError("no stage to pool")
+    means = [samples[name].mean() for name in names]
+    variances = [samples[name].var(ddof=1) for name in names]
+    return float(np.mean(means)), float(math.sqrt(np.mean(variances)))
+
+
+def variance_band(samples: int, confidence: float = CONFIDENCE) -> tuple[float, float]:
+    """Chi-square interval of a sample variance over the true one, for a sample count."""
+    if samples < 2:
+        raise runs.StudyError("a variance band needs at least two samples")
+    tail = (1 - confidence) / 2
+    dof = samples - 1
+    return float(chi2.ppf(tail, dof) / dof), float(chi2.ppf(1 - tail, dof) / dof)
+
+
+def neighbour_correlation(samples: dict[str, np.ndarray]) -> float:
+    """Mean correlation of the delays of neighbouring inner stages in each chain."""
+    values = []
+    for chain, length in CHAINS.items():
+        for k in range(2, length):
+            first, second = samples[stage_figure(chain, k)], samples[stage_figure(chain, k + 1)]
+            values.append(float(np.corrcoef(first, second)[0, 1]))
+    if not values:
+        raise runs.StudyError("no neighbouring stages")
+    return float(np.mean(values))
+
+
+def rows(samples: dict[str, np.ndarray]) -> list[dict]:
+    """Every stage and driver, the pooled stage, and each pair's window against the lead paper's form."""
+    count = len(next(iter(samples.values())))
+    delay, sigma = pooled_stage(samples, inner_stages())
+    band_low, band_high = variance_band(count)
+    out = [{"quantity": "stage", "unit": "ps", "samples": count, "mean": delay, "sigma": sigma}]
+    out.append({"quantity": "stage_mean", "unit": "ps", "samples": count, "mean": float(samples["stage_mean_ps"].mean()),
+                "sigma": float(samples["stage_mean_ps"].std(ddof=1))})
+    for name in ["clock_to_q_ps"] + stage_names() + [f for f in FIGURES if f.startswith(("driver_", "wordline_driver_"))]:
+        out.append({"quantity": name.removesuffix("_ps"), "unit": "ps", "samples": count,
+                    "mean": float(samples[name].mean()), "sigma": float(samples[name].std(ddof=1))})
+    for pair in PAIRS:
+        m, n = pair_stages(pair)
+        for kind in ("window", "enables"):
+            values = samples[f"{kind}_{pair}_ps"]
+            measured = float(values.std(ddof=1))
+            lead_paper = math.sqrt(n ** 2 + m ** 2) * sigma
+            out.append({"quantity": f"{kind}_{pair}", "unit": "ps", "samples": count, "mean": float(values.mean()),
+                        "sigma": measured, "stages_m": m, "stages_n": n, "lead_paper_sigma": lead_paper,
+                        "independent_sigma": math.sqrt(n + m) * sigma,
+                        "variance_ratio": measured ** 2 / lead_paper ** 2, "band_low": band_low,
+                        "band_high": band_high})
+    for name in [f for f in FIGURES if f.endswith("_rise_ps")]:
+        out.append({"quantity": name.removesuffix("_ps"), "unit": "ps", "samples": count,
+                    "mean": float(samples[name].mean()), "sigma": float(samples[name].std(ddof=1))})
+    return out
+
+
+def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None) -> Path:
+    corner = corners.parse(corner_name)
+    kit = kit or kitmod.open_kit()
+    kitmod.prepare_all(kit)
+
+    # run the chains
+    print(f"timer study at {corner.name}: {samples} samples of the (2, 6) and (6, 10) chains", flush=True)
+    results = runs.run_study(STUDY, corner.name, samples, runner(corner, kit, corner.mismatch_section), FIGURES)
+    values = {name: np.array([r[name] for r in results]) for name in FIGURES}
+    for name in stage_names() + [f for f in FIGURES if f.startswith(("driver_", "wordline_driver_"))]:
+        if not np.all(values[name] > 0):
+            raise runs.StudyError(f"{name} is not positive in every sample; a stage did not switch in order")
+
+    # fit and write
+    made = rows(values)
+    correlation = neighbour_correlation(values)
+    provenance = (f"made by: idras characterise timer --corner {corner.name} --samples {samples}; {STUDY} seeds "
+                  f"{runs.seed_for(STUDY, corner.name, 0)} to {runs.seed_for(STUDY, corner.name, samples - 1)}; "
+                  f"{samples} samples from {corner.mismatch_section}; stage = the {len(inner_stages())} inv_1 stages "
+                  f"driven by an inv_1; neighbour correlation {correlation:.3f}; kit {kit.name}")
+    target = tables.path(corner.name, "timer")
+    tables.write(target, provenance, made, COLUMNS)
+    stage = made[0]
+    print(f"  t_d = {stage['mean']:.2f} ps, sigma_td = {stage['sigma']:.3f} ps, "
+          f"neighbour correlation {correlation:.3f}", flush=True)
+    print(f"wrote {target.relative_to(kitmod.ROOT)}", flush=True)
+    return target
+
+
+def read(source: Path):
+    """The timer table; a garbled or partial table fails."""
+    frame = tables.read_frame(source, COLUMNS, ["samples", "mean", "sigma"])
+    needed = ["stage", "stage_mean"] + [f"{kind}_{pair}" for pair in PAIRS for kind in ("window", "enables")]
+    missing = [name for name in needed if name not in frame.index]
+    if missing:
+        raise tables.TableError(f"{source}: lacks {', '.join(missing)}")
+    if (frame["unit"] != "ps").any():
+        raise tables.TableError(f"{source}: delays must be in ps")
+    stage = frame.loc["stage"]
+    if not stage["mean"] > 0 or not stage["sigma"] >= 0:
+        raise tables.TableError(f"{source}: the stage delay must be positive and its sigma not negative")
+    return frame
+
+
+def load(source: Path) -> Stages:
+    frame = read(source)
+    return Stages(delay=float(frame.loc["stage", "mean"]), sigma=float(frame.loc["stage", "sigma"]))
+
+
+def sigma_form(table) -> tuple[dict, list[str]]:
+    """Each pair's variance, from wordline 50% and between the enables, against (n^2 + m^2) sigma_td^2."""
+    values, misses = {}, []
+    for pair in PAIRS:
+        for kind in ("window", "enables"):
+            entry = table.loc[f"{kind}_{pair}"]
+            ratio = float(entry["variance_ratio"])
+            values[f"{kind}_{pair}_sigma_ps"] = float(entry["sigma"])
+            values[f"{kind}_{pair}_lead_paper_sigma_ps"] = float(entry["lead_paper_sigma"])
+            values[f"{kind}_{pair}_independent_sigma_ps"] = float(entry["independent_sigma"])
+            values[f"{kind}_{pair}_variance_ratio"] = ratio
+            if not entry["band_low"] <= ratio <= entry["band_high"]:
+                misses.append(f"{kind} of (m, n) = ({int(entry['stages_m'])}, {int(entry['stages_n'])}): the "
+                              f"measured variance is {ratio:.3g} times (n^2 + m^2) sigma_td^2, outside the "
+                              f"chi-square 95% band {entry['band_low']:.3f} to {entry['band_high']:.3f}")
+    return values, misses
+
+
+def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
+    corner = corners.parse(corner_name)
+    return sigma_form(read(tables.path(corner.name, "timer")))
+
+
+# stages on the macro's clock-to-wordline path
+
+def _leaves(known: dict[str, list[str]]) -> set[str]:
+    """Subckts that hold devices only."""
+    out = set()
+    for name, body in known.items():
+        calls = [line.split() for line in body[1:] if line.split() and line.split()[0][0] in "xX"]
+        if all(next((w for w in reversed(words) if "=" not in w), "") not in known for words in calls):
+            out.add(name)
+    return out
+
+
+def _flatten(known: dict[str, list[str]], leaves: set[str], cell: str, nets: dict[str, str], prefix: str,
+             gates: list[tuple[str, str, dict[str, str]]]) -> None:
+    """Every leaf gate under cell, with its pins on the top's net names."""
+    for line in known[cell][1:]:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        positional = [w for w in words[1:] if "=" not in w]
+        target = positional[-1]
+        if target not in known:
+            continue
+        pins = known[target][0].split()[2:]
+        connected = positional[:-1]
+        if len(pins) != len(connected):
+            raise kitmod.KitError(f"instance {words[0]} of {target} in {cell} connects {len(connected)} of "
+                                  f"{len(pins)} pins")
+        local = {pin: nets.get(net, f"{prefix}{net}") for pin, net in zip(pins, connected)}
+        path = f"{prefix}{words[0]}/"
+        if target in leaves:
+            gates.append((path.rstrip("/"), target, local))
+        else:
+            _flatten(known, leaves, target, local, path, gates)
+
+
+def shortest_path(known: dict[str, list[str]], cell: str, start: str, end: str) -> list[tuple[str, str]]:
+    """Fewest leaf gates from net start to net end inside cell, each as (instance path, gate)."""
+    if cell not in known:
+        raise kitmod.KitError(f"subckt '{cell}' is not in the macro netlist")
+    ports = known[cell][0].split()[2:]
+    for net in (start, end):
+        if net not in ports:
+            raise kitmod.KitError(f"'{net}' is not a port of {cell}")
+    gates: list[tuple[str, str, dict[str, str]]] = []
+    _flatten(known, _leaves(known), cell, {p: p for p in ports}, "", gates)
+
+    # walk the gates from each input net to the output
+    fanout: dict[str, list[int]] = {}
+    for index, (_, _, pins) in enumerate(gates):
+        for pin, net in pins.items():
+            if pin not in OUTPUT_PINS and pin.lower() not in SUPPLY_PINS:
+                fanout.setdefault(net, []).append(index)
+    previous: dict[str, tuple[str, int] | None] = {start: None}
+    queue = deque([start])
+    while queue:
+        net = queue.popleft()
+        if net == end:
+            break
+        for index in fanout.get(net, []):
+            output = next((gates[index][2][p] for p in OUTPUT_PINS if p in gates[index][2]), None)
+            if output is not None and output not in previous:
+                previous[output] = (net, index)
+                queue.append(output)
+    if end not in previous:
+        raise kitmod.KitError(f"no path of gates from {start} to {end} in {cell}")
+    path = []
+    net = end
+    while previous[net] is not None:
+        net, index = previous[net]
+        path.append(gates[index][:2])
+    return path[::-1]
+
+
+def clock_to_wordline(kit: kitmod.Kit, port: int = 0) -> list[tuple[str, str]]:
+    """The gates from the port's clock pin to a wordline: control logic to wl_en, then the row's driver."""
+    if port not in CONTROL:
+        raise kitmod.KitError(f"the macro has no port {port}")
+    known = kitmod.subckts(kitmod._read(kit.macro_spice))
+    control = [(f"{CONTROL[port]}/{name}", gate) for name, gate in shortest_path(known, CONTROL[port], "clk", "wl_en")]
+    cell, start, end = ROW_PATH
+    row = [(f"{cell}/{name}", gate) for name, gate in shortest_path(known, cell, start, end)]
+    return control + row

@@ -4,9 +4,11 @@ IDRAS (Independent Distributions for Read Access Statistics) sets the sensing wi
 for a required read yield without stacking worst cases. It characterises the read path of the
 smallest installed sky130 SRAM macro, `sram_1rw1r_32_256_8_sky130`, with ngspice Monte Carlo, and
 applies the statistical method of *A Methodology for Statistical Estimation of Read Access Yield
-in SRAMs* (Sections 2 and 3). This release holds three of the method's inputs at tt, 1.8 V, 27 C,
+in SRAMs* (Sections 2 and 3). This release holds the method's four inputs at tt, 1.8 V, 27 C,
 with the kit's local mismatch switched on: the bit cell's read current and leakage, the bitline
-slopes K0 and K1, and each sense amplifier's thresholds T0 and T1 at the bitlines.
+slopes K0 and K1, each sense amplifier's thresholds T0 and T1 at the bitlines, and the timer's
+stage delay and spread. The yield engine turns them into the smallest sensing window that meets
+the macro's read yield, with the worst-case design beside it.
 
 ## Set-up
 
@@ -15,7 +17,7 @@ You need the machine's own tools on PATH: ngspice 45, the sky130A kit under `$PD
 Everything else is installed by the two commands below, into a virtual environment in `.venv`.
 
 ```
-make run     # installs, characterises the read path's inputs at tt_1v80_27C and prints the report
+make run     # installs, characterises the inputs at tt_1v80_27C and prints the minimum window
 make test    # installs, characterises, runs the tests and signoff
 ```
 
@@ -40,14 +42,19 @@ kit's model files into each run deck.
 | `idras check keff [--corner C]` | compares K with I_read over the bitline capacitance, and the frame with a weak cell's boundary |
 | `idras characterise threshold [--corner C] [--samples N]` | T0 and T1 of each sense amplifier sample, writes `models/C/threshold.csv` and the CDF plot |
 | `idras check threshold [--corner C]` | compares the nominal amplifier's boundary with the read path's own |
+| `idras characterise timer [--corner C] [--samples N]` | every stage delay of the (2, 6) and (6, 10) chains, writes `models/C/timer.csv` |
+| `idras check timer [--corner C]` | holds each pair's variance to (n^2 + m^2) sigma_td^2 within the chi-square 95% band |
+| `idras window [--corner C] [--yield Y] [--memory M] [--stages-to-wordline m] [--dies D]` | the smallest mean window that meets the read yield, the literal sampler's yield there and the worst-case window |
+| `idras check window` | recomputes the embedded default's window from the tables and holds the report's within 3 standard errors of the inputs' sampling |
 | `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the tables |
-| `idras report [--corner C]` | writes and prints `report/C.md` |
+| `idras report [--corner C]` | writes `report/C.md` |
 
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
 is written as `tt_1v80_27C`. A bad corner, a missing kit file or subckt, a failed ngspice run, a
-missing or garbled figure, a flipped cell, a leakage below 10 gmin VDD, or a read that never comes
-out right inside its search range stops the command with a message that names it and, for a run,
-its folder under `build/runs/`. A check that misses prints each miss and exits with 1.
+missing or garbled figure, a flipped cell, a leakage below 10 gmin VDD, a read that never comes
+out right inside its search range, a yield outside (0, 1) or an unknown memory stops the command
+with a message that names it and, for a run, its folder under `build/runs/`. A check that misses
+prints each miss and exits with 1.
 
 ## Cells
 
@@ -86,6 +93,7 @@ and runs one deck per sample in its own folder with one ngspice thread.
 | `readpath.sp` | the reduced read path of port 0: a read 0 and a read 1, each primed by a read of the opposite data, with its slope, window, V_SAin and outcome |
 | `threshold_tran.sp` | one sense amplifier sample in the read path with the bit cells nominal, searched for the window at which each read starts coming out right |
 | `bitline_cap.sp` | the column's bitline capacitance from a constant current, the second simulation of the slope |
+| `timer_tran.sp` | clkinv_2 and dfxtp_1 launching four inv_1 chains, each ending in a buf_4 on the macro's enable load, with every stage delay and the window of each (m, n) pair |
 
 The read path holds, per read, two columns of 128 bit cells through the column mux into one sense
 amplifier, with the precharge and the wordline drivers of the two accessed rows. The 126
@@ -173,29 +181,110 @@ rises in 647 ps and moves the read 0 boundary from 414 to 666 ps, so every thres
 only for the ideal enable, and the studies must run again on the timer's drivers
 (`idras:review:enable-edges` in `signoff/pending`).
 
+### Timer
+
+These figures come from `idras characterise timer` (200 samples from `tt_mm`, seeds in the first
+line of `models/tt_1v80_27C/timer.csv`). One clock edge through clkinv_2 and dfxtp_1 launches four
+chains of inv_1 stages. Each wordline chain ends in a buf_4 that drives the enables of the 128
+wordline drivers, one of which lifts a wordline across 64 columns. Each sense chain ends in a
+buf_4 that drives the enables of 32 sense amplifiers. t is measured from wordline 50% to sense
+enable 50%, the frame of the slopes and thresholds.
+
+| quantity | mean | sigma |
+|---|---|---|
+| inv_1 stage driven by an inv_1 (t_d, sigma_td) | 28.63 ps | 0.896 ps |
+| first stage, driven by the flip-flop | 33.5 ps | 3.1 ps |
+| clock to Q of dfxtp_1 | 227.7 ps | 5.3 ps |
+| buf_4 on the wordline enable, rise 10% to 90% | 598.5 ps, 1,059 ps | 10.0 ps |
+| buf_4 on the sense enable, rise 10% to 90% | 426.4 ps, 638 ps | 5.9 ps |
+| wordline driver behind the buf_4 | 349.2 ps | 21.0 ps |
+
+| (m, n) | t from wordline 50% | sigma of t | sqrt(n^2 + m^2) sigma_td | variance ratio |
+|---|---|---|---|---|
+| (2, 6) | -412.4 ps | 23.3 ps | 5.67 ps | 16.9 |
+| (6, 10) | -415.1 ps | 24.3 ps | 10.45 ps | 5.42 |
+
+Both ratios lie outside the chi-square 95% band of 0.813 to 1.206 for 200 samples, so the lead
+paper's form is a listed miss (`idras:timer-sigma-form`). Between the enables the ratios are 4.21
+and 1.20, and only the second lies inside. Neighbouring stages correlate by 0.091, so the stages mismatch almost independently, and
+the spread of t comes mostly from the wordline driver, whose input is the slow edge of the buf_4.
+t is negative at these pairs, because the wordline side's buf_4 and driver take 521 ps more than
+the sense side's buf_4. `idras check timer` prints the ratios. The 5 ps time step moves a stage
+delay by under 0.3 ps against a 1 ps step on one sample.
+
+### Minimum window
+
+`idras window` (the last step of `make run`) gives these figures for the macro at a read yield of
+0.999. The memory is two banks, one per port, each with its own window draw and 32 amplifiers of
+256 cells. The slopes and thresholds are those of the dual-port read. m is 17, the gates from the
+macro's clock pin to a wordline, which `idras/timer.py` counts in the netlist: the clock buffer
+(6), the clock inverter (1), the gated clock (2), the wordline enable buffer (6) and the wordline
+driver (2).
+
+| figure | value |
+|---|---|
+| statistical window t | 711.9 ps |
+| n, sigma_t at that window | 41.9 stages, 40.5 ps |
+| literal sampler at that window | 9,986 of 10,000 dies pass, 95% interval 0.99765 to 0.99923 |
+| worst-case window | 842.2 ps |
+| worst case over statistical | 1.183 |
+
+The exact yield is E_t[(E_T[(1 - p0)^256 (1 - p1)^256])^32] per bank by Gauss-Hermite quadrature,
+where a cell's failure p is a normal tail of K (t - t0) < T, and the window is its root. The
+literal sampler follows the lead paper's Section 3, steps 1 to 9, with each die drawn afresh from
+its own seed. The worst case puts together the slowest of 16,384 cells, the worst of 64
+thresholds and the shorter of 2 windows, each at the z at which that many draws pass with a
+probability of 0.999 (z = 5.29, 4.16 and 3.29). Leakage lowers each K by N mu_leak / I_read =
+2.0e-7 and does not move the window. The curve is `report/yield_vs_window.png`, with its points in
+`report/yield_vs_window.csv`. With `--memory 1Mb` the die is 256 such banks. A die count below
+10 / (1 - Y) is flagged, because it cannot resolve the target.
+
+The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on T0 and T1 about 4
+sigma out in their normal fits, which 200 samples do not reach (`idras:review:threshold-tail`).
+
 ## Sign-off
 
 `signoff/idras-tables.toml` judges the statistics through `[[spec]]` rows. `idras spec` writes
 two rows for each quantity: the mean and sigma/mu of each I_read, the mean and sigma of the
-logarithm of the leakage, where its lognormal fit is normal, and the mean and sigma of each
-read's boundary, which signoff searches afresh in every sample. Each row is bounded by
+logarithm of the leakage, where its lognormal fit is normal, the mean and sigma of each read's
+boundary, which signoff searches afresh in every sample, and the mean and sigma of the window t
+of each timer pair, with one row for the mean inv_1 stage delay. Each row is bounded by
 z s sqrt(1/n_table + 1/n_signoff), where s is the spread of one sample of the statistic
 (sigma for a mean, sigma/sqrt(2) for a sigma, and sqrt(n) times cv sqrt((1 + 2 cv^2) / 2n) for
-sigma/mu), with z = 2.914 for the family of 14 rows (two-sided Bonferroni at 0.05). signoff runs
-200 fresh samples of each bench. On synthetic tables of this size a correct table fails a mean
-row at 0.0040 to 0.0043 and a sigma or sigma/mu row at 0.0050 to 0.0053 per row, against 0.0036
-designed, because the bound uses the table's own estimate of the spread (`tests/test_spec.py`).
-Two more rows hold the nominal K0 and K1 to signoff's own run of `decks/readpath.sp` within 1%,
-which covers only numerical differences, since the run is the same deck at the same models. The
-five cells are `[[cell]]` entries with a bench and a reason. Rows hold each cell's stored state
-below VDD/2 in every sample, each amplifier sample right at the longest window and wrong when
-sense enable meets wordline 50%, and the nominal read path right at its long window with the
-accessed wordline above 0.9 VDD. The planted fault `tests/faults/bitcell_passgate_length.patch` builds each port
-0 access device as two L = 0.15 devices in series. signoff measured a mean I_read of 46.4 uA
-under it, outside both I_read rows, and the prepared-netlist test fails on it. The planted fault
-`tests/faults/threshold_mv_as_v.patch` makes the threshold reader take the table's millivolts as
-volts, and `tests/test_threshold.py` catches it against a hand conversion. Its catch by the
-minimum window comes with the yield engine.
+sigma/mu), with z = 3.008 for the family of 19 rows (two-sided Bonferroni at 0.05). signoff runs
+200 fresh samples of each bench, and 100 of the timer's. On synthetic tables of this size a
+correct table fails a mean row at 0.0031 to 0.0034 and a sigma row at 0.0037 per row, against
+0.0026 designed, because the bound uses the table's own estimate of the spread
+(`tests/test_spec.py`). A sigma/mu row fails at 0.0040, past 1.5 times the design, and stands in
+`signoff/pending`. Two more rows hold the nominal K0 and K1 to signoff's own run of
+`decks/readpath.sp` within 1%, which covers only numerical differences, since the run is the same
+deck at the same models. The nine cells are `[[cell]]` entries with a bench and a reason. Rows
+hold each cell's stored state below VDD/2 in every sample, each amplifier sample right at the
+longest window and wrong when sense enable meets wordline 50%, and the nominal read path right at
+its long window with the accessed wordline above 0.9 VDD.
+
+signoff's deck for a bench repeats the subckts of a listed cell's netlist after its includes, and
+an `m`-multiplied instance of such a subckt (here `nand2_dec`) then fails in ngspice with
+"Undefined parameter [m]". `decks/timer_tran.sp` therefore writes the 127 idle wordline drivers'
+NAND out device by device, which is the same load, and `test_idle_drivers_are_nand2_dec_device_for_device`
+holds it to the kit's cell.
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+
+| fault | patch | caught by |
+|---|---|---|
+| bit cell pass-gate length doubled | `bitcell_passgate_length.patch` (each port 0 access device as two L = 0.15 devices in series) | the I_read rows (signoff measured 46.4 uA) and the prepared-netlist test |
+| threshold in mV read as V | `threshold_mv_as_v.patch` | the reader's test against a hand conversion, and `idras check window` |
+| read-0 and read-1 thresholds swapped | `thresholds_swapped.patch` | `tests/cases/asymmetric_reads.toml`, whose window moves from 300 to 520 ps by hand |
+| (n - m)^2 in place of n^2 + m^2 | `n_minus_m_squared.patch` | `idras check window` and the hand value of sigma_t at (2, 6) |
+| leakage added to I_read | `leakage_added.patch` | `tests/cases/leakage_heavy.toml`, with N mu_leak = 0.3 I_read, 385.7 ps by hand |
+
+`idras check window` recomputes the embedded default's window from the tables and fails when it
+moves from the report's by more than 3 standard errors of the inputs' sampling (7.8 ps, by
+central differences of the window over the standard error of each input). The threshold swap
+moves the default window by +31.3 ps, inside that bound, and leakage moves it by less than its
+printed digits, because N mu_leak / I_read is 2.0e-7 (R8). Those two faults are therefore caught
+on the cases in `tests/cases/`.
 
 ## CI budget
 
@@ -220,7 +309,7 @@ other cores with an empty HOME and `CI=true`, took 1,736 s of wall time on the s
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`), spec rows, report and command line |
+| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`), the yield engine (`yieldsim.py`) and its window command (`window.py`), spec rows, report and command line |
 | `decks/` | the SPICE templates |
 | `models/` | the fitted tables, committed, each with the command and seeds that made it |
 | `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |

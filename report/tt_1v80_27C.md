@@ -59,3 +59,32 @@ The thresholds were made by idras characterise threshold --corner tt_1v80_27C --
 | threshold1 | 200 | 1716.4 | 71.8 | 1714.6 | 452.3 | 14.09 | 0.149 | 0.38 | 0.049 |
 
 T0 and T1 are fitted as a bivariate normal with a correlation of -0.760. Each is K (t - t0) at the amplifier's own boundary t, found with the bit cells held nominal, so that the cell's spread enters only through K. They lie far above an isolated amplifier's offset, because the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V while the cell overpowers the latch. They are differentials of the linear frame, not voltages that the bitline reaches. A p-value below 0.05 means that the normal fit is not supported in the tails. The plot is `report/threshold_cdf_tt_1v80_27C.png`.
+
+## Timer
+
+The timer table was made by idras characterise timer --corner tt_1v80_27C --samples 200; timer seeds 809610001 to 809610200; 200 samples from tt_mm; stage = the 20 inv_1 stages driven by an inv_1; neighbour correlation 0.091; kit sky130A.
+
+The mean inv_1 stage delay is t_d = 28.63 ps and sigma_td = 0.896 ps, pooled over the stages that an inv_1 drives.
+
+| quantity | mean (ps) | sigma (ps) |
+|---|---|---|
+| clock_to_q | 227.7 | 5.28 |
+| stage_w6_1 | 33.5 | 3.08 |
+| driver_w6 | 598.5 | 9.98 |
+| driver_s10 | 426.4 | 5.88 |
+| wordline_driver_6 | 349.2 | 21.01 |
+| wl_en_6_rise | 1060.6 | 14.69 |
+| s_en_10_rise | 637.8 | 6.93 |
+
+| t of (m, n) | mean (ps) | sigma (ps) | sqrt(n^2 + m^2) sigma_td (ps) | sqrt(n + m) sigma_td (ps) | variance ratio | chi-square 95% band |
+|---|---|---|---|---|---|---|
+| (2, 6) from wordline 50% | -412.4 | 23.28 | 5.67 | 2.53 | 16.9 | 0.813 to 1.206 |
+| (2, 6) between the enables | -63.7 | 11.63 | 5.67 | 2.53 | 4.21 | 0.813 to 1.206 |
+| (6, 10) from wordline 50% | -415.1 | 24.32 | 10.45 | 3.58 | 5.42 | 0.813 to 1.206 |
+| (6, 10) between the enables | -66.0 | 11.45 | 10.45 | 3.58 | 1.2 | 0.813 to 1.206 |
+
+A ratio outside the band is a miss of the lead paper's form, listed in `signoff/pending`. The windows are negative at these pairs, because the buf_4 that drives the 128 wordline drivers' enables and the wordline driver behind its slow edge take longer than the sense side's buf_4.
+
+## Minimum window
+
+At a read yield of 0.999 for the macro (two banks of 32 amplifiers of 256 cells), the exact yield gives t = 711.9 ps from wordline 50% to sense enable 50%, with m = 17, n = 41.9 and sigma_t = 40.5 ps. The literal sampler passed 9986 of 10000 dies there (95% interval 0.99765 to 0.99923). The worst-case design needs 842.2 ps, 1.183 times as long. The curve is `report/yield_vs_window.png`.
