@@ -3,7 +3,8 @@ Design review
 
 IDRAS was reviewed before design work by reviewers who saw only the specification and the plan.
 Each finding below keeps its ID from the review of the first plan (R1 to R10), the second review
-(S1 to S5) or the review of the threshold and slope measurement (T1 to T4). The last column names
+(S1 to S5), the review of the threshold and slope measurement (T1 to T4) or the review of the timer
+and the yield engine (U1 to U5). The last column names
 the test or run that covers the fix, or the part of the design that will build it while it stands
 in ``signoff/pending``.
 
@@ -248,3 +249,68 @@ the boundary time. That change was reviewed in the same way, with the findings b
      - The deck prints the boundary time, and ``threshold.compare`` holds it per read within 2%
        (``test_second_simulation_just_past_its_tolerance_and_a_swap``). A consistent swap of K0
        and K1 in the slope table is still not caught, and moves T by 1.5%.
+
+Review of the timer and the yield engine
+----------------------------------------
+
+The timer study and the yield engine were reviewed in the same way, once built. The reviewer
+read the deck, the engine and their tests, and ran decks of the macro's own sense-enable path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The macro does not time its sense enable with an inverter chain. ``s_en`` is a
+       ``pand3_0`` of the replica bitline through the 9-stage ``delay_chain``, and the replica
+       wordline is ``wl_en`` itself, so 15 of the m = 17 gates are common to both paths. On the
+       macro's own branches from ``wl_en`` (40 samples each), t measured 1,013 ps with a 3-stage
+       delay chain and 1,527 ps with the 9 stages as built, with a sigma of 26.0 and 26.6 ps,
+       where sqrt(n^2 + m^2) sigma_td gives 49.2 and 64.9 ps. With the measured sigma the 0.999
+       window would be 671 ps instead of 712 ps, and no delay chain of the macro reaches below
+       838 ps.
+     - breaks a requirement
+     - Time t on the macro's topology (wordline driver and replica column, ``delay_chain``,
+       ``pand3_0`` and 32 amplifiers, all from ``wl_en``), fit the mean and sigma of t against
+       the chain length, let the engine take sigma_t from that fit, and flag a window shorter
+       than the shortest chain gives.
+     - Not built. The engine keeps the lead paper's form, as the method states it, and the
+       timer study's variance check lists its miss (``idras:timer-sigma-form``). The macro's
+       own timing stands in ``idras:review:replica-timing``.
+   * - U2
+     - ``dies_needed`` gave 100,001 dies for 0.9999 and 1,000,001 for 0.99999, because 1 - Y
+       carries the rounding error of Y, so 100,000 dies were flagged at 0.9999.
+     - minor
+     - Round 10 / (1 - Y) to 9 significant digits before taking the ceiling.
+     - ``test_dies_that_resolve_a_target`` (0.999, 0.9999 and 0.99999).
+   * - U3
+     - The window check allowed 3 standard errors of the inputs' sampling (23.5 ps) even when it
+       recomputes from the very tables of the report, so a dropped bank (-9.8 ps) or halved
+       threshold sigmas (-15.2 ps) would pass.
+     - minor
+     - The report names its four input tables by sha256. Equal tables must give the report's
+       window within 0.01 ps, and only tables sampled afresh get 3 standard errors.
+     - ``test_window_check_just_inside_and_outside``,
+       ``test_window_check_on_resampled_tables_allows_their_sampling_error``, and the
+       ``[[fault]]`` entries ``thresholds_swapped_window`` (+31.3 ps) and
+       ``n_minus_m_squared_window`` (-53.2 ps).
+   * - U4
+     - The lead paper fails a read 0 when K0 t - V_os < 0, so its single offset is T0 = +V_os and
+       T1 = -V_os with correlation -1, which the plan states the other way round. The engine
+       refused a correlation of -1.
+     - minor
+     - Accept a correlation of -1 or +1, where the quadrature and the sampler still hold.
+     - ``test_lead_paper_single_offset_as_thresholds_by_hand`` gives 4 ps by hand, and 5 ps with
+       the mapping reversed.
+   * - U5
+     - ngspice renames a node to ``{vdd}`` and leaves it floating when an instance line of about
+       130 ports or more passes a node that shares its name with a ``.param``. In
+       ``replica_column`` the replica cell then drew 7.3 uA instead of 71.1 uA.
+     - minor
+     - Name the supply node apart from any parameter in a deck that holds the macro's arrays.
+     - No deck of this release has such a line. The reduced macro deck must follow the fix.

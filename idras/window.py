@@ -1,6 +1,8 @@
 """Minimum sensing window of a memory for a read yield."""
 
+import hashlib
 import math
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -14,6 +16,9 @@ DEFAULT_MEMORY = "macro"
 CURVE_POINTS = 41
 CURVE_ENDS = (0.01, 1 - 1e-6)
 CHECK_Z = 3.0
+NUMERICAL_PS = 0.01
+INPUTS = ("slope", "threshold", "bitcell", "timer")
+DIGEST = re.compile(r"inputs sha256 ([0-9a-f]{16})")
 SUMMARY_COLUMNS = ["quantity", "unit", "value"]
 BUILD = kitmod.BUILD / "window"
 
@@ -134,12 +139,13 @@ def run(corner_name: str = corners.DEFAULT.name, target: float = DEFAULT_YIELD, 
           flush=True)
     result = solve(memory, target, dies, seed, progress=True)
     folder = report.REPORT if embedded else BUILD / f"{corner.name}_{memory_name}_{target:g}"
+    digest = inputs_digest(corner.name)
     provenance = (f"made by: idras window --corner {corner.name} --yield {target:g} --memory {memory_name}"
                   f"{'' if stages_to_wordline is None else f' --stages-to-wordline {stages_to_wordline}'}"
                   f"{'' if embedded else f' --dies {dies}'}; exact yield by Gauss-Hermite quadrature "
                   f"({yieldsim.NODES} nodes), literal sampler {dies} dies from seed {seed}; inputs "
                   f"models/{corner.name}/slope.csv, threshold.csv, bitcell.csv and timer.csv, whose first lines name "
-                  f"their seeds and samples")
+                  f"their seeds and samples (inputs sha256 {digest})")
     folder.mkdir(parents=True, exist_ok=True)
     tables.write(folder / "window.csv", provenance, summary_rows(result, target), SUMMARY_COLUMNS)
     points = curve(memory, result)
@@ -150,6 +156,17 @@ def run(corner_name: str = corners.DEFAULT.name, target: float = DEFAULT_YIELD, 
     written = [folder / "window.csv", folder / "yield_vs_window.csv", plotted]
     print("wrote " + ", ".join(str(p.relative_to(kitmod.ROOT)) for p in written), flush=True)
     return result
+
+
+def inputs_digest(corner: str) -> str:
+    """The first 16 hex digits of the sha256 of the four input tables."""
+    digest = hashlib.sha256()
+    for name in INPUTS:
+        source = tables.path(corner, name)
+        if not source.is_file():
+            raise tables.TableError(f"missing table {source}")
+        digest.update(source.read_bytes())
+    return digest.hexdigest()[:16]
 
 
 def read_summary(source: Path) -> pd.DataFrame:
@@ -211,29 +228,39 @@ def window_error(memory_name: str, made: yieldsim.Bank, target: float, corner: s
     return math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
 
-def compare(committed: float, recomputed: float, error: float, z: float = CHECK_Z) -> list[str]:
-    """A miss when the window moved by more than z standard errors of the inputs' sampling."""
-    if not error > 0:
-        raise yieldsim.YieldError("the window's standard error must be positive")
-    if abs(recomputed - committed) > z * error:
-        return [f"the window from the tables is {recomputed:.2f} ps, {recomputed - committed:+.2f} ps from the "
-                f"report's {committed:.2f} ps, past {z:g} standard errors of the inputs' sampling "
-                f"({z * error:.2f} ps)"]
+def compare(committed: float, recomputed: float, tolerance: float, reason: str) -> list[str]:
+    """A miss when the window moved from the report's by more than the tolerance."""
+    if not tolerance > 0:
+        raise yieldsim.YieldError("the window's tolerance must be positive")
+    if abs(recomputed - committed) > tolerance:
+        return [f"the window from the tables is {recomputed:.3f} ps, {recomputed - committed:+.3f} ps from the "
+                f"report's {committed:.3f} ps, past {tolerance:.3g} ps ({reason})"]
     return []
 
 
 def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
-    """The report's window against the window recomputed from the tables."""
+    """The report's window against the window recomputed from the tables.
+
+    Tables equal to the report's inputs must give its window to 0.01 ps; tables sampled afresh may
+    move it by 3 standard errors of the inputs' sampling.
+    """
     corner = corners.parse(corner_name)
     if corner != corners.DEFAULT:
         raise yieldsim.YieldError(f"the report holds the window of {corners.DEFAULT.name} only")
-    summary = read_summary(report.REPORT / "window.csv")
+    source = report.REPORT / "window.csv"
+    summary = read_summary(source)
+    recorded = DIGEST.search(source.read_text().splitlines()[0])
+    if recorded is None:
+        raise tables.TableError(f"{source}: the first line names no inputs sha256")
     target = float(summary.loc["target", "value"])
     made = yieldsim.default_bank(corner.name)
     ps = yieldsim.PS_PER_NS
     recomputed = yieldsim.minimum_window(yieldsim.memory(DEFAULT_MEMORY, made), target) * ps
-    error, parts = window_error(DEFAULT_MEMORY, made, target, corner.name)
     committed = float(summary.loc["window", "value"])
-    values = {"report_window_ps": committed, "recomputed_window_ps": recomputed,
-              "standard_error_ps": error * ps, **{f"error_{name}_ps": value * ps for name, value in parts.items()}}
-    return values, compare(committed, recomputed, error * ps)
+    values = {"report_window_ps": committed, "recomputed_window_ps": recomputed}
+    if recorded.group(1) == inputs_digest(corner.name):
+        return values, compare(committed, recomputed, NUMERICAL_PS, "the tables are the report's inputs")
+    error, parts = window_error(DEFAULT_MEMORY, made, target, corner.name)
+    values.update({"standard_error_ps": error * ps, **{f"error_{name}_ps": value * ps for name, value in parts.items()}})
+    return values, compare(committed, recomputed, CHECK_Z * error * ps,
+                           f"{CHECK_Z:g} standard errors of the inputs' sampling, as the tables differ from the report's")

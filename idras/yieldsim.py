@@ -72,8 +72,8 @@ def validate(made: Bank) -> None:
     for read in made.reads:
         if not (read.slope > 0 and read.slope_sigma > 0 and read.threshold_sigma > 0):
             raise YieldError(f"a read needs a positive slope, slope sigma and threshold sigma, not {read}")
-    if not -1 < made.correlation < 1:
-        raise YieldError(f"the threshold correlation {made.correlation:g} is not inside (-1, 1)")
+    if not -1 <= made.correlation <= 1:
+        raise YieldError(f"the threshold correlation {made.correlation:g} is outside [-1, 1]")
     if made.amplifiers < 1 or made.cells < 1:
         raise YieldError("a bank needs at least one amplifier and one cell")
     if not made.stage > 0 or made.stage_sigma < 0 or made.stages_to_wordline < 0:
@@ -212,8 +212,12 @@ def interval(passed: int, dies: int, confidence: float = CONFIDENCE) -> tuple[fl
 
 
 def dies_needed(target: float) -> int:
-    """10 / (1 - Y) dies, the fewest that resolve a target."""
-    return math.ceil(DIES_PER_FAILURE / (1 - check_target(target)) - 1e-9)
+    """10 / (1 - Y) dies, the fewest that resolve a target.
+
+    Round the quotient to 9 significant digits first, because 1 - Y carries the rounding error of Y
+    (10 / (1 - 0.9999) comes out 100,000.0000008).
+    """
+    return math.ceil(float(f"{DIES_PER_FAILURE / (1 - check_target(target)):.9g}"))
 
 
 def resolves(dies: int, target: float) -> bool:

@@ -7,15 +7,23 @@ from idras import cli, kit, tables, timer, window, yieldsim
 CASES = kit.ROOT / "tests" / "cases"
 
 
-@pytest.mark.parametrize("recomputed, misses", [(702.9, 0), (721.1, 0), (700.9, 1), (723.1, 1)])
+@pytest.mark.parametrize("recomputed, misses", [(711.991, 0), (712.009, 0), (711.989, 1), (712.011, 1)])
 def test_window_check_just_inside_and_outside(recomputed, misses):
-    # 3 standard errors of 3.7 ps are 11.1 ps about 712.0 ps
-    assert len(window.compare(712.0, recomputed, 3.7)) == misses
+    assert len(window.compare(712.0, recomputed, 0.01, "same tables")) == misses
 
 
-def test_window_check_needs_a_positive_error():
+def test_window_check_needs_a_positive_tolerance():
     with pytest.raises(yieldsim.YieldError, match="positive"):
-        window.compare(712.0, 712.0, 0.0)
+        window.compare(712.0, 712.0, 0.0, "none")
+
+
+def test_window_error_is_three_standard_errors_of_the_inputs():
+    made = yieldsim.default_bank()
+    error, parts = window.window_error("macro", made, 0.999, "tt_1v80_27C")
+    print({name: round(value * 1e3, 3) for name, value in parts.items()})
+    assert error == pytest.approx(sum(value ** 2 for value in parts.values()) ** 0.5)
+    assert 1e-3 < error < 0.05
+    assert set(parts) >= {"threshold0_mean", "threshold1_sigma", "slope0_sigma", "stage_sigma", "correlation"}
 
 
 def test_garbled_or_missing_summary_fails(tmp_path):
@@ -58,3 +66,10 @@ def test_report_window_agrees_with_the_tables():
     values, misses = window.check()
     print(values)
     assert not misses
+
+
+def test_window_check_on_resampled_tables_allows_their_sampling_error(monkeypatch):
+    monkeypatch.setattr(window, "inputs_digest", lambda corner: "0" * 16)
+    values, misses = window.check()
+    print(values)
+    assert "standard_error_ps" in values and not misses

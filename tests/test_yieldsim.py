@@ -169,6 +169,9 @@ def test_clopper_pearson_interval_by_hand():
 
 def test_dies_that_resolve_a_target():
     assert yieldsim.dies_needed(0.999) == 10000
+    assert yieldsim.dies_needed(0.9999) == 100000
+    assert yieldsim.dies_needed(0.99999) == 1000000
+    assert yieldsim.resolves(100000, 0.9999)
     assert yieldsim.resolves(10000, 0.999)
     assert not yieldsim.resolves(9999, 0.999)
     assert yieldsim.dies_needed(0.9) == 100
@@ -189,7 +192,7 @@ def test_bad_inputs_fail(tmp_path):
     garbled.write_text((CASES / "asymmetric_reads.toml").read_text().replace("slope1_v_per_ns = 2.5\n", ""))
     with pytest.raises(yieldsim.YieldError, match="slope1_v_per_ns"):
         yieldsim.case(garbled)
-    pair = threshold.Thresholds(1.0, 0.05, 1.0, 0.05, correlation=1.0)
+    pair = threshold.Thresholds(1.0, 0.05, 1.0, 0.05, correlation=1.01)
     slopes = {0: (5.0, 0.5, 0.1), 1: (5.0, 0.5, 0.1)}
     with pytest.raises(yieldsim.YieldError, match="correlation"):
         yieldsim.bank(slopes, pair, {0: 0, 1: 0}, timer.Stages(30, 1), 17)
@@ -215,3 +218,18 @@ def test_default_bank_reads_the_tables_in_volts_and_nanoseconds(default):
     assert default.stages_to_wordline == 17
     ratios = yieldsim.leakage_ratios(tables.read(tables.path("tt_1v80_27C", "bitcell")))
     assert ratios[0] == pytest.approx(2.0e-7, rel=0.05)
+
+
+def test_lead_paper_single_offset_as_thresholds_by_hand():
+    # the lead paper fails a read 0 when K0 t - V_os < 0 and a read 1 when K1 t - V_os > 0 with
+    # K1 < 0, so T0 = +V_os and T1 = -V_os with correlation -1. With V_os = 20 mV, K0 = 5 V/ns,
+    # K1 = 4 V/ns and t0 = 0: a read 0 needs t >= 20 / 5 = 4 ps and a read 1 any t >= -5 ps,
+    # so the window is 4 ps; the reverse mapping would give 5 ps
+    offset = 0.020
+    first, second = read(slope=5.0, slope_sigma=1e-6, offset=0.0), read(slope=4.0, slope_sigma=1e-6, offset=0.0)
+    bank = one_cell(replace(first, threshold=offset, threshold_sigma=1e-9),
+                    replace(second, threshold=-offset, threshold_sigma=1e-9), correlation=-1.0)
+    assert yieldsim.minimum_window([bank], 0.999) * 1e3 == pytest.approx(4.0, abs=0.01)
+    reverse = one_cell(replace(first, threshold=-offset, threshold_sigma=1e-9),
+                       replace(second, threshold=offset, threshold_sigma=1e-9), correlation=-1.0)
+    assert yieldsim.minimum_window([reverse], 0.999) * 1e3 == pytest.approx(5.0, abs=0.01)

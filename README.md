@@ -45,7 +45,7 @@ kit's model files into each run deck.
 | `idras characterise timer [--corner C] [--samples N]` | every stage delay of the (2, 6) and (6, 10) chains, writes `models/C/timer.csv` |
 | `idras check timer [--corner C]` | holds each pair's variance to (n^2 + m^2) sigma_td^2 within the chi-square 95% band |
 | `idras window [--corner C] [--yield Y] [--memory M] [--stages-to-wordline m] [--dies D]` | the smallest mean window that meets the read yield, the literal sampler's yield there and the worst-case window |
-| `idras check window` | recomputes the embedded default's window from the tables and holds the report's within 3 standard errors of the inputs' sampling |
+| `idras check window` | recomputes the embedded default's window from the tables and holds the report's to it |
 | `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the tables |
 | `idras report [--corner C]` | writes `report/C.md` |
 
@@ -241,6 +241,9 @@ probability of 0.999 (z = 5.29, 4.16 and 3.29). Leakage lowers each K by N mu_le
 
 The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on T0 and T1 about 4
 sigma out in their normal fits, which 200 samples do not reach (`idras:review:threshold-tail`).
+The macro itself times its sense enable through a replica bitline and a 9-stage delay chain, not
+through a chain of n inverters, and a review measured a sigma of t of 26 to 27 ps on that path,
+where even a 1-stage delay chain gives 838 ps (`idras:review:replica-timing`).
 
 ## Sign-off
 
@@ -275,16 +278,17 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 |---|---|---|
 | bit cell pass-gate length doubled | `bitcell_passgate_length.patch` (each port 0 access device as two L = 0.15 devices in series) | the I_read rows (signoff measured 46.4 uA) and the prepared-netlist test |
 | threshold in mV read as V | `threshold_mv_as_v.patch` | the reader's test against a hand conversion, and `idras check window` |
-| read-0 and read-1 thresholds swapped | `thresholds_swapped.patch` | `tests/cases/asymmetric_reads.toml`, whose window moves from 300 to 520 ps by hand |
+| read-0 and read-1 thresholds swapped | `thresholds_swapped.patch` | `idras check window`, and `tests/cases/asymmetric_reads.toml`, whose window moves from 300 to 520 ps by hand |
 | (n - m)^2 in place of n^2 + m^2 | `n_minus_m_squared.patch` | `idras check window` and the hand value of sigma_t at (2, 6) |
 | leakage added to I_read | `leakage_added.patch` | `tests/cases/leakage_heavy.toml`, with N mu_leak = 0.3 I_read, 385.7 ps by hand |
 
-`idras check window` recomputes the embedded default's window from the tables and fails when it
-moves from the report's by more than 3 standard errors of the inputs' sampling (7.8 ps, by
-central differences of the window over the standard error of each input). The threshold swap
-moves the default window by +31.3 ps, inside that bound, and leakage moves it by less than its
-printed digits, because N mu_leak / I_read is 2.0e-7 (R8). Those two faults are therefore caught
-on the cases in `tests/cases/`.
+`idras check window` recomputes the embedded default's window from the tables. When the tables
+are the ones that `report/window.csv` names by their sha256, the window must agree within
+0.01 ps. When they were sampled afresh, it may move by 3 standard errors of the inputs' sampling
+(7.8 ps, by central differences of the window over the standard error of each input). On the
+default case the threshold swap moves the window by +31.3 ps, (n - m)^2 by -53.2 ps and the
+millivolts read as volts to 536 ns. Leakage added moves it by 0.0003 ps, because N mu_leak /
+I_read is 2.0e-7 (R8), so that fault is caught on `tests/cases/leakage_heavy.toml`.
 
 ## CI budget
 
