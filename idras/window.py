@@ -93,7 +93,7 @@ def describe(memory: list[yieldsim.Bank], name: str) -> str:
 
 
 def printed(result: Result, target: float, memory: list[yieldsim.Bank], name: str, corner: str,
-            stages: timer.Stages, counted: bool) -> list[str]:
+            counted: bool) -> list[str]:
     ps = yieldsim.PS_PER_NS
     source = "counted from the macro netlist" if counted else "as given"
     first = memory[0]
@@ -101,7 +101,7 @@ def printed(result: Result, target: float, memory: list[yieldsim.Bank], name: st
     amplifiers = sum(made.amplifiers for made in memory)
     lines = [f"minimum sensing window at {corner}, read yield {target:g}",
              f"  memory             {describe(memory, name)}",
-             f"  timer              t_d {stages.delay:.2f} ps, sigma_td {stages.sigma:.3f} ps, "
+             f"  timer              t_d {first.stage * ps:.2f} ps, sigma_td {first.stage_sigma * ps:.3f} ps, "
              f"m = {result.stages_m} stages clock to wordline ({source})",
              f"  statistical        t = {result.window * ps:.1f} ps, n = {result.stages_n:.1f} stages, "
              f"sigma_t = {result.sigma_t * ps:.1f} ps, exact yield {result.exact_yield:.6f}",
@@ -151,8 +151,7 @@ def run(corner_name: str = corners.DEFAULT.name, target: float = DEFAULT_YIELD, 
     points = curve(memory, result)
     tables.write(folder / "yield_vs_window.csv", provenance, points.to_dict("records"), list(points.columns))
     plotted = report.yield_curve(folder / "yield_vs_window.png", points, result, target, corner.name, memory_name)
-    stages = timer.load(tables.path(corner.name, "timer"))
-    print("\n".join(printed(result, target, memory, memory_name, corner.name, stages, stages_to_wordline is None)))
+    print("\n".join(printed(result, target, memory, memory_name, corner.name, stages_to_wordline is None)))
     written = [folder / "window.csv", folder / "yield_vs_window.csv", plotted]
     print("wrote " + ", ".join(str(p.relative_to(kitmod.ROOT)) for p in written), flush=True)
     return result

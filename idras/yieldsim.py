@@ -93,26 +93,24 @@ def margin(slope, window, read: Read, threshold):
     return slope * (np.asarray(window) - read.offset) - threshold
 
 
-def cell_failure(read: Read, threshold, window):
-    """P(K (t - t0) < T) over K for a given T and t: the margin is normal with sd sigma_K |t - t0|."""
-    threshold = np.asarray(threshold, dtype=float)
-    window = np.asarray(window, dtype=float)
-    elapsed = np.abs(window - read.offset)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        z = -margin(read.slope, window, read, threshold) / (read.slope_sigma * elapsed)
-    z = np.where(elapsed == 0, np.where(threshold >= 0, np.inf, -np.inf), z)
-    return special.ndtr(z)
-
-
-def log_cell_pass(read: Read, threshold, window):
-    """log(1 - p) of one cell, kept exact where p is tiny."""
+def margin_z(read: Read, threshold, window):
+    """Mean over sd of the margin K (t - t0) - T over K, whose sd is sigma_K |t - t0|; -inf at t0 for T >= 0."""
     threshold = np.asarray(threshold, dtype=float)
     window = np.asarray(window, dtype=float)
     elapsed = np.abs(window - read.offset)
     with np.errstate(divide="ignore", invalid="ignore"):
         z = margin(read.slope, window, read, threshold) / (read.slope_sigma * elapsed)
-    z = np.where(elapsed == 0, np.where(threshold >= 0, -np.inf, np.inf), z)
-    return special.log_ndtr(z)
+    return np.where(elapsed == 0, np.where(threshold >= 0, -np.inf, np.inf), z)
+
+
+def cell_failure(read: Read, threshold, window):
+    """P(K (t - t0) < T) for a given T and t."""
+    return special.ndtr(-margin_z(read, threshold, window))
+
+
+def log_cell_pass(read: Read, threshold, window):
+    """log(1 - p) of one cell, kept exact where p is tiny."""
+    return special.log_ndtr(margin_z(read, threshold, window))
 
 
 def stages_n(made: Bank, window: float) -> float:

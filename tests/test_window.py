@@ -2,7 +2,7 @@
 
 import pytest
 
-from idras import cli, kit, tables, timer, window, yieldsim
+from idras import cli, kit, tables, window, yieldsim
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -43,8 +43,7 @@ def test_garbled_or_missing_summary_fails(tmp_path):
 def test_die_count_just_past_what_resolves_the_target_is_flagged(dies, flagged):
     banks, _ = yieldsim.case(CASES / "asymmetric_reads.toml")
     result = window.solve(banks, 0.999, dies, seed=5)
-    lines = window.printed(result, 0.999, banks, "case", "tt_1v80_27C", timer.Stages(delay=30.0, sigma=0.0),
-                           counted=False)
+    lines = window.printed(result, 0.999, banks, "case", "tt_1v80_27C", counted=False)
     assert any(line.strip().startswith("flag") for line in lines) == flagged
     assert result.resolved != flagged
 
