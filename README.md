@@ -239,8 +239,10 @@ probability of 0.999 (z = 5.29, 4.16 and 3.29). Leakage lowers each K by N mu_le
 `report/yield_vs_window.csv`. With `--memory 1Mb` the die is 256 such banks. A die count below
 10 / (1 - Y) is flagged, because it cannot resolve the target.
 
-The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on T0 and T1 about 4
-sigma out in their normal fits, which 200 samples do not reach (`idras:review:threshold-tail`).
+The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td more than on the tails of
+T0 and T1. At the window the failing dies come from windows about 3.2 sigma_t short, with
+thresholds 1.6 to 1.9 sigma above their means, and threshold sigmas 20% wider move the window
+by +8.1 ps. T0's upper tail is heavier than its normal fit (`idras:review:threshold-tail`).
 The macro itself times its sense enable through a replica bitline and a 9-stage delay chain, not
 through a chain of n inverters, and a review measured a sigma of t of 26 to 27 ps on that path,
 where even a 1-stage delay chain gives 838 ps (`idras:review:replica-timing`).
@@ -293,21 +295,24 @@ I_read is 2.0e-7 (R8), so that fault is caught on `tests/cases/leakage_heavy.tom
 ## CI budget
 
 CI must end within 60 minutes on 2 cores. These CPU-seconds (user plus system) were measured
-with `/usr/bin/time` on each `make` step of a clean clone on this machine, held to 2 cores with
-`taskset -c 0,1`, on 2026-12-19.
+with `/usr/bin/time` on each `make` step of clean clones on this machine, held to 2 cores with
+`taskset -c 6,7`, on 2026-12-20. The characterisation was measured on the issue's first commit,
+which another job shared the machine with, and the other steps on its last.
 
 | step | CPU-seconds | wall seconds |
 |---|---|---|
-| install | 69 | 71 |
-| characterise (device 2 x 200, inventory 100, sweep, keff with four boundary searches and its check, threshold 200 and its check, spec, report) | 1,456 | 773 |
-| unit tests | 130 | 129 |
-| signoff (iread, leak and threshold benches at 200 samples each, the nominal read path, 4 faults) | 1,441 | 755 |
-| total | 3,096 | 1,728 |
+| install | 84 | 100 |
+| characterise (device 2 x 200, inventory 100, sweep, keff with four boundary searches and its check, threshold 200 and its check, timer 200, spec) | 2,209 | 1,153 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) | 39 | 39 |
+| report | 9 | 9 |
+| unit tests | 204 | 203 |
+| signoff (iread, leak and threshold benches at 200 samples each, timer at 100, the nominal read path, 10 faults) | 2,066 | 1,111 |
+| total | 4,611 | 2,615 |
 
-The threshold searches take most of it: 8 to 22 trials a read, once in the study and once in
-signoff. Against the previous release's 135 and 226 CPU-seconds for these two steps, that is
-about 6 CPU-seconds a sample. A whole `bash .ci/run` on another clean clone, held to 2
-other cores with an empty HOME and `CI=true`, took 1,736 s of wall time on the same day.
+The threshold searches still take most of it, once in the study and once in signoff. The timer
+study adds about 680 CPU-seconds (3.4 a sample) and its signoff bench about 340. That leaves
+about 2,400 CPU-seconds of the 7,000 for the read-path Monte Carlo, which must be cut before it
+runs in signoff.
 
 ## Layout
 
