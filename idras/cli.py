@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from idras import corners, decks, fits, keff, kit, report, runs, spec, studies, sweep, tables, threshold, timer, window, yieldsim
+from idras import (corners, decks, fits, keff, kit, report, runs, spec, studies, sweep, tables, threshold, timer,
+                   window, yieldsim)
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
           yieldsim.YieldError)

@@ -42,12 +42,11 @@ def pair_stages(pair: str) -> tuple[int, int]:
     return CHAINS[wordline], CHAINS[sense]
 
 
-FIGURES = (["clock_to_q_ps", "stage_mean_ps"] + stage_names()
-           + [f"driver_{chain}_ps" for chain in CHAINS]
-           + [f"wordline_driver_{CHAINS[w]}_ps" for w, _ in PAIRS.values()]
-           + [f"{kind}_{pair}_ps" for pair in PAIRS for kind in ("window", "enables")]
-           + [f"wl_en_{CHAINS[w]}_rise_ps" for w, _ in PAIRS.values()]
-           + [f"s_en_{CHAINS[s]}_rise_ps" for _, s in PAIRS.values()])
+DRIVERS = [f"driver_{chain}_ps" for chain in CHAINS] + [f"wordline_driver_{CHAINS[w]}_ps" for w, _ in PAIRS.values()]
+RISES = ([f"wl_en_{CHAINS[w]}_rise_ps" for w, _ in PAIRS.values()]
+         + [f"s_en_{CHAINS[s]}_rise_ps" for _, s in PAIRS.values()])
+FIGURES = (["clock_to_q_ps", "stage_mean_ps"] + stage_names() + DRIVERS
+           + [f"{kind}_{pair}_ps" for pair in PAIRS for kind in ("window", "enables")] + RISES)
 
 
 @dataclass(frozen=True)
@@ -96,27 +95,23 @@ def rows(samples: dict[str, np.ndarray]) -> list[dict]:
     count = len(next(iter(samples.values())))
     delay, sigma = pooled_stage(samples, inner_stages())
     band_low, band_high = variance_band(count)
+
+    def measured(name: str) -> dict:
+        return {"quantity": name.removesuffix("_ps"), "unit": "ps", "samples": count,
+                "mean": float(samples[name].mean()), "sigma": float(samples[name].std(ddof=1))}
+
     out = [{"quantity": "stage", "unit": "ps", "samples": count, "mean": delay, "sigma": sigma}]
-    out.append({"quantity": "stage_mean", "unit": "ps", "samples": count, "mean": float(samples["stage_mean_ps"].mean()),
-                "sigma": float(samples["stage_mean_ps"].std(ddof=1))})
-    for name in ["clock_to_q_ps"] + stage_names() + [f for f in FIGURES if f.startswith(("driver_", "wordline_driver_"))]:
-        out.append({"quantity": name.removesuffix("_ps"), "unit": "ps", "samples": count,
-                    "mean": float(samples[name].mean()), "sigma": float(samples[name].std(ddof=1))})
+    out += [measured(name) for name in ["stage_mean_ps", "clock_to_q_ps"] + stage_names() + DRIVERS]
     for pair in PAIRS:
         m, n = pair_stages(pair)
         for kind in ("window", "enables"):
-            values = samples[f"{kind}_{pair}_ps"]
-            measured = float(values.std(ddof=1))
+            row = measured(f"{kind}_{pair}_ps")
             lead_paper = math.sqrt(n ** 2 + m ** 2) * sigma
-            out.append({"quantity": f"{kind}_{pair}", "unit": "ps", "samples": count, "mean": float(values.mean()),
-                        "sigma": measured, "stages_m": m, "stages_n": n, "lead_paper_sigma": lead_paper,
+            out.append({**row, "stages_m": m, "stages_n": n, "lead_paper_sigma": lead_paper,
                         "independent_sigma": math.sqrt(n + m) * sigma,
-                        "variance_ratio": measured ** 2 / lead_paper ** 2, "band_low": band_low,
+                        "variance_ratio": row["sigma"] ** 2 / lead_paper ** 2, "band_low": band_low,
                         "band_high": band_high})
-    for name in [f for f in FIGURES if f.endswith("_rise_ps")]:
-        out.append({"quantity": name.removesuffix("_ps"), "unit": "ps", "samples": count,
-                    "mean": float(samples[name].mean()), "sigma": float(samples[name].std(ddof=1))})
-    return out
+    return out + [measured(name) for name in RISES]
 
 
 def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None) -> Path:
@@ -128,7 +123,7 @@ def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitm
     print(f"timer study at {corner.name}: {samples} samples of the (2, 6) and (6, 10) chains", flush=True)
     results = runs.run_study(STUDY, corner.name, samples, runner(corner, kit, corner.mismatch_section), FIGURES)
     values = {name: np.array([r[name] for r in results]) for name in FIGURES}
-    for name in stage_names() + [f for f in FIGURES if f.startswith(("driver_", "wordline_driver_"))]:
+    for name in stage_names() + DRIVERS:
         if not np.all(values[name] > 0):
             raise runs.StudyError(f"{name} is not positive in every sample; a stage did not switch in order")
 

@@ -268,7 +268,8 @@ def worst_case_window(memory: list[Bank], target: float) -> tuple[float, dict[st
                 slowest = read.slope - z["cell"] * read.slope_sigma
                 if slowest <= 0:
                     raise YieldError(f"the slowest of {cells} cells has no positive slope")
-                worst.append(float(margin(slowest, shortest, read, read.threshold + z["amplifier"] * read.threshold_sigma)))
+                highest = read.threshold + z["amplifier"] * read.threshold_sigma
+                worst.append(float(margin(slowest, shortest, read, highest)))
         return min(worst)
 
     low = max(read.offset for made in memory for read in made.reads)
