@@ -69,19 +69,23 @@ def bitcell_rows(table, n_signoff: int, z: float) -> list[dict]:
     return out
 
 
+def normal_rows(name: str, figure: str, mean: float, sigma: float, n_table: int, n_signoff: int, z: float,
+                about: str) -> list[dict]:
+    """Mean and sigma rows of a figure in ps that signoff samples afresh."""
+    return [_row(f"{name}_mean", figure, "mean", mean, half_width(sigma, n_table, n_signoff, z), "ps", n_signoff,
+                 about),
+            _row(f"{name}_sigma", figure, "sigma", sigma, half_width(sigma / math.sqrt(2), n_table, n_signoff, z),
+                 "ps", n_signoff, about)]
+
+
 def threshold_rows(table, n_signoff: int, z: float) -> list[dict]:
     """Mean and sigma of each read's window at the boundary, which signoff searches afresh."""
     about = f"threshold table, family z {z:.3f}"
     out = []
     for read in threshold.READS:
         entry = table.loc[f"threshold{read}"]
-        n_table = int(entry["samples"])
-        sigma = entry["window_sigma_ps"]
-        figure = f"threshold.window{read}_ps"
-        out.append(_row(f"threshold{read}_window_mean", figure, "mean", entry["window_mean_ps"],
-                        half_width(sigma, n_table, n_signoff, z), "ps", n_signoff, about))
-        out.append(_row(f"threshold{read}_window_sigma", figure, "sigma", sigma,
-                        half_width(sigma / math.sqrt(2), n_table, n_signoff, z), "ps", n_signoff, about))
+        out += normal_rows(f"threshold{read}_window", f"threshold.window{read}_ps", entry["window_mean_ps"],
+                           entry["window_sigma_ps"], int(entry["samples"]), n_signoff, z, about)
     return out
 
 
@@ -93,12 +97,8 @@ def timer_rows(table, n_signoff: int, z: float) -> list[dict]:
                 half_width(entry["sigma"], int(entry["samples"]), n_signoff, z), "ps", n_signoff, about)]
     for pair in timer.PAIRS:
         entry = table.loc[f"window_{pair}"]
-        n_table = int(entry["samples"])
-        figure = f"timer.window_{pair}_ps"
-        out.append(_row(f"timer_window_{pair}_mean", figure, "mean", entry["mean"],
-                        half_width(entry["sigma"], n_table, n_signoff, z), "ps", n_signoff, about))
-        out.append(_row(f"timer_window_{pair}_sigma", figure, "sigma", entry["sigma"],
-                        half_width(entry["sigma"] / math.sqrt(2), n_table, n_signoff, z), "ps", n_signoff, about))
+        out += normal_rows(f"timer_window_{pair}", f"timer.window_{pair}_ps", entry["mean"], entry["sigma"],
+                           int(entry["samples"]), n_signoff, z, about)
     return out
 
 
