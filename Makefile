@@ -6,7 +6,7 @@ CORNER := tt_1v80_27C
 SAMPLES := 200
 INVENTORY_SAMPLES := 100
 
-.PHONY: install cells characterise window report run unit signoff test full clean
+.PHONY: install cells characterise window report run unit signoff validate plan test full clean
 
 install: $(VENV)/installed
 
@@ -45,7 +45,13 @@ unit: cells
 signoff: cells
 	signoff run signoff/idras-tables.toml
 
-test: characterise window report unit signoff
+validate: cells
+	$(PYTHON) -m idras validate --corner $(CORNER)
+
+plan: cells
+	$(PYTHON) -m idras validate --plan --corner $(CORNER)
+
+test: characterise window report unit signoff validate
 
 full:
 	$(MAKE) characterise SAMPLES=1000

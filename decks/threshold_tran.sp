@@ -2,36 +2,48 @@
 *
 * The read path of port 0 for one sense amplifier sample: column 0 with its 128 bit cells,
 * precharge and mux, the mux of column 1 with its bitlines held precharged, and the wordline
-* drivers of the two accessed rows with the load of the other 62 columns (one instance each,
-* m = 62). The bit cells are held at their nominal models, so each bitline falls at the nominal
-* slope and takes the amplifier's pull through the mux as it does in the read path, while the
-* sense amplifier, mux, precharge and drivers keep the kit's mismatch.
+* drivers of the two accessed rows with the load of the other 63 columns and the 2 replica
+* columns (one instance each, m = 65). The bit cells are held at their nominal models, so each
+* bitline falls at the nominal slope and takes the amplifier's pull through the mux as it does
+* in the read path, while the sense amplifier, mux, precharge and drivers keep the kit's
+* mismatch.
 *
-* Each trial is one cycle of the macro's control order with ideal enables of tedge: a priming
-* read of row b (the opposite data) at the long window tprime, precharge for tprecharge, and
-* the read of row a with s_en rising a trial window after wl_en, 50% to 50%. A trial reads right
-* when the latch, 100 ps after s_en 50%, leans to the stored value. The search runs in this one
-* ngspice run, so the mismatch draw stays, and keeps the boundary bracketed: bisection, with
-* regula falsi on the latch margin once neither end is saturated, until the bracket is narrower
-* than resolution in bitline differential at this run's slope. The deck prints t at the
-* boundary, from wordline 50% to s_en 50%, which the threshold study turns into T0 and T1. A read
-* that is wrong at window_max, right at window_min after wordline 50%, or not bracketed within
-* 40 trials, fails.
+* The measured read's enables come from the timer's last stages, as in decks/readpath_mc.sp: an
+* ideal edge of tedge into two inv_1 stages and a buf_4. wl_en carries row a's driver and the
+* enables of the 127 idle drivers (nand2_dec device by device, m = 127); s_en carries 32
+* amplifiers (m = 32), and the measured amplifier's enable follows it through a behavioural
+* source that loads nothing. The priming read uses ideal enables on row b's driver and on that
+* source, as the read-path deck does.
+*
+* Each trial is one cycle of the macro's control order: a priming read of row b (the opposite
+* data) at the long window tprime, precharge for tprecharge, and the read of row a, whose
+* wordline-enable edge leads the end of precharge by tlead and whose sense-enable edge follows
+* a trial window later. A trial reads right when the latch, tprobe after s_en 50%, leans to the
+* stored value. The search runs in this one ngspice run, so the mismatch draw stays, and keeps
+* the boundary bracketed: bisection, with regula falsi on the latch margin 100 ps after s_en 50%
+* once neither end is saturated, until the bracket is narrower than resolution in bitline
+* differential at this run's slope. The deck prints t at the boundary, from wordline 50% to
+* s_en 50%, which the threshold study turns into T0 and T1. A read that is wrong at
+* window_max, right at window_min after wordline 50%, or not bracketed within 40 trials, fails.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../build/cells/sky130_fd_bd_sram__openram_dp_cell.spice
 .include ../build/cells/sense_amp.spice
 .include ../build/cells/precharge_0.spice
 .include ../build/cells/single_level_column_mux.spice
 .include ../build/cells/wordline_driver.spice
+.include ../build/cells/sky130_fd_sc_hd__inv_1.spice
+.include ../build/cells/sky130_fd_sc_hd__buf_4.spice
 .param vdd=1.8
 .param dual=1
 .param data=0
 .param tprime=1n
 .param tprecharge=1n
 .param tedge=50p
-* shortest trial from wordline 50%, longest from wl_en 50%, both to s_en 50%
+.param tprobe=0.5n
+.param tlead=0.35n
+* shortest trial from wordline 50% to s_en 50%, longest between the two enable edges
 .param window_min=0
-.param window_max=1.5n
+.param window_max=1.8n
 .param resolution=0.1m
 .temp 27
 
@@ -52,26 +64,23 @@
 .param t_prime_sense={t_prime_wl+tprime}
 .param t_clock={t_prime_sense+0.3n}
 .param t_read_off={t_clock+tprecharge}
-.param t_read_wl={t_read_off+50p}
+.param t_read_wl={t_read_off-tlead}
 .csparam vdd={vdd}
 .csparam half={vdd/2}
 .csparam low_level={0.1*vdd}
 .csparam high_level={0.3*vdd}
-.csparam prime_end={t_prime_sense+tedge}
-.csparam clock_end={t_clock+tedge}
 .csparam tedge={tedge}
 .csparam t_read_wl={t_read_wl}
-.csparam t_prime_sense={t_prime_sense}
-.csparam t_clock={t_clock}
 .csparam window_min={window_min}
 .csparam window_max={window_max}
 .csparam resolution={resolution}
+.csparam tprobe={tprobe}
 
 * read path
 Xdriver_a dec_a wl_en wl_a vdd 0 wordline_driver
-Xdriver_b dec_b wl_en wl_b vdd 0 wordline_driver
-Xload_a vdd vdd vdd vdd wl_a wl1_a vdd 0 sky130_fd_bd_sram__openram_dp_cell m=62
-Xload_b vdd vdd vdd vdd wl_b 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=62
+Xdriver_b vdd prime_wl wl_b vdd 0 wordline_driver
+Xload_a vdd vdd vdd vdd wl_a wl1_a vdd 0 sky130_fd_bd_sram__openram_dp_cell m=65
+Xload_b vdd vdd vdd vdd wl_b 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=65
 Xc0_a bl0 br0 vdd vdd wl_a wl1_a vdd 0 sky130_fd_bd_sram__openram_dp_cell
 Xc0_b bl0 br0 vdd vdd wl_b 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell
 Xc0_u bl0 br0 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=126
@@ -80,20 +89,36 @@ Vbl1 bl1 0 {vdd}
 Vbr1 br1 0 {vdd}
 Xmux0 bl0 br0 bl_out br_out sel0 0 single_level_column_mux
 Xmux1 bl1 br1 bl_out br_out sel1 0 single_level_column_mux
-Xsense bl_out br_out dout s_en vdd 0 sense_amp
+Xsense bl_out br_out dout en vdd 0 sense_amp
 
-* supply and enables; the trial s_en edge is set by the search below
+* enables of the measured read from the timer's last stages, with the macro's loads
+Xwl_1 wl_in 0 0 vdd vdd wl_1 sky130_fd_sc_hd__inv_1
+Xwl_2 wl_1 0 0 vdd vdd wl_2 sky130_fd_sc_hd__inv_1
+Xwl_buf wl_2 0 0 vdd vdd wl_en sky130_fd_sc_hd__buf_4
+Xidle_pb idle wl_en vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
+Xidle_pa vdd 0 idle vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
+Xidle_na idle 0 idle_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
+Xidle_nb idle_tail wl_en 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
+Xs_1 s_in 0 0 vdd vdd s_1 sky130_fd_sc_hd__inv_1
+Xs_2 s_1 0 0 vdd vdd s_2 sky130_fd_sc_hd__inv_1
+Xs_buf s_2 0 0 vdd vdd s_en sky130_fd_sc_hd__buf_4
+Vsense_low sense_low 0 {vdd-0.1}
+Xamps vdd sense_low dout_load s_en vdd 0 sense_amp m=32
+Ben en 0 V=max(v(s_en), v(prime_sense))
+
+* supply and control; the trial sense-enable edge is set by the search below
 Vdd vdd 0 {vdd}
+Vprime_wl prime_wl 0 pwl(0 0 {t_prime_wl} 0 {t_prime_wl+tedge} {vdd} {t_clock} {vdd} {t_clock+tedge} 0)
+Vprime_sense prime_sense 0 pwl(0 0 {t_prime_sense} 0 {t_prime_sense+tedge} {vdd} {t_clock} {vdd}
++ {t_clock+tedge} 0)
 Vp_en_bar p_en_bar 0 pwl(0 0 {t_prime_off} 0 {t_prime_off+tedge} {vdd} {t_clock} {vdd} {t_clock+tedge} 0
 + {t_read_off} 0 {t_read_off+tedge} {vdd})
-Vwl_en wl_en 0 pwl(0 0 {t_prime_wl} 0 {t_prime_wl+tedge} {vdd} {t_clock} {vdd} {t_clock+tedge} 0
-+ {t_read_wl} 0 {t_read_wl+tedge} {vdd})
+Vwl_in wl_in 0 pwl(0 0 {t_read_wl} 0 {t_read_wl+tedge} {vdd})
 Vdec_a dec_a 0 pwl(0 0 {t_clock} 0 {t_clock+tedge} {vdd})
-Vdec_b dec_b 0 pwl(0 {vdd} {t_clock} {vdd} {t_clock+tedge} 0)
 Vwl1_a wl1_a 0 pwl(0 0 {t_clock} 0 {t_clock+tedge} {vdd*dual})
 Vsel0 sel0 0 {vdd}
 Vsel1 sel1 0 0
-Vs_en s_en 0 pwl(0 0 1 0)
+Vs_in s_in 0 pwl(0 0 1 0)
 
 * stored data: row a holds the value read, every other cell the opposite
 .ic v(xc0_a.q)={vdd*data} v(xc0_a.q_bar)={vdd*(1-data)} v(xload_a.q)={vdd*data} v(xload_a.q_bar)={vdd*(1-data)}
@@ -113,46 +138,64 @@ while read < 2
   let fail = 0
   let window = window_max
   while step < limit
-    * run one trial
+    * run one trial; the first runs long enough to find the sense enable's delay
     let sense_start = t_read_wl + window
     let sense_end = sense_start + tedge
-    let probe = sense_start + tedge/2 + 100p
-    let stop = probe + 10p
-    alter @vs_en[pwl] = [ 0 0 $&t_prime_sense 0 $&prime_end $&vdd $&t_clock $&vdd $&clock_end 0 $&sense_start 0 $&sense_end $&vdd ]
+    if step = 0
+      let stop = sense_start + 1.6n
+    else
+      let stop = sense_start + tedge/2 + sense_delay + tprobe + 10p
+    end
+    alter @vs_in[pwl] = [ 0 0 $&sense_start 0 $&sense_end $&vdd ]
     tran 20p $&stop
     let latch = sense*(v(xsense.dint_bar) - v(xsense.dint))
     let bitline = sense*(v(br0) - v(bl0))
     meas tran wordline when v(wl_a)=$&half rise=1 from=$&t_read_wl
+    meas tran sensed when v(s_en)=$&half rise=1 from=$&sense_start
+    let early = sensed + 100p
+    let probe = sensed + tprobe
+    meas tran margin_early find latch at=$&early
     meas tran margin find latch at=$&probe
     if step = 0
       meas tran low when bitline=$&low_level rise=1 from=$&t_read_wl
       meas tran high when bitline=$&high_level rise=1 from=$&t_read_wl
     end
     setplot const
+    * steer by the margin 100 ps after s_en 50%, where it is not yet saturated, when its sign agrees
     let margin = tran.margin
+    let steer = tran.margin_early
+    if steer*margin le 0
+      let steer = margin
+    end
+    let elapsed = tran.sensed - tran.wordline
     if step = 0
       let slope = (high_level - low_level)/(tran.high - tran.low)
       let delay = tran.wordline - t_read_wl - tedge/2
+      let sense_delay = tran.sensed - sense_start - tedge/2
       let right_long = margin gt 0
       let hi = window
-      let margin_hi = margin
-      let window = delay + window_min
+      let margin_hi = steer
+      let elapsed_hi = elapsed
+      let window = delay - sense_delay + window_min
     else
       if step = 1
         let wrong_short = margin le 0
         let lo = window
-        let margin_lo = margin
+        let margin_lo = steer
+        let elapsed_lo = elapsed
       else
         if margin gt 0
           let hi = window
-          let margin_hi = margin
+          let margin_hi = steer
+          let elapsed_hi = elapsed
           if side = 1
             let margin_lo = margin_lo/2
           end
           let side = 1
         else
           let lo = window
-          let margin_lo = margin
+          let margin_lo = steer
+          let elapsed_lo = elapsed
           if side = -1
             let margin_hi = margin_hi/2
           end
@@ -201,7 +244,7 @@ while read < 2
       echo "read0_converged = $&converged"
     end
     if fail = 0 & converged = 1
-      let result = 1e12*((lo + hi)/2 - delay)
+      let result = 1e12*(elapsed_lo + elapsed_hi)/2
       echo "window0_ps = $&result"
       let result = 1e-9*slope
       echo "slope0_v_per_ns = $&result"
@@ -210,6 +253,8 @@ while read < 2
       echo "bracket0_mv = $&result"
       let result = 1e12*delay
       echo "delay0_ps = $&result"
+      let result = 1e12*sense_delay
+      echo "sense_delay0_ps = $&result"
     end
   else
     echo "read1_right = $&right_long"
@@ -220,7 +265,7 @@ while read < 2
       echo "read1_converged = $&converged"
     end
     if fail = 0 & converged = 1
-      let result = 1e12*((lo + hi)/2 - delay)
+      let result = 1e12*(elapsed_lo + elapsed_hi)/2
       echo "window1_ps = $&result"
       let result = 1e-9*slope
       echo "slope1_v_per_ns = $&result"
@@ -229,6 +274,8 @@ while read < 2
       echo "bracket1_mv = $&result"
       let result = 1e12*delay
       echo "delay1_ps = $&result"
+      let result = 1e12*sense_delay
+      echo "sense_delay1_ps = $&result"
     end
   end
   let read = read + 1

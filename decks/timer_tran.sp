@@ -4,10 +4,11 @@
 * stages, each ending in a buf_4: two drive a wordline enable (m = 2 and m = 6 stages) and two a
 * sense enable (n = 6 and n = 10 stages), so that the pairs (m, n) = (2, 6) and (6, 10) share
 * n - m. Each wordline enable carries the macro's load: one wordline_driver that lifts a decoded
-* wordline across the 64 columns' port-0 access devices, and the enable inputs of the other 127
-* drivers (the devices of nand2_dec with its row input low, m = 127). Each sense enable carries
-* the enables of 32 sense amplifiers (sense_amp, m = 32). An m-multiplied load shares one
-* mismatch draw, which leaves the load's capacitance near nominal; every chain stage draws its own.
+* wordline across the port-0 access devices of 64 columns and 2 replica columns, and the enable
+* inputs of the other 127 drivers (the devices of nand2_dec with its row input low, m = 127).
+* Each sense enable carries the enables of 32 sense amplifiers (sense_amp, m = 32). An
+* m-multiplied load shares one mismatch draw, which leaves the load's capacitance near nominal;
+* every chain stage draws its own.
 *
 * The first falling clock edge captures D low; the second launches Q high, and every figure is
 * taken on that edge. The deck prints each inv_1 stage's delay (50% to 50%), each buf_4's delay,
@@ -75,9 +76,9 @@ Xs10_buf s10_10 0 0 vdd vdd s_en_10 sky130_fd_sc_hd__buf_4
 
 * wordline enable loads: the decoded row's driver and wordline
 Xdriver_2 vdd wl_en_2 wordline_2 vdd 0 wordline_driver
-Xrow_2 vdd vdd vdd vdd wordline_2 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=64
+Xrow_2 vdd vdd vdd vdd wordline_2 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=66
 Xdriver_6 vdd wl_en_6 wordline_6 vdd 0 wordline_driver
-Xrow_6 vdd vdd vdd vdd wordline_6 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=64
+Xrow_6 vdd vdd vdd vdd wordline_6 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=66
 
 * Write the 127 idle drivers' nand2_dec out device by device: an m-multiplied instance of
 * nand2_dec fails in signoff's run, whose deck defines the subckt a second time after its

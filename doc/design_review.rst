@@ -3,8 +3,9 @@ Design review
 
 IDRAS was reviewed before design work by reviewers who saw only the specification and the plan.
 Each finding below keeps its ID from the review of the first plan (R1 to R10), the second review
-(S1 to S5), the review of the threshold and slope measurement (T1 to T4) or the review of the timer
-and the yield engine (U1 to U5). The last column names
+(S1 to S5), the review of the threshold and slope measurement (T1 to T4), the review of the timer
+and the yield engine (U1 to U5) or the review of the read-path Monte Carlo (V1 onwards). The last
+column names
 the test or run that covers the fix, or the part of the design that will build it while it stands
 in ``signoff/pending``.
 
@@ -40,9 +41,11 @@ First review
      - breaks a requirement
      - Each read has its own test window near 30% predicted failure. A read that still shows 0%
        is a listed miss with its Clopper-Pearson interval.
-     - Each read has its own enable window in ``decks/readpath.sp`` (``window0``, ``window1``),
-       and the threshold study fits T0 and T1 apart. The direct Monte Carlo that sets each
-       read's test window is not built (``idras:readpath``).
+     - ``idras validate --plan`` chose each read's chain and trim in ``decks/readpath_mc.sp``
+       from the tables, at a predicted failure of 0.299 (read 0, 699.1 ps) and 0.301 (read 1,
+       728.0 ps). signoff's rows ``readpath_fail_read0`` and ``readpath_fail_read1`` observed 58
+       and 65 failures of 200, inside 10 to 50%, and ``idras validate`` holds each prediction to
+       the Clopper-Pearson interval of its count. ``test_plan_gives_unequal_reads_their_own_windows``.
    * - R3
      - Counting dies cannot resolve a 0.999 or 0.9999 target with 1,000 dies, and keeping draws
        for common random numbers needs 8 to 17 GB.
@@ -93,7 +96,10 @@ First review
      - breaks a requirement
      - The read-path Monte Carlo runs once, as signoff's row. Decks print ``.meas`` and ``print``
        results and write no raw file. Each issue measures its CPU-seconds.
-     - The CPU-second table in the README. The device decks write no raw file.
+     - The CPU-second table in the README. No deck writes a raw file. One read-path sample
+       takes 3.5 CPU-seconds with a 20 ps step, and its 200 samples run once, in signoff. The
+       lumped cells stand last in the deck, and ``test_lumped_cells_of_the_monte_carlo_deck``
+       writes them out on one sample: V_SAin moved by 0.02% and both verdicts held.
    * - R8
      - Access leakage is 0.058 pA at 27 C while the default gmin adds 1.81 pA, so the leakage deck
        measured gmin. N mu_leak / I_read is 1e-7 to 2e-5, so the fault "leakage added to I_read"
@@ -105,7 +111,8 @@ First review
      - ``decks/leak_dc.sp``; ``test_leak_floor_just_past_the_limit``; the device study measured a
        nominal leakage of 0.0578 pA and N mu_leak / I_read = 1.57e-7 at tt, 1.8 V, 27 C (2.0e-7
        against the dual-port I_read that the window uses). Under the planted fault the default
-       window did not move in its printed digits (711.906 ps). ``tests/cases/leakage_heavy.toml``
+       window did not move in its printed digits (711.906 ps, with the ideal enables of that
+       release). ``tests/cases/leakage_heavy.toml``
        gives 385.714 ps by hand, and ``test_leakage_lowers_the_slope_as_by_hand`` fails under the
        fault, which gives 253.8 ps.
    * - R9
@@ -148,9 +155,9 @@ Second review
        signoff holds both. The slope, the read-path Monte Carlo and the default window must use
        the dual state.
      - ``decks/iread_dc.sp``, the rows ``iread0_dual_mean`` to ``iread1_dual_sigma_over_mu``, and
-       ``test_dual_port_read_lowers_iread``, which measures both states. The slopes, thresholds
-       and default window use the dual state. The read-path Monte Carlo is pending as
-       ``idras:review:dual-port-read``.
+       ``test_dual_port_read_lowers_iread``, which measures both states. The slopes, thresholds,
+       default window and ``decks/readpath_mc.sp`` use the dual state
+       (``test_read_path_decks_read_in_the_dual_port_state``).
    * - S2
      - A cycle time bisected on a nominal sample until the read fails leaves the amplifier at its
        trip point, so about half of real amplifiers fail at the published min_period.
@@ -165,7 +172,11 @@ Second review
      - breaks a requirement
      - Load every shared net with ``m``-multiplied copies of the omitted gates, and test each
        net's connected gate width against the full macro netlist.
-     - Not built (``idras:review:reduced-macro-loads``).
+     - The read-path decks load each accessed wordline with 66 cells (the 64 columns and the
+       macro's 2 replica columns), the wordline enable with the 127 idle drivers' NAND inputs and
+       each sense enable with 32 amplifiers. ``test_wordline_load_matches_the_macro`` counts the
+       cells on a wordline of the macro's ``replica_bitcell_array`` and in every deck. The reduced
+       macro is not built (``idras:review:reduced-macro-loads``).
    * - S4
      - Leakage rises roughly exponentially with temperature, so a bilinear table is far off
        between grid points, and an uncapped interpolation allowance lets the row pass. Nominal
@@ -222,14 +233,14 @@ the boundary time. That change was reviewed in the same way, with the findings b
      - blocks the mission
      - Drive both enables through the timer's buffers with their real loads, in the threshold
        deck and the read path alike.
-     - Not built in this release, which drives the enables with ideal ramps. The timer study
-       measured buf_4 rises of 1,059 ps on the wordline enable and 638 ps on the sense enable,
-       10% to 90%, over 200 samples. A run with buf_4
-       on both enables showed that the wordline enable, loaded by 128 NAND inputs, rises in
-       1.05 ns, so the bitlines float about 1 ns after precharge and the reference bitline
-       droops 0.26 V into the primed latch. The read 0 boundary became 679 ps, and a read 1 read right when sense
-       enable met wordline 50%. The control timing must come from the macro's own control logic
-       with the timer (``idras:review:enable-edges``).
+     - ``decks/readpath.sp``, ``decks/threshold_tran.sp`` and ``decks/readpath_mc.sp`` drive
+       the measured read's enables through buf_4 with the macro's loads
+       (``test_measured_enables_come_from_buf_4``). The wordline enable's edge leads the end of
+       precharge, so that the wordline rises about 0.68 ns after it in each deck. The nominal
+       boundaries moved from 413.9 and 452.3 ps to 675.2 and 708.9 ps, the thresholds' window
+       sigmas from 15.7 and 14.1 ps to 33.1 and 23.4 ps, and the 0.999 window from 711.9 to
+       1,031.6 ps. Every read stays wrong when sense enable meets wordline 50% (signoff's
+       ``threshold_read0_wrong_short`` and ``threshold_read1_wrong_short``).
    * - T3
      - The boundary is counted from wordline 50%, but the timer's t = (n - m) t_d runs between
        the enables. The wordline driver adds 174 and 176 ps, 42% of the read 0 boundary.
@@ -273,7 +284,7 @@ read the deck, the engine and their tests, and ran decks of the macro's own sens
        delay chain and 1,527 ps with the 9 stages as built, with a sigma of 26.0 and 26.6 ps,
        where sqrt(n^2 + m^2) sigma_td gives 49.2 and 64.9 ps. With the measured sigma the 0.999
        window would be 671 ps instead of 712 ps, and no delay chain of the macro reaches below
-       838 ps.
+       838 ps. These figures come from the ideal-enable decks of that release.
      - breaks a requirement
      - Time t on the macro's topology (wordline driver and replica column, ``delay_chain``,
        ``pand3_0`` and 32 amplifiers, all from ``wl_en``), fit the mean and sigma of t against

@@ -3,12 +3,12 @@
 import argparse
 import sys
 
-from idras import (corners, decks, fits, keff, kit, report, runs, spec, studies, sweep, tables, threshold, timer,
-                   window, yieldsim)
+from idras import (corners, decks, fits, keff, kit, readpath, report, runs, spec, studies, sweep, tables, threshold,
+                   timer, window, yieldsim)
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
-          yieldsim.YieldError)
-PENDING_STUDIES = ("readpath", "macro")
+          yieldsim.YieldError, readpath.ValidateError)
+PENDING_STUDIES = ("macro",)
 CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check}
 
 
@@ -37,6 +37,9 @@ def main(argv: list[str] | None = None) -> int:
     search.add_argument("--memory", default=window.DEFAULT_MEMORY, help=f"one of {', '.join(yieldsim.MEMORIES)}")
     search.add_argument("--stages-to-wordline", type=int, help="m; by default counted from the macro netlist")
     search.add_argument("--dies", type=int, help="dies of the literal sampler; by default 10 / (1 - Y)")
+    validate = commands.add_parser("validate", help="the read-path prediction against signoff's direct Monte Carlo")
+    validate.add_argument("--corner", default=corners.DEFAULT.name)
+    validate.add_argument("--plan", action="store_true", help="choose the test windows and write the deck's chains")
     for name, text in (("sweep", "compare the nominal I_read with a DC sweep of the cell alone"),
                        ("spec", "write signoff rows from the tables"),
                        ("report", "write the short report")):
@@ -67,6 +70,11 @@ def main(argv: list[str] | None = None) -> int:
         elif arguments.command == "window":
             window.run(arguments.corner, arguments.target, arguments.memory, arguments.stages_to_wordline,
                        arguments.dies)
+        elif arguments.command == "validate":
+            if arguments.plan:
+                readpath.plan(arguments.corner)
+            else:
+                return report_check(*readpath.validate(arguments.corner))
         elif arguments.command == "sweep":
             return report_check(*sweep.check(arguments.corner))
         elif arguments.command == "spec":

@@ -37,16 +37,21 @@ def option(path: Path, key: str) -> float:
     raise DeckError(f"{path.name} sets no .option {key}")
 
 
-def runner(path: Path, kit: kitmod.Kit, section: str, temp: float, vdd: float, params: dict | None = None):
+def runner(path: Path, kit: kitmod.Kit, section: str, temp: float, vdd: float, params: dict | None = None,
+           text: str | None = None):
     """A deck function for run_study: one sample's text from its seed."""
     def deck(sample: int, seed: int) -> str:
-        return render(path, kit, section, seed, temp, {"vdd": vdd, **(params or {})})
+        return render(path, kit, section, seed, temp, {"vdd": vdd, **(params or {})}, text)
     return deck
 
 
-def render(path: Path, kit: kitmod.Kit, section: str, seed: int, temp: float, params: dict) -> str:
-    """Text of one run deck: the kit section inlined, cells by absolute path, seed, temperature and params."""
-    lines = path.read_text().splitlines()
+def render(path: Path, kit: kitmod.Kit, section: str, seed: int, temp: float, params: dict,
+           text: str | None = None) -> str:
+    """Text of one run deck: the kit section inlined, cells by absolute path, seed, temperature and params.
+
+    text, when given, stands in for the template's own lines; includes still resolve beside path.
+    """
+    lines = (path.read_text() if text is None else text).splitlines()
     if not lines or not lines[0].startswith("*"):
         raise DeckError(f"{path.name} has no title line")
     unset = dict(params)

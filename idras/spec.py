@@ -10,6 +10,7 @@ from idras.kit import ROOT
 
 ROWS = ROOT / "signoff" / "rows.toml"
 SIGNOFF_SAMPLES = 200
+THRESHOLD_SIGNOFF_SAMPLES = 100
 TIMER_SIGNOFF_SAMPLES = 100
 FAMILY_ALPHA = 0.05
 BENCHES = {"iread0": "iread", "iread1": "iread", "iread0_dual": "iread", "iread1_dual": "iread", "leak": "leak"}
@@ -114,11 +115,11 @@ def slope_rows(table) -> list[dict]:
 
 
 def rows(bitcell, thresholds, slopes, timing, n_signoff: int = SIGNOFF_SAMPLES,
-         n_timer: int = TIMER_SIGNOFF_SAMPLES) -> tuple[list[dict], float]:
+         n_threshold: int = THRESHOLD_SIGNOFF_SAMPLES, n_timer: int = TIMER_SIGNOFF_SAMPLES) -> tuple[list[dict], float]:
     """Every generated row; the statistical rows share one family z."""
     count = 2 * len(BENCHES) + 2 * len(threshold.READS) + 1 + 2 * len(timer.PAIRS)
     z = family_z(count)
-    statistical = (bitcell_rows(bitcell, n_signoff, z) + threshold_rows(thresholds, n_signoff, z)
+    statistical = (bitcell_rows(bitcell, n_signoff, z) + threshold_rows(thresholds, n_threshold, z)
                    + timer_rows(timing, n_timer, z))
     if len(statistical) != count:
         raise tables.TableError(f"made {len(statistical)} statistical rows, expected {count}")

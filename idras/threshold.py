@@ -14,7 +14,7 @@ READS = keff.READS
 FIGURES = [f"{name}{read}{unit}" for read in READS
            for name, unit in (("read", "_right"), ("read", "_wrong_short"), ("read", "_converged"),
                               ("window", "_ps"), ("slope", "_v_per_ns"), ("trials", ""), ("bracket", "_mv"),
-                              ("delay", "_ps"))]
+                              ("delay", "_ps"), ("sense_delay", "_ps"))]
 VERDICTS = {
     **{f"read{read}_right": f"the read {read} is wrong at the longest window, so it never reads right inside the "
        "search range" for read in READS},

@@ -163,6 +163,18 @@ def load(source: Path) -> Stages:
     return Stages(delay=float(frame.loc["stage", "mean"]), sigma=float(frame.loc["stage", "sigma"]))
 
 
+def chain_sigma(table, stages_m: int, stages_n: int) -> float:
+    """sigma of t for a chain (m, n): the measured pair of the same m with the most stages up to n, and the
+    stages beyond it as independent inv_1 stages of sigma_td."""
+    pairs = [pair for pair in PAIRS if pair_stages(pair)[0] == stages_m and pair_stages(pair)[1] <= stages_n]
+    if not pairs:
+        raise tables.TableError(f"the timer table holds no pair with m = {stages_m} and n up to {stages_n}")
+    nearest = max(pairs, key=lambda pair: pair_stages(pair)[1])
+    extra = stages_n - pair_stages(nearest)[1]
+    measured = float(table.loc[f"window_{nearest}", "sigma"])
+    return math.sqrt(measured ** 2 + extra * float(table.loc["stage", "sigma"]) ** 2)
+
+
 def sigma_form(table) -> tuple[dict, list[str]]:
     """Each pair's variance, from wordline 50% and between the enables, against (n^2 + m^2) sigma_td^2."""
     values, misses = {}, []

@@ -113,6 +113,28 @@ def log_cell_pass(read: Read, threshold, window):
     return special.log_ndtr(margin_z(read, threshold, window))
 
 
+def read_failure(read: Read, window: float, sigma: float, nodes: int = NODES) -> float:
+    """P(K (t - t0) < T) of one cell read by one amplifier at one window, with K, T and t each normal (V, ns).
+
+    Given t, the margin is normal with sd sqrt(sigma_K^2 (t - t0)^2 + sigma_T^2); given K, it is normal
+    with sd sqrt(K^2 sigma_t^2 + sigma_T^2). Integrate by quadrature over the one of K and t that moves
+    the margin less, because the other's conditional tail is then smooth on the nodes' scale.
+    """
+    if not sigma >= 0:
+        raise YieldError(f"the window sigma {sigma:g} ns is negative")
+    x, w = hermite(nodes)
+    elapsed = window - read.offset
+    if read.slope * sigma >= read.slope_sigma * abs(elapsed):
+        slopes = read.slope + read.slope_sigma * x
+        spread = np.sqrt((slopes * sigma) ** 2 + read.threshold_sigma ** 2)
+        z = (slopes * elapsed - read.threshold) / spread
+    else:
+        elapsed = elapsed + sigma * x
+        spread = np.sqrt((read.slope_sigma * elapsed) ** 2 + read.threshold_sigma ** 2)
+        z = (read.slope * elapsed - read.threshold) / spread
+    return float(np.dot(w, special.ndtr(-z)))
+
+
 def stages_n(made: Bank, window: float) -> float:
     """n = m + t / t_d."""
     return made.stages_to_wordline + window / made.stage

@@ -9,8 +9,14 @@ def test_unknown_corner_is_named(capsys):
 
 
 def test_study_not_built_says_so(capsys):
-    assert cli.main(["characterise", "readpath"]) == 2
+    assert cli.main(["characterise", "macro"]) == 2
     assert "not built yet" in capsys.readouterr().err
+
+
+def test_validate_without_a_signoff_report_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr("idras.readpath.SIGNOFF", tmp_path / "absent")
+    assert cli.main(["validate"]) == 1
+    assert "signoff report" in capsys.readouterr().err
 
 
 def test_corner_names_round_trip():

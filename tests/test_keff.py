@@ -7,8 +7,8 @@ import pytest
 
 from idras import corners, decks, keff, runs, tables
 
-LUMP = re.compile(r"^(X\w+)(\s.*\S)\s+m=(\d+)\s*$")
-CELL_STATE = re.compile(r"v\((\w+)\.(x\w+)\.(q|q_bar)\)=(\S+)")
+LUMP = re.compile(r"^(X\w+)(\s.*sky130_fd_bd_sram__openram_dp_cell)\s+m=(\d+)\s*$")
+CELL_STATE = re.compile(r"v\(((?:\w+\.)?)(x\w+)\.(q|q_bar)\)=(\S+)")
 
 
 def bitcell(ratios=(0.07, 0.06, 0.053, 0.051), nominal_dual=55.16):
@@ -157,7 +157,7 @@ def test_hand_check_without_capacitance_fails():
 
 
 def expand_lumps(text: str) -> tuple[str, dict]:
-    """The same deck with every m = N instance written out as N instances, each with its stored state."""
+    """The same deck with every m = N bit cell written out as N instances, each with its stored state."""
     lumps, lines = {}, []
     for line in text.splitlines():
         match = LUMP.match(line)
@@ -172,10 +172,10 @@ def expand_lumps(text: str) -> tuple[str, dict]:
         if not line.startswith(".ic"):
             expanded.append(line)
             continue
-        states = []
+        states = [word for word in line.split()[1:] if not CELL_STATE.fullmatch(word)]
         for path, instance, node, value in CELL_STATE.findall(line):
             copies = [f"{instance}_{index}" for index in range(lumps[instance])] if instance in lumps else [instance]
-            states += [f"v({path}.{copy}.{node})={value}" for copy in copies]
+            states += [f"v({path}{copy}.{node})={value}" for copy in copies]
         expanded += [".ic " + " ".join(states[index:index + 8]) for index in range(0, len(states), 8)]
     return "\n".join(expanded) + "\n", lumps
 
@@ -184,7 +184,7 @@ def test_lumped_column_slope_equals_full_column(sky130, prepared, tmp_path):
     # R6: the deck's m = 126 and m = 62 instances against every cell written out
     text = decks.render(decks.template("readpath.sp"), sky130, "tt", 1, 27, {"vdd": 1.8})
     full, lumps = expand_lumps(text)
-    assert lumps == {"xload_a": 62, "xload_b": 62, "xc0_u": 126, "xc1_u": 126}
+    assert lumps == {"xload_a": 62, "xload_b": 62, **{f"xp{read}_c{column}_u": 126 for read in "01" for column in "01"}}
     figures = ["slope0_v_per_ns", "slope1_v_per_ns"]
     print("running the read path with lumped and with written-out cells")
     lumped = runs.run_study("lumped", "tt", 1, lambda sample, seed: text, figures, base=tmp_path)[0]
@@ -196,9 +196,9 @@ def test_lumped_column_slope_equals_full_column(sky130, prepared, tmp_path):
 
 
 def test_read_against_primed_amplifier_fails_with_a_large_differential(sky130, prepared):
-    # R1: 0.35 ns after wl_en the bitlines differ by more than 0.5 V, four times an isolated
+    # R1: 474 ps after wordline 50% the bitlines differ by more than 0.5 V, four times an isolated
     # amplifier's offset, and both reads still fail against the amplifier's previous result
-    values = keff.read_path(corners.DEFAULT, sky130, "review_primed", {"window0": "0.35n", "window1": "0.35n"})
+    values = keff.read_path(corners.DEFAULT, sky130, "review_primed", {"window0": "1.0n", "window1": "1.0n"})
     print({name: values[name] for name in ("sain0_mv", "sain1_mv", "read0_right", "read1_right", "window0_ps")})
     assert values["sain0_mv"] > 500 and values["sain1_mv"] > 500
     assert values["read0_right"] == 0 and values["read1_right"] == 0

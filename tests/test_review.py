@@ -4,7 +4,7 @@ import math
 
 from conftest import listed_miss
 
-from idras import decks, runs
+from idras import decks, kit, runs
 
 
 def nominal(kit, deck, temp, figure):
@@ -17,7 +17,50 @@ def test_dual_port_read_lowers_iread(sky130, prepared):
     dual = nominal(sky130, "iread_dc.sp", 27, "iread0_dual_ua")
     print(f"nominal I_read {alone:.2f} uA alone, {dual:.2f} uA with port 1 on the same row")
     assert dual < 0.9 * alone
-    listed_miss("idras:review:dual-port-read", False, "the direct read-path Monte Carlo, which must use the dual state, is not built")
+
+
+def driven_nets(deck: str) -> dict[str, str]:
+    """Each net that a voltage source or a buf_4 drives, with what drives it."""
+    out = {}
+    for line in (kit.ROOT / "decks" / deck).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "VB":
+            out[words[1]] = words[0]
+        elif words[0].startswith("X") and words[-1] == "sky130_fd_sc_hd__buf_4":
+            out[words[6]] = words[0]
+    return out
+
+
+def test_read_path_decks_read_in_the_dual_port_state():
+    # port 1's wordline of the accessed row rises with the decoder and reaches every cell of row a
+    print("port 1's wordline of row a in each read-path deck")
+    met = True
+    for deck in ("readpath_mc.sp", "readpath.sp", "threshold_tran.sp"):
+        text = (kit.ROOT / "decks" / deck).read_text()
+        source = next(line for line in text.splitlines() if line.startswith("Vwl1_a "))
+        cells = [line.split() for line in text.splitlines() if "sky130_fd_bd_sram__openram_dp_cell" in line
+                 and line.startswith("X") and line.split()[5] == "wl_a"]
+        dual = source.rstrip().endswith("{vdd})") or source.rstrip().endswith("{vdd*dual})")
+        met = met and dual and all(words[6] == "wl1_a" for words in cells) and len(cells) > 0
+        print(f"  {deck}: {source.strip()}; {len(cells)} instances on wl_a")
+    listed_miss("idras:review:dual-port-read", met, "the read-path Monte Carlo, the slope and threshold decks hold "
+                "port 1's wordline of row a high through the measured read")
+
+
+def test_measured_enables_come_from_buf_4():
+    # the measured read's wordline and sense enables are buf_4 outputs, never ideal sources
+    print("drivers of the measured read's enables")
+    met = True
+    for deck, nets in (("readpath_mc.sp", ("wl_en", "s_en0", "s_en1")), ("readpath.sp", ("wl_en", "s_en0", "s_en1")),
+                       ("threshold_tran.sp", ("wl_en", "s_en"))):
+        driven = driven_nets(deck)
+        for net in nets:
+            print(f"  {deck}: {net} driven by {driven.get(net)}")
+            met = met and driven.get(net, "").endswith("_buf")
+    listed_miss("idras:review:enable-edges", met, "the read path and the threshold deck drive the measured read's "
+                "enables through buf_4 with the macro's loads")
 
 
 def test_leakage_interpolation_at_76C(sky130, prepared):

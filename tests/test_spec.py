@@ -71,15 +71,16 @@ def test_rows_bound_each_mean_and_sigma_over_mu():
 
 
 def test_threshold_rows_bound_the_window_by_hand():
-    # z = 3.0078 for 19 rows: mean half width 3.0078 * 15.7 ps * 0.1 = 4.7222 ps,
-    # sigma half width 3.0078 * 14.1 ps / sqrt(2) * 0.1 = 2.9988 ps
+    # z = 3.0078 for 19 rows, 200 table samples against 100 of signoff: sqrt(1/200 + 1/100) = 0.12247
+    # mean half width 3.0078 * 15.7 ps * 0.12247 = 5.7834 ps,
+    # sigma half width 3.0078 * 14.1 ps / sqrt(2) * 0.12247 = 3.6727 ps
     rows, z = made()
     assert z == pytest.approx(3.0078, abs=1e-4)
     mean = next(r for r in rows if r["name"] == "threshold0_window_mean")
-    assert mean["figure"] == "threshold.window0_ps" and mean["statistic"] == "mean"
-    assert (mean["min"], mean["max"]) == pytest.approx((414.3 - 4.7222, 414.3 + 4.7222), abs=1e-3)
+    assert mean["figure"] == "threshold.window0_ps" and mean["statistic"] == "mean" and mean["samples"] == 100
+    assert (mean["min"], mean["max"]) == pytest.approx((414.3 - 5.7834, 414.3 + 5.7834), abs=1e-3)
     sigma = next(r for r in rows if r["name"] == "threshold1_window_sigma")
-    assert (sigma["min"], sigma["max"]) == pytest.approx((14.1 - 2.9988, 14.1 + 2.9988), abs=1e-3)
+    assert (sigma["min"], sigma["max"]) == pytest.approx((14.1 - 3.6727, 14.1 + 3.6727), abs=1e-3)
 
 
 def test_timer_rows_bound_the_stage_and_windows_by_hand():
@@ -122,8 +123,8 @@ def test_rendered_rows_carry_samples_only_where_statistical():
     rows, z = made()
     blocks = spec.render("tt_1v80_27C", rows, z).split("[[spec]]")[1:]
     assert len(blocks) == 21
-    assert sum("samples = 200" in block for block in blocks) == 14
-    assert sum("samples = 100" in block for block in blocks) == 5
+    assert sum("samples = 200" in block for block in blocks) == 10
+    assert sum("samples = 100" in block for block in blocks) == 9
     assert all("statistic" not in block for block in blocks if "slope" in block)
 
 

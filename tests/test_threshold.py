@@ -26,8 +26,8 @@ def nominal(sky130, prepared):
 
 
 def longest(values, read):
-    """The enable window, wl_en 50% to s_en 50%, at which a read's boundary lies."""
-    return (values[f"window{read}_ps"] + values[f"delay{read}_ps"]) * 1e-12
+    """The gap between the two enable edges at which a read's boundary lies."""
+    return (values[f"window{read}_ps"] + values[f"delay{read}_ps"] - values[f"sense_delay{read}_ps"]) * 1e-12
 
 
 def test_range_top_just_inside(sky130, nominal):

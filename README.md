@@ -8,7 +8,9 @@ in SRAMs* (Sections 2 and 3). This release holds the method's four inputs at tt,
 with the kit's local mismatch switched on: the bit cell's read current and leakage, the bitline
 slopes K0 and K1, each sense amplifier's thresholds T0 and T1 at the bitlines, and the timer's
 stage delay and spread. The yield engine turns them into the smallest sensing window that meets
-the macro's read yield, with the worst-case design beside it.
+the macro's read yield, with the worst-case design beside it. A direct Monte Carlo of the reduced
+read path, driven by its own timer, checks the method's predicted failure of a read 0 and a
+read 1.
 
 ## Set-up
 
@@ -47,14 +49,16 @@ kit's model files into each run deck.
 | `idras window [--corner C] [--yield Y] [--memory M] [--stages-to-wordline m] [--dies D]` | the smallest mean window that meets the read yield, the literal sampler's yield there and the worst-case window |
 | `idras check window` | recomputes the embedded default's window from the tables and holds the report's to it |
 | `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the tables |
+| `idras validate --plan [--corner C]` | chooses each read's test window from the tables and writes the chains of `decks/readpath_mc.sp` and `models/C/readpath_plan.csv` |
+| `idras validate [--corner C]` | holds each read's predicted failure to the 95% interval of signoff's direct Monte Carlo, and writes `report/readpath_C.md` and the error histograms |
 | `idras report [--corner C]` | writes `report/C.md` |
 
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
 is written as `tt_1v80_27C`. A bad corner, a missing kit file or subckt, a failed ngspice run, a
 missing or garbled figure, a flipped cell, a leakage below 10 gmin VDD, a read that never comes
-out right inside its search range, a yield outside (0, 1) or an unknown memory stops the command
-with a message that names it and, for a run, its folder under `build/runs/`. A check that misses
-prints each miss and exits with 1.
+out right inside its search range, a yield outside (0, 1), an unknown memory, or a missing or
+garbled signoff report stops the command with a message that names it and, for a run, its folder
+under `build/runs/`. A check that misses prints each miss and exits with 1.
 
 ## Cells
 
@@ -91,16 +95,27 @@ and runs one deck per sample in its own folder with one ngspice thread.
 | `iread_sweep.sp` | nominal I_read of the cell alone over a bitline sweep, the second simulation of the table |
 | `device_mc.sp` | the on-current of one device of each model and size in the cells |
 | `readpath.sp` | the reduced read path of port 0: a read 0 and a read 1, each primed by a read of the opposite data, with its slope, window, V_SAin and outcome |
+| `readpath_mc.sp` | the same read path launched by its own timer from one clock, one Monte Carlo sample per run, each read at its test window |
 | `threshold_tran.sp` | one sense amplifier sample in the read path with the bit cells nominal, searched for the window at which each read starts coming out right |
 | `bitline_cap.sp` | the column's bitline capacitance from a constant current, the second simulation of the slope |
 | `timer_tran.sp` | clkinv_2 and dfxtp_1 launching four inv_1 chains, each ending in a buf_4 on the macro's enable load, with every stage delay and the window of each (m, n) pair |
 
 The read path holds, per read, two columns of 128 bit cells through the column mux into one sense
-amplifier, with the precharge and the wordline drivers of the two accessed rows. The 126
-unaccessed cells of each column are one instance with `m = 126`, the other 62 columns on an
-accessed wordline one instance with `m = 62`. Port 1 reads the same row by default (`dual = 1`).
-The enables are ideal ramps of 50 ps in the order of the macro's control logic: a priming read
-at a 1 ns window, 1 ns of precharge, then the measured read.
+amplifier, with the precharge. The two reads share the wordline drivers of the two accessed rows,
+as two column pairs of the macro do. The 126 unaccessed cells of each column are one instance
+with `m = 126`, and the other 60 columns and the 2 replica columns on an accessed wordline one
+instance with `m = 62`, so that a wordline carries 66 cells as in the macro. These lumped cells
+come last in each deck. Port 1 reads the same row (`dual = 1` in `readpath.sp`).
+
+A priming read with ideal enables at a 1 ns window and 1 ns of precharge come first. The
+measured read's enables then come from the timer's own cells with the macro's loads: a buf_4
+drives the wordline enable, loaded by the enables of 127 idle wordline drivers, and each sense
+enable is a buf_4 loaded by 32 amplifiers. In `readpath.sp` and `threshold_tran.sp` an ideal
+edge drives two inv_1 stages into each buf_4. In `readpath_mc.sp` a clock edge through clkinv_2
+and dfxtp_1 launches m = 2 inv_1 stages to the wordline enable and, for each read, its own chain
+of n inv_1 stages to its sense enable. The wordline rises about 0.68 ns after precharge ends in
+all three decks. The measured amplifier's enable follows its buf_4 through a behavioural source,
+which loads nothing, so that the priming read can use the same amplifier.
 
 ## Results at tt, 1.8 V, 27 C
 
@@ -137,18 +152,18 @@ the primed amplifier.
 
 | read | port 1 | K (V/ns) | sigma_K (V/ns) | boundary (ps) | offset t0 (ps) |
 |---|---|---|---|---|---|
-| read 0 | reads the same row | 5.023 | 0.351 | 413.9 | 112.3 |
-| read 1 | reads the same row | 5.098 | 0.308 | 452.3 | 115.6 |
-| read 0 | idle | 6.413 | 0.342 | 333.7 | 101.1 |
-| read 1 | idle | 6.406 | 0.325 | 364.1 | 104.9 |
+| read 0 | reads the same row | 5.044 | 0.352 | 675.2 | 381.7 |
+| read 1 | reads the same row | 5.104 | 0.308 | 708.9 | 381.8 |
+| read 0 | idle | 6.443 | 0.344 | 595.4 | 367.0 |
+| read 1 | idle | 6.399 | 0.325 | 621.4 | 368.6 |
 
 A weaker cell does not read right at a window that scales as 1/I_read from wordline 50%. The
 boundary of a cell of strength k (the measured cell as an instance with `m = k`) follows
 t0 + (boundary - t0) / k, so the yield engine takes V_SAin = K (t - t0), with t0 from the
-boundaries at k = 1 and k = 0.7. At k = 0.5 the frame predicts 715.6 and 789.0 ps against
-searched boundaries of 715.2 and 785.4 ps. The hand calculation divides the table's nominal
+boundaries at k = 1 and k = 0.7. At k = 0.5 the frame predicts 968.7 and 1,036.1 ps against
+searched boundaries of 966.8 and 1,034.0 ps. The hand calculation divides the table's nominal
 I_read of 55.16 uA by the bitline capacitance of `decks/bitline_cap.sp` (10.43 and 10.30 fF) and
-gives 5.29 and 5.36 V/ns, 5.0% and 4.8% above K. It is allowed 10%, because the table's I_read is
+gives 5.29 and 5.36 V/ns, 4.8% and 5.0% above K. It is allowed 10%, because the table's I_read is
 taken with the bitline at VDD, while a probe in the read path measured 52.5 uA over the slope's
 window. Written out cell by cell, the columns gave the same K to six digits.
 
@@ -161,32 +176,35 @@ spread enters only through K, and T = K (t - t0).
 
 | quantity | mean | sigma | Shapiro-Wilk p | Anderson-Darling p | nominal |
 |---|---|---|---|---|---|
-| T0 | 1517.0 mV | 78.6 mV | 0.00076 | 0.0055 | 1508.8 mV |
-| T1 | 1716.4 mV | 71.8 mV | 0.149 | 0.38 | 1714.6 mV |
-| boundary of a read 0 | 414.3 ps | 15.65 ps | | | 412.6 ps |
-| boundary of a read 1 | 452.3 ps | 14.09 ps | | | 452.0 ps |
+| T0 | 1475.5 mV | 167.2 mV | 0.46 | 0.67 | 1479.1 mV |
+| T1 | 1659.9 mV | 119.5 mV | 0.087 | 0.012 | 1668.9 mV |
+| boundary of a read 0 | 674.3 ps | 33.15 ps | | | 675.0 ps |
+| boundary of a read 1 | 707.0 ps | 23.42 ps | | | 708.8 ps |
 
-The correlation of T0 and T1 is -0.760. T0 departs from a normal, with a heavier upper tail
-(`report/threshold_cdf_tt_1v80_27C.png`), so the normal fit is an approximation in its tail. The
+The correlation of T0 and T1 is -0.725. T1 departs from a normal at the 5% level by
+Anderson-Darling (`report/threshold_cdf_tt_1v80_27C.png`), so the normal fit is an approximation
+in its tail. The
 thresholds lie far above an isolated amplifier's offset (+75 to +157 mV), because the amplifier
 holds its previous result: once the falling bitline drops about a threshold voltage, the mux
 conducts and the latch pulls it back, so it stalls near 0.9 V while the cell overpowers the latch.
 T is therefore a differential of the linear frame, not a voltage that the bitline reaches. The
-search took 8 to 22 trials a read and stops when the bracket is narrower than 0.1 mV of K t. The
-nominal amplifier's boundary is 0.3% and 0.1% short of the read path's own, against an allowance
-of 2%.
+search took 11 to 26 trials a read and stops when the bracket is narrower than 0.1 mV of K t. It
+steers by the latch 100 ps after sense enable 50%, where the margin is not yet saturated, and
+takes each trial's verdict from the latch 0.5 ns after it. The nominal amplifier's boundary is
+0.03% and 0.02% short of the read path's own, against an allowance of 2%.
 
-The enables are ideal in this release. A buf_4 driving the enables of the port's 32 amplifiers
-rises in 647 ps and moves the read 0 boundary from 414 to 666 ps, so every threshold here holds
-only for the ideal enable, and the studies must run again on the timer's drivers
-(`idras:review:enable-edges` in `signoff/pending`).
+The measured enables come from buf_4 drivers with the macro's loads. With the ideal 50 ps enables
+of the previous release the boundaries were 414 and 452 ps, with sigmas of 15.7 and 14.1 ps. The
+slow sense enable (638 ps from 10% to 90%) leaves the amplifier's isolation devices on while its
+tail turns on, so the amplifier's own mismatch spreads the boundary twice as wide. A 20 ps time
+step moves the nominal boundaries by under 0.9 ps against a 5 ps step.
 
 ### Timer
 
 These figures come from `idras characterise timer` (200 samples from `tt_mm`, seeds in the first
 line of `models/tt_1v80_27C/timer.csv`). One clock edge through clkinv_2 and dfxtp_1 launches four
 chains of inv_1 stages. Each wordline chain ends in a buf_4 that drives the enables of the 128
-wordline drivers, one of which lifts a wordline across 64 columns. Each sense chain ends in a
+wordline drivers, one of which lifts a wordline across 64 columns and the 2 replica columns. Each sense chain ends in a
 buf_4 that drives the enables of 32 sense amplifiers. t is measured from wordline 50% to sense
 enable 50%, the frame of the slopes and thresholds.
 
@@ -197,12 +215,12 @@ enable 50%, the frame of the slopes and thresholds.
 | clock to Q of dfxtp_1 | 227.7 ps | 5.3 ps |
 | buf_4 on the wordline enable, rise 10% to 90% | 598.5 ps, 1,059 ps | 10.0 ps |
 | buf_4 on the sense enable, rise 10% to 90% | 426.4 ps, 638 ps | 5.9 ps |
-| wordline driver behind the buf_4 | 349.2 ps | 21.0 ps |
+| wordline driver behind the buf_4 | 350.2 ps | 20.9 ps |
 
 | (m, n) | t from wordline 50% | sigma of t | sqrt(n^2 + m^2) sigma_td | variance ratio |
 |---|---|---|---|---|
-| (2, 6) | -412.4 ps | 23.3 ps | 5.67 ps | 16.9 |
-| (6, 10) | -415.1 ps | 24.3 ps | 10.45 ps | 5.42 |
+| (2, 6) | -413.4 ps | 23.3 ps | 5.67 ps | 16.9 |
+| (6, 10) | -416.2 ps | 24.2 ps | 10.45 ps | 5.34 |
 
 Both ratios lie outside the chi-square 95% band of 0.813 to 1.206 for 200 samples, so the lead
 paper's form is a listed miss (`idras:timer-sigma-form`). Between the enables the ratios are 4.21
@@ -211,6 +229,34 @@ the spread of t comes mostly from the wordline driver, whose input is the slow e
 t is negative at these pairs, because the wordline side's buf_4 and driver take 521 ps more than
 the sense side's buf_4. `idras check timer` prints the ratios. The 5 ps time step moves a stage
 delay by under 0.3 ps against a 1 ps step on one sample.
+
+### Read-path Monte Carlo
+
+`decks/readpath_mc.sp` runs the read path with its timer once for each sample, and signoff's
+`readpath` bench runs it 200 times (seeds 1 to 200). Each read has its own test window, which
+`idras validate --plan` chose from the tables before any direct run, at a predicted failure of
+0.30. The plan measures the nominal t of the deck and trims each sense chain with a capacitor on
+its second stage, because one stage pair moves t by 54 ps. `idras validate` predicts each read's
+failure as P(K (t - t0) < T), with K, T and t each normal: K and sigma_K of the dual-port read,
+T0 or T1, the nominal t of the plan, and sigma_t from the timer study. sigma_t is the measured
+sigma of the (2, 6) pair with the added stages as independent stages of sigma_td, 24.0 ps,
+because the lead paper's sqrt(n^2 + m^2) sigma_td (41.3 ps) misses the timer's own spread
+(`idras:timer-sigma-form`).
+
+| read | chain (m, n), trim | nominal t | predicted failure | observed of 200 | 95% interval |
+|---|---|---|---|---|---|
+| read 0 | (2, 46), 1.758 fF | 699.1 ps | 0.299 | 58 | 0.228 to 0.358 |
+| read 1 | (2, 46), 5.000 fF | 728.0 ps | 0.301 | 65 | 0.261 to 0.395 |
+
+Both predictions lie inside the Clopper-Pearson interval, which is the gate: `make test` runs
+`idras validate` after signoff and fails when either misses. The direct runs' t has a mean of
+696.8 and 726.9 ps and a sigma of 23.9 and 25.4 ps. V_SAin over K (t - t0) has a sigma of 0.069 and
+0.057 against the slope model's 0.070 and 0.060, and a mean of 0.87 and 0.86, because the linear
+frame runs ahead of the bitline, which the primed latch holds back. The histograms are
+`report/readpath_histograms_tt_1v80_27C.png`, with the table in `report/readpath_tt_1v80_27C.md`.
+
+A sample takes 3.5 CPU-seconds with a 20 ps time step. The lumped cells were written out cell by
+cell on one sample (`test_lumped_cells_of_the_monte_carlo_deck`), and V_SAin moved by 0.02%.
 
 ### Minimum window
 
@@ -223,11 +269,15 @@ driver (2).
 
 | figure | value |
 |---|---|
-| statistical window t | 711.9 ps |
-| n, sigma_t at that window | 41.9 stages, 40.5 ps |
-| literal sampler at that window | 9,986 of 10,000 dies pass, 95% interval 0.99765 to 0.99923 |
-| worst-case window | 842.2 ps |
-| worst case over statistical | 1.183 |
+| statistical window t | 1,031.6 ps |
+| n, sigma_t at that window | 53.0 stages, 49.9 ps |
+| literal sampler at that window | 9,982 of 10,000 dies pass, 95% interval 0.99716 to 0.99893 |
+| worst-case window | 1,250.6 ps |
+| worst case over statistical | 1.212 |
+
+The literal sampler's interval ends 0.00007 short of the target. Its 18 failing dies against
+10.0 expected have a probability of 1.4% or less, and a second draw of 60,000 dies at the same
+window failed 56 against 60.1 expected.
 
 The exact yield is E_t[(E_T[(1 - p0)^256 (1 - p1)^256])^32] per bank by Gauss-Hermite quadrature,
 where a cell's failure p is a normal tail of K (t - t0) < T, and the window is its root. The
@@ -239,10 +289,11 @@ probability of 0.999 (z = 5.29, 4.16 and 3.29). Leakage lowers each K by N mu_le
 `report/yield_vs_window.csv`. With `--memory 1Mb` the die is 256 such banks. A die count below
 10 / (1 - Y) is flagged, because it cannot resolve the target.
 
-The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td more than on the tails of
-T0 and T1. At the window the failing dies come from windows about 3.2 sigma_t short, with
-thresholds 1.6 to 1.9 sigma above their means, and threshold sigmas 20% wider move the window
-by +8.1 ps. T0's upper tail is heavier than its normal fit (`idras:review:threshold-tail`).
+The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on the tails of T0
+and T1. In 20,000 dies drawn at the window, the 26 failing banks came from windows 3.0 sigma_t
+short on average, with the failing amplifier's threshold 2.6 sigma above its mean (1.4 to 3.8
+sigma from the 10th to the 90th percentile), and threshold sigmas 20% wider move the window by
++24.8 ps. T1 departs from its normal fit (`idras:review:threshold-tail`).
 The macro itself times its sense enable through a replica bitline and a 9-stage delay chain, not
 through a chain of n inverters, and a review measured a sigma of t of 26 to 27 ps on that path,
 where even a 1-stage delay chain gives 838 ps (`idras:review:replica-timing`).

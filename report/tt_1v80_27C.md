@@ -42,10 +42,10 @@ The slopes were made by idras characterise keff --corner tt_1v80_27C; one nomina
 
 | quantity | port 1 | K (V/ns) | sigma_K (V/ns) | sigma/mu from | boundary (ps) | offset t0 (ps) |
 |---|---|---|---|---|---|---|
-| slope0 | reads the same row | 5.023 | 0.351 | iread0_dual | 413.9 | 112.3 |
-| slope1 | reads the same row | 5.098 | 0.3077 | iread1_dual | 452.3 | 115.6 |
-| slope0_single | idle | 6.413 | 0.342 | iread0 | 333.7 | 101.1 |
-| slope1_single | idle | 6.406 | 0.3251 | iread1 | 364.1 | 104.9 |
+| slope0 | reads the same row | 5.044 | 0.3524 | iread0_dual | 675.2 | 381.7 |
+| slope1 | reads the same row | 5.104 | 0.308 | iread1_dual | 708.9 | 381.8 |
+| slope0_single | idle | 6.443 | 0.3437 | iread0 | 595.4 | 367 |
+| slope1_single | idle | 6.399 | 0.3248 | iread1 | 621.4 | 368.6 |
 
 K is the slope of the bitline differential between its 10% and 30% of VDD crossings, and sigma_K is K times sigma/mu of the matching I_read. The boundary is the time from wordline 50% to sense enable 50% at which the nominal read path, primed against the data, starts reading right. A cell of strength k reads right from t0 + (boundary - t0) / k, where t0 comes from the boundaries at k = 1 and k = 0.7, so the yield engine takes V_SAin = K (t - t0).
 
@@ -55,10 +55,10 @@ The thresholds were made by idras characterise threshold --corner tt_1v80_27C --
 
 | quantity | samples | mean (mV) | sigma (mV) | nominal (mV) | boundary mean (ps) | boundary sigma (ps) | Shapiro-Wilk p | Anderson-Darling p | KS distance |
 |---|---|---|---|---|---|---|---|---|---|
-| threshold0 | 200 | 1517.0 | 78.6 | 1508.8 | 414.3 | 15.65 | 0.000761 | 0.00552 | 0.060 |
-| threshold1 | 200 | 1716.4 | 71.8 | 1714.6 | 452.3 | 14.09 | 0.149 | 0.38 | 0.049 |
+| threshold0 | 200 | 1475.5 | 167.2 | 1479.1 | 674.3 | 33.15 | 0.456 | 0.674 | 0.039 |
+| threshold1 | 200 | 1659.9 | 119.5 | 1668.9 | 707.0 | 23.42 | 0.087 | 0.0122 | 0.058 |
 
-T0 and T1 are fitted as a bivariate normal with a correlation of -0.760. Each is K (t - t0) at the amplifier's own boundary t, found with the bit cells held nominal, so that the cell's spread enters only through K. They lie far above an isolated amplifier's offset, because the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V while the cell overpowers the latch. They are differentials of the linear frame, not voltages that the bitline reaches. A p-value below 0.05 means that the normal fit is not supported in the tails. The plot is `report/threshold_cdf_tt_1v80_27C.png`.
+T0 and T1 are fitted as a bivariate normal with a correlation of -0.725. Each is K (t - t0) at the amplifier's own boundary t, found with the bit cells held nominal, so that the cell's spread enters only through K. They lie far above an isolated amplifier's offset, because the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V while the cell overpowers the latch. They are differentials of the linear frame, not voltages that the bitline reaches. A p-value below 0.05 means that the normal fit is not supported in the tails. The plot is `report/threshold_cdf_tt_1v80_27C.png`.
 
 ## Timer
 
@@ -72,19 +72,19 @@ The mean inv_1 stage delay is t_d = 28.63 ps and sigma_td = 0.896 ps, pooled ove
 | stage_w6_1 | 33.5 | 3.08 |
 | driver_w6 | 598.5 | 9.98 |
 | driver_s10 | 426.4 | 5.88 |
-| wordline_driver_6 | 349.2 | 21.01 |
+| wordline_driver_6 | 350.2 | 20.88 |
 | wl_en_6_rise | 1060.6 | 14.69 |
 | s_en_10_rise | 637.8 | 6.93 |
 
 | t of (m, n) | mean (ps) | sigma (ps) | sqrt(n^2 + m^2) sigma_td (ps) | sqrt(n + m) sigma_td (ps) | variance ratio | chi-square 95% band |
 |---|---|---|---|---|---|---|
-| (2, 6) from wordline 50% | -412.4 | 23.28 | 5.67 | 2.53 | 16.9 | 0.813 to 1.206 |
+| (2, 6) from wordline 50% | -413.4 | 23.31 | 5.67 | 2.53 | 16.9 | 0.813 to 1.206 |
 | (2, 6) between the enables | -63.7 | 11.63 | 5.67 | 2.53 | 4.21 | 0.813 to 1.206 |
-| (6, 10) from wordline 50% | -415.1 | 24.32 | 10.45 | 3.58 | 5.42 | 0.813 to 1.206 |
+| (6, 10) from wordline 50% | -416.2 | 24.16 | 10.45 | 3.58 | 5.34 | 0.813 to 1.206 |
 | (6, 10) between the enables | -66.0 | 11.45 | 10.45 | 3.58 | 1.2 | 0.813 to 1.206 |
 
 A ratio outside the band is a miss of the lead paper's form, listed in `signoff/pending`. The windows are negative at these pairs, because the buf_4 that drives the 128 wordline drivers' enables and the wordline driver behind its slow edge take longer than the sense side's buf_4.
 
 ## Minimum window
 
-At a read yield of 0.999 for the macro (two banks of 32 amplifiers of 256 cells), the exact yield gives t = 711.9 ps from wordline 50% to sense enable 50%, with m = 17, n = 41.9 and sigma_t = 40.5 ps. The literal sampler passed 9986 of 10000 dies there (95% interval 0.99765 to 0.99923). The worst-case design needs 842.2 ps, 1.183 times as long. The curve is `report/yield_vs_window.png`.
+At a read yield of 0.999 for the macro (two banks of 32 amplifiers of 256 cells), the exact yield gives t = 1031.6 ps from wordline 50% to sense enable 50%, with m = 17, n = 53.0 and sigma_t = 49.9 ps. The literal sampler passed 9982 of 10000 dies there (95% interval 0.99716 to 0.99893). The worst-case design needs 1250.6 ps, 1.212 times as long. The curve is `report/yield_vs_window.png`.
