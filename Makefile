@@ -46,6 +46,7 @@ signoff: cells
 	signoff run signoff/idras-tables.toml
 
 validate: cells
+	$(PYTHON) -m idras check readpath --corner $(CORNER)
 	$(PYTHON) -m idras validate --corner $(CORNER)
 
 plan: cells

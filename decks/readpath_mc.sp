@@ -10,8 +10,9 @@
 *
 * The timer launches the measured read from one clock: clkinv_2 into dfxtp_1, then m inv_1
 * stages and buf_4 to wl_en, and for each read its own n inv_1 stages and buf_4 to its sense
-* enable. wl_en carries row a's wordline driver and the enables of the 127 idle drivers, and
-* each sense enable carries 32 amplifiers (m = 32), as in the timer study. The measured
+* enable. wl_en carries row a's wordline driver, the enables of the 127 idle drivers and the
+* replica row's 66 cells, and each sense enable carries 32 amplifiers (m = 32), as in the timer
+* study. The measured
 * amplifier's enable follows that sense enable through a behavioural source, which loads
 * nothing, so that the priming read can share the amplifier.
 *
@@ -39,7 +40,7 @@
 .param vdd=1.8
 .param tprime=1n
 .param tprecharge=1n
-.param tlaunch=0.565n
+.param tlaunch=0.601n
 .param tedge=50p
 .temp 27
 
@@ -52,16 +53,16 @@
 .param t_launch={t_read_off-tlaunch}
 .param t_stop={t_read_off+2.6n}
 
-* ==== test windows: written by idras validate --plan --corner tt_1v80_27C; do not edit by hand ====
-* read 0: n = 46, trim 1.758 fF on stage 2, nominal t 699.1 ps measured, sigma_t 24.0 ps, predicted failure 0.299
-* read 1: n = 46, trim 5 fF on stage 2, nominal t 728.0 ps measured, sigma_t 24.0 ps, predicted failure 0.301
-.param trim0=1.75781f
-.param trim1=5f
+* ==== test windows: written by idras validate --plan --corner tt_1v80_27C ====
+* read 0: n = 48, trim 0.3125 fF on stage 2, nominal t 697.8 ps, sigma_t 25.5 ps, failure 0.300
+* read 1: n = 48, trim 3.828 fF on stage 2, nominal t 727.9 ps, sigma_t 25.5 ps, failure 0.301
+.param trim0=0.3125f
+.param trim1=3.82812f
 * wordline side, m = 2
 Xw_1 q 0 0 vdd vdd w_1 sky130_fd_sc_hd__inv_1
 Xw_2 w_1 0 0 vdd vdd w_2 sky130_fd_sc_hd__inv_1
 Xw_buf w_2 0 0 vdd vdd wl_en sky130_fd_sc_hd__buf_4
-* sense side of the read 0, n = 46, trim on stage 2
+* sense side of the read 0, n = 48, trim on stage 2
 Xs0_1 q 0 0 vdd vdd s0_1 sky130_fd_sc_hd__inv_1
 Xs0_2 s0_1 0 0 vdd vdd s0_2 sky130_fd_sc_hd__inv_1
 Xs0_3 s0_2 0 0 vdd vdd s0_3 sky130_fd_sc_hd__inv_1
@@ -108,9 +109,11 @@ Xs0_43 s0_42 0 0 vdd vdd s0_43 sky130_fd_sc_hd__inv_1
 Xs0_44 s0_43 0 0 vdd vdd s0_44 sky130_fd_sc_hd__inv_1
 Xs0_45 s0_44 0 0 vdd vdd s0_45 sky130_fd_sc_hd__inv_1
 Xs0_46 s0_45 0 0 vdd vdd s0_46 sky130_fd_sc_hd__inv_1
-Xs0_buf s0_46 0 0 vdd vdd s_en0 sky130_fd_sc_hd__buf_4
+Xs0_47 s0_46 0 0 vdd vdd s0_47 sky130_fd_sc_hd__inv_1
+Xs0_48 s0_47 0 0 vdd vdd s0_48 sky130_fd_sc_hd__inv_1
+Xs0_buf s0_48 0 0 vdd vdd s_en0 sky130_fd_sc_hd__buf_4
 Ctrim0 s0_2 0 {trim0}
-* sense side of the read 1, n = 46, trim on stage 2
+* sense side of the read 1, n = 48, trim on stage 2
 Xs1_1 q 0 0 vdd vdd s1_1 sky130_fd_sc_hd__inv_1
 Xs1_2 s1_1 0 0 vdd vdd s1_2 sky130_fd_sc_hd__inv_1
 Xs1_3 s1_2 0 0 vdd vdd s1_3 sky130_fd_sc_hd__inv_1
@@ -157,7 +160,9 @@ Xs1_43 s1_42 0 0 vdd vdd s1_43 sky130_fd_sc_hd__inv_1
 Xs1_44 s1_43 0 0 vdd vdd s1_44 sky130_fd_sc_hd__inv_1
 Xs1_45 s1_44 0 0 vdd vdd s1_45 sky130_fd_sc_hd__inv_1
 Xs1_46 s1_45 0 0 vdd vdd s1_46 sky130_fd_sc_hd__inv_1
-Xs1_buf s1_46 0 0 vdd vdd s_en1 sky130_fd_sc_hd__buf_4
+Xs1_47 s1_46 0 0 vdd vdd s1_47 sky130_fd_sc_hd__inv_1
+Xs1_48 s1_47 0 0 vdd vdd s1_48 sky130_fd_sc_hd__inv_1
+Xs1_buf s1_48 0 0 vdd vdd s_en1 sky130_fd_sc_hd__buf_4
 Ctrim1 s1_2 0 {trim1}
 * ==== end of test windows ====
 
@@ -168,13 +173,23 @@ Vclock clock 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+tedge} 0 {t_clock} 0 {t_clock+tedge}
 Vdata data 0 pwl(0 0 {t_clock} 0 {t_clock+tedge} {vdd})
 Xclock clock 0 0 vdd vdd clock_bar sky130_fd_sc_hd__clkinv_2
 Xlaunch clock_bar data 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
-.ic v(q)=0
+* Start the flip-flop's slave latch with Q low: with Q alone set, the latch came up holding a 1,
+* and the pulse it sent down the long sense chain reached the sense enable during precharge.
+.ic v(q)=0 v(xlaunch.a_891_413#)=0 v(xlaunch.a_1059_315#)={vdd}
 
 * wordline enable loads: the 127 idle drivers' nand2_dec, device by device, as in the timer deck
 Xidle_pb idle wl_en vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_pa vdd 0 idle vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_na idle 0 idle_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 Xidle_nb idle_tail wl_en 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
+* wordline enable's replica row: the wl0 devices of the 65 dummy cells of dummy_row_0 and of
+* the replica cell, device by device, with the column bitlines at VDD and the replica cell's
+* node Q low
+Xdummy_access dummy_node wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xdummy_hold dummy_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xreplica_bl vdd wl_en 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_br vdd wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_pass 0 wl_en 0 vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.08
 
 * sense enable loads: 32 amplifiers on each, inputs held apart so that each resolves
 Vsense_low sense_low 0 {vdd-0.1}
@@ -251,6 +266,12 @@ Blatch1 latch1 0 V=v(xp1_sense.dint)-v(xp1_sense.dint_bar)
 .meas tran e_wordline when v(wl_a)={vdd/2} rise=1 from={t_read_off}
 .meas tran e_sense0 when v(s_en0)={vdd/2} rise=1 from={t_launch}
 .meas tran e_sense1 when v(s_en1)={vdd/2} rise=1 from={t_launch}
+
+* the enables stay low until the launch, whatever state the flip-flop starts in
+.meas tran early0 max v(s_en0) from=0 to={t_launch}
+.meas tran early1 max v(s_en1) from=0 to={t_launch}
+.meas tran early_wl max v(wl_en) from=0 to={t_launch}
+.meas tran quiet_before_launch_v param='max(max(early0,early1),early_wl)'
 
 * per read: t_wl2saen, V_SAin and the verdict
 .meas tran t_wl2saen0_ps param='(e_sense0-e_wordline)*1e12'

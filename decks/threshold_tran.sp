@@ -9,11 +9,11 @@
 * mismatch.
 *
 * The measured read's enables come from the timer's last stages, as in decks/readpath_mc.sp: an
-* ideal edge of tedge into two inv_1 stages and a buf_4. wl_en carries row a's driver and the
-* enables of the 127 idle drivers (nand2_dec device by device, m = 127); s_en carries 32
-* amplifiers (m = 32), and the measured amplifier's enable follows it through a behavioural
-* source that loads nothing. The priming read uses ideal enables on row b's driver and on that
-* source, as the read-path deck does.
+* ideal edge of tedge into two inv_1 stages and a buf_4. wl_en carries row a's driver, the
+* enables of the 127 idle drivers (nand2_dec device by device, m = 127) and the replica row's 66
+* cells. s_en carries 32 amplifiers (m = 32), and the measured amplifier's enable follows it
+* through a behavioural source that loads nothing. The priming read uses ideal enables on row
+* b's driver and on that source, as the read-path deck does.
 *
 * Each trial is one cycle of the macro's control order: a priming read of row b (the opposite
 * data) at the long window tprime, precharge for tprecharge, and the read of row a, whose
@@ -99,6 +99,14 @@ Xidle_pb idle wl_en vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_pa vdd 0 idle vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_na idle 0 idle_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 Xidle_nb idle_tail wl_en 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
+* wordline enable's replica row: the wl0 devices of the 65 dummy cells of dummy_row_0 and of
+* the replica cell, device by device, with the column bitlines at VDD and the replica cell's
+* node Q low
+Xdummy_access dummy_node wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xdummy_hold dummy_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xreplica_bl vdd wl_en 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_br vdd wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_pass 0 wl_en 0 vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.08
 Xs_1 s_in 0 0 vdd vdd s_1 sky130_fd_sc_hd__inv_1
 Xs_2 s_1 0 0 vdd vdd s_2 sky130_fd_sc_hd__inv_1
 Xs_buf s_2 0 0 vdd vdd s_en sky130_fd_sc_hd__buf_4
@@ -142,7 +150,7 @@ while read < 2
     let sense_start = t_read_wl + window
     let sense_end = sense_start + tedge
     if step = 0
-      let stop = sense_start + 1.6n
+      let stop = sense_start + 1.1n + tprobe
     else
       let stop = sense_start + tedge/2 + sense_delay + tprobe + 10p
     end

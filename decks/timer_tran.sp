@@ -5,7 +5,8 @@
 * sense enable (n = 6 and n = 10 stages), so that the pairs (m, n) = (2, 6) and (6, 10) share
 * n - m. Each wordline enable carries the macro's load: one wordline_driver that lifts a decoded
 * wordline across the port-0 access devices of 64 columns and 2 replica columns, and the enable
-* inputs of the other 127 drivers (the devices of nand2_dec with its row input low, m = 127).
+* inputs of the other 127 drivers (the devices of nand2_dec with its row input low, m = 127),
+* and the replica row's 65 dummy cells and replica cell.
 * Each sense enable carries the enables of 32 sense amplifiers (sense_amp, m = 32). An
 * m-multiplied load shares one mismatch draw, which leaves the load's capacitance near nominal;
 * every chain stage draws its own.
@@ -91,6 +92,20 @@ Xidle_6_pb idle_6 wl_en_6 vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_6_pa vdd 0 idle_6 vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_6_na idle_6 0 idle_6_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 Xidle_6_nb idle_6_tail wl_en_6 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
+
+* wordline enable's replica row: the wl0 devices of the 65 dummy cells of dummy_row_0 and of
+* the replica cell, device by device, with the column bitlines at VDD and the replica cell's
+* node Q low
+Xdummy_2_access dummy_2_node wl_en_2 vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xdummy_2_hold dummy_2_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xreplica_2_bl vdd wl_en_2 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_2_br vdd wl_en_2 vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_2_pass 0 wl_en_2 0 vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.08
+Xdummy_6_access dummy_6_node wl_en_6 vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xdummy_6_hold dummy_6_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
+Xreplica_6_bl vdd wl_en_6 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_6_br vdd wl_en_6 vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
+Xreplica_6_pass 0 wl_en_6 0 vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.08
 
 * sense enable loads: 32 amplifiers, inputs held apart so that each resolves
 Vsense_low sense_low 0 {vdd-0.1}

@@ -4,7 +4,7 @@ Design review
 IDRAS was reviewed before design work by reviewers who saw only the specification and the plan.
 Each finding below keeps its ID from the review of the first plan (R1 to R10), the second review
 (S1 to S5), the review of the threshold and slope measurement (T1 to T4), the review of the timer
-and the yield engine (U1 to U5) or the review of the read-path Monte Carlo (V1 onwards). The last
+and the yield engine (U1 to U5) or the review of the read-path Monte Carlo (V1 to V8). The last
 column names
 the test or run that covers the fix, or the part of the design that will build it while it stands
 in ``signoff/pending``.
@@ -42,9 +42,9 @@ First review
      - Each read has its own test window near 30% predicted failure. A read that still shows 0%
        is a listed miss with its Clopper-Pearson interval.
      - ``idras validate --plan`` chose each read's chain and trim in ``decks/readpath_mc.sp``
-       from the tables, at a predicted failure of 0.299 (read 0, 699.1 ps) and 0.301 (read 1,
-       728.0 ps). signoff's rows ``readpath_fail_read0`` and ``readpath_fail_read1`` observed 58
-       and 65 failures of 200, inside 10 to 50%, and ``idras validate`` holds each prediction to
+       from the tables, at a predicted failure of 0.300 (read 0, 697.8 ps) and 0.301 (read 1,
+       727.9 ps). signoff's rows ``readpath_fail_read0`` and ``readpath_fail_read1`` observed 61
+       and 63 failures of 200, inside 10 to 50%, and ``idras validate`` holds each prediction to
        the Clopper-Pearson interval of its count. ``test_plan_gives_unequal_reads_their_own_windows``.
    * - R3
      - Counting dies cannot resolve a 0.999 or 0.9999 target with 1,000 dies, and keeping draws
@@ -97,9 +97,9 @@ First review
      - The read-path Monte Carlo runs once, as signoff's row. Decks print ``.meas`` and ``print``
        results and write no raw file. Each issue measures its CPU-seconds.
      - The CPU-second table in the README. No deck writes a raw file. One read-path sample
-       takes 3.5 CPU-seconds with a 20 ps step, and its 200 samples run once, in signoff. The
+       takes 2.4 CPU-seconds with a 20 ps step, and its 200 samples run once, in signoff. The
        lumped cells stand last in the deck, and ``test_lumped_cells_of_the_monte_carlo_deck``
-       writes them out on one sample: V_SAin moved by 0.02% and both verdicts held.
+       writes them out on one sample: V_SAin moved by 0.024% and 0.007%, and both verdicts held.
    * - R8
      - Access leakage is 0.058 pA at 27 C while the default gmin adds 1.81 pA, so the leakage deck
        measured gmin. N mu_leak / I_read is 1e-7 to 2e-5, so the fault "leakage added to I_read"
@@ -236,10 +236,10 @@ the boundary time. That change was reviewed in the same way, with the findings b
      - ``decks/readpath.sp``, ``decks/threshold_tran.sp`` and ``decks/readpath_mc.sp`` drive
        the measured read's enables through buf_4 with the macro's loads
        (``test_measured_enables_come_from_buf_4``). The wordline enable's edge leads the end of
-       precharge, so that the wordline rises about 0.68 ns after it in each deck. The nominal
-       boundaries moved from 413.9 and 452.3 ps to 675.2 and 708.9 ps, the thresholds' window
-       sigmas from 15.7 and 14.1 ps to 33.1 and 23.4 ps, and the 0.999 window from 711.9 to
-       1,031.6 ps. Every read stays wrong when sense enable meets wordline 50% (signoff's
+       precharge, so that the wordline rises 724 ps after it in each deck. The nominal
+       boundaries moved from 413.9 and 452.3 ps to 673.6 and 708.5 ps, the thresholds' window
+       sigmas from 15.7 and 14.1 ps to 33.4 and 23.4 ps, and the 0.999 window from 711.9 to
+       1,030.8 ps. Every read stays wrong when sense enable meets wordline 50% (signoff's
        ``threshold_read0_wrong_short`` and ``threshold_read1_wrong_short``).
    * - T3
      - The boundary is counted from wordline 50%, but the timer's t = (n - m) t_d runs between
@@ -325,3 +325,86 @@ read the deck, the engine and their tests, and ran decks of the macro's own sens
      - minor
      - Name the supply node apart from any parameter in a deck that holds the macro's arrays.
      - No deck of this release has such a line. The reduced macro deck must follow the fix.
+
+Review of the read-path Monte Carlo
+-----------------------------------
+
+The direct Monte Carlo, the buf_4 enables of the threshold and slope decks and ``idras validate``
+were reviewed in the same way, once built. The reviewer ran the planned deck for 200 samples with
+seeds of its own and got 63 and 65 failures of 200, inside the intervals of both predictions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The threshold deck on buf_4 enables takes 9.4 CPU-seconds a sample against 3.1 before, and
+       runs 400 times in CI. With the read-path bench, CI needs about 7,800 CPU-seconds, over an
+       hour on 2 cores.
+     - breaks a requirement
+     - Run signoff's threshold bench at 100 samples, as the timer's, and measure ``make test`` on
+       2 cores before landing.
+     - The rows of ``idras spec`` and ``signoff/idras-tables.toml`` (``test_threshold_rows_bound_the_window_by_hand``),
+       and the README's CPU-second table.
+   * - V2
+     - In the macro ``wl_en0`` also drives the replica wordline, the wl0 of the 65 dummy cells of
+       ``dummy_row_0`` and of one replica cell, which no deck carried. Adding them slowed the
+       wordline enable's rise from 1,069 to 1,179 ps and moved wordline 50% by 62 ps.
+     - breaks a requirement
+     - Load the wordline enable of every deck with those devices, written out device by device,
+       and rerun the timer, slope and threshold studies.
+     - ``test_wordline_enable_load_matches_the_macro`` counts the enable's fanout in the macro
+       netlist (128 NAND inputs, 65 dummy cells, 1 replica cell) and in each deck.
+   * - V3
+     - At a predicted failure of 0.30 the interval cannot tell sigma_t = 24.0 ps from the lead
+       paper's 41.3 ps (0.299 against 0.337 for read 0), and a factor of 2 in sigma_T is caught
+       only 52% and 37% of the time.
+     - breaks a requirement
+     - Hold the direct runs' variance of t to the timer model's sigma_t within the chi-square 95%
+       band, and print the prediction with the lead paper's form beside the timer study's. The test
+       windows stay at a predicted failure of 0.30, as the specification's band is set.
+     - ``idras validate`` and ``test_validate_on_a_synthetic_signoff_run`` (a spread of t 1.5 times
+       too wide misses both bands). The power against sigma_T is not raised.
+   * - V4
+     - The Monte Carlo deck's nominal boundaries were 680.1 and 710.1 ps against the threshold
+       deck's 675.0 and 708.8 ps.
+     - minor
+     - The flip-flop came up holding a 1, and the pulse it sent down the long sense chain held
+       the amplifier's enable at up to 0.65 V into precharge. The deck now starts the slave latch
+       with Q low, prints the enables' highest value before the launch, and times the launch so
+       that the wordline rises 724 ps after precharge ends, as in the other decks.
+     - signoff's row ``readpath_quiet_before_launch`` in every sample, and ``idras check readpath``,
+       which holds the deck's nominal boundaries to the slope table's within 1 ps.
+   * - V5
+     - An amplifier's threshold acts more as a time offset than as a differential. At cell
+       strengths 0.8 and 1.25, two sampled amplifiers missed the frame's t0 + (b - t0) / k by
+       -16.0 to +19.6 ps, with a deviation that scales as k^-a, a = 0.26 to 0.43. With that form
+       the 0.999 window is 16 to 20 ps shorter.
+     - minor
+     - Search each threshold sample at two cell strengths and fit the exponent, or keep each
+       amplifier's deviation as a time.
+     - Not built. The error makes the window longer, and stands in
+       ``idras:review:threshold-frame``.
+   * - V6
+     - Each read is held to its own 95% interval, so a correct model fails one of the two with a
+       probability of 0.08.
+     - minor
+     - Keep 95% for each read, as the specification sets it, and state the joint rate.
+     - This table. The seeds are fixed, so a given plan fails or passes every time.
+   * - V7
+     - V_SAin / K (t - t0) averages 0.87 but was drawn against a normal centred at 1, which shows an
+       error of the frame that the model does not use.
+     - minor
+     - Draw the ratio over its own mean against the slope model's sigma/mu.
+     - ``report/readpath_sain_tt_1v80_27C.png``.
+   * - V8
+     - With ``tprobe`` above about 1.1 ns the threshold deck's first trial ends before its probe,
+       and ngspice stops with "out of interval".
+     - minor
+     - End the first trial tprobe after 1.1 ns past its sense-enable edge.
+     - ``decks/threshold_tran.sp``.

@@ -9,7 +9,8 @@ from idras import (corners, decks, fits, keff, kit, readpath, report, runs, spec
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
           yieldsim.YieldError, readpath.ValidateError)
 PENDING_STUDIES = ("macro",)
-CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check}
+CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check,
+          "readpath": readpath.frame}
 
 
 def report_check(values: dict, misses: list[str]) -> int:

@@ -23,6 +23,7 @@ REFERENCE_N = 44
 TRIM_LIMIT_FF = 10.0
 TRIM_RESOLUTION_PS = 0.5
 TRIM_STEPS = 20
+FRAME_TOLERANCE_PS = 1.0
 CHAIN_STEPS = 6
 BAND = (0.10, 0.50)
 CONFIDENCE = 0.95
@@ -45,7 +46,7 @@ class ValidateError(Exception):
 
 @dataclass(frozen=True)
 class Chain:
-    """One read's sense-enable chain: n inv_1 stages, the last but n - 2 of them loaded by a trim."""
+    """One read's sense-enable chain: n inv_1 stages, with a trim capacitor on the second stage's output."""
     stages: int
     trim_ff: float
 
@@ -54,7 +55,7 @@ class Chain:
 
 def block(command: str, stages_m: int, chains: dict[str, Chain], notes: list[str]) -> str:
     """The deck's plan block: the wordline chain, each read's sense chain and trim, and the plan's notes."""
-    lines = [f"{PLAN_BEGIN} {command}; do not edit by hand ===="]
+    lines = [f"{PLAN_BEGIN} {command} ===="]
     lines += [f"* {note}" for note in notes]
     lines += [f".param trim{read}={chains[read].trim_ff:.6g}f" for read in READS]
     lines.append(f"* wordline side, m = {stages_m}")
@@ -78,22 +79,26 @@ def block(command: str, stages_m: int, chains: dict[str, Chain], notes: list[str
     return "\n".join(lines)
 
 
-def with_block(text: str, new_block: str) -> str:
-    """The deck text with its plan block replaced; a deck without exactly one block fails."""
+def block_span(text: str) -> tuple[int, int]:
+    """Where the deck's plan block starts and ends; a deck without exactly one block fails."""
     if text.count(PLAN_BEGIN) != 1 or text.count(PLAN_END) != 1:
         raise ValidateError(f"{DECK} must hold one plan block between '{PLAN_BEGIN}' and '{PLAN_END}'")
-    start = text.index(PLAN_BEGIN)
-    end = text.index(PLAN_END) + len(PLAN_END)
+    start, end = text.index(PLAN_BEGIN), text.index(PLAN_END) + len(PLAN_END)
     if end < start:
         raise ValidateError(f"{DECK}: the plan block ends before it begins")
+    return start, end
+
+
+def with_block(text: str, new_block: str) -> str:
+    """The deck text with its plan block replaced."""
+    start, end = block_span(text)
     return text[:start] + new_block + text[end:]
 
 
 def deck_chains(text: str) -> tuple[int, dict[str, Chain]]:
     """m and each read's chain as the deck's plan block writes them."""
-    if text.count(PLAN_BEGIN) != 1 or text.count(PLAN_END) != 1:
-        raise ValidateError(f"{DECK} must hold one plan block")
-    section = text[text.index(PLAN_BEGIN):text.index(PLAN_END)]
+    start, end = block_span(text)
+    section = text[start:end]
     stages_m = len(re.findall(r"^Xw_\d+ ", section, re.M))
     chains = {}
     for read in READS:
@@ -120,6 +125,7 @@ def target_window(read: yieldsim.Read, sigma_ps: float, target: float = TARGET_F
     """The window in ps at which the predicted failure equals the target."""
     def excess(window_ps: float) -> float:
         return predicted_failure(read, window_ps, sigma_ps) - target
+
     low = read.offset * yieldsim.PS_PER_NS
     high = low + 100.0
     while excess(high) > 0:
@@ -199,6 +205,7 @@ def plan(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None)
             break
     else:
         raise ValidateError(f"no chain length brought t within trim of its window in {CHAIN_STEPS} steps")
+
     # bisect each trim
     low = {read: 0.0 for read in READS}
     high = {read: TRIM_LIMIT_FF for read in READS}
@@ -231,7 +238,7 @@ def plan(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None)
                      "nominal_ps": measured, "sigma_ps": sigma, "lead_paper_sigma_ps": lead_paper,
                      "predicted": failure})
         notes.append(f"read {read}: n = {stages[read]}, trim {trims[read]:.4g} fF on stage 2, nominal t "
-                     f"{measured:.1f} ps measured, sigma_t {sigma:.1f} ps, predicted failure {failure:.3f}")
+                     f"{measured:.1f} ps, sigma_t {sigma:.1f} ps, failure {failure:.3f}")
         print(f"  {notes[-1]}", flush=True)
     chains = {read: Chain(stages[read], trims[read]) for read in READS}
     path.write_text(with_block(template, block(command, STAGES_M, chains, notes)))
@@ -243,6 +250,64 @@ def plan(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None)
     tables.write(target, provenance, rows, PLAN_COLUMNS)
     print(f"wrote {path.relative_to(kitmod.ROOT)} and {target.relative_to(kitmod.ROOT)}", flush=True)
     return target
+
+
+def frame(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None) -> tuple[dict, list[str]]:
+    """Second simulation: each read's nominal boundary in this deck against the slope table's, within 1 ps.
+
+    Each chain runs two stages shorter than the plan's, so that its trim spans the boundary, and the
+    trims are bisected until each boundary is bracketed to 0.5 ps of t.
+    """
+    corner = corners.parse(corner_name)
+    kit = kit or kitmod.open_kit()
+    kitmod.prepare_all(kit)
+    plan_table = read_plan(tables.path(corner.name, "readpath_plan"))
+    slope_table = keff.read(tables.path(corner.name, "slope"))
+    path = decks.template(DECK)
+    chains = {read: Chain(int(plan_table.loc[f"read{read}", "stages_n"]) - 2, 0.0) for read in READS}
+    text = with_block(path.read_text(), block("idras check readpath", STAGES_M, chains, []))
+    print(f"read-path frame check at {corner.name}: the deck's nominal boundaries by trim", flush=True)
+
+    # check that the trims span each boundary
+    low = {read: 0.0 for read in READS}
+    high = {read: TRIM_LIMIT_FF for read in READS}
+    ends = [nominal(corner, kit, text, f"frame_{end}", trims) for end, trims in (("low", low), ("high", high))]
+    spans = {read: [ends[0][f"t_wl2saen{read}_ps"], ends[1][f"t_wl2saen{read}_ps"]] for read in READS}
+    for read in READS:
+        if not (ends[0][f"fail_read{read}"] == 1 and ends[1][f"fail_read{read}"] == 0):
+            raise ValidateError(f"read {read}: trims of 0 to {TRIM_LIMIT_FF:g} fF on n = {chains[read].stages} "
+                                f"(t {spans[read][0]:.1f} to {spans[read][1]:.1f} ps) do not span the boundary")
+
+    # bisect both trims together
+    for step in range(TRIM_STEPS):
+        if all(spans[read][1] - spans[read][0] <= TRIM_RESOLUTION_PS for read in READS):
+            break
+        middle = {read: (low[read] + high[read]) / 2 for read in READS}
+        values = nominal(corner, kit, text, f"frame_{step:02d}", middle)
+        for read in READS:
+            if values[f"fail_read{read}"] == 1:
+                low[read] = middle[read]
+                spans[read][0] = values[f"t_wl2saen{read}_ps"]
+            else:
+                high[read] = middle[read]
+                spans[read][1] = values[f"t_wl2saen{read}_ps"]
+    else:
+        raise ValidateError(f"the boundaries were not bracketed to {TRIM_RESOLUTION_PS} ps in {TRIM_STEPS} runs")
+
+    return compare_boundaries({read: sum(spans[read]) / 2 for read in READS}, slope_table)
+
+
+def compare_boundaries(found: dict[str, float], slope_table) -> tuple[dict, list[str]]:
+    """Each read's boundary in the deck against the slope table's; misses past 1 ps."""
+    values, misses = {}, []
+    for read in READS:
+        table = float(slope_table.loc[keff.name(read, "dual"), "boundary_ps"])
+        values[f"boundary{read}_ps"] = found[read]
+        values[f"table_boundary{read}_ps"] = table
+        if abs(found[read] - table) > FRAME_TOLERANCE_PS:
+            misses.append(f"read {read}: the deck's nominal boundary {found[read]:.2f} ps is "
+                          f"{found[read] - table:+.2f} ps from the slope table's {table:.2f} ps")
+    return values, misses
 
 
 def read_plan(source: Path):
@@ -319,8 +384,35 @@ def direct_samples(folder: Path) -> dict[str, np.ndarray]:
 
 # the check
 
+@dataclass(frozen=True)
+class Verdict:
+    """One read's prediction against signoff's direct runs."""
+    read: str
+    window: float
+    sigma: float
+    lead_paper_sigma: float
+    predicted: float
+    lead_paper_predicted: float
+    count: int
+    samples: int
+    low: float
+    high: float
+    t_mean: float
+    t_sigma: float
+    variance_ratio: float
+    inside: bool
+
+
+def variance_ratio(measured: np.ndarray, sigma: float) -> float:
+    """The direct runs' variance of t over the model's sigma_t squared."""
+    if measured.size < 2 or not sigma > 0:
+        raise ValidateError(f"no spread of t to compare: {measured.size} runs, model sigma {sigma:g} ps")
+    return float(measured.var(ddof=1) / sigma ** 2)
+
+
 def validate(corner_name: str = corners.DEFAULT.name, report: Path | None = None) -> tuple[dict, list[str]]:
-    """Each read's predicted failure against the Clopper-Pearson interval of signoff's observed count."""
+    """Each read's predicted failure against the Clopper-Pearson interval of signoff's observed count, and the
+    direct runs' spread of t against the timer model's within the chi-square 95% band."""
     corner = corners.parse(corner_name)
     report = report or SIGNOFF / "report.json"
     plan_table = read_plan(tables.path(corner.name, "readpath_plan"))
@@ -328,40 +420,60 @@ def validate(corner_name: str = corners.DEFAULT.name, report: Path | None = None
     timer_table = timer.read(tables.path(corner.name, "timer"))
     modelled = reads(corner.name)
     seen = observed(report)
-    values, misses, lines = {}, [], []
+    direct = direct_samples(report.parent / "spec" / "readpath")
+    verdicts, values, misses = [], {}, []
     for read in READS:
         entry = plan_table.loc[f"read{read}"]
         if (stages_m, chains[read].stages) != (int(entry["stages_m"]), int(entry["stages_n"])) \
                 or not math.isclose(chains[read].trim_ff, float(entry["trim_ff"]), rel_tol=1e-3, abs_tol=1e-3):
             raise ValidateError(f"decks/{DECK} does not hold the plan's chain for the read {read}; "
                                 f"rerun idras validate --plan")
-        sigma = timer.chain_sigma(timer_table, stages_m, chains[read].stages)
-        window = float(entry["nominal_ps"])
-        predicted = predicted_failure(modelled[read], window, sigma)
         fraction, samples = seen[read]
+        measured = direct[f"t_wl2saen{read}_ps"]
+        if measured.size != samples:
+            raise ValidateError(f"signoff's report counts {samples} samples and its run folders hold {measured.size}")
+        if round(direct[f"fail_read{read}"].sum()) != round(fraction * samples):
+            raise ValidateError(f"read {read}: the run logs and the report disagree on the count of failures")
+
+        # predict with the timer study's sigma, and with the lead paper's form beside it
+        sigma = timer.chain_sigma(timer_table, stages_m, chains[read].stages)
+        lead_paper = math.hypot(chains[read].stages, stages_m) * float(timer_table.loc["stage", "sigma"])
+        window = float(entry["nominal_ps"])
         count = round(fraction * samples)
+        predicted = predicted_failure(modelled[read], window, sigma)
         low, high, inside = judge(predicted, count, samples)
+        verdict = Verdict(read=read, window=window, sigma=sigma, lead_paper_sigma=lead_paper, predicted=predicted,
+                          lead_paper_predicted=predicted_failure(modelled[read], window, lead_paper),
+                          count=count, samples=samples, low=low, high=high, t_mean=float(measured.mean()),
+                          t_sigma=float(measured.std(ddof=1)), variance_ratio=variance_ratio(measured, sigma),
+                          inside=inside)
+        verdicts.append(verdict)
+        band = timer.variance_band(samples)
         values.update({f"read{read}_window_ps": window, f"read{read}_sigma_ps": sigma,
-                       f"read{read}_predicted": predicted, f"read{read}_observed": fraction,
-                       f"read{read}_low": low, f"read{read}_high": high})
-        lines.append((read, window, sigma, predicted, count, samples, low, high, inside))
-        print(f"read {read}: window {window:.1f} ps, sigma_t {sigma:.1f} ps, predicted {predicted:.3f}, observed "
-              f"{count} of {samples}, 95% interval {low:.3f} to {high:.3f}: {'inside' if inside else 'outside'}",
-              flush=True)
-        if not inside:
-            misses.append(f"read {read}: the predicted failure {predicted:.3f} lies outside {low:.3f} to {high:.3f}, "
-                          f"the 95% interval of {count} failures in {samples} samples")
+                       f"read{read}_predicted": verdict.predicted, f"read{read}_observed": fraction,
+                       f"read{read}_low": low, f"read{read}_high": high,
+                       f"read{read}_lead_paper_predicted": verdict.lead_paper_predicted,
+                       f"read{read}_t_sigma_ps": verdict.t_sigma, f"read{read}_variance_ratio": verdict.variance_ratio})
+        print(f"read {read}: window {window:.1f} ps, sigma_t {sigma:.1f} ps, predicted {verdict.predicted:.3f} "
+              f"({verdict.lead_paper_predicted:.3f} with the lead paper's {lead_paper:.1f} ps), observed {count} of "
+              f"{samples}, 95% interval {low:.3f} to {high:.3f}: {'inside' if verdict.inside else 'outside'}", flush=True)
+        if not verdict.inside:
+            misses.append(f"read {read}: the predicted failure {verdict.predicted:.3f} lies outside {low:.3f} to "
+                          f"{high:.3f}, the 95% interval of {count} failures in {samples} samples")
         if not BAND[0] <= fraction <= BAND[1]:
             misses.append(f"read {read}: {count} failures in {samples} samples lie outside {BAND[0]:g} to {BAND[1]:g}")
+        if not band[0] <= verdict.variance_ratio <= band[1]:
+            misses.append(f"read {read}: the direct runs' variance of t is {verdict.variance_ratio:.3f} times "
+                          f"sigma_t^2 ({verdict.t_sigma:.1f} against {sigma:.1f} ps), outside the chi-square 95% "
+                          f"band {band[0]:.3f} to {band[1]:.3f}")
 
     # write the error histograms and the summary
-    samples_found = direct_samples(report.parent / "spec" / "readpath")
-    figure = histograms(corner.name, samples_found, modelled, lines)
-    summary = summary_text(corner.name, lines, samples_found, modelled)
+    figures = histograms(corner.name, direct, modelled, verdicts)
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"readpath_{corner.name}.md"
-    target.write_text(summary)
-    print(f"wrote {figure.relative_to(kitmod.ROOT)} and {target.relative_to(kitmod.ROOT)}", flush=True)
+    target.write_text(summary_text(corner.name, verdicts, direct, modelled))
+    for path in figures + [target]:
+        print(f"wrote {path.relative_to(kitmod.ROOT) if path.is_relative_to(kitmod.ROOT) else path}", flush=True)
     return values, misses
 
 
@@ -371,54 +483,85 @@ def ratios(samples: dict[str, np.ndarray], read: str, model: yieldsim.Read) -> n
     return samples[f"v_sain{read}_mv"] * 1e-3 / (model.slope * elapsed)
 
 
-def histograms(corner: str, samples: dict[str, np.ndarray], modelled: dict[str, yieldsim.Read], lines: list) -> Path:
+def histograms(corner: str, samples: dict[str, np.ndarray], modelled: dict[str, yieldsim.Read],
+               verdicts: list[Verdict]) -> list[Path]:
     """Measured t against the timer model's normal, and V_SAin / K (t - t0) against the slope model's spread."""
-    figure, axes = plt.subplots(2, 2, figsize=(9, 6.4))
-    for column, (read, window, sigma, predicted, count, runs_seen, low, high, _) in enumerate(lines):
-        measured = samples[f"t_wl2saen{read}_ps"]
-        axis = axes[0][column]
-        axis.hist(measured, bins=25, density=True, alpha=0.6, label=f"{measured.size} direct runs")
-        grid = np.linspace(min(measured.min(), window - 4 * sigma), max(measured.max(), window + 4 * sigma), 200)
-        axis.plot(grid, stats.norm.pdf(grid, window, sigma), label=f"model, {window:.0f} ps, sigma {sigma:.1f} ps")
-        axis.set_xlabel(f"read {read}: t_wl2saen (ps)")
-        axis.set_title(f"read {read}: predicted failure {predicted:.3f}, observed {count}/{runs_seen} "
-                       f"({low:.2f} to {high:.2f})", fontsize=8)
-        axis.legend(fontsize=7)
-        ratio = ratios(samples, read, modelled[read])
-        spread = modelled[read].slope_sigma / modelled[read].slope
-        axis = axes[1][column]
-        axis.hist(ratio, bins=25, density=True, alpha=0.6, label=f"mean {ratio.mean():.3f}, sigma {ratio.std(ddof=1):.3f}")
-        grid = np.linspace(min(ratio.min(), 1 - 4 * spread), max(ratio.max(), 1 + 4 * spread), 200)
-        axis.plot(grid, stats.norm.pdf(grid, 1, spread), label=f"slope model, sigma {spread:.3f}")
-        axis.set_xlabel(f"read {read}: V_SAin / (K (t - t0))")
-        axis.legend(fontsize=7)
-    for row in axes:
-        row[0].set_ylabel("density")
-    figure.suptitle(f"Direct read-path Monte Carlo at {corner} against the models", fontsize=10)
-    figure.tight_layout()
     REPORT.mkdir(exist_ok=True)
-    target = REPORT / f"readpath_histograms_{corner}.png"
+    out = []
+
+    # measured t against the timer model
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
+    for axis, verdict in zip(axes, verdicts):
+        measured = samples[f"t_wl2saen{verdict.read}_ps"]
+        axis.hist(measured, bins=25, density=True, alpha=0.6,
+                  label=f"{measured.size} direct runs, sigma {verdict.t_sigma:.1f} ps")
+        spread = 4 * verdict.lead_paper_sigma
+        grid = np.linspace(min(measured.min(), verdict.window - spread), max(measured.max(), verdict.window + spread),
+                           200)
+        axis.plot(grid, stats.norm.pdf(grid, verdict.window, verdict.sigma),
+                  label=f"timer model, sigma {verdict.sigma:.1f} ps")
+        axis.plot(grid, stats.norm.pdf(grid, verdict.window, verdict.lead_paper_sigma), linestyle="--",
+                  label=f"sqrt(n^2 + m^2) sigma_td, {verdict.lead_paper_sigma:.1f} ps")
+        axis.set_xlabel(f"read {verdict.read}: t_wl2saen (ps)")
+        axis.set_title(f"read {verdict.read}: predicted failure {verdict.predicted:.3f}, observed "
+                       f"{verdict.count}/{verdict.samples} ({verdict.low:.2f} to {verdict.high:.2f})", fontsize=8)
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("density")
+    figure.suptitle(f"Direct read-path Monte Carlo at {corner}: t against the timer model, centred on the nominal t",
+                    fontsize=10)
+    figure.tight_layout()
+    target = REPORT / f"readpath_t_{corner}.png"
     figure.savefig(target, dpi=90)
     plt.close(figure)
-    return target
+    out.append(target)
+
+    # V_SAin against the frame, over its mean, against the slope model's spread
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
+    for axis, verdict in zip(axes, verdicts):
+        ratio = ratios(samples, verdict.read, modelled[verdict.read])
+        spread = modelled[verdict.read].slope_sigma / modelled[verdict.read].slope
+        scaled = ratio / ratio.mean()
+        axis.hist(scaled, bins=25, density=True, alpha=0.6,
+                  label=f"direct runs, sigma/mu {scaled.std(ddof=1):.3f} (mean ratio {ratio.mean():.3f})")
+        grid = np.linspace(min(scaled.min(), 1 - 4 * spread), max(scaled.max(), 1 + 4 * spread), 200)
+        axis.plot(grid, stats.norm.pdf(grid, 1, spread), label=f"slope model, sigma/mu {spread:.3f}")
+        axis.set_xlabel(f"read {verdict.read}: V_SAin / K (t - t0), over its mean")
+        axis.set_title(f"read {verdict.read}: predicted failure {verdict.predicted:.3f}, observed "
+                       f"{verdict.count}/{verdict.samples} ({verdict.low:.2f} to {verdict.high:.2f})", fontsize=8)
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("density")
+    figure.suptitle(f"Direct read-path Monte Carlo at {corner}: V_SAin against the slope model's spread", fontsize=10)
+    figure.tight_layout()
+    target = REPORT / f"readpath_sain_{corner}.png"
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+    out.append(target)
+    return out
 
 
-def summary_text(corner: str, lines: list, samples: dict[str, np.ndarray], modelled: dict[str, yieldsim.Read]) -> str:
+def summary_text(corner: str, verdicts: list[Verdict], samples: dict[str, np.ndarray],
+                 modelled: dict[str, yieldsim.Read]) -> str:
     out = [f"# Read-path Monte Carlo at {corner}", "",
            "signoff's `readpath` bench ran `decks/readpath_mc.sp` once for each sample. `idras validate` predicted "
            "each read's failure from the slope, threshold and timer tables and the nominal t of the plan, and "
-           "read the observed counts from signoff's report.", "",
+           "read the observed counts from signoff's report and each run's figures from its log.", "",
            "| read | nominal t (ps) | sigma_t (ps) | predicted | observed | 95% interval | verdict |",
            "|---|---|---|---|---|---|---|"]
-    for read, window, sigma, predicted, count, runs_seen, low, high, inside in lines:
-        out.append(f"| {read} | {window:.1f} | {sigma:.1f} | {predicted:.3f} | {count} of {runs_seen} | "
-                   f"{low:.3f} to {high:.3f} | {'inside' if inside else 'outside'} |")
-    out += ["", "| read | t mean (ps) | t sigma (ps) | V_SAin / K (t - t0), mean | sigma | slope model sigma |",
-            "|---|---|---|---|---|---|"]
-    for read in READS:
-        measured = samples[f"t_wl2saen{read}_ps"]
-        ratio = ratios(samples, read, modelled[read])
-        out.append(f"| {read} | {measured.mean():.1f} | {measured.std(ddof=1):.1f} | {ratio.mean():.3f} | "
-                   f"{ratio.std(ddof=1):.3f} | {modelled[read].slope_sigma / modelled[read].slope:.3f} |")
-    out += ["", f"The histograms are `report/readpath_histograms_{corner}.png`.", ""]
+    for verdict in verdicts:
+        out.append(f"| {verdict.read} | {verdict.window:.1f} | {verdict.sigma:.1f} | {verdict.predicted:.3f} | "
+                   f"{verdict.count} of {verdict.samples} | {verdict.low:.3f} to {verdict.high:.3f} | "
+                   f"{'inside' if verdict.inside else 'outside'} |")
+    out += ["", "With the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td the predictions would be "
+            + " and ".join(f"{v.lead_paper_predicted:.3f} (read {v.read}, {v.lead_paper_sigma:.1f} ps)"
+                           for v in verdicts) + ".", "",
+            "| read | t mean (ps) | t sigma (ps) | variance over sigma_t^2 | V_SAin / K (t - t0), mean | "
+            "sigma/mu | slope model sigma/mu |", "|---|---|---|---|---|---|---|"]
+    band = timer.variance_band(verdicts[0].samples)
+    for verdict in verdicts:
+        ratio = ratios(samples, verdict.read, modelled[verdict.read])
+        out.append(f"| {verdict.read} | {verdict.t_mean:.1f} | {verdict.t_sigma:.1f} | {verdict.variance_ratio:.3f} | "
+                   f"{ratio.mean():.3f} | {ratio.std(ddof=1) / ratio.mean():.3f} | "
+                   f"{modelled[verdict.read].slope_sigma / modelled[verdict.read].slope:.3f} |")
+    out += ["", f"The chi-square 95% band of the variance ratio is {band[0]:.3f} to {band[1]:.3f}. The histograms are "
+            f"`report/readpath_t_{corner}.png` and `report/readpath_sain_{corner}.png`.", ""]
     return "\n".join(out)

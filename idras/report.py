@@ -100,9 +100,9 @@ def _sensing(corner: str) -> list[str]:
               "cell's spread enters only through K. They lie far above an isolated amplifier's offset, because "
               "the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V "
               "while the cell overpowers the latch. They are differentials of the linear frame, not voltages that "
-              "the bitline reaches. A p-value below 0.05 means that the normal fit is not supported in the tails. "
-              "The plot is "
-              f"`report/threshold_cdf_{corner}.png`.", ""]
+              "the bitline reaches. The measured read's wordline and sense enables come from buf_4 drivers with "
+              "the macro's loads, as in the timer. A p-value below 0.05 means that the normal fit is not "
+              f"supported in the tails. The plot is `report/threshold_cdf_{corner}.png`.", ""]
     return lines
 
 
@@ -144,7 +144,11 @@ def _window(corner: str) -> list[str]:
             f"The literal sampler passed {summary['literal_passed']:.0f} of {summary['literal_dies']:.0f} dies there "
             f"(95% interval {summary['literal_low']:.5f} to {summary['literal_high']:.5f}). The worst-case design "
             f"needs {summary['worst_case_window']:.1f} ps, {summary['ratio']:.3f} times as long. The curve is "
-            "`report/yield_vs_window.png`.", ""]
+            "`report/yield_vs_window.png`.", "",
+            "## Read-path Monte Carlo", "",
+            "After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte "
+            f"Carlo of `decks/readpath_mc.sp` and writes `report/readpath_{corner}.md` and "
+            f"`report/readpath_histograms_{corner}.png`.", ""]
 
 
 def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, dict]) -> Path:

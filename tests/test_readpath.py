@@ -209,3 +209,93 @@ def test_lumped_cells_of_the_monte_carlo_deck(sky130, prepared, tmp_path):
         assert abs(error) <= 0.02
         assert lumped[f"fail_read{read}"] == written[f"fail_read{read}"]
         assert lumped[f"t_wl2saen{read}_ps"] == pytest.approx(written[f"t_wl2saen{read}_ps"], abs=1.0)
+
+
+def test_variance_ratio_by_hand():
+    assert readpath.variance_ratio(np.array([1.0, 2.0, 3.0]), 2.0) == pytest.approx(0.25)
+    with pytest.raises(readpath.ValidateError):
+        readpath.variance_ratio(np.array([1.0]), 2.0)
+    with pytest.raises(readpath.ValidateError):
+        readpath.variance_ratio(np.array([1.0, 2.0]), 0.0)
+
+
+def fake_signoff(folder: Path, failures: dict[str, int], sigma_scale: float = 1.0, runs_count: int = 200) -> Path:
+    """A signoff folder with a report and run logs whose t spreads as the plan's sigma_t times a scale."""
+    plan = readpath.read_plan(tables.path("tt_1v80_27C", "readpath_plan"))
+    rng = np.random.default_rng(5)
+    logs = folder / "spec" / "readpath"
+    for index in range(runs_count):
+        lines = []
+        for read in readpath.READS:
+            entry = plan.loc[f"read{read}"]
+            t = entry["nominal_ps"] + sigma_scale * entry["sigma_ps"] * rng.standard_normal()
+            lines += [f"t_wl2saen{read}_ps = {t:.3f}", f"v_sain{read}_mv = {1300 + 40 * rng.standard_normal():.2f}",
+                      f"fail_read{read} = {1 if index < failures[read] else 0}"]
+        run = logs / f"tt_sample_{index + 1}"
+        run.mkdir(parents=True)
+        run.joinpath("run.log").write_text("\n".join(lines) + "\n")
+    return report_with(folder, {readpath.ROWS[read]: failures[read] / 200 for read in readpath.READS})
+
+
+@pytest.mark.parametrize("failures, scale, missed", [({"0": 60, "1": 60}, 1.0, 0), ({"0": 30, "1": 60}, 1.0, 1),
+                                                     ({"0": 60, "1": 95}, 1.0, 1), ({"0": 60, "1": 60}, 1.5, 2)])
+def test_validate_on_a_synthetic_signoff_run(tmp_path, monkeypatch, failures, scale, missed):
+    # 60 of 200 holds a prediction near 0.30; 30 and 95 do not; t spread 1.5 times too wide misses both bands
+    print(f"validate on {failures} failures with t spread {scale} times the model's")
+    monkeypatch.setattr(readpath, "REPORT", tmp_path / "report")
+    report = fake_signoff(tmp_path / "signoff", failures, scale)
+    values, misses = readpath.validate("tt_1v80_27C", report)
+    print(misses)
+    assert len(misses) == missed
+    assert (tmp_path / "report" / "readpath_tt_1v80_27C.md").is_file()
+    assert values["read0_predicted"] != values["read1_predicted"]
+
+
+def test_validate_fails_when_logs_and_report_disagree(tmp_path, monkeypatch):
+    monkeypatch.setattr(readpath, "REPORT", tmp_path / "report")
+    report = fake_signoff(tmp_path / "short", {"0": 60, "1": 60}, runs_count=199)
+    with pytest.raises(readpath.ValidateError, match="199"):
+        readpath.validate("tt_1v80_27C", report)
+
+
+def test_wordline_enable_load_matches_the_macro(sky130):
+    # wl_en0 drives 128 nand2_dec B inputs, the wl0 of the 65 dummy cells of dummy_row_0 and one replica cell
+    print("gates on the port-0 wordline enable: the macro's netlist against the decks")
+    known = kit.subckts(kit._read(sky130.macro_spice))
+    ports = known[kit.MACRO][0].split()[2:]
+    gates: list = []
+    timer._flatten(known, timer._leaves(known), kit.MACRO, {p: p for p in ports}, "", gates)
+    loads = {}
+    for _, cell, pins in gates:
+        for pin, net in pins.items():
+            if net == "wl_en0" and pin not in timer.OUTPUT_PINS:
+                loads[(cell, pin)] = loads.get((cell, pin), 0) + 1
+    assert loads == {("nand2_dec", "B"): 128, ("sky130_fd_bd_sram__openram_dp_cell_dummy", "wl0"): 65,
+                     ("sky130_fd_bd_sram__openram_dp_cell_replica", "wl0"): 1}
+    for deck, net, tag in (("readpath_mc.sp", "wl_en", ""), ("readpath.sp", "wl_en", ""),
+                           ("threshold_tran.sp", "wl_en", ""), ("timer_tran.sp", "wl_en_2", "2_"),
+                           ("timer_tran.sp", "wl_en_6", "6_")):
+        lines = [line.split() for line in (kit.ROOT / "decks" / deck).read_text().splitlines() if line.startswith("X")]
+        multiplier = {words[0]: next((w.split("=")[1] for w in words if w.startswith("m=")), "1") for words in lines}
+        drivers = sum(1 for words in lines if words[-1] == "wordline_driver" and words[2] == net)
+        idle = next(int(multiplier[words[0]]) for words in lines if words[0].startswith("Xidle") and words[0].endswith("nb")
+                    and words[2] == net)
+        dummy = int(multiplier[f"Xdummy_{tag}access"])
+        replica = [words for words in lines if words[0].startswith(f"Xreplica_{tag}") and words[2] == net]
+        print(f"  {deck} {net}: {drivers} + {idle} NAND inputs, {dummy} dummy devices, {len(replica)} replica devices")
+        assert drivers + idle == 128 and dummy == 2 * 65 and len(replica) == 3
+
+
+@pytest.mark.parametrize("shift, missed", [(0.99, 0), (-0.99, 0), (1.01, 1), (-1.01, 1)])
+def test_frame_check_just_inside_and_outside(shift, missed):
+    slope_table = readpath.keff.read(tables.path("tt_1v80_27C", "slope"))
+    boundaries = {read: float(slope_table.loc[readpath.keff.name(read, "dual"), "boundary_ps"]) for read in readpath.READS}
+    _, misses = readpath.compare_boundaries({"0": boundaries["0"] + shift, "1": boundaries["1"]}, slope_table)
+    assert len(misses) == missed
+
+
+def test_frame_check_catches_swapped_reads():
+    slope_table = readpath.keff.read(tables.path("tt_1v80_27C", "slope"))
+    boundaries = {read: float(slope_table.loc[readpath.keff.name(read, "dual"), "boundary_ps"]) for read in readpath.READS}
+    _, misses = readpath.compare_boundaries({"0": boundaries["1"], "1": boundaries["0"]}, slope_table)
+    assert len(misses) == 2

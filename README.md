@@ -50,6 +50,7 @@ kit's model files into each run deck.
 | `idras check window` | recomputes the embedded default's window from the tables and holds the report's to it |
 | `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the tables |
 | `idras validate --plan [--corner C]` | chooses each read's test window from the tables and writes the chains of `decks/readpath_mc.sp` and `models/C/readpath_plan.csv` |
+| `idras check readpath [--corner C]` | finds each read's nominal boundary in `decks/readpath_mc.sp` by its trim and holds it to the slope table's within 1 ps |
 | `idras validate [--corner C]` | holds each read's predicted failure to the 95% interval of signoff's direct Monte Carlo, and writes `report/readpath_C.md` and the error histograms |
 | `idras report [--corner C]` | writes `report/C.md` |
 
@@ -109,12 +110,13 @@ come last in each deck. Port 1 reads the same row (`dual = 1` in `readpath.sp`).
 
 A priming read with ideal enables at a 1 ns window and 1 ns of precharge come first. The
 measured read's enables then come from the timer's own cells with the macro's loads: a buf_4
-drives the wordline enable, loaded by the enables of 127 idle wordline drivers, and each sense
-enable is a buf_4 loaded by 32 amplifiers. In `readpath.sp` and `threshold_tran.sp` an ideal
+drives the wordline enable, loaded by the enables of 127 idle wordline drivers and by the replica
+row (the wl0 devices of 65 dummy cells and one replica cell), and each sense enable is a buf_4
+loaded by 32 amplifiers. In `readpath.sp` and `threshold_tran.sp` an ideal
 edge drives two inv_1 stages into each buf_4. In `readpath_mc.sp` a clock edge through clkinv_2
 and dfxtp_1 launches m = 2 inv_1 stages to the wordline enable and, for each read, its own chain
-of n inv_1 stages to its sense enable. The wordline rises about 0.68 ns after precharge ends in
-all three decks. The measured amplifier's enable follows its buf_4 through a behavioural source,
+of n inv_1 stages to its sense enable, and starts the flip-flop's slave latch with Q low. The
+wordline rises at the same time after precharge ends in all three decks. The measured amplifier's enable follows its buf_4 through a behavioural source,
 which loads nothing, so that the priming read can use the same amplifier.
 
 ## Results at tt, 1.8 V, 27 C
@@ -152,16 +154,16 @@ the primed amplifier.
 
 | read | port 1 | K (V/ns) | sigma_K (V/ns) | boundary (ps) | offset t0 (ps) |
 |---|---|---|---|---|---|
-| read 0 | reads the same row | 5.044 | 0.352 | 675.2 | 381.7 |
-| read 1 | reads the same row | 5.104 | 0.308 | 708.9 | 381.8 |
-| read 0 | idle | 6.443 | 0.344 | 595.4 | 367.0 |
-| read 1 | idle | 6.399 | 0.325 | 621.4 | 368.6 |
+| read 0 | reads the same row | 5.045 | 0.353 | 673.6 | 379.3 |
+| read 1 | reads the same row | 5.100 | 0.308 | 708.5 | 381.7 |
+| read 0 | idle | 6.453 | 0.344 | 593.8 | 365.3 |
+| read 1 | idle | 6.384 | 0.324 | 621.0 | 368.1 |
 
 A weaker cell does not read right at a window that scales as 1/I_read from wordline 50%. The
 boundary of a cell of strength k (the measured cell as an instance with `m = k`) follows
 t0 + (boundary - t0) / k, so the yield engine takes V_SAin = K (t - t0), with t0 from the
-boundaries at k = 1 and k = 0.7. At k = 0.5 the frame predicts 968.7 and 1,036.1 ps against
-searched boundaries of 966.8 and 1,034.0 ps. The hand calculation divides the table's nominal
+boundaries at k = 1 and k = 0.7. At k = 0.5 the frame predicts 967.9 and 1,035.3 ps against
+searched boundaries of 965.2 and 1,033.5 ps. The hand calculation divides the table's nominal
 I_read of 55.16 uA by the bitline capacitance of `decks/bitline_cap.sp` (10.43 and 10.30 fF) and
 gives 5.29 and 5.36 V/ns, 4.8% and 5.0% above K. It is allowed 10%, because the table's I_read is
 taken with the bitline at VDD, while a probe in the read path measured 52.5 uA over the slope's
@@ -176,22 +178,22 @@ spread enters only through K, and T = K (t - t0).
 
 | quantity | mean | sigma | Shapiro-Wilk p | Anderson-Darling p | nominal |
 |---|---|---|---|---|---|
-| T0 | 1475.5 mV | 167.2 mV | 0.46 | 0.67 | 1479.1 mV |
-| T1 | 1659.9 mV | 119.5 mV | 0.087 | 0.012 | 1668.9 mV |
-| boundary of a read 0 | 674.3 ps | 33.15 ps | | | 675.0 ps |
-| boundary of a read 1 | 707.0 ps | 23.42 ps | | | 708.8 ps |
+| T0 | 1479.2 mV | 168.3 mV | 0.30 | 0.45 | 1483.6 mV |
+| T1 | 1656.3 mV | 119.2 mV | 0.86 | 0.55 | 1665.8 mV |
+| boundary of a read 0 | 672.5 ps | 33.35 ps | | | 673.4 ps |
+| boundary of a read 1 | 706.5 ps | 23.37 ps | | | 708.3 ps |
 
-The correlation of T0 and T1 is -0.725. T1 departs from a normal at the 5% level by
-Anderson-Darling (`report/threshold_cdf_tt_1v80_27C.png`), so the normal fit is an approximation
-in its tail. The
+The correlation of T0 and T1 is -0.743. Neither test rejects a normal at the 5% level
+(`report/threshold_cdf_tt_1v80_27C.png`), though 200 samples say little about the tails that a
+0.999 window reaches. The
 thresholds lie far above an isolated amplifier's offset (+75 to +157 mV), because the amplifier
 holds its previous result: once the falling bitline drops about a threshold voltage, the mux
 conducts and the latch pulls it back, so it stalls near 0.9 V while the cell overpowers the latch.
 T is therefore a differential of the linear frame, not a voltage that the bitline reaches. The
-search took 11 to 26 trials a read and stops when the bracket is narrower than 0.1 mV of K t. It
+search took 11 to 27 trials a read and stops when the bracket is narrower than 0.1 mV of K t. It
 steers by the latch 100 ps after sense enable 50%, where the margin is not yet saturated, and
 takes each trial's verdict from the latch 0.5 ns after it. The nominal amplifier's boundary is
-0.03% and 0.02% short of the read path's own, against an allowance of 2%.
+0.04% and 0.02% short of the read path's own, against an allowance of 2%.
 
 The measured enables come from buf_4 drivers with the macro's loads. With the ideal 50 ps enables
 of the previous release the boundaries were 414 and 452 ps, with sigmas of 15.7 and 14.1 ps. The
@@ -204,30 +206,31 @@ step moves the nominal boundaries by under 0.9 ps against a 5 ps step.
 These figures come from `idras characterise timer` (200 samples from `tt_mm`, seeds in the first
 line of `models/tt_1v80_27C/timer.csv`). One clock edge through clkinv_2 and dfxtp_1 launches four
 chains of inv_1 stages. Each wordline chain ends in a buf_4 that drives the enables of the 128
-wordline drivers, one of which lifts a wordline across 64 columns and the 2 replica columns. Each sense chain ends in a
-buf_4 that drives the enables of 32 sense amplifiers. t is measured from wordline 50% to sense
-enable 50%, the frame of the slopes and thresholds.
+wordline drivers and the replica row, and one of the drivers lifts a wordline across 64 columns
+and the 2 replica columns. Each sense chain ends in a buf_4 that drives the enables of 32 sense
+amplifiers. t is measured from wordline 50% to sense enable 50%, the frame of the slopes and
+thresholds.
 
 | quantity | mean | sigma |
 |---|---|---|
 | inv_1 stage driven by an inv_1 (t_d, sigma_td) | 28.63 ps | 0.896 ps |
 | first stage, driven by the flip-flop | 33.5 ps | 3.1 ps |
 | clock to Q of dfxtp_1 | 227.7 ps | 5.3 ps |
-| buf_4 on the wordline enable, rise 10% to 90% | 598.5 ps, 1,059 ps | 10.0 ps |
+| buf_4 on the wordline enable, rise 10% to 90% | 633.5 ps, 1,128 ps | 10.4 ps |
 | buf_4 on the sense enable, rise 10% to 90% | 426.4 ps, 638 ps | 5.9 ps |
-| wordline driver behind the buf_4 | 350.2 ps | 20.9 ps |
+| wordline driver behind the buf_4 | 357.3 ps | 21.9 ps |
 
 | (m, n) | t from wordline 50% | sigma of t | sqrt(n^2 + m^2) sigma_td | variance ratio |
 |---|---|---|---|---|
-| (2, 6) | -413.4 ps | 23.3 ps | 5.67 ps | 16.9 |
-| (6, 10) | -416.2 ps | 24.2 ps | 10.45 ps | 5.34 |
+| (2, 6) | -455.2 ps | 24.9 ps | 5.67 ps | 19.2 |
+| (6, 10) | -458.3 ps | 25.6 ps | 10.45 ps | 5.98 |
 
 Both ratios lie outside the chi-square 95% band of 0.813 to 1.206 for 200 samples, so the lead
-paper's form is a listed miss (`idras:timer-sigma-form`). Between the enables the ratios are 4.21
-and 1.20, and only the second lies inside. Neighbouring stages correlate by 0.091, so the stages mismatch almost independently, and
-the spread of t comes mostly from the wordline driver, whose input is the slow edge of the buf_4.
-t is negative at these pairs, because the wordline side's buf_4 and driver take 521 ps more than
-the sense side's buf_4. `idras check timer` prints the ratios. The 5 ps time step moves a stage
+paper's form is a listed miss (`idras:timer-sigma-form`). Between the enables the ratios are 4.67
+and 1.44, also outside. Neighbouring stages correlate by 0.091, so the stages mismatch almost
+independently, and the spread of t comes mostly from the wordline driver, whose input is the slow
+edge of the buf_4. t is negative at these pairs, because the wordline side's buf_4 and driver
+take 563 ps more than the sense side's buf_4. `idras check timer` prints the ratios. The 5 ps time step moves a stage
 delay by under 0.3 ps against a 1 ps step on one sample.
 
 ### Read-path Monte Carlo
@@ -236,27 +239,44 @@ delay by under 0.3 ps against a 1 ps step on one sample.
 `readpath` bench runs it 200 times (seeds 1 to 200). Each read has its own test window, which
 `idras validate --plan` chose from the tables before any direct run, at a predicted failure of
 0.30. The plan measures the nominal t of the deck and trims each sense chain with a capacitor on
-its second stage, because one stage pair moves t by 54 ps. `idras validate` predicts each read's
+its second stage, because one stage pair moves t by 56 ps. `idras validate` predicts each read's
 failure as P(K (t - t0) < T), with K, T and t each normal: K and sigma_K of the dual-port read,
 T0 or T1, the nominal t of the plan, and sigma_t from the timer study. sigma_t is the measured
-sigma of the (2, 6) pair with the added stages as independent stages of sigma_td, 24.0 ps,
-because the lead paper's sqrt(n^2 + m^2) sigma_td (41.3 ps) misses the timer's own spread
+sigma of the (2, 6) pair with the added stages as independent stages of sigma_td, 25.5 ps,
+because the lead paper's sqrt(n^2 + m^2) sigma_td (43.1 ps) misses the timer's own spread
 (`idras:timer-sigma-form`).
 
 | read | chain (m, n), trim | nominal t | predicted failure | observed of 200 | 95% interval |
 |---|---|---|---|---|---|
-| read 0 | (2, 46), 1.758 fF | 699.1 ps | 0.299 | 58 | 0.228 to 0.358 |
-| read 1 | (2, 46), 5.000 fF | 728.0 ps | 0.301 | 65 | 0.261 to 0.395 |
+| read 0 | (2, 48), 0.3125 fF | 697.8 ps | 0.300 | 61 | 0.242 to 0.374 |
+| read 1 | (2, 48), 3.828 fF | 727.9 ps | 0.301 | 63 | 0.251 to 0.384 |
 
 Both predictions lie inside the Clopper-Pearson interval, which is the gate: `make test` runs
-`idras validate` after signoff and fails when either misses. The direct runs' t has a mean of
-696.8 and 726.9 ps and a sigma of 23.9 and 25.4 ps. V_SAin over K (t - t0) has a sigma of 0.069 and
-0.057 against the slope model's 0.070 and 0.060, and a mean of 0.87 and 0.86, because the linear
-frame runs ahead of the bitline, which the primed latch holds back. The histograms are
-`report/readpath_histograms_tt_1v80_27C.png`, with the table in `report/readpath_tt_1v80_27C.md`.
+`idras validate` after signoff and fails when either misses. With the lead paper's sigma_t the
+predictions would be 0.338 and 0.348, also inside, so the failure counts alone cannot tell the
+two forms apart. The spread of t can: the direct runs' t has a sigma of 25.9 and 26.9 ps, whose
+variance is 1.03 and 1.11 times the model's, inside the chi-square 95% band of 0.813 to 1.206
+that `idras validate` also holds, while the lead paper's form gives 0.36 and 0.39. Two reads
+each held to a 95% interval fail a correct model together with a probability of 0.08.
 
-A sample takes 3.5 CPU-seconds with a 20 ps time step. The lumped cells were written out cell by
-cell on one sample (`test_lumped_cells_of_the_monte_carlo_deck`), and V_SAin moved by 0.02%.
+V_SAin over K (t - t0) has a sigma/mu of 0.071 and 0.068 against the slope model's 0.070 and
+0.060, and a mean of 0.89 and 0.86, because the linear frame runs ahead of the bitline, which the
+primed latch holds back. The histograms are `report/readpath_t_tt_1v80_27C.png` and
+`report/readpath_sain_tt_1v80_27C.png`, with the table in `report/readpath_tt_1v80_27C.md`.
+`idras check readpath` finds the deck's own nominal boundaries at 673.4 and 708.6 ps, against the
+slope table's 673.6 and 708.5 ps.
+
+A sample takes 2.4 CPU-seconds with a 20 ps time step. The lumped cells were written out cell by
+cell on one sample (`test_lumped_cells_of_the_monte_carlo_deck`), and V_SAin moved by 0.024% and 0.007%.
+
+The time step matters for the long chain. With a 5 ps step the nominal t of the planned chains
+is 41.6 and 35.1 ps shorter than with the 20 ps step, while the read's boundary barely moves: the
+deck's nominal read 0 turns right at 674.5 ps of its own t against 674.2 ps in the threshold deck,
+both at 5 ps, and at 673.4 ps against 673.6 ps in the slope table, both at 20 ps. The plan, the
+Monte Carlo and the decks behind the slope and threshold tables all run at 20 ps, so the check
+compares like with like. The timer study keeps its 5 ps step, because its stage delays differ by
+fractions of a picosecond, so the Monte Carlo's t must not be compared with the timer table's
+means.
 
 ### Minimum window
 
@@ -269,15 +289,11 @@ driver (2).
 
 | figure | value |
 |---|---|
-| statistical window t | 1,031.6 ps |
+| statistical window t | 1,030.8 ps |
 | n, sigma_t at that window | 53.0 stages, 49.9 ps |
-| literal sampler at that window | 9,982 of 10,000 dies pass, 95% interval 0.99716 to 0.99893 |
+| literal sampler at that window | 9,983 of 10,000 dies pass, 95% interval 0.99728 to 0.99901 |
 | worst-case window | 1,250.6 ps |
-| worst case over statistical | 1.212 |
-
-The literal sampler's interval ends 0.00007 short of the target. Its 18 failing dies against
-10.0 expected have a probability of 1.4% or less, and a second draw of 60,000 dies at the same
-window failed 56 against 60.1 expected.
+| worst case over statistical | 1.213 |
 
 The exact yield is E_t[(E_T[(1 - p0)^256 (1 - p1)^256])^32] per bank by Gauss-Hermite quadrature,
 where a cell's failure p is a normal tail of K (t - t0) < T, and the window is its root. The
@@ -293,7 +309,8 @@ The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on t
 and T1. In 20,000 dies drawn at the window, the 26 failing banks came from windows 3.0 sigma_t
 short on average, with the failing amplifier's threshold 2.6 sigma above its mean (1.4 to 3.8
 sigma from the 10th to the 90th percentile), and threshold sigmas 20% wider move the window by
-+24.8 ps. T1 departs from its normal fit (`idras:review:threshold-tail`).
++24.9 ps. No check yet holds the window from the normal fits to one from the measured
+thresholds (`idras:review:threshold-tail`).
 The macro itself times its sense enable through a replica bitline and a 9-stage delay chain, not
 through a chain of n inverters, and a review measured a sigma of t of 26 to 27 ps on that path,
 where even a 1-stage delay chain gives 838 ps (`idras:review:replica-timing`).
@@ -308,7 +325,8 @@ of each timer pair, with one row for the mean inv_1 stage delay. Each row is bou
 z s sqrt(1/n_table + 1/n_signoff), where s is the spread of one sample of the statistic
 (sigma for a mean, sigma/sqrt(2) for a sigma, and sqrt(n) times cv sqrt((1 + 2 cv^2) / 2n) for
 sigma/mu), with z = 3.008 for the family of 19 rows (two-sided Bonferroni at 0.05). signoff runs
-200 fresh samples of each bench, and 100 of the timer's. On synthetic tables of this size a
+200 fresh samples of the device benches, and 100 of the threshold and timer benches, to keep CI
+within its hour. On synthetic tables of this size a
 correct table fails a mean row at 0.0031 to 0.0034 and a sigma row at 0.0037 per row, against
 0.0026 designed, because the bound uses the table's own estimate of the spread
 (`tests/test_spec.py`). A sigma/mu row fails at 0.0040, past 1.5 times the design, and stands in
@@ -318,6 +336,13 @@ deck at the same models. The nine cells are `[[cell]]` entries with a bench and 
 hold each cell's stored state below VDD/2 in every sample, each amplifier sample right at the
 longest window and wrong when sense enable meets wordline 50%, and the nominal read path right at
 its long window with the accessed wordline above 0.9 VDD.
+
+The rows `readpath_fail_read0` and `readpath_fail_read1` run `decks/readpath_mc.sp` 200 times and
+hold each read's failure fraction to 10 to 50% (`statistic = "mean"` of the 0/1 figures
+`fail_read0` and `fail_read1`). They are not an accuracy bound of their own. `idras validate`
+reads the two fractions from `build/signoff/idras-tables/report.json` and fails unless each
+read's predicted failure lies inside the Clopper-Pearson 95% interval of its count. A missing or
+garbled report, a missing row, or a fraction that is no count of the samples fails it too.
 
 signoff's deck for a bench repeats the subckts of a listed cell's netlist after its includes, and
 an `m`-multiplied instance of such a subckt (here `nand2_dec`) then fails in ngspice with
@@ -369,10 +394,10 @@ runs in signoff.
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`), the yield engine (`yieldsim.py`) and its window command (`window.py`), spec rows, report and command line |
+| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), the yield engine (`yieldsim.py`) and its window command (`window.py`), spec rows, report and command line |
 | `decks/` | the SPICE templates |
 | `models/` | the fitted tables, committed, each with the command and seeds that made it |
 | `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |
 | `tests/` | the tests, with `cases/`, `fixtures/` and `faults/` |
-| `report/` | the report of the embedded default |
+| `report/` | the report of the embedded default, and the read-path validation that `idras validate` writes after signoff |
 | `doc/design_review.rst` | the design review table |

@@ -1,15 +1,17 @@
 # Read-path Monte Carlo at tt_1v80_27C
 
-signoff's `readpath` bench ran `decks/readpath_mc.sp` once for each sample. `idras validate` predicted each read's failure from the slope, threshold and timer tables and the nominal t of the plan, and read the observed counts from signoff's report.
+signoff's `readpath` bench ran `decks/readpath_mc.sp` once for each sample. `idras validate` predicted each read's failure from the slope, threshold and timer tables and the nominal t of the plan, and read the observed counts from signoff's report and each run's figures from its log.
 
 | read | nominal t (ps) | sigma_t (ps) | predicted | observed | 95% interval | verdict |
 |---|---|---|---|---|---|---|
-| 0 | 699.1 | 24.0 | 0.299 | 58 of 200 | 0.228 to 0.358 | inside |
-| 1 | 728.0 | 24.0 | 0.301 | 65 of 200 | 0.261 to 0.395 | inside |
+| 0 | 697.8 | 25.5 | 0.300 | 61 of 200 | 0.242 to 0.374 | inside |
+| 1 | 727.9 | 25.5 | 0.301 | 63 of 200 | 0.251 to 0.384 | inside |
 
-| read | t mean (ps) | t sigma (ps) | V_SAin / K (t - t0), mean | sigma | slope model sigma |
-|---|---|---|---|---|---|
-| 0 | 696.8 | 23.9 | 0.871 | 0.069 | 0.070 |
-| 1 | 726.9 | 25.4 | 0.858 | 0.057 | 0.060 |
+With the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td the predictions would be 0.338 (read 0, 43.1 ps) and 0.348 (read 1, 43.1 ps).
 
-The histograms are `report/readpath_histograms_tt_1v80_27C.png`.
+| read | t mean (ps) | t sigma (ps) | variance over sigma_t^2 | V_SAin / K (t - t0), mean | sigma/mu | slope model sigma/mu |
+|---|---|---|---|---|---|---|
+| 0 | 696.3 | 25.9 | 1.031 | 0.892 | 0.071 | 0.070 |
+| 1 | 731.2 | 26.9 | 1.111 | 0.860 | 0.068 | 0.060 |
+
+The chi-square 95% band of the variance ratio is 0.813 to 1.206. The histograms are `report/readpath_t_tt_1v80_27C.png` and `report/readpath_sain_tt_1v80_27C.png`.

@@ -42,10 +42,10 @@ The slopes were made by idras characterise keff --corner tt_1v80_27C; one nomina
 
 | quantity | port 1 | K (V/ns) | sigma_K (V/ns) | sigma/mu from | boundary (ps) | offset t0 (ps) |
 |---|---|---|---|---|---|---|
-| slope0 | reads the same row | 5.044 | 0.3524 | iread0_dual | 675.2 | 381.7 |
-| slope1 | reads the same row | 5.104 | 0.308 | iread1_dual | 708.9 | 381.8 |
-| slope0_single | idle | 6.443 | 0.3437 | iread0 | 595.4 | 367 |
-| slope1_single | idle | 6.399 | 0.3248 | iread1 | 621.4 | 368.6 |
+| slope0 | reads the same row | 5.045 | 0.3525 | iread0_dual | 673.6 | 379.3 |
+| slope1 | reads the same row | 5.1 | 0.3078 | iread1_dual | 708.5 | 381.7 |
+| slope0_single | idle | 6.453 | 0.3442 | iread0 | 593.8 | 365.3 |
+| slope1_single | idle | 6.384 | 0.324 | iread1 | 621 | 368.1 |
 
 K is the slope of the bitline differential between its 10% and 30% of VDD crossings, and sigma_K is K times sigma/mu of the matching I_read. The boundary is the time from wordline 50% to sense enable 50% at which the nominal read path, primed against the data, starts reading right. A cell of strength k reads right from t0 + (boundary - t0) / k, where t0 comes from the boundaries at k = 1 and k = 0.7, so the yield engine takes V_SAin = K (t - t0).
 
@@ -55,10 +55,10 @@ The thresholds were made by idras characterise threshold --corner tt_1v80_27C --
 
 | quantity | samples | mean (mV) | sigma (mV) | nominal (mV) | boundary mean (ps) | boundary sigma (ps) | Shapiro-Wilk p | Anderson-Darling p | KS distance |
 |---|---|---|---|---|---|---|---|---|---|
-| threshold0 | 200 | 1475.5 | 167.2 | 1479.1 | 674.3 | 33.15 | 0.456 | 0.674 | 0.039 |
-| threshold1 | 200 | 1659.9 | 119.5 | 1668.9 | 707.0 | 23.42 | 0.087 | 0.0122 | 0.058 |
+| threshold0 | 200 | 1479.2 | 168.3 | 1483.6 | 672.5 | 33.35 | 0.298 | 0.451 | 0.046 |
+| threshold1 | 200 | 1656.3 | 119.2 | 1665.8 | 706.5 | 23.37 | 0.86 | 0.553 | 0.041 |
 
-T0 and T1 are fitted as a bivariate normal with a correlation of -0.725. Each is K (t - t0) at the amplifier's own boundary t, found with the bit cells held nominal, so that the cell's spread enters only through K. They lie far above an isolated amplifier's offset, because the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V while the cell overpowers the latch. They are differentials of the linear frame, not voltages that the bitline reaches. A p-value below 0.05 means that the normal fit is not supported in the tails. The plot is `report/threshold_cdf_tt_1v80_27C.png`.
+T0 and T1 are fitted as a bivariate normal with a correlation of -0.743. Each is K (t - t0) at the amplifier's own boundary t, found with the bit cells held nominal, so that the cell's spread enters only through K. They lie far above an isolated amplifier's offset, because the primed amplifier pulls the falling bitline back through the mux, which stalls it near 0.9 V while the cell overpowers the latch. They are differentials of the linear frame, not voltages that the bitline reaches. The measured read's wordline and sense enables come from buf_4 drivers with the macro's loads, as in the timer. A p-value below 0.05 means that the normal fit is not supported in the tails. The plot is `report/threshold_cdf_tt_1v80_27C.png`.
 
 ## Timer
 
@@ -68,23 +68,27 @@ The mean inv_1 stage delay is t_d = 28.63 ps and sigma_td = 0.896 ps, pooled ove
 
 | quantity | mean (ps) | sigma (ps) |
 |---|---|---|
-| clock_to_q | 227.7 | 5.28 |
+| clock_to_q | 227.7 | 5.27 |
 | stage_w6_1 | 33.5 | 3.08 |
-| driver_w6 | 598.5 | 9.98 |
-| driver_s10 | 426.4 | 5.88 |
-| wordline_driver_6 | 350.2 | 20.88 |
-| wl_en_6_rise | 1060.6 | 14.69 |
-| s_en_10_rise | 637.8 | 6.93 |
+| driver_w6 | 633.5 | 10.37 |
+| driver_s10 | 426.4 | 5.87 |
+| wordline_driver_6 | 357.3 | 21.88 |
+| wl_en_6_rise | 1128.4 | 14.74 |
+| s_en_10_rise | 637.8 | 6.79 |
 
 | t of (m, n) | mean (ps) | sigma (ps) | sqrt(n^2 + m^2) sigma_td (ps) | sqrt(n + m) sigma_td (ps) | variance ratio | chi-square 95% band |
 |---|---|---|---|---|---|---|
-| (2, 6) from wordline 50% | -413.4 | 23.31 | 5.67 | 2.53 | 16.9 | 0.813 to 1.206 |
-| (2, 6) between the enables | -63.7 | 11.63 | 5.67 | 2.53 | 4.21 | 0.813 to 1.206 |
-| (6, 10) from wordline 50% | -416.2 | 24.16 | 10.45 | 3.58 | 5.34 | 0.813 to 1.206 |
-| (6, 10) between the enables | -66.0 | 11.45 | 10.45 | 3.58 | 1.2 | 0.813 to 1.206 |
+| (2, 6) from wordline 50% | -455.2 | 24.85 | 5.67 | 2.53 | 19.2 | 0.813 to 1.206 |
+| (2, 6) between the enables | -98.5 | 12.25 | 5.67 | 2.53 | 4.67 | 0.813 to 1.206 |
+| (6, 10) from wordline 50% | -458.3 | 25.55 | 10.45 | 3.58 | 5.98 | 0.813 to 1.206 |
+| (6, 10) between the enables | -101.0 | 12.53 | 10.45 | 3.58 | 1.44 | 0.813 to 1.206 |
 
 A ratio outside the band is a miss of the lead paper's form, listed in `signoff/pending`. The windows are negative at these pairs, because the buf_4 that drives the 128 wordline drivers' enables and the wordline driver behind its slow edge take longer than the sense side's buf_4.
 
 ## Minimum window
 
-At a read yield of 0.999 for the macro (two banks of 32 amplifiers of 256 cells), the exact yield gives t = 1031.6 ps from wordline 50% to sense enable 50%, with m = 17, n = 53.0 and sigma_t = 49.9 ps. The literal sampler passed 9982 of 10000 dies there (95% interval 0.99716 to 0.99893). The worst-case design needs 1250.6 ps, 1.212 times as long. The curve is `report/yield_vs_window.png`.
+At a read yield of 0.999 for the macro (two banks of 32 amplifiers of 256 cells), the exact yield gives t = 1030.8 ps from wordline 50% to sense enable 50%, with m = 17, n = 53.0 and sigma_t = 49.9 ps. The literal sampler passed 9983 of 10000 dies there (95% interval 0.99728 to 0.99901). The worst-case design needs 1250.6 ps, 1.213 times as long. The curve is `report/yield_vs_window.png`.
+
+## Read-path Monte Carlo
+
+After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte Carlo of `decks/readpath_mc.sp` and writes `report/readpath_tt_1v80_27C.md` and `report/readpath_histograms_tt_1v80_27C.png`.
