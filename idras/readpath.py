@@ -59,24 +59,26 @@ def block(command: str, stages_m: int, chains: dict[str, Chain], notes: list[str
     lines += [f"* {note}" for note in notes]
     lines += [f".param trim{read}={chains[read].trim_ff:.6g}f" for read in READS]
     lines.append(f"* wordline side, m = {stages_m}")
-    previous = "q"
-    for stage in range(1, stages_m + 1):
-        lines.append(f"Xw_{stage} {previous} 0 0 vdd vdd w_{stage} sky130_fd_sc_hd__inv_1")
-        previous = f"w_{stage}"
-    lines.append(f"Xw_buf {previous} 0 0 vdd vdd wl_en sky130_fd_sc_hd__buf_4")
+    lines += chain_lines("w", stages_m, "wl_en")
     for read in READS:
         length = chains[read].stages
         if length < 2 or length % 2:
             raise ValidateError(f"the read {read} chain needs an even count of at least 2 stages, not {length}")
         lines.append(f"* sense side of the read {read}, n = {length}, trim on stage 2")
-        previous = "q"
-        for stage in range(1, length + 1):
-            lines.append(f"Xs{read}_{stage} {previous} 0 0 vdd vdd s{read}_{stage} sky130_fd_sc_hd__inv_1")
-            previous = f"s{read}_{stage}"
-        lines.append(f"Xs{read}_buf {previous} 0 0 vdd vdd s_en{read} sky130_fd_sc_hd__buf_4")
+        lines += chain_lines(f"s{read}", length, f"s_en{read}")
         lines.append(f"Ctrim{read} s{read}_2 0 {{trim{read}}}")
     lines.append(PLAN_END)
     return "\n".join(lines)
+
+
+def chain_lines(name: str, length: int, output: str) -> list[str]:
+    """length inv_1 stages from the flip-flop's Q, and the buf_4 that drives output."""
+    lines, previous = [], "q"
+    for stage in range(1, length + 1):
+        lines.append(f"X{name}_{stage} {previous} 0 0 vdd vdd {name}_{stage} sky130_fd_sc_hd__inv_1")
+        previous = f"{name}_{stage}"
+    lines.append(f"X{name}_buf {previous} 0 0 vdd vdd {output} sky130_fd_sc_hd__buf_4")
+    return lines
 
 
 def block_span(text: str) -> tuple[int, int]:
@@ -232,7 +234,7 @@ def plan(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None)
         sigma = timer.chain_sigma(timer_table, STAGES_M, stages[read])
         measured = values[f"t_wl2saen{read}_ps"]
         failure = predicted_failure(modelled[read], measured, sigma)
-        lead_paper = math.hypot(stages[read], STAGES_M) * float(timer_table.loc["stage", "sigma"])
+        lead_paper = timer.lead_paper_sigma(timer_table, STAGES_M, stages[read])
         rows.append({"quantity": f"read{read}", "unit": "ps", "stages_m": STAGES_M, "stages_n": stages[read],
                      "trim_ff": trims[read], "target_failure": TARGET_FAILURE, "window_ps": windows[read],
                      "nominal_ps": measured, "sigma_ps": sigma, "lead_paper_sigma_ps": lead_paper,
@@ -437,7 +439,7 @@ def validate(corner_name: str = corners.DEFAULT.name, report: Path | None = None
 
         # predict with the timer study's sigma, and with the lead paper's form beside it
         sigma = timer.chain_sigma(timer_table, stages_m, chains[read].stages)
-        lead_paper = math.hypot(chains[read].stages, stages_m) * float(timer_table.loc["stage", "sigma"])
+        lead_paper = timer.lead_paper_sigma(timer_table, stages_m, chains[read].stages)
         window = float(entry["nominal_ps"])
         count = round(fraction * samples)
         predicted = predicted_failure(modelled[read], window, sigma)

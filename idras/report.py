@@ -147,8 +147,8 @@ def _window(corner: str) -> list[str]:
             "`report/yield_vs_window.png`.", "",
             "## Read-path Monte Carlo", "",
             "After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte "
-            f"Carlo of `decks/readpath_mc.sp` and writes `report/readpath_{corner}.md` and "
-            f"`report/readpath_histograms_{corner}.png`.", ""]
+            f"Carlo of `decks/readpath_mc.sp` and writes `report/readpath_{corner}.md` with its error histograms, "
+            f"`report/readpath_t_{corner}.png` and `report/readpath_sain_{corner}.png`.", ""]
 
 
 def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, dict]) -> Path:

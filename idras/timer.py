@@ -175,6 +175,11 @@ def chain_sigma(table, stages_m: int, stages_n: int) -> float:
     return math.sqrt(measured ** 2 + extra * float(table.loc["stage", "sigma"]) ** 2)
 
 
+def lead_paper_sigma(table, stages_m: int, stages_n: int) -> float:
+    """sqrt(n^2 + m^2) sigma_td, the lead paper's sigma of t."""
+    return math.hypot(stages_n, stages_m) * float(table.loc["stage", "sigma"])
+
+
 def sigma_form(table) -> tuple[dict, list[str]]:
     """Each pair's variance, from wordline 50% and between the enables, against (n^2 + m^2) sigma_td^2."""
     values, misses = {}, []

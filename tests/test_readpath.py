@@ -165,6 +165,8 @@ def test_chain_sigma_by_hand():
     stage = float(table.loc["stage", "sigma"])
     assert timer.chain_sigma(table, 2, 46) == pytest.approx(math.sqrt(pair ** 2 + 40 * stage ** 2))
     assert timer.chain_sigma(table, 6, 10) == pytest.approx(float(table.loc["window_6_10", "sigma"]))
+    # the lead paper's form at (2, 48): sqrt(48^2 + 2^2) = 48.0416 stages of sigma_td
+    assert timer.lead_paper_sigma(table, 2, 48) == pytest.approx(48.0416 * stage, rel=1e-5)
     with pytest.raises(tables.TableError):
         timer.chain_sigma(table, 3, 46)
     with pytest.raises(tables.TableError):

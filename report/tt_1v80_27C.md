@@ -91,4 +91,4 @@ At a read yield of 0.999 for the macro (two banks of 32 amplifiers of 256 cells)
 
 ## Read-path Monte Carlo
 
-After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte Carlo of `decks/readpath_mc.sp` and writes `report/readpath_tt_1v80_27C.md` and `report/readpath_histograms_tt_1v80_27C.png`.
+After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte Carlo of `decks/readpath_mc.sp` and writes `report/readpath_tt_1v80_27C.md` with its error histograms, `report/readpath_t_tt_1v80_27C.png` and `report/readpath_sain_tt_1v80_27C.png`.
