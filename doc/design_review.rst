@@ -349,8 +349,9 @@ seeds of its own and got 63 and 65 failures of 200, inside the intervals of both
      - breaks a requirement
      - Run signoff's threshold bench at 100 samples, as the timer's, and measure ``make test`` on
        2 cores before landing.
-     - The rows of ``idras spec`` and ``signoff/idras-tables.toml`` (``test_threshold_rows_bound_the_window_by_hand``),
-       and the README's CPU-second table.
+     - The rows of ``idras spec`` and ``signoff/idras-tables.toml``
+       (``test_threshold_rows_bound_the_window_by_hand``), and the README's CPU-second table: a
+       clean clone on 2 cores took 4,974 CPU-seconds and 2,686 s.
    * - V2
      - In the macro ``wl_en0`` also drives the replica wordline, the wl0 of the 65 dummy cells of
        ``dummy_row_0`` and of one replica cell, which no deck carried. Adding them slowed the

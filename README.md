@@ -108,16 +108,16 @@ with `m = 126`, and the other 60 columns and the 2 replica columns on an accesse
 instance with `m = 62`, so that a wordline carries 66 cells as in the macro. These lumped cells
 come last in each deck. Port 1 reads the same row (`dual = 1` in `readpath.sp`).
 
-A priming read with ideal enables at a 1 ns window and 1 ns of precharge come first. The
-measured read's enables then come from the timer's own cells with the macro's loads: a buf_4
-drives the wordline enable, loaded by the enables of 127 idle wordline drivers and by the replica
-row (the wl0 devices of 65 dummy cells and one replica cell), and each sense enable is a buf_4
-loaded by 32 amplifiers. In `readpath.sp` and `threshold_tran.sp` an ideal
-edge drives two inv_1 stages into each buf_4. In `readpath_mc.sp` a clock edge through clkinv_2
-and dfxtp_1 launches m = 2 inv_1 stages to the wordline enable and, for each read, its own chain
-of n inv_1 stages to its sense enable, and starts the flip-flop's slave latch with Q low. The
-wordline rises at the same time after precharge ends in all three decks. The measured amplifier's enable follows its buf_4 through a behavioural source,
-which loads nothing, so that the priming read can use the same amplifier.
+Each deck starts with a priming read at a 1 ns window on ideal enables, and 1 ns of precharge. The measured
+read's enables then come from the timer's own cells with the macro's loads: a buf_4 drives the
+wordline enable, loaded by the enables of 127 idle wordline drivers and by the replica row (the wl0
+devices of 65 dummy cells and one replica cell), and each sense enable is a buf_4 loaded by 32
+amplifiers. In `readpath.sp` and `threshold_tran.sp` an ideal edge drives two inv_1 stages into each
+buf_4. In `readpath_mc.sp` a clock edge through clkinv_2 and dfxtp_1 launches m = 2 inv_1 stages to
+the wordline enable and, for each read, its own chain of n inv_1 stages to its sense enable, and
+starts the flip-flop's slave latch with Q low. The wordline rises at the same time after precharge
+ends in all three decks. The measured amplifier's enable follows its buf_4 through a behavioural
+source, which loads nothing, so that the priming read can use the same amplifier.
 
 ## Results at tt, 1.8 V, 27 C
 
@@ -184,11 +184,11 @@ spread enters only through K, and T = K (t - t0).
 | boundary of a read 1 | 706.5 ps | 23.37 ps | | | 708.3 ps |
 
 The correlation of T0 and T1 is -0.743. Neither test rejects a normal at the 5% level
-(`report/threshold_cdf_tt_1v80_27C.png`), though 200 samples say little about the tails that a
-0.999 window reaches. The
-thresholds lie far above an isolated amplifier's offset (+75 to +157 mV), because the amplifier
-holds its previous result: once the falling bitline drops about a threshold voltage, the mux
-conducts and the latch pulls it back, so it stalls near 0.9 V while the cell overpowers the latch.
+(`report/threshold_cdf_tt_1v80_27C.png`), though 200 samples say little about the tails that a 0.999
+window reaches. The thresholds lie far above an isolated amplifier's offset (+75 to +157 mV),
+because the amplifier holds its previous result: once the falling bitline drops about a threshold
+voltage, the mux conducts and the latch pulls it back, so it stalls near 0.9 V while the cell
+overpowers the latch.
 T is therefore a differential of the linear frame, not a voltage that the bitline reaches. The
 search took 11 to 27 trials a read and stops when the bracket is narrower than 0.1 mV of K t. It
 steers by the latch 100 ps after sense enable 50%, where the margin is not yet saturated, and
@@ -229,9 +229,9 @@ Both ratios lie outside the chi-square 95% band of 0.813 to 1.206 for 200 sample
 paper's form is a listed miss (`idras:timer-sigma-form`). Between the enables the ratios are 4.67
 and 1.44, also outside. Neighbouring stages correlate by 0.091, so the stages mismatch almost
 independently, and the spread of t comes mostly from the wordline driver, whose input is the slow
-edge of the buf_4. t is negative at these pairs, because the wordline side's buf_4 and driver
-take 563 ps more than the sense side's buf_4. `idras check timer` prints the ratios. The 5 ps time step moves a stage
-delay by under 0.3 ps against a 1 ps step on one sample.
+edge of the buf_4. t is negative at these pairs, because the wordline side's buf_4 and driver take
+563 ps more than the sense side's buf_4. `idras check timer` prints the ratios. The 5 ps time step
+moves a stage delay by under 0.3 ps against a 1 ps step on one sample.
 
 ### Read-path Monte Carlo
 
@@ -267,7 +267,8 @@ primed latch holds back. The histograms are `report/readpath_t_tt_1v80_27C.png` 
 slope table's 673.6 and 708.5 ps.
 
 A sample takes 2.4 CPU-seconds with a 20 ps time step. The lumped cells were written out cell by
-cell on one sample (`test_lumped_cells_of_the_monte_carlo_deck`), and V_SAin moved by 0.024% and 0.007%.
+cell on one sample (`test_lumped_cells_of_the_monte_carlo_deck`), and V_SAin moved by 0.024% and
+0.007%.
 
 The time step matters for the long chain. With a 5 ps step the nominal t of the planned chains
 is 41.6 and 35.1 ps shorter than with the 20 ps step, while the read's boundary barely moves: the
@@ -342,7 +343,10 @@ hold each read's failure fraction to 10 to 50% (`statistic = "mean"` of the 0/1 
 `fail_read0` and `fail_read1`). They are not an accuracy bound of their own. `idras validate`
 reads the two fractions from `build/signoff/idras-tables/report.json` and fails unless each
 read's predicted failure lies inside the Clopper-Pearson 95% interval of its count. A missing or
-garbled report, a missing row, or a fraction that is no count of the samples fails it too.
+garbled report, a missing row, or a fraction that is no count of the samples fails it too. The
+row `readpath_quiet_before_launch` holds, in every sample, the wordline and sense enables below
+10% of VDD until the launching clock edge, so that no pulse from the flip-flop's start reaches the
+amplifier before its read.
 
 signoff's deck for a bench repeats the subckts of a listed cell's netlist after its includes, and
 an `m`-multiplied instance of such a subckt (here `nand2_dec`) then fails in ngspice with
@@ -371,24 +375,25 @@ I_read is 2.0e-7 (R8), so that fault is caught on `tests/cases/leakage_heavy.tom
 ## CI budget
 
 CI must end within 60 minutes on 2 cores. These CPU-seconds (user plus system) were measured
-with `/usr/bin/time` on each `make` step of clean clones on this machine, held to 2 cores with
-`taskset -c 6,7`, on 2026-12-20. The characterisation was measured on the issue's first commit,
-which another job shared the machine with, and the other steps on its last.
+with `/usr/bin/time` on each `make` step of a clean clone of commit 8e01d3f on this machine, held
+to 2 cores with `taskset -c 6,7`, on 2026-12-20.
 
 | step | CPU-seconds | wall seconds |
 |---|---|---|
-| install | 84 | 100 |
-| characterise (device 2 x 200, inventory 100, sweep, keff with four boundary searches and its check, threshold 200 and its check, timer 200, spec) | 2,209 | 1,153 |
-| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) | 39 | 39 |
-| report | 9 | 9 |
-| unit tests | 204 | 203 |
-| signoff (iread, leak and threshold benches at 200 samples each, timer at 100, the nominal read path, 10 faults) | 2,066 | 1,111 |
-| total | 4,611 | 2,615 |
+| install | 46 | 47 |
+| characterise (device 2 x 200, inventory 100, sweep, keff with four boundary searches and its check, threshold 200 and its check, timer 200, spec) | 2,586 | 1,332 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) | 25 | 20 |
+| report | 6 | 5 |
+| unit tests | 203 | 178 |
+| signoff (iread and leak benches at 200 samples each, threshold and timer at 100, the read path at 200, the nominal read path, 10 faults) | 2,064 | 1,061 |
+| validate (the read path's frame check, the prediction, the histograms) | 44 | 44 |
+| total | 4,974 | 2,686 |
 
-The threshold searches still take most of it, once in the study and once in signoff. The timer
-study adds about 680 CPU-seconds (3.4 a sample) and its signoff bench about 340. That leaves
-about 2,400 CPU-seconds of the 7,000 for the read-path Monte Carlo, which must be cut before it
-runs in signoff.
+The threshold searches take most of it. On the buf_4 enables a sample took 9.4 CPU-seconds against
+3.1 with the ideal enables of the previous release (7 samples each, on a shared machine, review V1),
+and the deck runs 200 times in the study and 100 times in signoff. The read-path Monte Carlo adds
+about 490 CPU-seconds (2.4 a sample, 200 samples, once, in signoff). With signoff's threshold bench
+at 200 samples, CI would take about 450 s more.
 
 ## Layout
 
