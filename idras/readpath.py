@@ -36,7 +36,6 @@ PLAN_COLUMNS = ["quantity", "unit", "stages_m", "stages_n", "trim_ff", "target_f
                 "sigma_ps", "lead_paper_sigma_ps", "predicted"]
 SIGNOFF = kitmod.BUILD / "signoff" / "idras-tables"
 SAMPLES_TEXT = re.compile(r"mean of (\d+) samples")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 REPORT = kitmod.ROOT / "report"
 
 
@@ -352,8 +351,7 @@ def interval(count: int, samples: int, confidence: float = CONFIDENCE) -> tuple[
     """Clopper-Pearson interval of a failure fraction."""
     if not 0 <= count <= samples or samples < 1:
         raise ValidateError(f"{count} failures of {samples} samples is no count")
-    found = stats.binomtest(count, samples).proportion_ci(confidence, method="exact")
-    return float(found.low), float(found.high)
+    return yieldsim.interval(count, samples, confidence)
 
 
 def judge(predicted: float, count: int, samples: int) -> tuple[float, float, bool]:
@@ -368,17 +366,10 @@ def direct_samples(folder: Path) -> dict[str, np.ndarray]:
         raise ValidateError(f"no readpath run logs under {folder}")
     values = {name: [] for name in FIGURES}
     for log in logs:
-        found = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match and match.group(1) in values:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise ValidateError(f"garbled '{line.strip()}' in {log}") from None
-        missing = [name for name in values if name not in found]
-        if missing:
-            raise ValidateError(f"{log} prints no {', '.join(missing)}")
+        try:
+            found = runs.parse_log(log.read_text(errors="replace"), FIGURES, log.parent)
+        except runs.StudyError as error:
+            raise ValidateError(str(error)) from None
         for name in values:
             values[name].append(found[name])
     return {name: np.array(series) for name, series in values.items()}
