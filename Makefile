@@ -2,11 +2,21 @@
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+IDRAS := $(PYTHON) -m idras
 CORNER := tt_1v80_27C
-SAMPLES := 200
-INVENTORY_SAMPLES := 100
 
-.PHONY: install cells characterise window report run unit signoff validate plan test full clean
+# committed tables, written by make full
+SAMPLES := 1000
+INVENTORY_SAMPLES := 100
+TIMER_SAMPLES := 500
+
+# CI's fixed sample: the first seeds of each committed table, kept in models/CORNER/sample
+SAMPLE_DEVICE := 200
+SAMPLE_INVENTORY := 50
+SAMPLE_THRESHOLD := 40
+SAMPLE_TIMER := 100
+
+.PHONY: install cells characterise fresh sample window report run unit signoff validate plan test full clean
 
 install: $(VENV)/installed
 
@@ -17,27 +27,40 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: install
-	$(PYTHON) -m idras cells
+	$(IDRAS) cells
 
 characterise: cells
-	$(PYTHON) -m idras characterise device --corner $(CORNER) --samples $(SAMPLES)
-	$(PYTHON) -m idras characterise inventory --corner $(CORNER) --samples $(INVENTORY_SAMPLES)
-	$(PYTHON) -m idras sweep --corner $(CORNER)
-	$(PYTHON) -m idras characterise keff --corner $(CORNER)
-	$(PYTHON) -m idras check keff --corner $(CORNER)
-	$(PYTHON) -m idras characterise threshold --corner $(CORNER) --samples $(SAMPLES)
-	$(PYTHON) -m idras check threshold --corner $(CORNER)
-	$(PYTHON) -m idras characterise timer --corner $(CORNER) --samples $(SAMPLES)
-	$(PYTHON) -m idras spec --corner $(CORNER)
+	$(IDRAS) characterise device --corner $(CORNER) --samples $(SAMPLES)
+	$(IDRAS) characterise inventory --corner $(CORNER) --samples $(INVENTORY_SAMPLES)
+	$(IDRAS) sweep --corner $(CORNER)
+	$(IDRAS) characterise keff --corner $(CORNER)
+	$(IDRAS) check keff --corner $(CORNER)
+	$(IDRAS) characterise threshold --corner $(CORNER) --samples $(SAMPLES)
+	$(IDRAS) check threshold --corner $(CORNER)
+	$(IDRAS) characterise timer --corner $(CORNER) --samples $(TIMER_SAMPLES)
+	$(IDRAS) spec --corner $(CORNER)
+
+fresh: cells
+	$(IDRAS) characterise device --sample --corner $(CORNER) --samples $(SAMPLE_DEVICE)
+	$(IDRAS) characterise inventory --sample --corner $(CORNER) --samples $(SAMPLE_INVENTORY)
+	$(IDRAS) characterise threshold --sample --corner $(CORNER) --samples $(SAMPLE_THRESHOLD)
+	$(IDRAS) characterise timer --sample --corner $(CORNER) --samples $(SAMPLE_TIMER)
+
+sample: fresh
+	$(IDRAS) check sample --corner $(CORNER)
+	$(IDRAS) sweep --corner $(CORNER)
+	$(IDRAS) check keff --corner $(CORNER)
+	$(IDRAS) check threshold --corner $(CORNER)
+	$(IDRAS) spec --corner $(CORNER)
 
 window: cells
-	$(PYTHON) -m idras check window --corner $(CORNER)
-	$(PYTHON) -m idras window --corner $(CORNER)
+	$(IDRAS) check window --corner $(CORNER)
+	$(IDRAS) window --corner $(CORNER)
 
 report: cells
-	$(PYTHON) -m idras report --corner $(CORNER)
+	$(IDRAS) report --corner $(CORNER)
 
-run: characterise window report
+run: sample window report
 
 unit: cells
 	$(PYTHON) -m pytest -q -rA tests
@@ -46,16 +69,21 @@ signoff: cells
 	signoff run signoff/idras-tables.toml
 
 validate: cells
-	$(PYTHON) -m idras check readpath --corner $(CORNER)
-	$(PYTHON) -m idras validate --corner $(CORNER)
+	$(IDRAS) check readpath --corner $(CORNER)
+	$(IDRAS) validate --corner $(CORNER)
 
 plan: cells
-	$(PYTHON) -m idras validate --plan --corner $(CORNER)
+	$(IDRAS) validate --plan --corner $(CORNER)
 
-test: characterise window report unit signoff validate
+test: sample window report unit signoff validate
 
-full:
-	$(MAKE) characterise SAMPLES=1000
+full: characterise fresh
+	rm -rf models/$(CORNER)/sample
+	cp -r build/sample/$(CORNER) models/$(CORNER)/sample
+	$(IDRAS) check sample --corner $(CORNER)
+	$(IDRAS) window --corner $(CORNER)
+	$(IDRAS) report --corner $(CORNER)
+	$(MAKE) signoff validate
 
 clean:
 	rm -rf build

@@ -51,7 +51,9 @@
 .param t_clock={t_prime_sense+0.3n}
 .param t_read_off={t_clock+tprecharge}
 .param t_launch={t_read_off-tlaunch}
-.param t_stop={t_read_off+2.6n}
+* Stop 2.1 ns after precharge ends: the sense enables rise about 1.45 ns after it, so each latch
+* is read 0.5 ns or more after its enable even 4 sigma late, as tprobe is in the threshold deck.
+.param t_stop={t_read_off+2.1n}
 
 * ==== test windows: written by idras validate --plan --corner tt_1v80_27C ====
 * read 0: n = 48, trim 0.3125 fF on stage 2, nominal t 697.8 ps, sigma_t 25.5 ps, failure 0.300

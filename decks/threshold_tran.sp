@@ -20,11 +20,16 @@
 * wordline-enable edge leads the end of precharge by tlead and whose sense-enable edge follows
 * a trial window later. A trial reads right when the latch, tprobe after s_en 50%, leans to the
 * stored value. The search runs in this one ngspice run, so the mismatch draw stays, and keeps
-* the boundary bracketed: bisection, with regula falsi on the latch margin 100 ps after s_en 50%
-* once neither end is saturated, until the bracket is narrower than resolution in bitline
-* differential at this run's slope. The deck prints t at the boundary, from wordline 50% to
-* s_en 50%, which the threshold study turns into T0 and T1. A read that is wrong at
-* window_max, right at window_min after wordline 50%, or not bracketed within 40 trials, fails.
+* the boundary bracketed until the bracket is narrower than resolution in bitline differential
+* at this run's slope. After the two ends of the range it tries the nominal boundary guess0 or
+* guess1 and steps from it by spread, doubling, until the boundary is bracketed. Each later
+* trial takes the secant of the latch margin at the latest of six probes, 50 to 300 ps after
+* s_en 50%, that has two trials unsaturated and of their verdict's sign. Trials lie on the 10 fs
+* grid that the edge's six printed digits allow. The deck prints t at the boundary, from
+* wordline 50% to s_en 50%, as the middle of the measured t of the latest wrong and the earliest
+* right trial in measured t, and that bracket's width in bitline differential. The threshold
+* study turns t into T0 and T1. A read that is wrong at window_max, right at window_min after
+* wordline 50%, or not bracketed within trial_limit trials, fails.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../build/cells/sky130_fd_bd_sram__openram_dp_cell.spice
 .include ../build/cells/sense_amp.spice
@@ -45,6 +50,12 @@
 .param window_min=0
 .param window_max=1.8n
 .param resolution=0.1m
+* first guess of each boundary from wordline 50%, and the first step away from it; a poor guess
+* costs trials, not accuracy
+.param guess0=673p
+.param guess1=708p
+.param spread=40p
+.param trial_limit=40
 .temp 27
 
 * Set the bit cell devices' mismatch slopes to zero after the kit's section, so that the cells
@@ -75,6 +86,10 @@
 .csparam window_max={window_max}
 .csparam resolution={resolution}
 .csparam tprobe={tprobe}
+.csparam guess0={guess0}
+.csparam guess1={guess1}
+.csparam spread={spread}
+.csparam trial_limit={trial_limit}
 
 * read path
 Xdriver_a dec_a wl_en wl_a vdd 0 wordline_driver
@@ -134,20 +149,37 @@ Vs_in s_in 0 pwl(0 0 1 0)
 .ic v(xload_b.q)={vdd*(1-data)} v(xload_b.q_bar)={vdd*data}
 
 .control
+let result = 1e3*resolution
+echo "resolution_mv = $&result"
 let read = 0
 while read < 2
   alterparam data=$&read
   reset
   let sense = 1 - 2*read
+  let guess = guess0
+  if read = 1
+    let guess = guess1
+  end
   let step = 0
-  let limit = 40
   let width = 1
-  let side = 0
   let fail = 0
+  let reach = spread
+  let side = 0
+  let kept = 0
+  let passed = 0
+  let saturated = 0.5*vdd
+  let quantum = 10f
   let window = window_max
-  while step < limit
+  * each trial's window, verdict (+1 right, -1 wrong) and latch margins at the six probes
+  let windows = vector(trial_limit)
+  let verdicts = vector(trial_limit)
+  let margins = vector(6*trial_limit)
+  while step < trial_limit
     * run one trial; the first runs long enough to find the sense enable's delay
-    let sense_start = t_read_wl + window
+    * Round the edge to the 10 fs that the alter line below carries (six digits), so that each
+    * trial's window is the one simulated.
+    let sense_start = quantum*floor((t_read_wl + window)/quantum + 0.5)
+    let window = sense_start - t_read_wl
     let sense_end = sense_start + tedge
     if step = 0
       let stop = sense_start + 1.1n + tprobe
@@ -160,53 +192,61 @@ while read < 2
     let bitline = sense*(v(br0) - v(bl0))
     meas tran wordline when v(wl_a)=$&half rise=1 from=$&t_read_wl
     meas tran sensed when v(s_en)=$&half rise=1 from=$&sense_start
-    let early = sensed + 100p
     let probe = sensed + tprobe
-    meas tran margin_early find latch at=$&early
     meas tran margin find latch at=$&probe
+    let probe = sensed + 50p
+    meas tran margin_50 find latch at=$&probe
+    let probe = sensed + 100p
+    meas tran margin_100 find latch at=$&probe
+    let probe = sensed + 150p
+    meas tran margin_150 find latch at=$&probe
+    let probe = sensed + 200p
+    meas tran margin_200 find latch at=$&probe
+    let probe = sensed + 250p
+    meas tran margin_250 find latch at=$&probe
+    let probe = sensed + 300p
+    meas tran margin_300 find latch at=$&probe
     if step = 0
       meas tran low when bitline=$&low_level rise=1 from=$&t_read_wl
       meas tran high when bitline=$&high_level rise=1 from=$&t_read_wl
     end
     setplot const
-    * steer by the margin 100 ps after s_en 50%, where it is not yet saturated, when its sign agrees
     let margin = tran.margin
-    let steer = tran.margin_early
-    if steer*margin le 0
-      let steer = margin
-    end
     let elapsed = tran.sensed - tran.wordline
+    let windows[step] = window
+    let verdicts[step] = 2*(margin gt 0) - 1
+    let margins[step] = tran.margin_50
+    let margins[trial_limit + step] = tran.margin_100
+    let margins[2*trial_limit + step] = tran.margin_150
+    let margins[3*trial_limit + step] = tran.margin_200
+    let margins[4*trial_limit + step] = tran.margin_250
+    let margins[5*trial_limit + step] = tran.margin_300
     if step = 0
       let slope = (high_level - low_level)/(tran.high - tran.low)
       let delay = tran.wordline - t_read_wl - tedge/2
       let sense_delay = tran.sensed - sense_start - tedge/2
       let right_long = margin gt 0
       let hi = window
-      let margin_hi = steer
       let elapsed_hi = elapsed
       let window = delay - sense_delay + window_min
     else
       if step = 1
         let wrong_short = margin le 0
         let lo = window
-        let margin_lo = steer
         let elapsed_lo = elapsed
       else
+        * The verdict is monotone in the measured t and not quite in the edge's own time, because
+        * the sense enable's 50% crossing moves by up to 1 ps between trials 10 fs apart. Bracket
+        * the measured t by the earliest right and the latest wrong trial, whichever ends them.
         if margin gt 0
           let hi = window
-          let margin_hi = steer
-          let elapsed_hi = elapsed
-          if side = 1
-            let margin_lo = margin_lo/2
-          end
+          let elapsed_hi = min(elapsed_hi, elapsed)
+          let kept = kept*(side = 1) + 1
           let side = 1
         else
           let lo = window
-          let margin_lo = steer
-          let elapsed_lo = elapsed
-          if side = -1
-            let margin_hi = margin_hi/2
-          end
+          let elapsed_lo = max(elapsed_lo, elapsed)
+          let kept = kept*(side = -1) + 1
           let side = -1
         end
       end
@@ -215,6 +255,11 @@ while read < 2
     if step = 0
       if right_long = 0
         let fail = 1
+        break
+      end
+      let resolvable = quantum*slope lt resolution
+      if resolvable = 0
+        let fail = 3
         break
       end
     end
@@ -230,22 +275,94 @@ while read < 2
       if width lt resolution
         break
       end
-      * next trial: regula falsi where neither end is saturated, else bisection
-      let window = (lo + hi)/2
-      if abs(margin_hi) lt 0.5*vdd
-        if abs(margin_lo) lt 0.5*vdd
-          let window = lo + (hi - lo)*margin_lo/(margin_lo - margin_hi)
+      * next trial: the secant of the latest probe that has two usable trials, else the guess,
+      * else a step of reach from the last trial towards the far end
+      let found = 0
+      let index = 5
+      while index ge 0
+        * the two trials of this probe nearest the boundary, unsaturated and of the verdict's sign
+        let first_size = 1e9
+        let second_size = 1e9
+        let first_window = 0
+        let first_margin = 0
+        let second_window = 0
+        let second_margin = 0
+        let trial = 0
+        while trial lt step
+          let value = margins[index*trial_limit + trial]
+          let size = abs(value)
+          if size lt saturated & value*verdicts[trial] gt 0
+            if size lt first_size
+              let second_size = first_size
+              let second_window = first_window
+              let second_margin = first_margin
+              let first_size = size
+              let first_window = windows[trial]
+              let first_margin = value
+            else
+              if size lt second_size
+                let second_size = size
+                let second_window = windows[trial]
+                let second_margin = value
+              end
+            end
+          end
+          let trial = trial + 1
+        end
+        if second_size lt saturated
+          let rise = (second_margin - first_margin)/(second_window - first_window)
+          if rise gt 0
+            let window = first_window - first_margin/rise
+            let found = 1
+            break
+          end
+        end
+        let index = index - 1
+      end
+      if found = 1
+        * round the estimate away from the nearer end, so that a close estimate ends the search
+        * in two trials
+        if window - lo lt hi - window
+          let window = quantum*ceil((t_read_wl + window)/quantum) - t_read_wl
+        else
+          let window = quantum*floor((t_read_wl + window)/quantum) - t_read_wl
+        end
+        * an estimate past an end is taken once, next to that end; past the same end again, bisect
+        let outside = (window gt hi) - (window lt lo)
+        if outside ne 0 & outside = passed
+          let window = (lo + hi)/2
+          let outside = 0
+        end
+        let passed = outside
+      else
+        let passed = 0
+        if step = 2
+          let window = guess + delay - sense_delay
+        else
+          if margin gt 0
+            let window = max(hi - reach, (lo + hi)/2)
+          else
+            let window = min(lo + reach, (lo + hi)/2)
+          end
+          let reach = 2*reach
         end
       end
-      * keep each trial a half resolution inside the bracket, so that it shrinks every time
-      let guard = 0.5*resolution/slope
-      let window = max(lo + guard, min(hi - guard, window))
+      * bisect when the same end has moved three times running
+      if kept ge 3
+        let window = (lo + hi)/2
+        let kept = 0
+      end
+      * keep each trial at least one step inside the bracket, so that it shrinks every time
+      let window = max(lo + quantum, min(hi - quantum, window))
     end
   end
   let converged = width lt resolution
   if read = 0
     echo "read0_right = $&right_long"
     if fail ne 1
+      echo "read0_resolvable = $&resolvable"
+    end
+    if fail = 0 | fail = 2
       echo "read0_wrong_short = $&wrong_short"
     end
     if fail = 0
@@ -257,7 +374,7 @@ while read < 2
       let result = 1e-9*slope
       echo "slope0_v_per_ns = $&result"
       echo "trials0 = $&step"
-      let result = 1e3*width
+      let result = 1e3*(elapsed_hi - elapsed_lo)*slope
       echo "bracket0_mv = $&result"
       let result = 1e12*delay
       echo "delay0_ps = $&result"
@@ -267,6 +384,9 @@ while read < 2
   else
     echo "read1_right = $&right_long"
     if fail ne 1
+      echo "read1_resolvable = $&resolvable"
+    end
+    if fail = 0 | fail = 2
       echo "read1_wrong_short = $&wrong_short"
     end
     if fail = 0
@@ -278,7 +398,7 @@ while read < 2
       let result = 1e-9*slope
       echo "slope1_v_per_ns = $&result"
       echo "trials1 = $&step"
-      let result = 1e3*width
+      let result = 1e3*(elapsed_hi - elapsed_lo)*slope
       echo "bracket1_mv = $&result"
       let result = 1e12*delay
       echo "delay1_ps = $&result"

@@ -4,10 +4,10 @@ Design review
 IDRAS was reviewed before design work by reviewers who saw only the specification and the plan.
 Each finding below keeps its ID from the review of the first plan (R1 to R10), the second review
 (S1 to S5), the review of the threshold and slope measurement (T1 to T4), the review of the timer
-and the yield engine (U1 to U5) or the review of the read-path Monte Carlo (V1 to V8). The last
-column names
-the test or run that covers the fix, or the part of the design that will build it while it stands
-in ``signoff/pending``.
+and the yield engine (U1 to U5), the review of the read-path Monte Carlo (V1 to V8), the review
+of the macro Liberty and STA plan (M1 to M5) or the review of the CI budget change (W1 to W6).
+The last column names the test or run that covers the fix, or the part of the design that will
+build it while it stands in ``signoff/pending``.
 
 First review
 ------------
@@ -65,14 +65,14 @@ First review
      - blocks the mission
      - Each bound is z sigma sqrt(1/n_table + 1/n_signoff) with a two-sided Bonferroni z for the
        whole family, plus a measured interpolation allowance.
-     - ``idras spec`` writes ``signoff/rows.toml`` with z = 2.807 for its 10 rows.
+     - ``idras spec`` writes ``signoff/rows.toml`` with z = 3.008 for its 19 statistical rows.
        ``tests/test_spec.py`` checks z, the half width by hand, a table off by 1.01 of the bound
-       on both sides, and the false-failure rate per row in 20,000 synthetic trials: 0.0053 to
-       0.0056 for a mean row and 0.0066 to 0.0067 for a sigma or sigma/mu row, against 0.005
-       designed. A
-       bootstrap error of sigma/mu gave 0.010 and was replaced by the normal formula, and the
-       leakage is judged on its logarithm, where its linear mean gave 0.0104. The interpolation
-       allowance comes with the grid (S4).
+       on both sides, and the false-failure rate per row in 20,000 synthetic trials of a
+       1,000-sample table against 200 samples of signoff: 0.0031 for a mean row, 0.0028 for a
+       sigma/mu row, and 0.0034 and 0.0030 for the leakage's ln mean and ln sigma rows, against
+       0.0026 designed. A bootstrap error of sigma/mu gave twice the designed rate and was
+       replaced by the normal formula, and the leakage is judged on its logarithm. The
+       interpolation allowance comes with the grid (S4).
    * - R5
      - The macro's Liberty cannot be judged arc by arc on any macro netlist here: 2,000 sky130
        FETs load in 94 s, and a full read of the macro ran over 30 minutes.
@@ -409,3 +409,124 @@ seeds of its own and got 63 and 65 failures of 200, inside the intervals of both
      - minor
      - End the first trial tprobe after 1.1 ns past its sense-enable edge.
      - ``decks/threshold_tran.sp``.
+
+Review of the macro Liberty and STA plan
+----------------------------------------
+
+The plan's macro Liberty and STA sections were reread against the specification, the kit's macro
+netlist and Liberty, and small OpenSTA and ngspice runs, before that work began. None of it is
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The macro's precharge ends when the replica bitline has passed through ``delay_chain``, so
+       re-sizing the chain from 9 stages to about 3 for the window cuts about 514 ps from the
+       precharge pulse, leaving roughly 0.5 ns against the 1 ns of the threshold study.
+     - breaks a requirement
+     - Measure the low time of ``p_en_bar`` in the re-sized reduced macro, run the threshold study
+       at that precharge, and repeat the window search and the re-sizing until they settle.
+     - Not built. It stands in ``idras:macro-liberty`` and ``idras:review:cycle-time-margin``.
+   * - M2
+     - ``write_path_spice`` refuses the kit's hd SPICE, ties the macro's side inputs to 0 V so that
+       it writes in every cycle, and ends the addr0 path in a bare node (16% off OpenSTA).
+     - blocks the mission
+     - Hand it an M-line copy for its parser alone, replay with the kit's SPICE and the reduced
+       macro, replace the side sources by the project's stimulus, and end the path in the macro.
+     - Not built. It stands in ``idras:sta``.
+   * - M3
+     - The reduced macro's reloads cost about 2,700 CPU-seconds in CI, against about 2,000 left.
+     - breaks a requirement
+     - Measure one reduced macro's costs first, run the full tables under ``make full``, and let CI
+       rebuild a fixed sample.
+     - Not built. The CI budget change (W1 to W6 below) makes room for it, and the README's
+       CPU-second table gives what is left.
+   * - M4
+     - The shipped header declares the buses LSB first, while the kit's Verilog and SPICE list them
+       MSB first, so OpenSTA binds Verilog bit 0 to Liberty bit 31.
+     - breaks a requirement
+     - Write the bus types MSB first with ``downto : true``, and check in ``idras sta`` that the
+       nets on ``dout0[0]`` and ``addr0[0]`` are the design's bit 0.
+     - Not built. It stands in ``idras:macro-liberty`` and ``idras:sta``.
+   * - M5
+     - The shipped transition index ends at 40 ps while dfxtp_1 gives 103.8 ps at addr0, and OpenSTA
+       extrapolated a setup of 364.1 ps without a warning.
+     - breaks a requirement
+     - Extend both transition axes past the design's slews, cover them with between-point checks,
+       and fail ``idras sta`` on any lookup outside a table.
+     - Not built. It stands in ``idras:macro-liberty`` and ``idras:sta``.
+
+Review of the CI budget change
+------------------------------
+
+The cheaper threshold search, the shorter read-path run and CI's fixed sample were reviewed in the
+same way, once built. The reviewer read the change, ran single decks of its own, and tested the
+sample statistics on synthetic tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The deck printed the boundary from its two last end trials' measured t, and the sense
+       enable's measured lag jumps by up to 0.6 ps between edges 10 fs apart. On one sample the
+       edge bracket was two adjacent 10 fs steps and the printed boundary moved by 1.3 mV.
+     - breaks a requirement
+     - The proposed fix, the edge bracket plus the first trial's delays, moved 30 of 400 reads by
+       up to 5.1 mV from the bisection's, because the verdict follows the measured t and not the
+       edge: in 1,000 searched reads no wrong trial lay later in measured t than a right one. The
+       deck now brackets the measured t by its latest wrong and earliest right trial, prints the
+       middle, and prints that bracket's width as ``bracket0_mv`` and ``bracket1_mv``.
+     - ``decks/threshold_tran.sp``; the README's comparison of the two searches, in which the
+       brackets in measured t overlap in every read; ``idras:threshold-bracket-floor`` lists the
+       reads whose bracket stays wider than the resolution.
+   * - W2
+     - The fixed sample's draws are fixed, so its check against the table passes or fails forever,
+       and a false failure (5% of correct tables) could only be cleared by choosing other seeds.
+     - breaks a requirement
+     - Let ``make full`` run the fixed sample too and commit it in ``models/tt_1v80_27C/sample/``,
+       check it there against the table before landing, and let CI reproduce it value by value.
+     - ``idras check sample`` and ``test_fresh_sample_just_past_the_reproduction_tolerance``.
+   * - W3
+     - The pooled stage's sigma was bounded as one stage's sigma, four times too wide: every stage
+       sigma 7% high passed in 54 of 100 synthetic trials.
+     - breaks a requirement
+     - Bound it by sqrt(sum 2 sigma_i^4) / (2 k sigma_pool) over the k inner stages, and drop its
+       mean, which is the ``stage_mean`` row.
+     - ``test_pooled_stage_sigma_strays_at_the_designed_rate`` (5.35% against 5% designed).
+   * - W4
+     - With 10 fs times the slope above the resolution no bracket can close, and the search
+       repeated one trial until its limit. An estimate past an end crept 10 fs a trial.
+     - minor
+     - Fail at once, with a named verdict, when one step exceeds the resolution. Take an estimate
+       past an end once, next to it, and bisect when the same end is passed again.
+     - ``test_resolution_just_below_one_edge_step_fails_with_its_folder`` and
+       ``test_resolution_just_above_one_edge_step_closes``.
+   * - W5
+     - ``make full`` did not rewrite the read-path validation's report, so the first CI run after
+       it changed committed files.
+     - minor
+     - End ``make full`` with signoff and ``idras validate``.
+     - The ``full`` target of the ``Makefile``.
+   * - W6
+     - ``idras check sample`` picked the statistic nearest its bound untested and divided by a zero
+       bound, a rate test called none of the project's code, and the fixed sample's tables named a
+       command that writes into ``models/``.
+     - minor
+     - Test the pick in both orders and off a zero bound, draw the rate test's bound from the
+       project's code, and name ``--sample`` in each fixed-sample table.
+     - ``test_nearest_statistic_is_found_in_either_order``,
+       ``test_statistic_off_a_zero_bound_is_the_nearest`` and
+       ``test_first_samples_of_a_table_stray_from_it_at_the_designed_rate``.

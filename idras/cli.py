@@ -3,14 +3,15 @@
 import argparse
 import sys
 
-from idras import (corners, decks, fits, keff, kit, readpath, report, runs, spec, studies, sweep, tables, threshold,
-                   timer, window, yieldsim)
+from idras import (corners, decks, fits, keff, kit, readpath, report, runs, sample, spec, studies, sweep, tables,
+                   threshold, timer, window, yieldsim)
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
-          yieldsim.YieldError, readpath.ValidateError)
+          yieldsim.YieldError, readpath.ValidateError, sample.SampleError)
+SAMPLED = ("device", "inventory", "threshold", "timer")
 PENDING_STUDIES = ("macro",)
 CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check,
-          "readpath": readpath.frame}
+          "readpath": readpath.frame, "sample": sample.check}
 
 
 def report_check(values: dict, misses: list[str]) -> int:
@@ -29,6 +30,9 @@ def main(argv: list[str] | None = None) -> int:
     characterise.add_argument("study", choices=("device", "inventory", "keff", "threshold", "timer") + PENDING_STUDIES)
     characterise.add_argument("--corner", default=corners.DEFAULT.name)
     characterise.add_argument("--samples", type=int)
+    characterise.add_argument("--sample", action="store_true",
+                              help=f"CI's fixed sample: write the table into {sample.FOLDER.relative_to(kit.ROOT)}/"
+                                   "CORNER, not models/")
     check = commands.add_parser("check", help="compare a table with a hand calculation or a second simulation")
     check.add_argument("study", choices=tuple(CHECKS))
     check.add_argument("--corner", default=corners.DEFAULT.name)
@@ -56,16 +60,22 @@ def main(argv: list[str] | None = None) -> int:
             if arguments.study in PENDING_STUDIES:
                 print(f"idras: the {arguments.study} study is not built yet (see signoff/pending)", file=sys.stderr)
                 return 2
+            if arguments.sample and arguments.study not in SAMPLED:
+                print(f"idras: the {arguments.study} study has no fixed CI sample; CI holds its table by "
+                      f"idras check {arguments.study} and signoff", file=sys.stderr)
+                return 2
+            folder = sample.folder(corners.parse(arguments.corner).name) if arguments.sample else None
             if arguments.study == "device":
-                studies.device(arguments.corner, arguments.samples or 200)
+                studies.device(arguments.corner, arguments.samples or 200, folder=folder)
             elif arguments.study == "inventory":
-                studies.inventory(arguments.corner, arguments.samples or 100)
+                target = None if folder is None else folder / "inventory.csv"
+                studies.inventory(arguments.corner, arguments.samples or 100, target=target, sampled=arguments.sample)
             elif arguments.study == "keff":
                 keff.study(arguments.corner)
             elif arguments.study == "timer":
-                timer.study(arguments.corner, arguments.samples or 200)
+                timer.study(arguments.corner, arguments.samples or 200, folder=folder)
             else:
-                threshold.study(arguments.corner, arguments.samples or 200)
+                threshold.study(arguments.corner, arguments.samples or 200, folder=folder)
         elif arguments.command == "check":
             return report_check(*CHECKS[arguments.study](arguments.corner))
         elif arguments.command == "window":

@@ -1,9 +1,11 @@
 """Device and mismatch-inventory studies."""
 
+import io
 import re
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
 from idras import corners, decks, fits, kit as kitmod, report, runs, tables
 
@@ -38,7 +40,9 @@ def check_leak_floor(leaks_pa: list[float], gmin: float, vdd: float, study: str,
                                   f"in {runs.run_folder(study, corner, sample)}")
 
 
-def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None) -> Path:
+def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None,
+           folder: Path | None = None) -> Path:
+    """The bit cell table in models/, or in folder with no plot."""
     corner = corners.parse(corner_name)
     kit = kit or kitmod.open_kit()
     kitmod.prepare_all(kit)
@@ -79,15 +83,17 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
                  "nominal": nominal_leak["leak_pa"]})
     rows.append({"quantity": "n_leak_over_iread", "unit": "1", "distribution": "derived", "samples": samples,
                  "mean": leak_ratio(leak_fit["mean"], [rows[0]["mean"], rows[1]["mean"]])})
-    provenance = (f"made by: idras characterise device --corner {corner.name} --samples {samples}; "
+    provenance = (f"made by: idras characterise device --corner {corner.name} --samples {samples}"
+                  f"{'' if folder is None else ' --sample'}; "
                   f"{_seeds('device_iread', corner.name, samples)}; {_seeds('device_leak', corner.name, samples)}; "
                   f"{samples} samples each from {corner.mismatch_section}, nominal from {corner.process}; "
                   f"kit {kit.name}")
-    target = tables.path(corner.name, "bitcell")
+    target = tables.path(corner.name, "bitcell") if folder is None else folder / "bitcell.csv"
     tables.write(target, provenance, rows)
-    print(f"wrote {target.relative_to(kitmod.ROOT)}", flush=True)
-    plotted = report.histograms(corner.name, samples_by_name, fitted)
-    print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
+    print(f"wrote {tables.shown(target)}", flush=True)
+    if folder is None:
+        plotted = report.histograms(corner.name, samples_by_name, fitted)
+        print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
     return target
 
 
@@ -102,6 +108,31 @@ def relative_spread(values: np.ndarray) -> float | None:
         raise runs.StudyError("a spread needs at least two samples")
     spread = float(values.std(ddof=1) / abs(values.mean()))
     return spread if spread > ZERO_SPREAD else None
+
+
+def read_inventory(source: Path):
+    """The inventory table; a missing file, provenance line, column or number fails."""
+    if not source.is_file():
+        raise tables.TableError(f"missing table {source}")
+    first, _, body = source.read_text().partition("\n")
+    if not first.startswith("# ") or "samples" not in first:
+        raise tables.TableError(f"{source}: first line must name the command, seeds and sample count")
+    try:
+        frame = pd.read_csv(io.StringIO(body), dtype={"model": str, "cells": str, "mismatch": str})
+    except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise tables.TableError(f"{source}: {error}") from None
+    if list(frame.columns) != INVENTORY_COLUMNS:
+        raise tables.TableError(f"{source}: columns {list(frame.columns)} are not {INVENTORY_COLUMNS}")
+    for column in ("w_um", "l_um", "samples", "mean_on_current_ua", "sigma_over_mu"):
+        converted = pd.to_numeric(frame[column], errors="coerce")
+        if (converted.isna() & frame[column].notna()).any():
+            raise tables.TableError(f"{source}: garbled {column}")
+        frame[column] = converted
+    spread = frame["mismatch"] == "yes"
+    if frame[["w_um", "l_um", "samples", "mean_on_current_ua"]].isna().any().any() \
+            or frame.loc[spread, "sigma_over_mu"].isna().any() or frame.loc[~spread, "sigma_over_mu"].notna().any():
+        raise tables.TableError(f"{source}: a value is missing, or a device without mismatch has a spread")
+    return frame
 
 
 def inventory_devices(template: Path) -> list[dict]:
@@ -136,7 +167,8 @@ def cell_geometries(names: list[str], cells_dir: Path) -> dict[tuple, list[str]]
 
 
 def inventory(corner_name: str = corners.DEFAULT.name, samples: int = 100, section: str | None = None,
-              kit: kitmod.Kit | None = None, target: Path | None = None, cells_dir: Path | None = None) -> Path:
+              kit: kitmod.Kit | None = None, target: Path | None = None, cells_dir: Path | None = None,
+              sampled: bool = False) -> Path:
     corner = corners.parse(corner_name)
     kit = kit or kitmod.open_kit()
     if cells_dir is None:
@@ -168,9 +200,10 @@ def inventory(corner_name: str = corners.DEFAULT.name, samples: int = 100, secti
                      "sigma_over_mu": spread,
                      "mismatch": "yes" if spread is not None else "no mismatch statistics"})
     target = target or tables.MODELS / corner.name / "inventory.csv"
-    provenance = (f"made by: idras characterise inventory --corner {corner.name} --samples {samples}; "
+    provenance = (f"made by: idras characterise inventory --corner {corner.name} --samples {samples}"
+                  f"{' --sample' if sampled else ''}; "
                   f"{_seeds(f'inventory_{section}', corner.name, samples)}; {samples} samples from {section}; "
                   f"kit {kit.name}")
     tables.write(target, provenance, rows, INVENTORY_COLUMNS)
-    print(f"wrote {target}", flush=True)
+    print(f"wrote {tables.shown(target)}", flush=True)
     return target

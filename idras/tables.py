@@ -22,6 +22,11 @@ def path(corner: str, name: str) -> Path:
     return MODELS / corner / f"{name}.csv"
 
 
+def shown(target: Path) -> Path:
+    """A path as printed: from the project's root where it lies inside it."""
+    return target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
+
+
 def write(target: Path, provenance: str, rows: list[dict], columns: list[str] = COLUMNS) -> None:
     """Write rows whole; a partial table never replaces a complete one."""
     frame = pd.DataFrame(rows, columns=columns)

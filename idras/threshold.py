@@ -12,12 +12,14 @@ COLUMNS = ["quantity", "unit", "samples", "mean", "sigma", "correlation", "shapi
            "offset_ps"]
 READS = keff.READS
 FIGURES = [f"{name}{read}{unit}" for read in READS
-           for name, unit in (("read", "_right"), ("read", "_wrong_short"), ("read", "_converged"),
-                              ("window", "_ps"), ("slope", "_v_per_ns"), ("trials", ""), ("bracket", "_mv"),
-                              ("delay", "_ps"), ("sense_delay", "_ps"))]
+           for name, unit in (("read", "_right"), ("read", "_resolvable"), ("read", "_wrong_short"),
+                              ("read", "_converged"), ("window", "_ps"), ("slope", "_v_per_ns"), ("trials", ""),
+                              ("bracket", "_mv"), ("delay", "_ps"), ("sense_delay", "_ps"))] + ["resolution_mv"]
 VERDICTS = {
     **{f"read{read}_right": f"the read {read} is wrong at the longest window, so it never reads right inside the "
        "search range" for read in READS},
+    **{f"read{read}_resolvable": f"the read {read} resolution is no wider than one 10 fs step of the sense-enable "
+       "edge at this slope, so no bracket can close" for read in READS},
     **{f"read{read}_wrong_short": f"the read {read} is right at the shortest window, so its threshold lies below "
        "the search range" for read in READS},
     **{f"read{read}_converged": f"the read {read} boundary was not bracketed to the resolution within the trial "
@@ -69,7 +71,9 @@ def rows(samples: dict[str, np.ndarray], windows: dict[str, np.ndarray], nominal
     return out, (first, second, correlation)
 
 
-def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None) -> Path:
+def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None,
+          folder: Path | None = None) -> Path:
+    """The threshold table in models/, or in folder with no plot."""
     corner = corners.parse(corner_name)
     kit = kit or kitmod.open_kit()
     kitmod.prepare_all(kit)
@@ -87,21 +91,27 @@ def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitm
     windows = {read: np.array([values[f"window{read}_ps"] for values in results]) for read in READS}
     nominal = {read: nominal_run[f"window{read}_ps"] for read in READS}
     trials = [values[f"trials{read}"] for values in results for read in READS]
-    print(f"  {int(min(trials))} to {int(max(trials))} trials a read", flush=True)
+    brackets = np.array([values[f"bracket{read}_mv"] for values in results for read in READS])
+    wide = int(np.sum(brackets > results[0]["resolution_mv"]))
+    print(f"  {int(min(trials))} to {int(max(trials))} trials a read, {np.mean(trials):.1f} on average; {wide} of "
+          f"{brackets.size} brackets in measured t wider than {results[0]['resolution_mv']:g} mV, the widest "
+          f"{brackets.max():.3g} mV", flush=True)
 
     # fit and write
     values = thresholds(windows, slopes, offsets)
     made, fitted = rows(values, windows, nominal, slopes, offsets)
-    provenance = (f"made by: idras characterise threshold --corner {corner.name} --samples {samples}; "
+    provenance = (f"made by: idras characterise threshold --corner {corner.name} --samples {samples}"
+                  f"{'' if folder is None else ' --sample'}; "
                   f"{STUDY} seeds {runs.seed_for(STUDY, corner.name, 0)} to "
                   f"{runs.seed_for(STUDY, corner.name, samples - 1)}; {samples} samples from "
                   f"{corner.mismatch_section} with the bit cells nominal, nominal amplifier from {corner.process}; "
                   f"T = K (t - t0) with K and t0 from models/{corner.name}/slope.csv; kit {kit.name}")
-    target = tables.path(corner.name, "threshold")
+    target = tables.path(corner.name, "threshold") if folder is None else folder / "threshold.csv"
     tables.write(target, provenance, made, COLUMNS)
-    print(f"wrote {target.relative_to(kitmod.ROOT)}", flush=True)
-    plotted = report.threshold_cdf(corner.name, values, fitted)
-    print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
+    print(f"wrote {tables.shown(target)}", flush=True)
+    if folder is None:
+        plotted = report.threshold_cdf(corner.name, values, fitted)
+        print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
     return target
 
 

@@ -114,7 +114,9 @@ def rows(samples: dict[str, np.ndarray]) -> list[dict]:
     return out + [measured(name) for name in RISES]
 
 
-def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None) -> Path:
+def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None,
+          folder: Path | None = None) -> Path:
+    """The timer table in models/, or in folder."""
     corner = corners.parse(corner_name)
     kit = kit or kitmod.open_kit()
     kitmod.prepare_all(kit)
@@ -130,16 +132,17 @@ def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitm
     # fit and write
     made = rows(values)
     correlation = neighbour_correlation(values)
-    provenance = (f"made by: idras characterise timer --corner {corner.name} --samples {samples}; {STUDY} seeds "
+    provenance = (f"made by: idras characterise timer --corner {corner.name} --samples {samples}"
+                  f"{'' if folder is None else ' --sample'}; {STUDY} seeds "
                   f"{runs.seed_for(STUDY, corner.name, 0)} to {runs.seed_for(STUDY, corner.name, samples - 1)}; "
                   f"{samples} samples from {corner.mismatch_section}; stage = the {len(inner_stages())} inv_1 stages "
                   f"driven by an inv_1; neighbour correlation {correlation:.3f}; kit {kit.name}")
-    target = tables.path(corner.name, "timer")
+    target = tables.path(corner.name, "timer") if folder is None else folder / "timer.csv"
     tables.write(target, provenance, made, COLUMNS)
     stage = made[0]
     print(f"  t_d = {stage['mean']:.2f} ps, sigma_td = {stage['sigma']:.3f} ps, "
           f"neighbour correlation {correlation:.3f}", flush=True)
-    print(f"wrote {target.relative_to(kitmod.ROOT)}", flush=True)
+    print(f"wrote {tables.shown(target)}", flush=True)
     return target
 
 

@@ -1,14 +1,10 @@
 """Bitline slope study: sigma of K, the hand calculation, and the lumped column."""
 
-import re
-
 import pandas as pd
 import pytest
 
-from idras import corners, decks, keff, runs, tables
+from idras import corners, keff, runs, tables
 
-LUMP = re.compile(r"^(X\w+)(\s.*sky130_fd_bd_sram__openram_dp_cell)\s+m=(\d+)\s*$")
-CELL_STATE = re.compile(r"v\(((?:\w+\.)?)(x\w+)\.(q|q_bar)\)=(\S+)")
 
 
 def bitcell(ratios=(0.07, 0.06, 0.053, 0.051), nominal_dual=55.16):
@@ -156,40 +152,11 @@ def test_hand_check_without_capacitance_fails():
         keff.hand_check(slope_table(5.0, 5.0), bitcell(), {"capacitance0_ff": 10.4})
 
 
-def expand_lumps(text: str) -> tuple[str, dict]:
-    """The same deck with every m = N bit cell written out as N instances, each with its stored state."""
-    lumps, lines = {}, []
-    for line in text.splitlines():
-        match = LUMP.match(line)
-        if match:
-            name, body, count = match.group(1), match.group(2), int(match.group(3))
-            lumps[name.lower()] = count
-            lines += [f"{name}_{index}{body}" for index in range(count)]
-        else:
-            lines.append(line)
-    expanded = []
-    for line in lines:
-        if not line.startswith(".ic"):
-            expanded.append(line)
-            continue
-        states = [word for word in line.split()[1:] if not CELL_STATE.fullmatch(word)]
-        for path, instance, node, value in CELL_STATE.findall(line):
-            copies = [f"{instance}_{index}" for index in range(lumps[instance])] if instance in lumps else [instance]
-            states += [f"v({path}{copy}.{node})={value}" for copy in copies]
-        expanded += [".ic " + " ".join(states[index:index + 8]) for index in range(0, len(states), 8)]
-    return "\n".join(expanded) + "\n", lumps
-
-
-def test_lumped_column_slope_equals_full_column(sky130, prepared, tmp_path):
+def test_lumped_column_slope_equals_full_column(lumped_and_written):
     # R6: the deck's m = 126 and m = 62 instances against every cell written out
-    text = decks.render(decks.template("readpath.sp"), sky130, "tt", 1, 27, {"vdd": 1.8})
-    full, lumps = expand_lumps(text)
+    (lumped, lumps), (written, _) = lumped_and_written["nominal_lumped"], lumped_and_written["nominal_written"]
     assert lumps == {"xload_a": 62, "xload_b": 62, **{f"xp{read}_c{column}_u": 126 for read in "01" for column in "01"}}
-    figures = ["slope0_v_per_ns", "slope1_v_per_ns"]
-    print("running the read path with lumped and with written-out cells")
-    lumped = runs.run_study("lumped", "tt", 1, lambda sample, seed: text, figures, base=tmp_path)[0]
-    written = runs.run_study("full", "tt", 1, lambda sample, seed: full, figures, base=tmp_path)[0]
-    for figure in figures:
+    for figure in ("slope0_v_per_ns", "slope1_v_per_ns"):
         error = lumped[figure] / written[figure] - 1
         print(f"{figure}: lumped {lumped[figure]:.5g}, full {written[figure]:.5g} V/ns, {error:+.3%}")
         assert abs(error) <= 0.02

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from idras import kit, readpath, runs, tables, timer, yieldsim
+from idras import kit, readpath, tables, timer, yieldsim
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -194,16 +194,11 @@ def test_wordline_load_matches_the_macro(sky130):
         assert count == macro, f"{deck}: {count} cells on {net}"
 
 
-def test_lumped_cells_of_the_monte_carlo_deck(sky130, prepared, tmp_path):
+def test_lumped_cells_of_the_monte_carlo_deck(lumped_and_written):
     # R7: one sample of the deck against the same sample with every lumped cell written out; the
     # lumped instances come last in the deck, so every other device keeps its draw
-    from test_keff import expand_lumps
-    text = readpath.decks.render(readpath.decks.template(readpath.DECK), sky130, "tt_mm", 7, 27, {"vdd": 1.8})
-    full, lumps = expand_lumps(text)
+    (lumped, lumps), (written, _) = lumped_and_written["sample_lumped"], lumped_and_written["sample_written"]
     assert lumps == {"xload_a": 62, "xload_b": 62, **{f"xp{read}_c{column}_u": 126 for read in "01" for column in "01"}}
-    print("one Monte Carlo sample with lumped and with written-out cells")
-    lumped = runs.run_study("lumped_mc", "tt", 1, lambda sample, seed: text, readpath.FIGURES, base=tmp_path)[0]
-    written = runs.run_study("full_mc", "tt", 1, lambda sample, seed: full, readpath.FIGURES, base=tmp_path)[0]
     for read in readpath.READS:
         error = lumped[f"v_sain{read}_mv"] / written[f"v_sain{read}_mv"] - 1
         print(f"read {read}: V_SAin lumped {lumped[f'v_sain{read}_mv']:.5g}, full {written[f'v_sain{read}_mv']:.5g} mV "

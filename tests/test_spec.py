@@ -128,18 +128,19 @@ def test_rendered_rows_carry_samples_only_where_statistical():
     assert all("statistic" not in block for block in blocks if "slope" in block)
 
 
-TRIALS, SAMPLES, ROWS = 20000, 200, 19
+# the committed device table (make full) against signoff's device benches
+TRIALS, TABLE_SAMPLES, SIGNOFF_SAMPLES, ROWS = 20000, 1000, spec.SIGNOFF_SAMPLES, 19
 DESIGNED = 0.05 / ROWS
 
 
 def paired_draws(seed, mean, sigma):
-    """Table and signoff samples of one normal, TRIALS pairs of SAMPLES each."""
+    """Table and signoff samples of one normal, TRIALS pairs of a table and a signoff sample."""
     rng = np.random.default_rng(seed)
-    return rng.normal(mean, sigma, (TRIALS, SAMPLES)), rng.normal(mean, sigma, (TRIALS, SAMPLES))
+    return rng.normal(mean, sigma, (TRIALS, TABLE_SAMPLES)), rng.normal(mean, sigma, (TRIALS, SIGNOFF_SAMPLES))
 
 
 def false_failures(table_figure, signoff_figure, spread):
-    width = spec.half_width(1, SAMPLES, SAMPLES, spec.family_z(ROWS)) * spread
+    width = spec.half_width(1, TABLE_SAMPLES, SIGNOFF_SAMPLES, spec.family_z(ROWS)) * spread
     return float(np.mean(np.abs(table_figure - signoff_figure) > width))
 
 
@@ -158,7 +159,7 @@ def test_correct_sigma_over_mu_rows_pass_at_the_family_rate():
     table_draws, signoff_draws = paired_draws(9, 71.2, 3.8)
     table_ratio = sigma(table_draws) / table_draws.mean(axis=1)
     signoff_ratio = sigma(signoff_draws) / signoff_draws.mean(axis=1)
-    spread = fits.sigma_over_mu_error(table_ratio, SAMPLES) * np.sqrt(SAMPLES)
+    spread = fits.sigma_over_mu_error(table_ratio, TABLE_SAMPLES) * np.sqrt(TABLE_SAMPLES)
     rate = false_failures(table_ratio, signoff_ratio, spread)
     listed_miss("idras:spec-sigma-over-mu-rate", rate < 1.5 * DESIGNED,
                 f"false failures per sigma/mu row {rate:.4f}, designed {DESIGNED:.4f}, allowed {1.5 * DESIGNED:.4f}")

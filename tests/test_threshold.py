@@ -1,6 +1,7 @@
 """Threshold study: the search range, the fit, the table and the second simulation."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pandas as pd
@@ -21,7 +22,8 @@ def nominal_search(kit, params=None, name="range"):
 @pytest.fixture(scope="module")
 def nominal(sky130, prepared):
     values = nominal_search(sky130, name="nominal_test")
-    print({name: values[name] for name in ("window0_ps", "window1_ps", "delay0_ps", "delay1_ps")})
+    print({name: values[name] for name in ("window0_ps", "window1_ps", "delay0_ps", "delay1_ps", "trials0",
+                                           "trials1")})
     return values
 
 
@@ -30,36 +32,73 @@ def longest(values, read):
     return (values[f"window{read}_ps"] + values[f"delay{read}_ps"] - values[f"sense_delay{read}_ps"]) * 1e-12
 
 
-def test_range_top_just_inside(sky130, nominal):
+def resolvable(values):
+    """The finest resolution that one 10 fs step of the sense-enable edge allows at the steeper read's slope."""
+    return 10e-15 * max(values["slope0_v_per_ns"], values["slope1_v_per_ns"]) * 1e9
+
+
+@pytest.fixture(scope="module")
+def edges(sky130, nominal):
+    """The searches just inside and just past each end of the range and of the trial limit, run side by side."""
+    top = longest(nominal, "1")
+    trials = int(max(nominal["trials0"], nominal["trials1"]))
+    cases = {"top_inside": {"window_max": f"{top + 2e-12:.6e}"},
+             "top_outside": {"window_max": f"{top - 2e-12:.6e}"},
+             "bottom_inside": {"window_min": f"{(nominal['window0_ps'] - 2) * 1e-12:.6e}"},
+             "bottom_outside": {"window_min": f"{(nominal['window0_ps'] + 2) * 1e-12:.6e}"},
+             "limit_met": {"trial_limit": trials},
+             "limit_short": {"trial_limit": trials - 1},
+             "step_inside": {"resolution": f"{resolvable(nominal) * 1.02:.6e}"},
+             "step_outside": {"resolution": f"{resolvable(nominal) * 0.98:.6e}"}}
+
+    def outcome(name):
+        try:
+            return nominal_search(sky130, cases[name], name)
+        except runs.StudyError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=runs.workers()) as pool:
+        return dict(zip(cases, pool.map(outcome, cases)))
+
+
+def test_range_top_just_inside(nominal, edges):
     # the read 1 boundary is the later one; 2 ps above it both reads are found
-    top = longest(nominal, "1") + 2e-12
-    values = nominal_search(sky130, {"window_max": f"{top:.6e}"}, "top_inside")
-    assert values["window1_ps"] == pytest.approx(nominal["window1_ps"], abs=0.05)
+    assert edges["top_inside"]["window1_ps"] == pytest.approx(nominal["window1_ps"], abs=0.05)
 
 
-def test_range_top_just_outside_fails_with_its_folder(sky130, nominal):
-    top = longest(nominal, "1") - 2e-12
-    with pytest.raises(runs.StudyError, match=r"read 1 is wrong at the longest window.*sample_0000"):
-        nominal_search(sky130, {"window_max": f"{top:.6e}"}, "top_outside")
+def test_range_top_just_outside_fails_with_its_folder(edges):
+    assert re.search(r"read 1 is wrong at the longest window.*sample_0000", str(edges["top_outside"]))
 
 
-def test_range_bottom_just_inside(sky130, nominal):
+def test_range_bottom_just_inside(nominal, edges):
     # the read 0 boundary is the earlier one; 2 ps below it both reads are found
-    bottom = (nominal["window0_ps"] - 2) * 1e-12
-    values = nominal_search(sky130, {"window_min": f"{bottom:.6e}"}, "bottom_inside")
-    assert values["window0_ps"] == pytest.approx(nominal["window0_ps"], abs=0.05)
+    assert edges["bottom_inside"]["window0_ps"] == pytest.approx(nominal["window0_ps"], abs=0.05)
 
 
-def test_range_bottom_just_outside_fails_with_its_folder(sky130, nominal):
-    bottom = (nominal["window0_ps"] + 2) * 1e-12
-    with pytest.raises(runs.StudyError, match=r"read 0 is right at the shortest window.*sample_0000"):
-        nominal_search(sky130, {"window_min": f"{bottom:.6e}"}, "bottom_outside")
+def test_range_bottom_just_outside_fails_with_its_folder(edges):
+    assert re.search(r"read 0 is right at the shortest window.*sample_0000", str(edges["bottom_outside"]))
 
 
-def test_search_that_cannot_close_its_bracket_fails_with_its_folder(sky130, nominal):
-    # a resolution far below what the trial limit can reach
-    with pytest.raises(runs.StudyError, match=r"read 0 boundary was not bracketed.*sample_0000"):
-        nominal_search(sky130, {"resolution": "1e-15"}, "no_close")
+def test_trial_limit_that_the_search_needs_is_enough(nominal, edges):
+    met = edges["limit_met"]
+    assert isinstance(met, dict), met
+    assert met["window0_ps"] == nominal["window0_ps"] and met["window1_ps"] == nominal["window1_ps"]
+
+
+def test_search_one_trial_short_of_its_limit_fails_with_its_folder(edges):
+    # the read that needed the most trials is not bracketed one trial short of them
+    assert re.search(r"boundary was not bracketed.*sample_0000", str(edges["limit_short"]))
+
+
+def test_resolution_just_above_one_edge_step_closes(nominal, edges):
+    # 2% above 10 fs times the slope, adjacent steps close the bracket
+    inside = edges["step_inside"]
+    assert isinstance(inside, dict), inside
+    assert inside["window0_ps"] == pytest.approx(nominal["window0_ps"], abs=0.02)
+
+
+def test_resolution_just_below_one_edge_step_fails_with_its_folder(edges):
+    assert re.search(r"resolution is no wider than one 10 fs step.*sample_0000", str(edges["step_outside"]))
 
 
 def test_search_closes_below_a_tenth_of_a_millivolt(nominal):

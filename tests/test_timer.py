@@ -1,6 +1,7 @@
 """Timer stages: pooled stage, chi-square band, the sigma form check and the macro's stage count."""
 
 import math
+import re
 
 import numpy as np
 import pandas as pd
@@ -72,7 +73,7 @@ def test_garbled_or_partial_timer_table_fails(tmp_path):
     with pytest.raises(tables.TableError, match="stage"):
         timer.read(partial)
     garbled = tmp_path / "garbled.csv"
-    garbled.write_text(source.read_text().replace("stage_mean,ps,200,", "stage_mean,ps,two hundred,"))
+    garbled.write_text(re.sub(r"^stage_mean,ps,\d+,", "stage_mean,ps,two hundred,", source.read_text(), flags=re.M))
     with pytest.raises(tables.TableError, match="garbled"):
         timer.read(garbled)
     with pytest.raises(tables.TableError, match="missing"):

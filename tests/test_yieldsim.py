@@ -209,15 +209,15 @@ def test_missing_table_and_unknown_corner_fail():
 
 
 def test_default_bank_reads_the_tables_in_volts_and_nanoseconds(default):
-    # T0 1479.2 mV, T1 1656.3 mV, t0 379.3 ps, t_d 28.6 ps, m 17 counted from the macro netlist
-    # N mu_leak / I_read = 128 x 0.0871 pA / 55.51 uA = 2.0e-7, so K0 barely moves
-    assert default.reads[0].threshold == pytest.approx(1.4792, abs=0.01)
-    assert default.reads[1].threshold == pytest.approx(1.6563, abs=0.01)
+    # T0 1475.8 mV, T1 1663.0 mV, t0 379.3 ps, t_d 28.6 ps, m 17 counted from the macro netlist
+    # N mu_leak / I_read = 128 x 0.0805 pA / 55.24 uA = 1.87e-7, so K0 barely moves
+    assert default.reads[0].threshold == pytest.approx(1.4758, abs=0.01)
+    assert default.reads[1].threshold == pytest.approx(1.6630, abs=0.01)
     assert default.reads[0].offset == pytest.approx(0.3793, abs=1e-3)
     assert default.stage == pytest.approx(0.0286, abs=1e-3)
     assert default.stages_to_wordline == 17
     ratios = yieldsim.leakage_ratios(tables.read(tables.path("tt_1v80_27C", "bitcell")))
-    assert ratios[0] == pytest.approx(2.0e-7, rel=0.05)
+    assert ratios[0] == pytest.approx(1.87e-7, rel=0.05)
 
 
 def test_lead_paper_single_offset_as_thresholds_by_hand():

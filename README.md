@@ -16,16 +16,24 @@ read 1.
 
 You need the machine's own tools on PATH: ngspice 45, the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`), and `signoff`, the project's sign-off command (read `signoff help`).
-Everything else is installed by the two commands below, into a virtual environment in `.venv`.
+Everything else is installed by the commands below, into a virtual environment in `.venv`.
 
 ```
-make run     # installs, characterises the inputs at tt_1v80_27C and prints the minimum window
-make test    # installs, characterises, runs the tests and signoff
+make run     # installs, runs CI's fixed sample at tt_1v80_27C and prints the minimum window
+make test    # the same, then the tests, signoff and the read-path validation (CI runs this)
+make full    # writes the committed tables in models/ afresh, then the window and the report
 ```
+
+The committed tables in `models/` are written by `make full`, with 1,000 samples of the device
+and threshold decks, 500 of the timer deck and 100 of the inventory deck. CI does not write them.
+It writes a fixed sample of each study into `build/sample/` instead, from the first seeds of the
+committed table, so that its draws are the table's own, and `idras check sample` holds every
+statistic of it to the committed table (see Sign-off). The window, the report and the signoff
+rows are made from the committed tables.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/idras-tables.toml` is signed off.
 While the figures listed in `signoff/pending` are unmet, signoff ends `SIGNOFF OPEN`, and CI
-prints that list after every run. `make full` repeats the characterisation with 1,000 samples.
+prints that list after every run.
 
 The Python packages are numpy, scipy, pandas, matplotlib, pytest, spicelib and liberty-parser,
 all served by PyPI. Deck parameters are set by `idras/decks.py` as text, because spicelib's
@@ -48,6 +56,8 @@ kit's model files into each run deck.
 | `idras check timer [--corner C]` | holds each pair's variance to (n^2 + m^2) sigma_td^2 within the chi-square 95% band |
 | `idras window [--corner C] [--yield Y] [--memory M] [--stages-to-wordline m] [--dies D]` | the smallest mean window that meets the read yield, the literal sampler's yield there and the worst-case window |
 | `idras check window` | recomputes the embedded default's window from the tables and holds the report's to it |
+| `idras characterise device\|inventory\|threshold\|timer --sample --samples N` | CI's fixed sample: the first N seeds of the study, written into `build/sample/C/` with no plot |
+| `idras check sample [--corner C]` | holds every statistic of the fixed sample to the committed table of the same seeds |
 | `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the tables |
 | `idras validate --plan [--corner C]` | chooses each read's test window from the tables and writes the chains of `decks/readpath_mc.sp` and `models/C/readpath_plan.csv` |
 | `idras check readpath [--corner C]` | finds each read's nominal boundary in `decks/readpath_mc.sp` by its trim and holds it to the slope table's within 1 ps |
@@ -123,20 +133,21 @@ source, which loads nothing, so that the priming read can use the same amplifier
 
 ### Bit cell
 
-These figures come from `make characterise` (200 samples of each device deck from section
-`tt_mm`, 100 of the inventory deck). Each table in `models/` names its seeds in its first line.
+These figures come from `make full` (1,000 samples of each device deck from section `tt_mm`,
+100 of the inventory deck). Each table in `models/` names its seeds in its first line.
 
 | quantity | mean | sigma/mu | Shapiro-Wilk p | nominal |
 |---|---|---|---|---|
-| I_read, read 0 | 71.22 uA | 0.0533 | 0.53 | 71.10 uA |
-| I_read, read 1 | 71.17 uA | 0.0508 | 0.80 | 71.10 uA |
-| I_read, read 0, port 1 on the same row | 55.51 uA | 0.0699 | 0.39 | 55.16 uA |
-| I_read, read 1, port 1 on the same row | 55.23 uA | 0.0604 | 0.97 | 55.16 uA |
-| leakage (lognormal: ln mu -2.727, ln sigma 0.726, ln of pA) | 0.0871 pA | 0.980 | 0.021 (of ln) | 0.0578 pA |
-| N mu_leak / I_read, N = 128 | 1.57e-7 | | | |
+| I_read, read 0 | 71.22 uA | 0.0518 | 0.016 | 71.10 uA |
+| I_read, read 1 | 71.05 uA | 0.0477 | 0.57 | 71.10 uA |
+| I_read, read 0, port 1 on the same row | 55.24 uA | 0.0660 | 0.94 | 55.16 uA |
+| I_read, read 1, port 1 on the same row | 55.23 uA | 0.0633 | 0.26 | 55.16 uA |
+| leakage (lognormal: ln mu -2.805, ln sigma 0.718, ln of pA) | 0.0805 pA | 0.959 | 4.5e-9 (of ln) | 0.0578 pA |
+| N mu_leak / I_read, N = 128 | 1.45e-7 | | | |
 
-Leakage is negligible on this macro at this corner. Its logarithm departs from a normal at the
-5% level (p = 0.021), so the lognormal is an approximation in the tails. The inventory found one device size with no
+Leakage is negligible on this macro at this corner. Its logarithm departs from a normal
+(p = 4.5e-9 at 1,000 samples), so the lognormal is an approximation in the tails, and the
+single-port read 0 departs at the 5% level (p = 0.016). The inventory found one device size with no
 mismatch statistics in the kit's models, the bit cell's drain-only `special_pfet_latch` at
 L = 0.08 um, and IDRAS gives it no sigma. The DC sweep gives a nominal I_read of 71.10 uA on both
 sides and a leakage of 0.0578 pA, equal to the table's nominals within 1%. A hand calculation of
@@ -146,7 +157,7 @@ inventory's 0.059. The plots are `report/bitcell_histograms_tt_1v80_27C.png` and
 
 ### Bitline slopes
 
-These figures come from `idras characterise keff` and `idras check keff` in `make characterise`.
+These figures come from `idras characterise keff` and `idras check keff` in `make full`.
 K is the slope of the bitline differential between its 10% and 30% of VDD crossings, from wordline
 50%, and sigma_K is K times sigma/mu of the matching I_read. The boundary is the window, from
 wordline 50% to sense enable 50%, at which the nominal read path starts reading right against
@@ -154,10 +165,10 @@ the primed amplifier.
 
 | read | port 1 | K (V/ns) | sigma_K (V/ns) | boundary (ps) | offset t0 (ps) |
 |---|---|---|---|---|---|
-| read 0 | reads the same row | 5.045 | 0.353 | 673.6 | 379.3 |
-| read 1 | reads the same row | 5.100 | 0.308 | 708.5 | 381.7 |
-| read 0 | idle | 6.453 | 0.344 | 593.8 | 365.3 |
-| read 1 | idle | 6.384 | 0.324 | 621.0 | 368.1 |
+| read 0 | reads the same row | 5.045 | 0.333 | 673.6 | 379.3 |
+| read 1 | reads the same row | 5.100 | 0.323 | 708.5 | 381.7 |
+| read 0 | idle | 6.453 | 0.334 | 593.8 | 365.3 |
+| read 1 | idle | 6.384 | 0.305 | 621.0 | 368.1 |
 
 A weaker cell does not read right at a window that scales as 1/I_read from wordline 50%. The
 boundary of a cell of strength k (the measured cell as an instance with `m = k`) follows
@@ -171,29 +182,57 @@ window. Written out cell by cell, the columns gave the same K to six digits.
 
 ### Sense amplifier thresholds
 
-These figures come from `idras characterise threshold` (200 samples from `tt_mm`, seeds in the
-first line of `models/tt_1v80_27C/threshold.csv`) and `idras check threshold`. Each sample's
-boundary t is searched in one ngspice run with the bit cells held nominal, so that the cell's
-spread enters only through K, and T = K (t - t0).
+These figures come from `idras characterise threshold` (1,000 samples from `tt_mm`, seeds in
+the first line of `models/tt_1v80_27C/threshold.csv`) and `idras check threshold`, both in
+`make full`. Each sample's boundary t is searched in one ngspice run with the bit cells held
+nominal, so that the cell's spread enters only through K, and T = K (t - t0).
 
 | quantity | mean | sigma | Shapiro-Wilk p | Anderson-Darling p | nominal |
 |---|---|---|---|---|---|
-| T0 | 1479.2 mV | 168.3 mV | 0.30 | 0.45 | 1483.6 mV |
-| T1 | 1656.3 mV | 119.2 mV | 0.86 | 0.55 | 1665.8 mV |
-| boundary of a read 0 | 672.5 ps | 33.35 ps | | | 673.4 ps |
-| boundary of a read 1 | 706.5 ps | 23.37 ps | | | 708.3 ps |
+| T0 | 1475.8 mV | 159.3 mV | 0.00016 | 0.0023 | 1483.6 mV |
+| T1 | 1663.0 mV | 120.3 mV | 0.15 | 0.13 | 1665.8 mV |
+| boundary of a read 0 | 671.8 ps | 31.58 ps | | | 673.4 ps |
+| boundary of a read 1 | 707.8 ps | 23.59 ps | | | 708.3 ps |
 
-The correlation of T0 and T1 is -0.743. Neither test rejects a normal at the 5% level
-(`report/threshold_cdf_tt_1v80_27C.png`), though 200 samples say little about the tails that a 0.999
-window reaches. The thresholds lie far above an isolated amplifier's offset (+75 to +157 mV),
-because the amplifier holds its previous result: once the falling bitline drops about a threshold
-voltage, the mux conducts and the latch pulls it back, so it stalls near 0.9 V while the cell
-overpowers the latch.
-T is therefore a differential of the linear frame, not a voltage that the bitline reaches. The
-search took 11 to 27 trials a read and stops when the bracket is narrower than 0.1 mV of K t. It
-steers by the latch 100 ps after sense enable 50%, where the margin is not yet saturated, and
-takes each trial's verdict from the latch 0.5 ns after it. The nominal amplifier's boundary is
-0.04% and 0.02% short of the read path's own, against an allowance of 2%.
+The correlation of T0 and T1 is -0.710 (`report/threshold_cdf_tt_1v80_27C.png`). At 1,000
+samples both tests reject a normal T0. Its skew is -0.33, so its upper tail, where reads fail, is
+lighter than the normal fit's: the boundary's 99th and 99.9th percentiles lie 2.04 and 2.51 sigma
+above its mean, against 2.33 and 3.09 for a normal, and the fit errs on the long side of the
+window. T1 is not rejected (skew -0.13). The thresholds lie far above an isolated amplifier's
+offset (+75 to +157 mV), because the amplifier holds its previous result: once the falling
+bitline drops about a threshold voltage, the mux conducts and the latch pulls it back, so it
+stalls near 0.9 V while the cell overpowers the latch. T is therefore a differential of the
+linear frame, not a voltage that the bitline reaches. The nominal amplifier's boundary is 0.04%
+and 0.02% short of the read path's own, against an allowance of 2%.
+
+Each trial takes its verdict from the latch 0.5 ns after sense enable 50%. After the two ends of
+the range, the search tries the nominal boundary and steps out from it until the boundary is
+bracketed. It then takes the secant of the latch margin at the latest of six probes, 50 to
+300 ps after sense enable 50%, that has two trials unsaturated and of their verdict's sign, and
+it stops when the trials bracket the boundary to 0.1 mV of K t, that is, to two adjacent steps
+of the 10 fs grid on which the sense-enable edge can be placed (its time is printed to six
+digits). It took 6 to 29 trials a read, 11.1 on average, where the bisection of the previous
+release took 11 to 27, 19.7 on average. A sample of the study takes about 10 CPU-seconds on this
+machine, against about 15 for the bisection (six of signoff's samples, each run with both decks
+at once on two cores).
+
+The verdict is monotone in the measured t, from wordline 50% to sense enable 50%, but not
+exactly in the time of the sense-enable edge. On a 20 ps step the measured 50% crossing moves by
+up to 1 ps between edges 10 fs apart, while in the table's 2,000 reads no wrong trial lay later
+in measured t than a right one. The deck therefore prints the middle of the
+measured t of the latest wrong and the earliest right trial, and that bracket's width
+(`bracket0_mv`, `bracket1_mv`). In 130 of the table's 2,000 reads the bracket stays wider than
+0.1 mV, up to 5.8 mV, because the crossing jumps between two adjacent edges, which no search can
+split (`idras:threshold-bracket-floor`).
+
+The search was compared with the bisection of a2fced1 on the study's 200 committed seeds and on
+signoff's 100 threshold seeds (seeds 1 to 100), each run with both decks: 600 reads. In 598 of
+them the two searches' brackets in measured t overlap, and in the other two they miss by 0.007
+and 0.006 ps, the floor of that monotony (one bisection run holds a wrong trial 0.006 ps later
+than a right one). The printed boundaries agree within 0.1 mV in 569 reads and differ by up to
+2.0 mV (0.39 ps) in the others, where one of the two brackets was that wide. Against itself, with
+its range moved by 1 ps, the bisection differs in 22 of the study's 400 reads, by up to 1.3 mV.
+The comparison scripts were run by hand and are not part of the project.
 
 The measured enables come from buf_4 drivers with the macro's loads. With the ideal 50 ps enables
 of the previous release the boundaries were 414 and 452 ps, with sigmas of 15.7 and 14.1 ps. The
@@ -203,8 +242,8 @@ step moves the nominal boundaries by under 0.9 ps against a 5 ps step.
 
 ### Timer
 
-These figures come from `idras characterise timer` (200 samples from `tt_mm`, seeds in the first
-line of `models/tt_1v80_27C/timer.csv`). One clock edge through clkinv_2 and dfxtp_1 launches four
+These figures come from `idras characterise timer` (500 samples from `tt_mm`, seeds in the first
+line of `models/tt_1v80_27C/timer.csv`) in `make full`. One clock edge through clkinv_2 and dfxtp_1 launches four
 chains of inv_1 stages. Each wordline chain ends in a buf_4 that drives the enables of the 128
 wordline drivers and the replica row, and one of the drivers lifts a wordline across 64 columns
 and the 2 replica columns. Each sense chain ends in a buf_4 that drives the enables of 32 sense
@@ -213,21 +252,21 @@ thresholds.
 
 | quantity | mean | sigma |
 |---|---|---|
-| inv_1 stage driven by an inv_1 (t_d, sigma_td) | 28.63 ps | 0.896 ps |
-| first stage, driven by the flip-flop | 33.5 ps | 3.1 ps |
-| clock to Q of dfxtp_1 | 227.7 ps | 5.3 ps |
-| buf_4 on the wordline enable, rise 10% to 90% | 633.5 ps, 1,128 ps | 10.4 ps |
-| buf_4 on the sense enable, rise 10% to 90% | 426.4 ps, 638 ps | 5.9 ps |
-| wordline driver behind the buf_4 | 357.3 ps | 21.9 ps |
+| inv_1 stage driven by an inv_1 (t_d, sigma_td) | 28.63 ps | 0.894 ps |
+| first stage, driven by the flip-flop | 33.5 ps | 3.2 ps |
+| clock to Q of dfxtp_1 | 227.6 ps | 5.1 ps |
+| buf_4 on the wordline enable, rise 10% to 90% | 632.8 ps, 1,127 ps | 10.6 ps |
+| buf_4 on the sense enable, rise 10% to 90% | 426.8 ps, 638 ps | 6.2 ps |
+| wordline driver behind the buf_4 | 357.3 ps | 20.4 ps |
 
 | (m, n) | t from wordline 50% | sigma of t | sqrt(n^2 + m^2) sigma_td | variance ratio |
 |---|---|---|---|---|
-| (2, 6) | -455.2 ps | 24.9 ps | 5.67 ps | 19.2 |
-| (6, 10) | -458.3 ps | 25.6 ps | 10.45 ps | 5.98 |
+| (2, 6) | -456.6 ps | 24.2 ps | 5.65 ps | 18.3 |
+| (6, 10) | -457.4 ps | 25.8 ps | 10.42 ps | 6.11 |
 
-Both ratios lie outside the chi-square 95% band of 0.813 to 1.206 for 200 samples, so the lead
-paper's form is a listed miss (`idras:timer-sigma-form`). Between the enables the ratios are 4.67
-and 1.44, also outside. Neighbouring stages correlate by 0.091, so the stages mismatch almost
+Both ratios lie outside the chi-square 95% band of 0.880 to 1.128 for 500 samples, so the lead
+paper's form is a listed miss (`idras:timer-sigma-form`). Between the enables the ratios are 5.46
+and 1.44, also outside. Neighbouring stages correlate by 0.103, so the stages mismatch almost
 independently, and the spread of t comes mostly from the wordline driver, whose input is the slow
 edge of the buf_4. t is negative at these pairs, because the wordline side's buf_4 and driver take
 563 ps more than the sense side's buf_4. `idras check timer` prints the ratios. The 5 ps time step
@@ -237,38 +276,42 @@ moves a stage delay by under 0.3 ps against a 1 ps step on one sample.
 
 `decks/readpath_mc.sp` runs the read path with its timer once for each sample, and signoff's
 `readpath` bench runs it 200 times (seeds 1 to 200). Each read has its own test window, which
-`idras validate --plan` chose from the tables before any direct run, at a predicted failure of
-0.30. The plan measures the nominal t of the deck and trims each sense chain with a capacitor on
+`idras validate --plan` chose from the 200-sample tables of the previous release before any
+direct run, at a predicted failure of 0.30. The plan measures the nominal t of the deck and trims each sense chain with a capacitor on
 its second stage, because one stage pair moves t by 56 ps. `idras validate` predicts each read's
 failure as P(K (t - t0) < T), with K, T and t each normal: K and sigma_K of the dual-port read,
 T0 or T1, the nominal t of the plan, and sigma_t from the timer study. sigma_t is the measured
-sigma of the (2, 6) pair with the added stages as independent stages of sigma_td, 25.5 ps,
-because the lead paper's sqrt(n^2 + m^2) sigma_td (43.1 ps) misses the timer's own spread
-(`idras:timer-sigma-form`).
+sigma of the (2, 6) pair with the added stages as independent stages of sigma_td, 24.8 ps,
+because the lead paper's sqrt(n^2 + m^2) sigma_td (42.9 ps) misses the timer's own spread
+(`idras:timer-sigma-form`). The predictions below are made from the committed 1,000-sample
+tables.
 
 | read | chain (m, n), trim | nominal t | predicted failure | observed of 200 | 95% interval |
 |---|---|---|---|---|---|
-| read 0 | (2, 48), 0.3125 fF | 697.8 ps | 0.300 | 61 | 0.242 to 0.374 |
-| read 1 | (2, 48), 3.828 fF | 727.9 ps | 0.301 | 63 | 0.251 to 0.384 |
+| read 0 | (2, 48), 0.3125 fF | 697.8 ps | 0.286 | 61 | 0.242 to 0.374 |
+| read 1 | (2, 48), 3.828 fF | 727.9 ps | 0.314 | 63 | 0.251 to 0.384 |
 
 Both predictions lie inside the Clopper-Pearson interval, which is the gate: `make test` runs
 `idras validate` after signoff and fails when either misses. With the lead paper's sigma_t the
-predictions would be 0.338 and 0.348, also inside, so the failure counts alone cannot tell the
+predictions would be 0.329 and 0.359, also inside, so the failure counts alone cannot tell the
 two forms apart. The spread of t can: the direct runs' t has a sigma of 25.9 and 26.9 ps, whose
-variance is 1.03 and 1.11 times the model's, inside the chi-square 95% band of 0.813 to 1.206
+variance is 1.09 and 1.17 times the model's, inside the chi-square 95% band of 0.813 to 1.206
 that `idras validate` also holds, while the lead paper's form gives 0.36 and 0.39. Two reads
 each held to a 95% interval fail a correct model together with a probability of 0.08.
 
-V_SAin over K (t - t0) has a sigma/mu of 0.071 and 0.068 against the slope model's 0.070 and
-0.060, and a mean of 0.89 and 0.86, because the linear frame runs ahead of the bitline, which the
+V_SAin over K (t - t0) has a sigma/mu of 0.071 and 0.068 against the slope model's 0.066 and
+0.063, and a mean of 0.89 and 0.86, because the linear frame runs ahead of the bitline, which the
 primed latch holds back. The histograms are `report/readpath_t_tt_1v80_27C.png` and
 `report/readpath_sain_tt_1v80_27C.png`, with the table in `report/readpath_tt_1v80_27C.md`.
 `idras check readpath` finds the deck's own nominal boundaries at 673.4 and 708.6 ps, against the
 slope table's 673.6 and 708.5 ps.
 
-A sample takes 2.4 CPU-seconds with a 20 ps time step. The lumped cells were written out cell by
-cell on one sample (`test_lumped_cells_of_the_monte_carlo_deck`), and V_SAin moved by 0.024% and
-0.007%.
+The run stops 2.1 ns after precharge ends, 0.5 ns or more after each sense enable, where the
+previous release ran 0.5 ns longer. On signoff's 200 samples, run with a2fced1's deck and with
+this one, every t, V_SAin and verdict came out the same to the last printed digit, and every
+latch had settled to within 0.2 mV of a rail at the earlier stop. The shorter run takes 269 time
+points against 299. The lumped cells were written out cell by cell on one sample
+(`test_lumped_cells_of_the_monte_carlo_deck`), and V_SAin moved by 0.024% and 0.007%.
 
 The time step matters for the long chain. With a 5 ps step the nominal t of the planned chains
 is 41.6 and 35.1 ps shorter than with the 20 ps step, while the read's boundary barely moves: the
@@ -290,11 +333,11 @@ driver (2).
 
 | figure | value |
 |---|---|
-| statistical window t | 1,030.8 ps |
-| n, sigma_t at that window | 53.0 stages, 49.9 ps |
-| literal sampler at that window | 9,983 of 10,000 dies pass, 95% interval 0.99728 to 0.99901 |
-| worst-case window | 1,250.6 ps |
-| worst case over statistical | 1.213 |
+| statistical window t | 1,027.1 ps |
+| n, sigma_t at that window | 52.9 stages, 49.6 ps |
+| literal sampler at that window | 9,987 of 10,000 dies pass, 95% interval 0.99778 to 0.99931 |
+| worst-case window | 1,212.1 ps |
+| worst case over statistical | 1.180 |
 
 The exact yield is E_t[(E_T[(1 - p0)^256 (1 - p1)^256])^32] per bank by Gauss-Hermite quadrature,
 where a cell's failure p is a normal tail of K (t - t0) < T, and the window is its root. The
@@ -302,16 +345,16 @@ literal sampler follows the lead paper's Section 3, steps 1 to 9, with each die 
 its own seed. The worst case puts together the slowest of 16,384 cells, the worst of 64
 thresholds and the shorter of 2 windows, each at the z at which that many draws pass with a
 probability of 0.999 (z = 5.29, 4.16 and 3.29). Leakage lowers each K by N mu_leak / I_read =
-2.0e-7 and does not move the window. The curve is `report/yield_vs_window.png`, with its points in
+1.9e-7 and does not move the window. The curve is `report/yield_vs_window.png`, with its points in
 `report/yield_vs_window.csv`. With `--memory 1Mb` the die is 256 such banks. A die count below
 10 / (1 - Y) is flagged, because it cannot resolve the target.
 
 The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on the tails of T0
-and T1. In 20,000 dies drawn at the window, the 26 failing banks came from windows 3.0 sigma_t
-short on average, with the failing amplifier's threshold 2.6 sigma above its mean (1.4 to 3.8
-sigma from the 10th to the 90th percentile), and threshold sigmas 20% wider move the window by
-+24.9 ps. No check yet holds the window from the normal fits to one from the measured
-thresholds (`idras:review:threshold-tail`).
+and T1. With the 200-sample tables of the previous release, in 20,000 dies drawn at the window
+the 26 failing banks came from windows 3.0 sigma_t short on average, with the failing amplifier's
+threshold 2.6 sigma above its mean (1.4 to 3.8 sigma from the 10th to the 90th percentile).
+Threshold sigmas 20% wider move the window by +19.9 ps. No check yet holds the window from the
+normal fits to one from the measured thresholds (`idras:review:threshold-tail`).
 The macro itself times its sense enable through a replica bitline and a 9-stage delay chain, not
 through a chain of n inverters, and a review measured a sigma of t of 26 to 27 ps on that path,
 where even a 1-stage delay chain gives 838 ps (`idras:review:replica-timing`).
@@ -327,11 +370,11 @@ z s sqrt(1/n_table + 1/n_signoff), where s is the spread of one sample of the st
 (sigma for a mean, sigma/sqrt(2) for a sigma, and sqrt(n) times cv sqrt((1 + 2 cv^2) / 2n) for
 sigma/mu), with z = 3.008 for the family of 19 rows (two-sided Bonferroni at 0.05). signoff runs
 200 fresh samples of the device benches, and 100 of the threshold and timer benches, to keep CI
-within its hour. On synthetic tables of this size a
-correct table fails a mean row at 0.0031 to 0.0034 and a sigma row at 0.0037 per row, against
-0.0026 designed, because the bound uses the table's own estimate of the spread
-(`tests/test_spec.py`). A sigma/mu row fails at 0.0040, past 1.5 times the design, and stands in
-`signoff/pending`. Two more rows hold the nominal K0 and K1 to signoff's own run of
+within its hour. On synthetic tables of this size (1,000 table samples against 200 of
+signoff) a correct table fails a mean row at 0.0031 to 0.0034, a sigma row at 0.0030 and a
+sigma/mu row at 0.0028 per row, against 0.0026 designed, because the bound uses the table's own
+estimate of the spread (`tests/test_spec.py`). With the 200-sample tables of the previous release
+a sigma/mu row failed at 0.0040. Two more rows hold the nominal K0 and K1 to signoff's own run of
 `decks/readpath.sp` within 1%, which covers only numerical differences, since the run is the same
 deck at the same models. The nine cells are `[[cell]]` entries with a bench and a reason. Rows
 hold each cell's stored state below VDD/2 in every sample, each amplifier sample right at the
@@ -363,6 +406,19 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | read-0 and read-1 thresholds swapped | `thresholds_swapped.patch` | `idras check window`, and `tests/cases/asymmetric_reads.toml`, whose window moves from 300 to 520 ps by hand |
 | (n - m)^2 in place of n^2 + m^2 | `n_minus_m_squared.patch` | `idras check window` and the hand value of sigma_t at (2, 6) |
 | leakage added to I_read | `leakage_added.patch` | `tests/cases/leakage_heavy.toml`, with N mu_leak = 0.3 I_read, 385.7 ps by hand |
+
+CI's fixed sample runs the first 200 seeds of the device decks, 50 of the inventory deck, 40 of
+the threshold deck and 100 of the timer deck. `idras check sample` holds it to the committed
+tables twice. First, every value of each fresh table must equal, within 2e-5, the same sample as
+`make full` wrote it into `models/tt_1v80_27C/sample/`, so any change of a deck, the kit or the
+code shows at once. Second, every statistic of the fresh sample must lie within
+z s sqrt(1/n - 1/N) of the committed table, where n and N are the two sample counts and s is the
+spread of one sample of the statistic, as in the rows above: sigma for a mean, sigma/sqrt(2) for a
+sigma, cv sqrt((1 + 2 cv^2) / 2) for a sigma/mu, 1 - rho^2 for a correlation, and for the pooled
+inv_1 stage sqrt(sum 2 sigma_i^4) / (2 k sigma_pool) over its k = 20 stages. The first n samples
+are part of the N, hence the minus sign. z is the two-sided Bonferroni z at 0.05 for every
+statistic of the four tables. The slope table has no fixed sample. CI holds it by `idras check
+keff`, by signoff's nominal rows and by `idras check readpath`.
 
 `idras check window` recomputes the embedded default's window from the tables. When the tables
 are the ones that `report/window.csv` names by their sha256, the window must agree within
