@@ -96,8 +96,9 @@ First review
      - breaks a requirement
      - The read-path Monte Carlo runs once, as signoff's row. Decks print ``.meas`` and ``print``
        results and write no raw file. Each issue measures its CPU-seconds.
-     - The CPU-second table in the README. No deck writes a raw file. One read-path sample
-       takes 2.4 CPU-seconds with a 20 ps step, and its 200 samples run once, in signoff. The
+     - The README's CI budget table: a clean clone of d66e123 passed ``.ci/run`` on 2 cores in
+       1,758 s and 3,178 CPU-seconds. No deck writes a raw file. The read path's 200 samples run
+       once, in signoff. The
        lumped cells stand last in the deck, and ``test_lumped_cells_of_the_monte_carlo_deck``
        writes them out on one sample: V_SAin moved by 0.024% and 0.007%, and both verdicts held.
    * - R8
@@ -308,8 +309,8 @@ read the deck, the engine and their tests, and ran decks of the macro's own sens
        window within 0.01 ps, and only tables sampled afresh get 3 standard errors.
      - ``test_window_check_just_inside_and_outside``,
        ``test_window_check_on_resampled_tables_allows_their_sampling_error``, and the
-       ``[[fault]]`` entries ``thresholds_swapped_window`` (+31.3 ps) and
-       ``n_minus_m_squared_window`` (-53.2 ps).
+       ``[[fault]]`` entries ``thresholds_swapped_window`` (+7.1 ps on the 1,000-sample tables)
+       and ``n_minus_m_squared_window`` (-52.5 ps).
    * - U4
      - The lead paper fails a read 0 when K0 t - V_os < 0, so its single offset is T0 = +V_os and
        T1 = -V_os with correlation -1, which the plan states the other way round. The engine
@@ -350,8 +351,9 @@ seeds of its own and got 63 and 65 failures of 200, inside the intervals of both
      - Run signoff's threshold bench at 100 samples, as the timer's, and measure ``make test`` on
        2 cores before landing.
      - The rows of ``idras spec`` and ``signoff/idras-tables.toml``
-       (``test_threshold_rows_bound_the_window_by_hand``), and the README's CPU-second table: a
-       clean clone on 2 cores took 4,974 CPU-seconds and 2,686 s.
+       (``test_threshold_rows_bound_the_window_by_hand``), and the README's CI budget table. The
+       cheaper search of W1 to W6 brought a clean clone on 2 cores to 3,178 CPU-seconds and
+       1,758 s.
    * - V2
      - In the macro ``wl_en0`` also drives the replica wordline, the wl0 of the 65 dummy cells of
        ``dummy_row_0`` and of one replica cell, which no deck carried. Adding them slowed the

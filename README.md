@@ -417,47 +417,64 @@ spread of one sample of the statistic, as in the rows above: sigma for a mean, s
 sigma, cv sqrt((1 + 2 cv^2) / 2) for a sigma/mu, 1 - rho^2 for a correlation, and for the pooled
 inv_1 stage sqrt(sum 2 sigma_i^4) / (2 k sigma_pool) over its k = 20 stages. The first n samples
 are part of the N, hence the minus sign. z is the two-sided Bonferroni z at 0.05 for every
-statistic of the four tables. The slope table has no fixed sample. CI holds it by `idras check
+statistic of the four tables: 124 statistics and z = 3.538, of which the nearest to its bound,
+the mean of one timer stage, used 0.91 of it when `make full` wrote the tables. The slope table has no fixed sample. CI holds it by `idras check
 keff`, by signoff's nominal rows and by `idras check readpath`.
 
 `idras check window` recomputes the embedded default's window from the tables. When the tables
 are the ones that `report/window.csv` names by their sha256, the window must agree within
 0.01 ps. When they were sampled afresh, it may move by 3 standard errors of the inputs' sampling
-(7.8 ps, by central differences of the window over the standard error of each input). On the
-default case the threshold swap moves the window by +31.3 ps, (n - m)^2 by -53.2 ps and the
-millivolts read as volts to 536 ns. Leakage added moves it by 0.0003 ps, because N mu_leak /
-I_read is 2.0e-7 (R8), so that fault is caught on `tests/cases/leakage_heavy.toml`.
+(10.8 ps, by central differences of the window over the standard error of each input, most of it
+from the spread of K1). On the default case the threshold swap moves the window by +7.1 ps,
+(n - m)^2 by -52.5 ps and the millivolts read as volts to 569 ns, each far past 0.01 ps. The swap
+would pass the 3 standard errors of tables sampled afresh, and `tests/cases/asymmetric_reads.toml`
+catches it by hand. Leakage added moves the window by 0.0003 ps, because N mu_leak / I_read is
+1.9e-7 (R8), so that fault is caught on `tests/cases/leakage_heavy.toml`.
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores. These CPU-seconds (user plus system) were measured
-with `/usr/bin/time` on each `make` step of a clean clone of commit 8e01d3f on this machine, held
-to 2 cores with `taskset -c 6,7`, on 2026-12-20.
+CI must end within 60 minutes on 2 cores, and this release keeps it under 35, so that the macro
+and STA fit in the rest. A clean clone of commit d66e123 ran `.ci/run` on this machine on
+2026-12-20, held to 2 cores with `taskset -c 6,7`, with an empty HOME and `CI=true`. It passed
+in 1,758 s (29.3 minutes) of wall time and 3,178 CPU-seconds (user plus system), and left the
+clone unchanged. The wall seconds of each step come from the time at which the step's command
+appeared in the output.
 
-| step | CPU-seconds | wall seconds |
-|---|---|---|
-| install | 46 | 47 |
-| characterise (device 2 x 200, inventory 100, sweep, keff with four boundary searches and its check, threshold 200 and its check, timer 200, spec) | 2,586 | 1,332 |
-| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) | 25 | 20 |
-| report | 6 | 5 |
-| unit tests | 203 | 178 |
-| signoff (iread and leak benches at 200 samples each, threshold and timer at 100, the read path at 200, the nominal read path, 10 faults) | 2,064 | 1,061 |
-| validate (the read path's frame check, the prediction, the histograms) | 44 | 44 |
-| total | 4,974 | 2,686 |
+| step | wall seconds on 2 cores |
+|---|---|
+| install and cells | 59 |
+| fixed sample: device decks 2 x 200 | 72 |
+| fixed sample: inventory 50 | 13 |
+| fixed sample: threshold 40, and the nominal amplifier | 209 |
+| fixed sample: timer 100 | 112 |
+| `check sample`, `sweep`, `check keff`, `check threshold`, `spec` | 38 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 23 |
+| unit tests | 146 |
+| signoff: spec rows (iread and leak benches at 200 samples each, threshold and timer at 100, the read path at 200, the nominal read path) | 876 |
+| signoff: 10 faults | 167 |
+| validate (the read path's frame check, the prediction, the histograms) | 43 |
+| total | 1,758 |
 
-The threshold searches take most of it. On the buf_4 enables a sample took 9.4 CPU-seconds against
-3.1 with the ideal enables of the previous release (7 samples each, on a shared machine, review V1),
-and the deck runs 200 times in the study and 100 times in signoff. The read-path Monte Carlo adds
-about 490 CPU-seconds (2.4 a sample, 200 samples, once, in signoff). With signoff's threshold bench
-at 200 samples, CI would take about 450 s more.
+The same kind of run of a2fced1 took 83 minutes 42 seconds (9,282 CPU-seconds). Three things
+cut it, and no signoff row lost a sample:
+
+- The threshold search needs 11.1 trials a read against 19.7, so a sample takes 44% fewer
+  instructions (callgrind on signoff's sample 1: 23.1 against 41.0 billion). Its 100 samples in
+  signoff are the largest step left.
+- The read-path run stops 0.5 ns sooner, which takes 3.3% off a sample's instructions
+  (callgrind on signoff's sample 1: 8.99 against 9.30 billion). Most of its cost is loading the
+  timer's 98 inv_1 instances through the kit's device wrappers.
+- CI runs the fixed sample above in place of the 200-sample studies and the slope study's
+  boundary searches, while `make full` writes the committed tables. On 8 cores `make full`, with
+  its signoff and validation, took 41 minutes of wall time and 17,270 CPU-seconds.
 
 ## Layout
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), the yield engine (`yieldsim.py`) and its window command (`window.py`), spec rows, report and command line |
+| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), the yield engine (`yieldsim.py`) and its window command (`window.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line |
 | `decks/` | the SPICE templates |
-| `models/` | the fitted tables, committed, each with the command and seeds that made it |
+| `models/` | the fitted tables, committed, each with the command and seeds that made it, and in `sample/` CI's fixed sample as `make full` wrote it |
 | `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |
 | `tests/` | the tests, with `cases/`, `fixtures/` and `faults/` |
 | `report/` | the report of the embedded default, and the read-path validation that `idras validate` writes after signoff |
