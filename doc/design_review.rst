@@ -265,8 +265,8 @@ the boundary time. That change was reviewed in the same way, with the findings b
 Review of the timer and the yield engine
 ----------------------------------------
 
-The timer study and the yield engine were reviewed in the same way, once built. The reviewer
-read the deck, the engine and their tests, and ran decks of the macro's own sense-enable path.
+The timer study and the yield engine were reviewed in the same way, once built. The review read
+the deck, the engine and their tests, and ran decks of the macro's own sense-enable path.
 
 .. list-table::
    :header-rows: 1
@@ -331,8 +331,8 @@ Review of the read-path Monte Carlo
 -----------------------------------
 
 The direct Monte Carlo, the buf_4 enables of the threshold and slope decks and ``idras validate``
-were reviewed in the same way, once built. The reviewer ran the planned deck for 200 samples with
-seeds of its own and got 63 and 65 failures of 200, inside the intervals of both predictions.
+were reviewed in the same way, once built. The planned deck was run for 200 samples with seeds
+other than signoff's and gave 63 and 65 failures of 200, inside the intervals of both predictions.
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +469,7 @@ Review of the CI budget change
 ------------------------------
 
 The cheaper threshold search, the shorter read-path run and CI's fixed sample were reviewed in the
-same way, once built. The reviewer read the change, ran single decks of its own, and tested the
+same way, once built. The review read the change, ran single decks against it, and tested the
 sample statistics on synthetic tables.
 
 .. list-table::

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from idras import corners, spec, studies, tables, threshold, timer
+from idras import corners, fits, spec, studies, tables, threshold, timer
 from idras.kit import BUILD
 
 FOLDER = BUILD / "sample"
@@ -77,11 +77,6 @@ def _nominal(table: str, name: str, fresh: float, committed: float) -> list[str]
     return []
 
 
-def cv_spread(ratio: float) -> float:
-    """The spread of one sample's sigma/mu, cv sqrt((1 + 2 cv^2) / 2), as in the signoff rows."""
-    return ratio * math.sqrt((1 + 2 * ratio ** 2) / 2)
-
-
 def bitcell(fresh: pd.DataFrame, committed: pd.DataFrame) -> tuple[list[Comparison], list[str]]:
     out, misses = [], []
     for quantity in studies.IREADS + ["leak"]:
@@ -96,7 +91,7 @@ def bitcell(fresh: pd.DataFrame, committed: pd.DataFrame) -> tuple[list[Comparis
         else:
             out.append(Comparison("bitcell", f"{quantity} mean", ours["mean"], theirs["mean"], theirs["sigma"], n, big))
             out.append(Comparison("bitcell", f"{quantity} sigma/mu", ours["sigma_over_mu"], theirs["sigma_over_mu"],
-                                  cv_spread(theirs["sigma_over_mu"]), n, big))
+                                  fits.sigma_over_mu_error(theirs["sigma_over_mu"], 1), n, big))
         misses += _nominal("bitcell", f"{quantity} nominal", ours["nominal"], theirs["nominal"])
     return out, misses
 
@@ -123,8 +118,8 @@ def inventory(fresh: pd.DataFrame, committed: pd.DataFrame) -> tuple[list[Compar
         ratio = row["sigma_over_mu_committed"]
         out.append(Comparison("inventory", f"{name} on current", row["mean_on_current_ua_fresh"],
                               row["mean_on_current_ua_committed"], ratio * row["mean_on_current_ua_committed"], n, big))
-        out.append(Comparison("inventory", f"{name} sigma/mu", row["sigma_over_mu_fresh"], ratio, cv_spread(ratio),
-                              n, big))
+        out.append(Comparison("inventory", f"{name} sigma/mu", row["sigma_over_mu_fresh"], ratio,
+                              fits.sigma_over_mu_error(ratio, 1), n, big))
     return out, misses
 
 
@@ -176,8 +171,17 @@ def timers(fresh: pd.DataFrame, committed: pd.DataFrame) -> tuple[list[Compariso
     return out, misses
 
 
-READERS = {"bitcell": tables.read, "inventory": lambda source: studies.read_inventory(source),
-           "threshold": threshold.read, "timer": timer.read}
+def pair(fresh_folder: Path, committed_folder: Path, name: str) -> tuple[Path, Path]:
+    """A study's fresh and committed tables; a missing one fails."""
+    found = (fresh_folder / f"{name}.csv", committed_folder / f"{name}.csv")
+    for source in found:
+        if not source.is_file():
+            raise tables.TableError(f"missing table {source}")
+    return found
+
+
+READERS = {"bitcell": tables.read, "inventory": studies.read_inventory, "threshold": threshold.read,
+           "timer": timer.read}
 COMPARE = {"bitcell": bitcell, "inventory": inventory, "threshold": thresholds, "timer": timers}
 
 
@@ -185,10 +189,7 @@ def compare(fresh_folder: Path, committed_folder: Path) -> tuple[list[Comparison
     """Every statistic of each fresh table against its committed one; missing tables and other seeds are misses."""
     found, misses = [], []
     for name in STUDIES:
-        fresh, committed = fresh_folder / f"{name}.csv", committed_folder / f"{name}.csv"
-        for source in (fresh, committed):
-            if not source.is_file():
-                raise tables.TableError(f"missing table {source}")
+        fresh, committed = pair(fresh_folder, committed_folder, name)
         misses += check_seeds(fresh, committed)
         made, missed = COMPARE[name](READERS[name](fresh), READERS[name](committed))
         found += made
@@ -232,10 +233,7 @@ def reproduce(fresh_folder: Path, committed_folder: Path) -> list[str]:
     """Each fresh table against the committed sample of the same command, value by value to 2e-5."""
     misses = []
     for name in STUDIES:
-        fresh, committed = fresh_folder / f"{name}.csv", committed_folder / f"{name}.csv"
-        for source in (fresh, committed):
-            if not source.is_file():
-                raise tables.TableError(f"missing table {source}")
+        fresh, committed = pair(fresh_folder, committed_folder, name)
         ours, theirs = (source.read_text().split("\n", 1) + [""] for source in (fresh, committed))
         if ours[0] != theirs[0]:
             misses.append(f"{name}: the fresh sample's first line differs from the committed sample's")
