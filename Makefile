@@ -16,7 +16,7 @@ SAMPLE_INVENTORY := 50
 SAMPLE_THRESHOLD := 40
 SAMPLE_TIMER := 100
 
-.PHONY: install cells characterise fresh sample window report run unit signoff validate plan test full clean
+.PHONY: install cells characterise fresh sample window report run unit signoff validate plan test full bench clean
 
 install: $(VENV)/installed
 
@@ -76,6 +76,10 @@ plan: cells
 	$(IDRAS) validate --plan --corner $(CORNER)
 
 test: sample window report unit signoff validate
+
+# the literal sampler's CPU a 1 Mb die on one core against numpy's draws; gates nothing
+bench: install
+	$(PYTHON) -m idras.bench
 
 full: characterise fresh
 	rm -rf models/$(CORNER)/sample

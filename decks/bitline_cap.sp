@@ -1,12 +1,4 @@
 * Bitline capacitance of the read path's column 0, discharged by a constant current
-*
-* The column of the read path with every wordline low: 128 bit cells (row a, row b and 126
-* unaccessed cells as one instance with m = 126), the precharge, both muxes with column 1's
-* bitlines held precharged, and the sense amplifier holding the opposite data, as before a
-* measured read. Precharge runs for tprecharge and turns off as in the read path, then itest
-* discharges one bitline.
-* The capacitance is itest times the time the bitline differential takes from 10% to 30% of
-* VDD, the range over which the slope study measures K.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/cells/sky130_fd_bd_sram__openram_dp_cell.spice
 .include ../build/cells/sense_amp.spice
@@ -28,7 +20,7 @@ Xmux1 vdd vdd bl_out br_out sel1 gnd single_level_column_mux
 Xsense bl_out br_out dout gnd vdd gnd sense_amp
 .ends column_load
 
-* supply, precharge and the test currents
+* supply, precharge and test currents
 Vdd vdd 0 {vdd}
 Vp_en_bar p_en_bar 0 pwl(0 0 {tprecharge} 0 {tprecharge+tedge} {vdd})
 Vsel0 sel0 0 {vdd}
@@ -36,11 +28,11 @@ Vsel1 sel1 0 0
 Itest0 bl0_0 0 pwl(0 0 {tprecharge+0.1n} 0 {tprecharge+0.1n+tedge} {itest})
 Itest1 br0_1 0 pwl(0 0 {tprecharge+0.1n} 0 {tprecharge+0.1n+tedge} {itest})
 
-* column 0 discharged on bl0 (a read 0) and on br0 (a read 1)
+* read 0 and read 1 columns
 Xload0 bl0_0 br0_0 p_en_bar sel0 sel1 vdd 0 column_load
 Xload1 bl0_1 br0_1 p_en_bar sel0 sel1 vdd 0 column_load
 
-* stored data and the amplifier's previous result, opposite to each read
+* stored data and previous result
 .ic v(xload0.xc0_a.q)={vdd} v(xload0.xc0_a.q_bar)=0 v(xload0.xc0_b.q)={vdd} v(xload0.xc0_b.q_bar)=0
 .ic v(xload0.xc0_u.q)={vdd} v(xload0.xc0_u.q_bar)=0 v(xload0.xsense.dint)={vdd} v(xload0.xsense.dint_bar)=0
 .ic v(xload1.xc0_a.q)=0 v(xload1.xc0_a.q_bar)={vdd} v(xload1.xc0_b.q)=0 v(xload1.xc0_b.q_bar)={vdd}
@@ -51,7 +43,7 @@ Bbitline1 bitline1 0 V=v(bl0_1)-v(br0_1)
 
 .tran 5p {tprecharge+1.2n}
 
-* capacitance from the 10% to 30% crossing times
+* capacitance from crossing times
 .meas tran low0 when v(bitline0)={0.1*vdd} rise=1 from={tprecharge}
 .meas tran high0 when v(bitline0)={0.3*vdd} rise=1 from={tprecharge}
 .meas tran low1 when v(bitline1)={0.1*vdd} rise=1 from={tprecharge}

@@ -18,7 +18,7 @@ Vsense_pfet_w1p26_l0p15 ps_pfet_w1p26_l0p15 0 0
 Vsense_pfet_w2_l0p15 ps_pfet_w2_l0p15 0 0
 Vsense_pfet_w7p0_l0p15 ps_pfet_w7p0_l0p15 0 0
 
-* NMOS: drain and gate at VDD, source and body at ground
+* NMOS devices, fully on
 Xnlatch_w0p21_l0p15 d_nlatch_w0p21_l0p15 vdd 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
 Xnlatch_w0p21_l0p08 d_nlatch_w0p21_l0p08 vdd 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.08
 Xnfet_w0p65_l0p15 d_nfet_w0p65_l0p15 vdd 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
@@ -26,7 +26,7 @@ Xnfet_w0p74_l0p15 d_nfet_w0p74_l0p15 vdd 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.
 Xnfet_w3p0_l0p15 d_nfet_w3p0_l0p15 vdd 0 0 sky130_fd_pr__nfet_01v8 W=3.0 L=0.15
 Xnfet_w7p0_l0p15 d_nfet_w7p0_l0p15 vdd 0 0 sky130_fd_pr__nfet_01v8 W=7.0 L=0.15
 
-* PMOS: drain and gate at ground, source and body at VDD
+* PMOS devices, fully on
 Xplatch_w0p14_l0p15 ps_platch_w0p14_l0p15 0 vdd vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.15
 Xplatch_w0p14_l0p08 ps_platch_w0p14_l0p08 0 vdd vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.08
 Xpfet_w0p55_l0p15 ps_pfet_w0p55_l0p15 0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vwl_on wl_on 0 {vdd}
 Vwl_off wl_off 0 0
 
-* bitlines held at VDD, one source per measured side
+* bitlines held at VDD
 Vbl0_read0 bl0_read0 0 {vdd}
 Vbr0_read0 br0_read0 0 {vdd}
 Vbl0_read1 bl0_read1 0 {vdd}
@@ -20,11 +20,11 @@ Vbl0_dual1 bl0_dual1 0 {vdd}
 Vbr0_dual1 br0_dual1 0 {vdd}
 Vport1 port1 0 {vdd}
 
-* a read 0 stores Q low and pulls bl0, a read 1 stores Q high and pulls br0
+* read 0 and read 1 cells
 Xread0 bl0_read0 br0_read0 port1 port1 wl_on wl_off vdd 0 sky130_fd_bd_sram__openram_dp_cell
 Xread1 bl0_read1 br0_read1 port1 port1 wl_on wl_off vdd 0 sky130_fd_bd_sram__openram_dp_cell
 
-* port 1 reads the same row at the same time
+* cells read by both ports
 Xdual0 bl0_dual0 br0_dual0 port1 port1 wl_on wl_on vdd 0 sky130_fd_bd_sram__openram_dp_cell
 Xdual1 bl0_dual1 br0_dual1 port1 port1 wl_on wl_on vdd 0 sky130_fd_bd_sram__openram_dp_cell
 

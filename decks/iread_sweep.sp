@@ -12,7 +12,7 @@ Vwl_on wl_on 0 {vdd}
 Vwl_off wl_off 0 0
 Vport1 port1 0 {vdd}
 
-* one source sweeps bl0 of a cell storing 0, br0 of a cell storing 1, and bl0 of an unaccessed cell
+* swept bitline and cells
 Vsweep bitline 0 0
 Vbr0_zero br0_zero 0 {vdd}
 Vbl0_one bl0_one 0 {vdd}
@@ -33,7 +33,7 @@ Xleak bl0_leak br0_leak port1 port1 wl_off wl_off vdd 0 sky130_fd_bd_sram__openr
 .meas dc opposite_read0_ua find par('-i(vbr0_zero)*1e6') at={vdd}
 .meas dc opposite_read1_ua find par('-i(vbl0_one)*1e6') at={vdd}
 
-* keep the read currents for the report's I-V plot
+* write the plot's currents
 .control
 run
 write sweep.raw i(vsense0) i(vsense1)

@@ -13,7 +13,7 @@ Vbl0 bl0 0 {vdd}
 Vbr0 br0 0 {vdd}
 Vport1 port1 0 {vdd}
 
-* Q low, so the full VDD stands across the bl0 access device
+* unaccessed cell, Q low
 Xleak bl0 br0 port1 port1 wl wl vdd 0 sky130_fd_bd_sram__openram_dp_cell
 .nodeset v(xleak.q)=0 v(xleak.q_bar)={vdd}
 

@@ -1,29 +1,4 @@
 * Reduced read path of port 0: a read 0 and a read 1, each primed by a read of the opposite data
-*
-* The circuit of decks/readpath_mc.sp without its timer's clock, flip-flop and long chains: two
-* read paths share the accessed rows a and b, path 0 reads a 0 and path 1 a 1, each through two
-* columns of 128 bit cells (the 126 unaccessed cells as one instance, m = 126, storing the
-* opposite of the measured cell), precharge, column mux and one sense amplifier. Each accessed
-* wordline carries the access devices of the other 60 columns and the 2 replica columns
-* (m = 62). The measured cell is an instance with m = strength, so that a weaker or stronger cell
-* can be read. With dual = 1, port 1's wordline of row a is high through the measured read; its
-* bitlines stay precharged.
-*
-* The measured read's enables come from the timer's last stages: an ideal edge of tedge into two
-* inv_1 stages and a buf_4. wl_en carries row a's driver, the enables of the 127 idle drivers
-* (nand2_dec device by device, m = 127) and the replica row's 66 cells. Each sense enable
-* carries 32 amplifiers (m = 32), and its measured amplifier follows it through a behavioural
-* source that loads nothing. The priming read uses ideal enables on row b's driver and on those
-* sources.
-*
-* Control order, as in decks/threshold_tran.sp:
-*   priming    precharge off, row b enabled, the amplifiers enabled tprime later
-*   clock      the priming enables fall, precharge on for tprecharge, the decoder moves to row a
-*   read       the wordline-enable edge leads the end of precharge by tlead; each sense-enable
-*              edge follows it by window0 (read 0) or window1 (read 1)
-* The deck prints the bitline slope of each read from 10% to 30% of VDD, the window t from
-* wordline 50% to sense enable 50%, V_SAin at that time, and whether each read is right at the
-* end of the run, at least tprobe after its sense enable's 50%.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/cells/sky130_fd_bd_sram__openram_dp_cell.spice
 .include ../build/cells/sense_amp.spice
@@ -53,7 +28,7 @@
 .param t_read_wl={t_read_off-tlead}
 .param t_stop={t_read_wl+max(window0,window1)+0.6n+tprobe}
 
-* enables of the measured read from the timer's last stages, with the macro's loads
+* measured read's enables and loads
 Xwl_1 wl_in 0 0 vdd vdd wl_1 sky130_fd_sc_hd__inv_1
 Xwl_2 wl_1 0 0 vdd vdd wl_2 sky130_fd_sc_hd__inv_1
 Xwl_buf wl_2 0 0 vdd vdd wl_en sky130_fd_sc_hd__buf_4
@@ -61,9 +36,7 @@ Xidle_pb idle wl_en vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_pa vdd 0 idle vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_na idle 0 idle_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 Xidle_nb idle_tail wl_en 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
-* wordline enable's replica row: the wl0 devices of the 65 dummy cells of dummy_row_0 and of
-* the replica cell, device by device, with the column bitlines at VDD and the replica cell's
-* node Q low
+* wordline enable's replica row
 Xdummy_access dummy_node wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xdummy_hold dummy_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xreplica_bl vdd wl_en 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
@@ -122,7 +95,7 @@ Xp1_mux0 p1_bl0 p1_br0 p1_bl_out p1_br_out sel0 0 single_level_column_mux
 Xp1_mux1 p1_bl1 p1_br1 p1_bl_out p1_br_out sel1 0 single_level_column_mux
 Xp1_sense p1_bl_out p1_br_out p1_dout en1 vdd 0 sense_amp
 
-* stored data: row a holds the measured value, every other cell of the path the opposite
+* stored data
 .ic v(xp0_c0_a.q)=0 v(xp0_c0_a.q_bar)={vdd} v(xp0_c1_a.q)=0 v(xp0_c1_a.q_bar)={vdd}
 .ic v(xp0_c0_b.q)={vdd} v(xp0_c0_b.q_bar)=0 v(xp0_c1_b.q)={vdd} v(xp0_c1_b.q_bar)=0
 .ic v(xp0_c0_u.q)={vdd} v(xp0_c0_u.q_bar)=0 v(xp0_c1_u.q)={vdd} v(xp0_c1_u.q_bar)=0
@@ -131,9 +104,8 @@ Xp1_sense p1_bl_out p1_br_out p1_dout en1 vdd 0 sense_amp
 .ic v(xp1_c0_u.q)=0 v(xp1_c0_u.q_bar)={vdd} v(xp1_c1_u.q)=0 v(xp1_c1_u.q_bar)={vdd}
 .ic v(xload_a.q)=0 v(xload_a.q_bar)={vdd} v(xload_b.q)={vdd} v(xload_b.q_bar)=0
 
-* Lumped cells: the other 60 columns and the 2 replica columns of rows a and b, and the unaccessed
-* cells of each column. Keep them last, so that writing them out cell by cell leaves every other
-* device's mismatch draw unchanged.
+* Keep the lumped cells last, so that writing them out cell by cell leaves every other device's
+* mismatch draw unchanged.
 Xload_a vdd vdd vdd vdd wl_a wl1_a vdd 0 sky130_fd_bd_sram__openram_dp_cell m=62
 Xload_b vdd vdd vdd vdd wl_b 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=62
 Xp0_c0_u p0_bl0 p0_br0 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=126
@@ -141,7 +113,7 @@ Xp0_c1_u p0_bl1 p0_br1 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=12
 Xp1_c0_u p1_bl0 p1_br0 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=126
 Xp1_c1_u p1_bl1 p1_br1 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=126
 
-* bitline differential and latch, each in its read's direction
+* bitline differential and latch
 Bbitline0 bitline0 0 V=v(p0_br0)-v(p0_bl0)
 Bbitline1 bitline1 0 V=v(p1_bl0)-v(p1_br0)
 Blatch0 latch0 0 V=v(xp0_sense.dint_bar)-v(xp0_sense.dint)
@@ -149,7 +121,7 @@ Blatch1 latch1 0 V=v(xp1_sense.dint)-v(xp1_sense.dint_bar)
 
 .tran 20p {t_stop}
 
-* slope from wordline 50%, between 10% and 30% of VDD of bitline differential
+* bitline slope
 .meas tran wordline when v(wl_a)={vdd/2} rise=1 from={t_read_off}
 .meas tran low0 when v(bitline0)={0.1*vdd} rise=1 from={t_read_off}
 .meas tran high0 when v(bitline0)={0.3*vdd} rise=1 from={t_read_off}
@@ -160,7 +132,7 @@ Blatch1 latch1 0 V=v(xp1_sense.dint)-v(xp1_sense.dint_bar)
 .meas tran wordline_peak max v(wl_a) from={t_read_off} to={t_stop}
 .meas tran wordline_high_v param='wordline_peak'
 
-* window, V_SAin at sense enable 50%, and the latch at the end of the run
+* window, V_SAin and verdict
 .meas tran sense0 when v(s_en0)={vdd/2} rise=1 from={t_read_wl}
 .meas tran sense1 when v(s_en1)={vdd/2} rise=1 from={t_read_wl}
 .meas tran window0_ps param='(sense0-wordline)*1e12'

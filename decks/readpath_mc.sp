@@ -1,32 +1,4 @@
 * Read path of port 0 with its timer: one read 0 and one read 1, each at its own test window
-*
-* Two read paths share the accessed rows a and b: path 0 reads a 0 and path 1 a 1, each through
-* two columns of 128 bit cells, precharge, column mux and one sense amplifier. In each column
-* the unaccessed 126 cells store the opposite of the measured cell (one instance, m = 126), and
-* each accessed wordline carries the access devices of the other 60 columns and the 2 replica
-* columns (one instance, m = 62), so that it loads 66 cells as in the macro. Port 1's wordline
-* of row a is high through the measured read and its bitlines stay precharged (the dual-port
-* read). Every device draws its own mismatch; an m-multiplied instance draws one for its copies.
-*
-* The timer launches the measured read from one clock: clkinv_2 into dfxtp_1, then m inv_1
-* stages and buf_4 to wl_en, and for each read its own n inv_1 stages and buf_4 to its sense
-* enable. wl_en carries row a's wordline driver, the enables of the 127 idle drivers and the
-* replica row's 66 cells, and each sense enable carries 32 amplifiers (m = 32), as in the timer
-* study. The measured
-* amplifier's enable follows that sense enable through a behavioural source, which loads
-* nothing, so that the priming read can share the amplifier.
-*
-* Control order:
-*   priming    precharge off, row b's driver enabled by an ideal edge, the amplifiers enabled
-*              tprime later by an ideal edge: a read of the opposite data at a long window
-*   clock      the priming enables fall, precharge on for tprecharge, the decoder moves to row a
-*   launch     the clock edge at t_launch launches Q, precharge goes off tlaunch later, and the
-*              timer raises wl_en and then each sense enable
-* Each read is right when its latch, at the end of the run, leans to the stored value. The deck
-* prints for each read fail_read (1 when wrong), t_wl2saen from wordline 50% to sense enable
-* 50%, and V_SAin, the bitline differential in the read's direction at that time. The chains and
-* trims between the plan's marks are chosen by the plan, whose lines there give each read's
-* measured nominal t.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../build/cells/sky130_fd_bd_sram__openram_dp_cell.spice
 .include ../build/cells/sense_amp.spice
@@ -44,7 +16,7 @@
 .param tedge=50p
 .temp 27
 
-* cycle times, as in decks/threshold_tran.sp; the launch leads the end of precharge by tlaunch
+* cycle times
 .param t_prime_off=0.2n
 .param t_prime_wl={t_prime_off+50p}
 .param t_prime_sense={t_prime_wl+tprime}
@@ -168,7 +140,7 @@ Xs1_buf s1_48 0 0 vdd vdd s_en1 sky130_fd_sc_hd__buf_4
 Ctrim1 s1_2 0 {trim1}
 * ==== end of test windows ====
 
-* clock: the first falling edge captures D low, the edge at t_launch launches Q high
+* clock and flip-flop
 Vdd vdd 0 {vdd}
 Vclock clock 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+tedge} 0 {t_clock} 0 {t_clock+tedge} {vdd}
 + {t_launch} {vdd} {t_launch+tedge} 0)
@@ -179,26 +151,24 @@ Xlaunch clock_bar data 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 * and the pulse it sent down the long sense chain reached the sense enable during precharge.
 .ic v(q)=0 v(xlaunch.a_891_413#)=0 v(xlaunch.a_1059_315#)={vdd}
 
-* wordline enable loads: the 127 idle drivers' nand2_dec, device by device, as in the timer deck
+* wordline enable loads
 Xidle_pb idle wl_en vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_pa vdd 0 idle vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_na idle 0 idle_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 Xidle_nb idle_tail wl_en 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
-* wordline enable's replica row: the wl0 devices of the 65 dummy cells of dummy_row_0 and of
-* the replica cell, device by device, with the column bitlines at VDD and the replica cell's
-* node Q low
+* wordline enable's replica row
 Xdummy_access dummy_node wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xdummy_hold dummy_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xreplica_bl vdd wl_en 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
 Xreplica_br vdd wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
 Xreplica_pass 0 wl_en 0 vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.08
 
-* sense enable loads: 32 amplifiers on each, inputs held apart so that each resolves
+* sense enable loads
 Vsense_low sense_low 0 {vdd-0.1}
 Xamps0 vdd sense_low dout_load0 s_en0 vdd 0 sense_amp m=32
 Xamps1 vdd sense_low dout_load1 s_en1 vdd 0 sense_amp m=32
 
-* priming enables, precharge, decoder and port 1
+* priming and read control
 Vprime_wl prime_wl 0 pwl(0 0 {t_prime_wl} 0 {t_prime_wl+tedge} {vdd} {t_clock} {vdd} {t_clock+tedge} 0)
 Vprime_sense prime_sense 0 pwl(0 0 {t_prime_sense} 0 {t_prime_sense+tedge} {vdd} {t_clock} {vdd}
 + {t_clock+tedge} 0)
@@ -237,7 +207,7 @@ Xp1_mux0 p1_bl0 p1_br0 p1_bl_out p1_br_out sel0 0 single_level_column_mux
 Xp1_mux1 p1_bl1 p1_br1 p1_bl_out p1_br_out sel1 0 single_level_column_mux
 Xp1_sense p1_bl_out p1_br_out p1_dout en1 vdd 0 sense_amp
 
-* stored data: row a holds the measured value, every other cell of the path the opposite
+* stored data
 .ic v(xp0_c0_a.q)=0 v(xp0_c0_a.q_bar)={vdd} v(xp0_c1_a.q)=0 v(xp0_c1_a.q_bar)={vdd}
 .ic v(xp0_c0_b.q)={vdd} v(xp0_c0_b.q_bar)=0 v(xp0_c1_b.q)={vdd} v(xp0_c1_b.q_bar)=0
 .ic v(xp0_c0_u.q)={vdd} v(xp0_c0_u.q_bar)=0 v(xp0_c1_u.q)={vdd} v(xp0_c1_u.q_bar)=0
@@ -246,9 +216,8 @@ Xp1_sense p1_bl_out p1_br_out p1_dout en1 vdd 0 sense_amp
 .ic v(xp1_c0_u.q)=0 v(xp1_c0_u.q_bar)={vdd} v(xp1_c1_u.q)=0 v(xp1_c1_u.q_bar)={vdd}
 .ic v(xload_a.q)=0 v(xload_a.q_bar)={vdd} v(xload_b.q)={vdd} v(xload_b.q_bar)=0
 
-* Lumped cells: the other 60 columns and the 2 replica columns of rows a and b, and the unaccessed
-* cells of each column. Keep them last, so that writing them out cell by cell leaves every other
-* device's mismatch draw unchanged.
+* Keep the lumped cells last, so that writing them out cell by cell leaves every other device's
+* mismatch draw unchanged.
 Xload_a vdd vdd vdd vdd wl_a wl1_a vdd 0 sky130_fd_bd_sram__openram_dp_cell m=62
 Xload_b vdd vdd vdd vdd wl_b 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=62
 Xp0_c0_u p0_bl0 p0_br0 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=126
@@ -256,7 +225,7 @@ Xp0_c1_u p0_bl1 p0_br1 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=12
 Xp1_c0_u p1_bl0 p1_br0 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=126
 Xp1_c1_u p1_bl1 p1_br1 vdd vdd 0 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=126
 
-* bitline differential and latch, each in its read's direction
+* bitline differential and latch
 Bbitline0 bitline0 0 V=v(p0_br0)-v(p0_bl0)
 Bbitline1 bitline1 0 V=v(p1_bl0)-v(p1_br0)
 Blatch0 latch0 0 V=v(xp0_sense.dint_bar)-v(xp0_sense.dint)
@@ -264,18 +233,18 @@ Blatch1 latch1 0 V=v(xp1_sense.dint)-v(xp1_sense.dint_bar)
 
 .tran 20p {t_stop}
 
-* edges of the measured read, 50% of VDD
+* measured read's edges
 .meas tran e_wordline when v(wl_a)={vdd/2} rise=1 from={t_read_off}
 .meas tran e_sense0 when v(s_en0)={vdd/2} rise=1 from={t_launch}
 .meas tran e_sense1 when v(s_en1)={vdd/2} rise=1 from={t_launch}
 
-* the enables stay low until the launch, whatever state the flip-flop starts in
+* quiet before the launch
 .meas tran early0 max v(s_en0) from=0 to={t_launch}
 .meas tran early1 max v(s_en1) from=0 to={t_launch}
 .meas tran early_wl max v(wl_en) from=0 to={t_launch}
 .meas tran quiet_before_launch_v param='max(max(early0,early1),early_wl)'
 
-* per read: t_wl2saen, V_SAin and the verdict
+* t_wl2saen, V_SAin and verdict
 .meas tran t_wl2saen0_ps param='(e_sense0-e_wordline)*1e12'
 .meas tran t_wl2saen1_ps param='(e_sense1-e_wordline)*1e12'
 .meas tran sain0 find v(bitline0) when v(s_en0)={vdd/2} rise=1 from={t_launch}

@@ -1,35 +1,4 @@
 * Effective thresholds T0 and T1 of one sense amplifier at the bitlines, primed against the data
-*
-* The read path of port 0 for one sense amplifier sample: column 0 with its 128 bit cells,
-* precharge and mux, the mux of column 1 with its bitlines held precharged, and the wordline
-* drivers of the two accessed rows with the load of the other 63 columns and the 2 replica
-* columns (one instance each, m = 65). The bit cells are held at their nominal models, so each
-* bitline falls at the nominal slope and takes the amplifier's pull through the mux as it does
-* in the read path, while the sense amplifier, mux, precharge and drivers keep the kit's
-* mismatch.
-*
-* The measured read's enables come from the timer's last stages, as in decks/readpath_mc.sp: an
-* ideal edge of tedge into two inv_1 stages and a buf_4. wl_en carries row a's driver, the
-* enables of the 127 idle drivers (nand2_dec device by device, m = 127) and the replica row's 66
-* cells. s_en carries 32 amplifiers (m = 32), and the measured amplifier's enable follows it
-* through a behavioural source that loads nothing. The priming read uses ideal enables on row
-* b's driver and on that source, as the read-path deck does.
-*
-* Each trial is one cycle of the macro's control order: a priming read of row b (the opposite
-* data) at the long window tprime, precharge for tprecharge, and the read of row a, whose
-* wordline-enable edge leads the end of precharge by tlead and whose sense-enable edge follows
-* a trial window later. A trial reads right when the latch, tprobe after s_en 50%, leans to the
-* stored value. The search runs in this one ngspice run, so the mismatch draw stays, and keeps
-* the boundary bracketed until the bracket is narrower than resolution in bitline differential
-* at this run's slope. After the two ends of the range it tries the nominal boundary guess0 or
-* guess1 and steps from it by spread, doubling, until the boundary is bracketed. Each later
-* trial takes the secant of the latch margin at the latest of six probes, 50 to 300 ps after
-* s_en 50%, that has two trials unsaturated and of their verdict's sign. Trials lie on the 10 fs
-* grid that the edge's six printed digits allow. The deck prints t at the boundary, from
-* wordline 50% to s_en 50%, as the middle of the measured t of the latest wrong and the earliest
-* right trial in measured t, and that bracket's width in bitline differential. The threshold
-* study turns t into T0 and T1. A read that is wrong at window_max, right at window_min after
-* wordline 50%, or not bracketed within trial_limit trials, fails.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../build/cells/sky130_fd_bd_sram__openram_dp_cell.spice
 .include ../build/cells/sense_amp.spice
@@ -46,12 +15,11 @@
 .param tedge=50p
 .param tprobe=0.5n
 .param tlead=0.35n
-* shortest trial from wordline 50% to s_en 50%, longest between the two enable edges
+* trial range
 .param window_min=0
 .param window_max=1.8n
 .param resolution=0.1m
-* first guess of each boundary from wordline 50%, and the first step away from it; a poor guess
-* costs trials, not accuracy
+* search start and limit
 .param guess0=673p
 .param guess1=708p
 .param spread=40p
@@ -106,7 +74,7 @@ Xmux0 bl0 br0 bl_out br_out sel0 0 single_level_column_mux
 Xmux1 bl1 br1 bl_out br_out sel1 0 single_level_column_mux
 Xsense bl_out br_out dout en vdd 0 sense_amp
 
-* enables of the measured read from the timer's last stages, with the macro's loads
+* measured read's enables and loads
 Xwl_1 wl_in 0 0 vdd vdd wl_1 sky130_fd_sc_hd__inv_1
 Xwl_2 wl_1 0 0 vdd vdd wl_2 sky130_fd_sc_hd__inv_1
 Xwl_buf wl_2 0 0 vdd vdd wl_en sky130_fd_sc_hd__buf_4
@@ -114,9 +82,7 @@ Xidle_pb idle wl_en vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_pa vdd 0 idle vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_na idle 0 idle_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 Xidle_nb idle_tail wl_en 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
-* wordline enable's replica row: the wl0 devices of the 65 dummy cells of dummy_row_0 and of
-* the replica cell, device by device, with the column bitlines at VDD and the replica cell's
-* node Q low
+* wordline enable's replica row
 Xdummy_access dummy_node wl_en vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xdummy_hold dummy_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xreplica_bl vdd wl_en 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
@@ -129,7 +95,7 @@ Vsense_low sense_low 0 {vdd-0.1}
 Xamps vdd sense_low dout_load s_en vdd 0 sense_amp m=32
 Ben en 0 V=max(v(s_en), v(prime_sense))
 
-* supply and control; the trial sense-enable edge is set by the search below
+* supply and control
 Vdd vdd 0 {vdd}
 Vprime_wl prime_wl 0 pwl(0 0 {t_prime_wl} 0 {t_prime_wl+tedge} {vdd} {t_clock} {vdd} {t_clock+tedge} 0)
 Vprime_sense prime_sense 0 pwl(0 0 {t_prime_sense} 0 {t_prime_sense+tedge} {vdd} {t_clock} {vdd}
@@ -143,7 +109,7 @@ Vsel0 sel0 0 {vdd}
 Vsel1 sel1 0 0
 Vs_in s_in 0 pwl(0 0 1 0)
 
-* stored data: row a holds the value read, every other cell the opposite
+* stored data
 .ic v(xc0_a.q)={vdd*data} v(xc0_a.q_bar)={vdd*(1-data)} v(xload_a.q)={vdd*data} v(xload_a.q_bar)={vdd*(1-data)}
 .ic v(xc0_b.q)={vdd*(1-data)} v(xc0_b.q_bar)={vdd*data} v(xc0_u.q)={vdd*(1-data)} v(xc0_u.q_bar)={vdd*data}
 .ic v(xload_b.q)={vdd*(1-data)} v(xload_b.q_bar)={vdd*data}
@@ -170,12 +136,12 @@ while read < 2
   let saturated = 0.5*vdd
   let quantum = 10f
   let window = window_max
-  * each trial's window, verdict (+1 right, -1 wrong) and latch margins at the six probes
+  * trial records
   let windows = vector(trial_limit)
   let verdicts = vector(trial_limit)
   let margins = vector(6*trial_limit)
   while step < trial_limit
-    * run one trial; the first runs long enough to find the sense enable's delay
+    * run one trial
     * Round the edge to the 10 fs that the alter line below carries (six digits), so that each
     * trial's window is the one simulated.
     let sense_start = quantum*floor((t_read_wl + window)/quantum + 0.5)
@@ -235,9 +201,8 @@ while read < 2
         let lo = window
         let elapsed_lo = elapsed
       else
-        * The verdict is monotone in the measured t and not quite in the edge's own time, because
-        * the sense enable's 50% crossing moves by up to 1 ps between trials 10 fs apart. Bracket
-        * the measured t by the earliest right and the latest wrong trial, whichever ends them.
+        * Bracket the measured t, not the edge's time: the sense enable's 50% crossing moves by up
+        * to 1 ps between trials 10 fs apart, and only the measured t orders the verdicts.
         if margin gt 0
           let hi = window
           let elapsed_hi = min(elapsed_hi, elapsed)
@@ -275,12 +240,11 @@ while read < 2
       if width lt resolution
         break
       end
-      * next trial: the secant of the latest probe that has two usable trials, else the guess,
-      * else a step of reach from the last trial towards the far end
+      * choose the next trial
       let found = 0
       let index = 5
       while index ge 0
-        * the two trials of this probe nearest the boundary, unsaturated and of the verdict's sign
+        * nearest two usable trials
         let first_size = 1e9
         let second_size = 1e9
         let first_window = 0
@@ -327,7 +291,7 @@ while read < 2
         else
           let window = quantum*floor((t_read_wl + window)/quantum) - t_read_wl
         end
-        * an estimate past an end is taken once, next to that end; past the same end again, bisect
+        * bisect a repeated overshoot
         let outside = (window gt hi) - (window lt lo)
         if outside ne 0 & outside = passed
           let window = (lo + hi)/2
@@ -347,7 +311,7 @@ while read < 2
           let reach = 2*reach
         end
       end
-      * bisect when the same end has moved three times running
+      * bisect a one-sided run
       if kept ge 3
         let window = (lo + hi)/2
         let kept = 0

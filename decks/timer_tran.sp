@@ -1,20 +1,4 @@
 * Timer: wordline and sense-enable chains of hd cells launched by one clock edge
-*
-* The clock drives clkinv_2, whose output clocks a dfxtp_1. From its Q run four chains of inv_1
-* stages, each ending in a buf_4: two drive a wordline enable (m = 2 and m = 6 stages) and two a
-* sense enable (n = 6 and n = 10 stages), so that the pairs (m, n) = (2, 6) and (6, 10) share
-* n - m. Each wordline enable carries the macro's load: one wordline_driver that lifts a decoded
-* wordline across the port-0 access devices of 64 columns and 2 replica columns, and the enable
-* inputs of the other 127 drivers (the devices of nand2_dec with its row input low, m = 127),
-* and the replica row's 65 dummy cells and replica cell.
-* Each sense enable carries the enables of 32 sense amplifiers (sense_amp, m = 32). An
-* m-multiplied load shares one mismatch draw, which leaves the load's capacitance near nominal;
-* every chain stage draws its own.
-*
-* The first falling clock edge captures D low; the second launches Q high, and every figure is
-* taken on that edge. The deck prints each inv_1 stage's delay (50% to 50%), each buf_4's delay,
-* each wordline driver's delay, and for each pair the window t from wordline 50% to sense
-* enable 50%, which is the frame of the bitline slope, and the window between the enables.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../build/cells/sky130_fd_sc_hd__clkinv_2.spice
 .include ../build/cells/sky130_fd_sc_hd__dfxtp_1.spice
@@ -75,15 +59,14 @@ Xs10_9 s10_8 0 0 vdd vdd s10_9 sky130_fd_sc_hd__inv_1
 Xs10_10 s10_9 0 0 vdd vdd s10_10 sky130_fd_sc_hd__inv_1
 Xs10_buf s10_10 0 0 vdd vdd s_en_10 sky130_fd_sc_hd__buf_4
 
-* wordline enable loads: the decoded row's driver and wordline
+* wordline enable loads
 Xdriver_2 vdd wl_en_2 wordline_2 vdd 0 wordline_driver
 Xrow_2 vdd vdd vdd vdd wordline_2 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=66
 Xdriver_6 vdd wl_en_6 wordline_6 vdd 0 wordline_driver
 Xrow_6 vdd vdd vdd vdd wordline_6 0 vdd 0 sky130_fd_bd_sram__openram_dp_cell m=66
 
-* Write the 127 idle drivers' nand2_dec out device by device: an m-multiplied instance of
-* nand2_dec fails in signoff's run, whose deck defines the subckt a second time after its
-* includes.
+* Write the idle drivers' nand2_dec out device by device: signoff's deck defines the subckt again
+* after its includes, and an m-multiplied instance of it fails there.
 Xidle_2_pb idle_2 wl_en_2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_2_pa vdd 0 idle_2 vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_2_na idle_2 0 idle_2_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
@@ -93,9 +76,7 @@ Xidle_6_pa vdd 0 idle_6 vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 m=127
 Xidle_6_na idle_6 0 idle_6_tail 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 Xidle_6_nb idle_6_tail wl_en_6 0 0 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=127
 
-* wordline enable's replica row: the wl0 devices of the 65 dummy cells of dummy_row_0 and of
-* the replica cell, device by device, with the column bitlines at VDD and the replica cell's
-* node Q low
+* wordline enable's replica row
 Xdummy_2_access dummy_2_node wl_en_2 vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xdummy_2_hold dummy_2_node 0 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15 m=130
 Xreplica_2_bl vdd wl_en_2 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
@@ -107,7 +88,7 @@ Xreplica_6_bl vdd wl_en_6 0 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
 Xreplica_6_br vdd wl_en_6 vdd 0 sky130_fd_pr__special_nfet_latch W=0.21 L=0.15
 Xreplica_6_pass 0 wl_en_6 0 vdd sky130_fd_pr__special_pfet_latch W=0.14 L=0.08
 
-* sense enable loads: 32 amplifiers, inputs held apart so that each resolves
+* sense enable loads
 Vsense_low sense_low 0 {vdd-0.1}
 Xamps_6 vdd sense_low dout_6 s_en_6 vdd 0 sense_amp m=32
 Xamps_10 vdd sense_low dout_10 s_en_10 vdd 0 sense_amp m=32
@@ -116,7 +97,7 @@ Xamps_10 vdd sense_low dout_10 s_en_10 vdd 0 sense_amp m=32
 * 10 ps step moved them by 0.65 ps rms.
 .tran 5p {t_stop}
 
-* edges after the launch, 50% of VDD
+* edges after the launch
 .meas tran e_clock when v(clock_bar)={vdd/2} cross=1 from={t_launch}
 .meas tran e_q when v(q)={vdd/2} cross=1 from={t_launch}
 .meas tran e_w2_1 when v(w2_1)={vdd/2} cross=1 from={t_launch}
@@ -150,7 +131,7 @@ Xamps_10 vdd sense_low dout_10 s_en_10 vdd 0 sense_amp m=32
 .meas tran e_wordline_6 when v(wordline_6)={vdd/2} cross=1 from={t_launch}
 .meas tran e_s_en_10 when v(s_en_10)={vdd/2} cross=1 from={t_launch}
 
-* delays in ps: launch, every inv_1 stage, the buf_4 drivers and the wordline drivers
+* delays in ps
 .meas tran clock_to_q_ps param='(e_q-e_clock)*1e12'
 .meas tran stage_w2_1_ps param='(e_w2_1-e_q)*1e12'
 .meas tran stage_w2_2_ps param='(e_w2_2-e_w2_1)*1e12'
@@ -183,16 +164,16 @@ Xamps_10 vdd sense_low dout_10 s_en_10 vdd 0 sense_amp m=32
 .meas tran driver_s10_ps param='(e_s_en_10-e_s10_10)*1e12'
 .meas tran wordline_driver_6_ps param='(e_wordline_6-e_wl_en_6)*1e12'
 
-* windows of each pair: from wordline 50%, and between the enables
+* windows of each pair
 .meas tran window_2_6_ps param='(e_s_en_6-e_wordline_2)*1e12'
 .meas tran enables_2_6_ps param='(e_s_en_6-e_wl_en_2)*1e12'
 .meas tran window_6_10_ps param='(e_s_en_10-e_wordline_6)*1e12'
 .meas tran enables_6_10_ps param='(e_s_en_10-e_wl_en_6)*1e12'
 
-* mean delay of the 20 stages driven by an inv_1 in this sample
+* mean inv_1-driven stage delay
 .meas tran stage_mean_ps param='((e_w2_2-e_w2_1)+(e_s6_6-e_s6_1)+(e_w6_6-e_w6_1)+(e_s10_10-e_s10_1))/20*1e12'
 
-* edge rates of the enables, 10% to 90%
+* enable edge rates
 .meas tran wl_en_2_low when v(wl_en_2)={0.1*vdd} rise=1 from={t_launch}
 .meas tran wl_en_2_high when v(wl_en_2)={0.9*vdd} rise=1 from={t_launch}
 .meas tran wl_en_2_rise_ps param='(wl_en_2_high-wl_en_2_low)*1e12'

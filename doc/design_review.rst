@@ -5,7 +5,8 @@ IDRAS was reviewed before design work by reviewers who saw only the specificatio
 Each finding below keeps its ID from the review of the first plan (R1 to R10), the second review
 (S1 to S5), the review of the threshold and slope measurement (T1 to T4), the review of the timer
 and the yield engine (U1 to U5), the review of the read-path Monte Carlo (V1 to V8), the review
-of the macro Liberty and STA plan (M1 to M5) or the review of the CI budget change (W1 to W6).
+of the macro Liberty and STA plan (M1 to M5), the review of the CI budget change (W1 to W6) or the
+review of the landed studies' code (X1 to X6).
 The last column names the test or run that covers the fix, or the part of the design that will
 build it while it stands in ``signoff/pending``.
 
@@ -532,3 +533,70 @@ sample statistics on synthetic tables.
      - ``test_nearest_statistic_is_found_in_either_order``,
        ``test_statistic_off_a_zero_bound_is_the_nearest`` and
        ``test_first_samples_of_a_table_stray_from_it_at_the_designed_rate``.
+
+Review of the landed studies' code
+----------------------------------
+
+The code of the bit cell, threshold and yield-engine studies was reread once landed, following
+``idras validate --plan`` through it, timing the literal sampler and drawing one-token changes of
+``idras/*.py`` (seed 5127) against the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ``threshold.py`` and ``report.py`` imported each other, and ``readpath.py`` drew its own
+       plots, so data did not flow one way.
+     - minor
+     - Give the plots one home, ``idras/plots.py``, which imports no other module of IDRAS; each
+       caller names the file that it writes.
+     - ``test_idras_has_no_import_circle`` and
+       ``test_plots_and_report_stand_where_the_data_flow_puts_them``.
+   * - X2
+     - The plan parsed the corner's name three times and entered ``timer.py`` six times before it
+       had its inputs, because each consumer read the four tables through each study's reader.
+     - minor
+     - ``idras/inputs.py`` reads the slope, threshold, bit cell and timer tables of a corner once,
+       with the sha256 of the bytes it parsed, and the window, its check, the plan, the
+       validation, the spec rows and the report take that object. The readers and their messages
+       stay.
+     - ``test_window_check_parses_each_table_once``, ``test_corner_is_parsed_once``,
+       ``test_missing_table_names_itself`` and ``test_garbled_table_fails_in_its_reader``.
+   * - X3
+     - Decks opened with up to 32 comment lines of description before their first SPICE line.
+     - minor
+     - Keep the title line, move the description to *Deck notes*, and keep in each deck only
+       short labels and the sentences on a hazard or a workaround.
+     - ``test_every_deck_has_a_title_and_short_comments``; the decks' SPICE lines are unchanged.
+   * - X4
+     - ``idras window --memory 1Mb --dies 1000`` took 17 min 43 s and 940 CPU-seconds, about 10
+       times the cost of drawing its normals, and integrated each of its 256 equal banks afresh.
+     - breaks a requirement
+     - Draw each die's normals in blocks in the order in which its banks take them, compare each
+       amplifier's lowest draw with the draw at which its margin crosses zero, spread dies over
+       one worker per core, and integrate each distinct bank once. ``make bench`` measures the
+       sampler against the draws.
+     - ``test_literal_sampler_agrees_die_by_die_with_every_cell_checked``,
+       ``test_any_below_on_each_side_of_t0``,
+       ``test_literal_count_is_the_same_on_any_count_of_workers``, the unchanged
+       ``test_exact_yield_against_literal_sampler``, and the README's bench figures.
+   * - X5
+     - The timer table's check ``stage["mean"] > 0`` changed to ``> 1``, ``NUMERICAL_PS``
+       doubled and ``ZERO_SPREAD`` changed to ``1e-10`` each left every test passing.
+     - minor
+     - Write the case just past each limit.
+     - ``test_stage_just_past_its_limits``,
+       ``test_report_window_just_past_the_numerical_tolerance`` and
+       ``test_spread_just_either_side_of_no_mismatch``.
+   * - X6
+     - ``idras window --memory 4Mb`` was refused: only ``macro`` and ``1Mb`` were known.
+     - minor
+     - Take any size in bits that is a whole number of 8 kbit macros, each macro two banks, and
+       refuse any other with a message that names the macro's 8 kbit.
+     - ``test_memory_of_whole_macros`` and ``test_memory_not_whole_macros_is_refused``.

@@ -39,7 +39,9 @@ def main(argv: list[str] | None = None) -> int:
     search = commands.add_parser("window", help="the smallest mean window that meets a read yield, and the worst case")
     search.add_argument("--corner", default=corners.DEFAULT.name)
     search.add_argument("--yield", dest="target", type=float, default=window.DEFAULT_YIELD)
-    search.add_argument("--memory", default=window.DEFAULT_MEMORY, help=f"one of {', '.join(yieldsim.MEMORIES)}")
+    search.add_argument("--memory", default=window.DEFAULT_MEMORY,
+                        help=f"{yieldsim.MACRO}, or a size in bits that is a whole number of 8 kbit macros, such as "
+                             "64kb, 1Mb or 4Mb")
     search.add_argument("--stages-to-wordline", type=int, help="m; by default counted from the macro netlist")
     search.add_argument("--dies", type=int, help="dies of the literal sampler; by default 10 / (1 - Y)")
     validate = commands.add_parser("validate", help="the read-path prediction against signoff's direct Monte Carlo")

@@ -140,9 +140,9 @@ def study(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None
     return target
 
 
-def read(source: Path):
+def read(source: Path, text: str | None = None):
     """The slope table; every row needs K, sigma_K and sigma/mu."""
-    frame = tables.read_frame(source, COLUMNS, ["mean", "sigma", "sigma_over_mu", "boundary_ps", "offset_ps"])
+    frame = tables.read_frame(source, COLUMNS, ["mean", "sigma", "sigma_over_mu", "boundary_ps", "offset_ps"], text)
     if (frame["unit"] != "V/ns").any():
         raise tables.TableError(f"{source}: slopes must be in V/ns")
     if (frame["mean"] <= 0).any():

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+REPORT = ROOT / "report"
 CELLS_DIR = BUILD / "cells"
 
 MACRO = "sram_1rw1r_32_256_8_sky130"

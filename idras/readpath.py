@@ -6,14 +6,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import matplotlib
 import numpy as np
-from scipy import optimize, stats
+from scipy import optimize
 
-from idras import corners, decks, keff, kit as kitmod, runs, tables, timer, yieldsim
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+from idras import corners, decks, inputs as inputsmod, keff, kit as kitmod, plots, runs, tables, timer, yieldsim
 
 DECK = "readpath_mc.sp"
 READS = ("0", "1")
@@ -36,7 +32,7 @@ PLAN_COLUMNS = ["quantity", "unit", "stages_m", "stages_n", "trim_ff", "target_f
                 "sigma_ps", "lead_paper_sigma_ps", "predicted"]
 SIGNOFF = kitmod.BUILD / "signoff" / "idras-tables"
 SAMPLES_TEXT = re.compile(r"mean of (\d+) samples")
-REPORT = kitmod.ROOT / "report"
+REPORT = kitmod.REPORT
 
 
 class ValidateError(Exception):
@@ -112,9 +108,9 @@ def deck_chains(text: str) -> tuple[int, dict[str, Chain]]:
 
 # the prediction
 
-def reads(corner_name: str) -> dict[str, yieldsim.Read]:
+def reads(loaded: inputsmod.Inputs) -> dict[str, yieldsim.Read]:
     """K, sigma_K and t0 of the dual-port state, T0 and T1, as the yield engine takes them."""
-    made = yieldsim.default_bank(corner_name, stages_to_wordline=STAGES_M)
+    made = yieldsim.default_bank(loaded, stages_to_wordline=STAGES_M)
     return {read: made.reads[int(read)] for read in READS}
 
 
@@ -151,8 +147,9 @@ def plan(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None)
     corner = corners.parse(corner_name)
     kit = kit or kitmod.open_kit()
     kitmod.prepare_all(kit)
-    timer_table = timer.read(tables.path(corner.name, "timer"))
-    modelled = reads(corner.name)
+    loaded = inputsmod.load(corner)
+    timer_table = loaded.timer
+    modelled = reads(loaded)
     path = decks.template(DECK)
     template = path.read_text()
     command = f"idras validate --plan --corner {corner.name}"
@@ -263,7 +260,7 @@ def frame(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None
     kit = kit or kitmod.open_kit()
     kitmod.prepare_all(kit)
     plan_table = read_plan(tables.path(corner.name, "readpath_plan"))
-    slope_table = keff.read(tables.path(corner.name, "slope"))
+    slope_table = inputsmod.load(corner).slope
     path = decks.template(DECK)
     chains = {read: Chain(int(plan_table.loc[f"read{read}", "stages_n"]) - 2, 0.0) for read in READS}
     text = with_block(path.read_text(), block("idras check readpath", STAGES_M, chains, []))
@@ -410,8 +407,9 @@ def validate(corner_name: str = corners.DEFAULT.name, report: Path | None = None
     report = report or SIGNOFF / "report.json"
     plan_table = read_plan(tables.path(corner.name, "readpath_plan"))
     stages_m, chains = deck_chains(decks.template(DECK).read_text())
-    timer_table = timer.read(tables.path(corner.name, "timer"))
-    modelled = reads(corner.name)
+    loaded = inputsmod.load(corner)
+    timer_table = loaded.timer
+    modelled = reads(loaded)
     seen = observed(report)
     direct = direct_samples(report.parent / "spec" / "readpath")
     verdicts, values, misses = [], {}, []
@@ -479,57 +477,10 @@ def ratios(samples: dict[str, np.ndarray], read: str, model: yieldsim.Read) -> n
 def histograms(corner: str, samples: dict[str, np.ndarray], modelled: dict[str, yieldsim.Read],
                verdicts: list[Verdict]) -> list[Path]:
     """Measured t against the timer model's normal, and V_SAin / K (t - t0) against the slope model's spread."""
-    REPORT.mkdir(exist_ok=True)
-    out = []
-
-    # measured t against the timer model
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
-    for axis, verdict in zip(axes, verdicts):
-        measured = samples[f"t_wl2saen{verdict.read}_ps"]
-        axis.hist(measured, bins=25, density=True, alpha=0.6,
-                  label=f"{measured.size} direct runs, sigma {verdict.t_sigma:.1f} ps")
-        spread = 4 * verdict.lead_paper_sigma
-        grid = np.linspace(min(measured.min(), verdict.window - spread), max(measured.max(), verdict.window + spread),
-                           200)
-        axis.plot(grid, stats.norm.pdf(grid, verdict.window, verdict.sigma),
-                  label=f"timer model, sigma {verdict.sigma:.1f} ps")
-        axis.plot(grid, stats.norm.pdf(grid, verdict.window, verdict.lead_paper_sigma), linestyle="--",
-                  label=f"sqrt(n^2 + m^2) sigma_td, {verdict.lead_paper_sigma:.1f} ps")
-        axis.set_xlabel(f"read {verdict.read}: t_wl2saen (ps)")
-        axis.set_title(f"read {verdict.read}: predicted failure {verdict.predicted:.3f}, observed "
-                       f"{verdict.count}/{verdict.samples} ({verdict.low:.2f} to {verdict.high:.2f})", fontsize=8)
-        axis.legend(fontsize=7)
-    axes[0].set_ylabel("density")
-    figure.suptitle(f"Direct read-path Monte Carlo at {corner}: t against the timer model, centred on the nominal t",
-                    fontsize=10)
-    figure.tight_layout()
-    target = REPORT / f"readpath_t_{corner}.png"
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
-    out.append(target)
-
-    # V_SAin against the frame, over its mean, against the slope model's spread
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
-    for axis, verdict in zip(axes, verdicts):
-        ratio = ratios(samples, verdict.read, modelled[verdict.read])
-        spread = modelled[verdict.read].slope_sigma / modelled[verdict.read].slope
-        scaled = ratio / ratio.mean()
-        axis.hist(scaled, bins=25, density=True, alpha=0.6,
-                  label=f"direct runs, sigma/mu {scaled.std(ddof=1):.3f} (mean ratio {ratio.mean():.3f})")
-        grid = np.linspace(min(scaled.min(), 1 - 4 * spread), max(scaled.max(), 1 + 4 * spread), 200)
-        axis.plot(grid, stats.norm.pdf(grid, 1, spread), label=f"slope model, sigma/mu {spread:.3f}")
-        axis.set_xlabel(f"read {verdict.read}: V_SAin / K (t - t0), over its mean")
-        axis.set_title(f"read {verdict.read}: predicted failure {verdict.predicted:.3f}, observed "
-                       f"{verdict.count}/{verdict.samples} ({verdict.low:.2f} to {verdict.high:.2f})", fontsize=8)
-        axis.legend(fontsize=7)
-    axes[0].set_ylabel("density")
-    figure.suptitle(f"Direct read-path Monte Carlo at {corner}: V_SAin against the slope model's spread", fontsize=10)
-    figure.tight_layout()
-    target = REPORT / f"readpath_sain_{corner}.png"
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
-    out.append(target)
-    return out
+    spreads = {read: model.slope_sigma / model.slope for read, model in modelled.items()}
+    found = {verdict.read: ratios(samples, verdict.read, modelled[verdict.read]) for verdict in verdicts}
+    return [plots.readpath_t(REPORT / f"readpath_t_{corner}.png", corner, samples, verdicts),
+            plots.readpath_sain(REPORT / f"readpath_sain_{corner}.png", corner, found, spreads, verdicts)]
 
 
 def summary_text(corner: str, verdicts: list[Verdict], samples: dict[str, np.ndarray],

@@ -2,19 +2,10 @@
 
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-import numpy as np
 import pandas as pd
-from scipy import stats
-from spicelib import RawRead
 
-from idras import corners, keff, tables, threshold, timer
-from idras.kit import ROOT
-
-REPORT = ROOT / "report"
+from idras import corners, inputs, tables, timer
+from idras.kit import REPORT, ROOT
 
 
 def _inventory(corner: str) -> pd.DataFrame:
@@ -30,7 +21,8 @@ def _provenance(corner: str, name: str) -> str:
 
 def write(corner_name: str = corners.DEFAULT.name) -> Path:
     corner = corners.parse(corner_name)
-    table = tables.read(tables.path(corner.name, "bitcell"))
+    loaded = inputs.load(corner)
+    table = loaded.bitcell
     inventory = _inventory(corner.name)
     lines = [f"# Read-path statistics at {corner.name}", "",
              "## Bit cell", "",
@@ -60,7 +52,7 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
         lines.append("The devices marked 'no mismatch statistics' carry no spread in the kit's models, "
                      "and IDRAS gives them no sigma.")
         lines.append("")
-    lines += _sensing(corner.name) + _timing(corner.name) + _window(corner.name)
+    lines += _sensing(loaded) + _timing(loaded) + _window(corner.name)
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"{corner.name}.md"
     target.write_text("\n".join(lines))
@@ -68,10 +60,10 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
     return target
 
 
-def _sensing(corner: str) -> list[str]:
+def _sensing(loaded: inputs.Inputs) -> list[str]:
     """Sections on the bitline slopes and the sense amplifier thresholds."""
-    slopes = keff.read(tables.path(corner, "slope"))
-    thresholds = threshold.read(tables.path(corner, "threshold"))
+    corner = loaded.corner.name
+    slopes, thresholds = loaded.slope, loaded.threshold
     lines = ["## Bitline slopes", "",
              f"The slopes were {_provenance(corner, 'slope')}.", "",
              "| quantity | port 1 | K (V/ns) | sigma_K (V/ns) | sigma/mu from | boundary (ps) | offset t0 (ps) |",
@@ -106,9 +98,10 @@ def _sensing(corner: str) -> list[str]:
     return lines
 
 
-def _timing(corner: str) -> list[str]:
+def _timing(loaded: inputs.Inputs) -> list[str]:
     """Timer stages, drivers and each pair's window against the lead paper's form."""
-    table = timer.read(tables.path(corner, "timer"))
+    corner = loaded.corner.name
+    table = loaded.timer
     stage = table.loc["stage"]
     lines = ["## Timer", "", f"The timer table was {_provenance(corner, 'timer')}.", "",
              f"The mean inv_1 stage delay is t_d = {stage['mean']:.2f} ps and sigma_td = {stage['sigma']:.3f} ps, "
@@ -149,101 +142,3 @@ def _window(corner: str) -> list[str]:
             "After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte "
             f"Carlo of `decks/readpath_mc.sp` and writes `report/readpath_{corner}.md` with its error histograms, "
             f"`report/readpath_t_{corner}.png` and `report/readpath_sain_{corner}.png`.", ""]
-
-
-def histograms(corner: str, samples: dict[str, list[float]], fitted: dict[str, dict]) -> Path:
-    """Histograms of the device samples with their fitted densities."""
-    names = list(samples)
-    figure, axes = plt.subplots(1, len(names), figsize=(3.2 * len(names), 3.2))
-    for axis, name in zip(axes, names):
-        values = np.asarray(samples[name])
-        fit = fitted[name]
-        if "ln_mu" in fit:
-            logs = np.log(values)
-            axis.hist(logs, bins=25, density=True, alpha=0.6)
-            grid = np.linspace(logs.min(), logs.max(), 200)
-            axis.plot(grid, stats.norm.pdf(grid, fit["ln_mu"], fit["ln_sigma"]))
-            axis.set_xlabel(f"ln {name} (ln pA)")
-        else:
-            axis.hist(values, bins=25, density=True, alpha=0.6)
-            grid = np.linspace(values.min(), values.max(), 200)
-            axis.plot(grid, stats.norm.pdf(grid, fit["mean"], fit["sigma"]))
-            axis.set_xlabel(f"{name} (uA)")
-        axis.set_title(f"{name}, {len(values)} samples", fontsize=9)
-    axes[0].set_ylabel("density")
-    figure.suptitle(f"Bit cell Monte Carlo at {corner} with fitted distributions", fontsize=10, y=1.04)
-    REPORT.mkdir(exist_ok=True)
-    target = REPORT / f"bitcell_histograms_{corner}.png"
-    figure.savefig(target, dpi=90, bbox_inches="tight")
-    plt.close(figure)
-    return target
-
-
-def sweep_curves(corner: str, raw: Path) -> Path:
-    """I-V curves of the bit cell sweep, read from its raw file."""
-    data = RawRead(str(raw))
-    voltage = data.get_trace(data.get_trace_names()[0]).get_wave()
-    figure, axis = plt.subplots(figsize=(6, 4))
-    for trace, label in (("i(vsense0)", "read 0 (bl0, Q low)"), ("i(vsense1)", "read 1 (br0, Q high)")):
-        axis.plot(voltage, data.get_trace(trace).get_wave() * 1e6, label=label)
-    axis.set_xlabel("bitline voltage (V)")
-    axis.set_ylabel("I_read (uA)")
-    axis.set_title(f"Bit cell alone, nominal models, {corner}")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    REPORT.mkdir(exist_ok=True)
-    target = REPORT / f"iread_sweep_{corner}.png"
-    figure.savefig(target, dpi=100, bbox_inches="tight")
-    plt.close(figure)
-    return target
-
-
-def threshold_cdf(corner: str, samples: dict, fitted: tuple) -> Path:
-    """Empirical CDF of T0 and T1 against the fitted normals."""
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
-    for axis, read, fit in zip(axes, ("0", "1"), fitted[:2]):
-        values = np.sort(np.asarray(samples[read]))
-        empirical = np.arange(1, values.size + 1) / values.size
-        grid = np.linspace(values.min(), values.max(), 200)
-        axis.step(values, empirical, where="post", label=f"{values.size} samples")
-        axis.plot(grid, stats.norm.cdf(grid, fit["mean"], fit["sigma"]),
-                  label=f"normal, mean {fit['mean']:.0f} mV, sigma {fit['sigma']:.1f} mV")
-        axis.set_xlabel(f"T{read} (mV, as K (t - t0))")
-        axis.set_title(f"T{read}: Shapiro-Wilk p {fit['shapiro_p']:.2f}, Anderson-Darling p {fit['anderson_p']:.2f}",
-                       fontsize=8)
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7, loc="lower right")
-    axes[0].set_ylabel("cumulative probability")
-    figure.suptitle(f"Sense amplifier thresholds at {corner}, primed against the data "
-                    f"(correlation {fitted[2]:+.2f})", fontsize=10)
-    REPORT.mkdir(exist_ok=True)
-    target = REPORT / f"threshold_cdf_{corner}.png"
-    figure.savefig(target, dpi=90, bbox_inches="tight")
-    plt.close(figure)
-    return target
-
-
-def yield_curve(target_path: Path, points: pd.DataFrame, result, goal: float, corner: str, memory: str) -> Path:
-    """Exact yield and failure against the mean window, with the statistical and worst-case windows."""
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 6), sharex=True)
-    ps = 1e3
-    for axis in (upper, lower):
-        axis.axvline(result.window * ps, color="C1", label=f"statistical, {result.window * ps:.0f} ps")
-        axis.axvline(result.worst * ps, color="C3", linestyle="--", label=f"worst case, {result.worst * ps:.0f} ps")
-        axis.grid(True, alpha=0.3)
-    upper.plot(points["window_ps"], points["yield"], color="C0", label="exact yield")
-    upper.errorbar([result.window * ps], [result.passed / result.dies],
-                   yerr=[[result.passed / result.dies - result.low], [result.high - result.passed / result.dies]],
-                   fmt="o", color="k", label=f"literal sampler, {result.dies} dies (95%)")
-    upper.set_ylabel("read yield of the die")
-    upper.legend(fontsize=7, loc="lower right")
-    lower.semilogy(points["window_ps"], points["failure"], color="C0")
-    lower.axhline(1 - goal, color="grey", linestyle=":", label=f"1 - Y = {1 - goal:.3g}")
-    lower.set_ylabel("failing dies")
-    lower.set_xlabel("mean window t_wl2saen, wordline 50% to sense enable 50% (ps)")
-    lower.legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"Read yield against the window at {corner}, memory {memory}", fontsize=10)
-    target_path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target_path, dpi=90, bbox_inches="tight")
-    plt.close(figure)
-    return target_path

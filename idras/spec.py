@@ -5,7 +5,7 @@ from pathlib import Path
 
 from scipy.stats import norm
 
-from idras import corners, keff, tables, threshold, timer
+from idras import corners, inputs, keff, tables, threshold, timer
 from idras.kit import ROOT
 
 ROWS = ROOT / "signoff" / "rows.toml"
@@ -143,11 +143,8 @@ def render(corner: str, rows_: list[dict], z: float) -> str:
 
 def write(corner_name: str = corners.DEFAULT.name, target: Path = ROWS, n_signoff: int = SIGNOFF_SAMPLES) -> Path:
     corner = corners.parse(corner_name)
-    bitcell = tables.read(tables.path(corner.name, "bitcell"))
-    thresholds = threshold.read(tables.path(corner.name, "threshold"))
-    slopes = keff.read(tables.path(corner.name, "slope"))
-    timing = timer.read(tables.path(corner.name, "timer"))
-    made, z = rows(bitcell, thresholds, slopes, timing, n_signoff)
+    loaded = inputs.load(corner)
+    made, z = rows(loaded.bitcell, loaded.threshold, loaded.slope, loaded.timer, n_signoff)
     target.write_text(render(corner.name, made, z))
     print(f"wrote {len(made)} rows to {target.relative_to(ROOT)}", flush=True)
     return target

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from idras import corners, decks, fits, kit as kitmod, report, runs, tables
+from idras import corners, decks, fits, kit as kitmod, plots, runs, tables
 
 N_BITLINE = 128
 IREADS = ["iread0", "iread1", "iread0_dual", "iread1_dual"]
@@ -92,7 +92,8 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
     tables.write(target, provenance, rows)
     print(f"wrote {tables.shown(target)}", flush=True)
     if folder is None:
-        plotted = report.histograms(corner.name, samples_by_name, fitted)
+        plotted = plots.histograms(kitmod.REPORT / f"bitcell_histograms_{corner.name}.png", corner.name,
+                                  samples_by_name, fitted)
         print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
     return target
 

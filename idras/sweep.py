@@ -1,6 +1,6 @@
 """Second simulation of the nominal I_read and leakage: the bit cell alone in a DC sweep."""
 
-from idras import corners, decks, kit as kitmod, report, runs, tables
+from idras import corners, decks, kit as kitmod, plots, runs, tables
 
 FIGURES = ["sweep_read0_ua", "sweep_read1_ua", "sweep_leak_pa", "opposite_read0_ua", "opposite_read1_ua"]
 NOMINAL_TOLERANCE = 0.01
@@ -46,6 +46,7 @@ def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
     kitmod.prepare_all(kit)
     table = tables.read(tables.path(corner.name, "bitcell"))
     sweep = run(corner, kit)
-    plotted = report.sweep_curves(corner.name, runs.run_folder(STUDY, corner.name, 0) / "sweep.raw")
+    plotted = plots.sweep_curves(kitmod.REPORT / f"iread_sweep_{corner.name}.png", corner.name,
+                                 runs.run_folder(STUDY, corner.name, 0) / "sweep.raw")
     print(f"wrote {plotted.relative_to(kitmod.ROOT)}")
     return sweep, compare(table, sweep)

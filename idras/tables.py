@@ -37,11 +37,13 @@ def write(target: Path, provenance: str, rows: list[dict], columns: list[str] = 
     temporary.replace(target)
 
 
-def read_frame(source: Path, columns: list[str], required: list[str]) -> pd.DataFrame:
-    """A table indexed by quantity; a missing file, provenance line, column, number or required value fails."""
-    if not source.is_file():
-        raise TableError(f"missing table {source}")
-    text = source.read_text()
+def read_frame(source: Path, columns: list[str], required: list[str], text: str | None = None) -> pd.DataFrame:
+    """A table indexed by quantity, from source or from its text already read; a missing file, provenance line,
+    column, number or required value fails."""
+    if text is None:
+        if not source.is_file():
+            raise TableError(f"missing table {source}")
+        text = source.read_text()
     first, _, body = text.partition("\n")
     if not first.startswith("# ") or "samples" not in first:
         raise TableError(f"{source}: first line must name the command, seeds and sample count")
@@ -67,9 +69,9 @@ def read_frame(source: Path, columns: list[str], required: list[str]) -> pd.Data
     return frame.set_index("quantity")
 
 
-def read(source: Path) -> pd.DataFrame:
+def read(source: Path, text: str | None = None) -> pd.DataFrame:
     """The bit cell table: every row has samples and a mean, every fitted row a sigma and sigma/mu."""
-    frame = read_frame(source, COLUMNS, ["samples", "mean"])
+    frame = read_frame(source, COLUMNS, ["samples", "mean"], text)
     fitted = frame[frame["distribution"].isin(["normal", "lognormal"])]
     for column in ("sigma", "sigma_over_mu"):
         if not all(math.isfinite(v) for v in fitted[column]):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from idras import corners, decks, fits, keff, kit as kitmod, report, runs, tables
+from idras import corners, decks, fits, keff, kit as kitmod, plots, runs, tables
 
 COLUMNS = ["quantity", "unit", "samples", "mean", "sigma", "correlation", "shapiro_p", "anderson_p",
            "ks_distance", "nominal", "window_mean_ps", "window_sigma_ps", "window_nominal_ps", "slope_v_per_ns",
@@ -110,14 +110,14 @@ def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitm
     tables.write(target, provenance, made, COLUMNS)
     print(f"wrote {tables.shown(target)}", flush=True)
     if folder is None:
-        plotted = report.threshold_cdf(corner.name, values, fitted)
+        plotted = plots.threshold_cdf(kitmod.REPORT / f"threshold_cdf_{corner.name}.png", corner.name, values, fitted)
         print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
     return target
 
 
-def read(source: Path):
+def read(source: Path, text: str | None = None):
     """The threshold table; a garbled, partial or mislabelled table fails."""
-    frame = tables.read_frame(source, COLUMNS, COLUMNS[2:])
+    frame = tables.read_frame(source, COLUMNS, COLUMNS[2:], text)
     expected = [f"threshold{read}" for read in READS]
     if sorted(frame.index) != expected:
         raise tables.TableError(f"{source}: quantities {sorted(frame.index)} are not {expected}")
@@ -131,8 +131,11 @@ def read(source: Path):
 
 
 def load(source: Path) -> Thresholds:
+    return pair(read(source))
+
+
+def pair(frame) -> Thresholds:
     """The threshold pair in volts for the yield engine."""
-    frame = read(source)
     millivolt = 1e-3
     return Thresholds(mean0=float(frame.loc["threshold0", "mean"]) * millivolt,
                       sigma0=float(frame.loc["threshold0", "sigma"]) * millivolt,

@@ -146,9 +146,9 @@ def study(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitm
     return target
 
 
-def read(source: Path):
+def read(source: Path, text: str | None = None):
     """The timer table; a garbled or partial table fails."""
-    frame = tables.read_frame(source, COLUMNS, ["samples", "mean", "sigma"])
+    frame = tables.read_frame(source, COLUMNS, ["samples", "mean", "sigma"], text)
     needed = ["stage", "stage_mean"] + [f"{kind}_{pair}" for pair in PAIRS for kind in ("window", "enables")]
     missing = [name for name in needed if name not in frame.index]
     if missing:
@@ -162,7 +162,10 @@ def read(source: Path):
 
 
 def load(source: Path) -> Stages:
-    frame = read(source)
+    return stages(read(source))
+
+
+def stages(frame) -> Stages:
     return Stages(delay=float(frame.loc["stage", "mean"]), sigma=float(frame.loc["stage", "sigma"]))
 
 

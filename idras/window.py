@@ -1,6 +1,5 @@
 """Minimum sensing window of a memory for a read yield."""
 
-import hashlib
 import math
 import re
 from dataclasses import dataclass, replace
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from idras import corners, keff, kit as kitmod, report, runs, tables, threshold, timer, yieldsim
+from idras import corners, inputs as inputsmod, keff, kit as kitmod, plots, runs, tables, timer, yieldsim
 
 DEFAULT_YIELD = 0.999
 DEFAULT_MEMORY = "macro"
@@ -17,7 +16,6 @@ CURVE_POINTS = 41
 CURVE_ENDS = (0.01, 1 - 1e-6)
 CHECK_Z = 3.0
 NUMERICAL_PS = 0.01
-INPUTS = ("slope", "threshold", "bitcell", "timer")
 DIGEST = re.compile(r"inputs sha256 ([0-9a-f]{16})")
 SUMMARY_COLUMNS = ["quantity", "unit", "value"]
 BUILD = kitmod.BUILD / "window"
@@ -127,7 +125,8 @@ def run(corner_name: str = corners.DEFAULT.name, target: float = DEFAULT_YIELD, 
     yieldsim.check_target(target)
     if stages_to_wordline is not None and stages_to_wordline < 0:
         raise yieldsim.YieldError(f"m = {stages_to_wordline} stages is negative")
-    made = yieldsim.default_bank(corner.name, stages_to_wordline)
+    loaded = inputsmod.load(corner)
+    made = yieldsim.default_bank(loaded, stages_to_wordline)
     memory = yieldsim.memory(memory_name, made)
     dies = dies if dies is not None else yieldsim.dies_needed(target)
     seed = runs.seed_for("literal", corner.name, 0)
@@ -138,34 +137,22 @@ def run(corner_name: str = corners.DEFAULT.name, target: float = DEFAULT_YIELD, 
     print(f"window search at {corner.name}: exact yield by quadrature, then {dies} dies of the literal sampler",
           flush=True)
     result = solve(memory, target, dies, seed, progress=True)
-    folder = report.REPORT if embedded else BUILD / f"{corner.name}_{memory_name}_{target:g}"
-    digest = inputs_digest(corner.name)
+    folder = kitmod.REPORT if embedded else BUILD / f"{corner.name}_{memory_name}_{target:g}"
     provenance = (f"made by: idras window --corner {corner.name} --yield {target:g} --memory {memory_name}"
                   f"{'' if stages_to_wordline is None else f' --stages-to-wordline {stages_to_wordline}'}"
                   f"{'' if embedded else f' --dies {dies}'}; exact yield by Gauss-Hermite quadrature "
                   f"({yieldsim.NODES} nodes), literal sampler {dies} dies from seed {seed}; inputs "
                   f"models/{corner.name}/slope.csv, threshold.csv, bitcell.csv and timer.csv, whose first lines name "
-                  f"their seeds and samples (inputs sha256 {digest})")
+                  f"their seeds and samples (inputs sha256 {loaded.digest})")
     folder.mkdir(parents=True, exist_ok=True)
     tables.write(folder / "window.csv", provenance, summary_rows(result, target), SUMMARY_COLUMNS)
     points = curve(memory, result)
     tables.write(folder / "yield_vs_window.csv", provenance, points.to_dict("records"), list(points.columns))
-    plotted = report.yield_curve(folder / "yield_vs_window.png", points, result, target, corner.name, memory_name)
+    plotted = plots.yield_curve(folder / "yield_vs_window.png", points, result, target, corner.name, memory_name)
     print("\n".join(printed(result, target, memory, memory_name, corner.name, stages_to_wordline is None)))
     written = [folder / "window.csv", folder / "yield_vs_window.csv", plotted]
     print("wrote " + ", ".join(str(p.relative_to(kitmod.ROOT)) for p in written), flush=True)
     return result
-
-
-def inputs_digest(corner: str) -> str:
-    """The first 16 hex digits of the sha256 of the four input tables."""
-    digest = hashlib.sha256()
-    for name in INPUTS:
-        source = tables.path(corner, name)
-        if not source.is_file():
-            raise tables.TableError(f"missing table {source}")
-        digest.update(source.read_bytes())
-    return digest.hexdigest()[:16]
 
 
 def read_summary(source: Path) -> pd.DataFrame:
@@ -177,11 +164,9 @@ def read_summary(source: Path) -> pd.DataFrame:
 
 # sampling errors of the inputs
 
-def perturbations(corner: str, made: yieldsim.Bank) -> list[tuple[str, float, object]]:
+def perturbations(loaded: inputsmod.Inputs, made: yieldsim.Bank) -> list[tuple[str, float, object]]:
     """Each input with its standard error and how it moves a bank: (name, error, apply(bank, delta))."""
-    bitcell = tables.read(tables.path(corner, "bitcell"))
-    thresholds = threshold.read(tables.path(corner, "threshold"))
-    timing = timer.read(tables.path(corner, "timer"))
+    bitcell, thresholds, timing = loaded.bitcell, loaded.threshold, loaded.timer
     out = []
 
     def on_read(index: int, field: str):
@@ -217,10 +202,11 @@ def perturbations(corner: str, made: yieldsim.Bank) -> list[tuple[str, float, ob
     return out
 
 
-def window_error(memory_name: str, made: yieldsim.Bank, target: float, corner: str) -> tuple[float, dict]:
+def window_error(memory_name: str, made: yieldsim.Bank, target: float,
+                 loaded: inputsmod.Inputs) -> tuple[float, dict]:
     """Standard error of the window from the inputs' sampling errors, by central differences."""
     parts = {}
-    for name, error, apply in perturbations(corner, made):
+    for name, error, apply in perturbations(loaded, made):
         moved = [yieldsim.minimum_window(yieldsim.memory(memory_name, apply(made, sign * error)), target)
                  for sign in (1, -1)]
         parts[name] = (moved[0] - moved[1]) / 2
@@ -246,20 +232,21 @@ def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
     corner = corners.parse(corner_name)
     if corner != corners.DEFAULT:
         raise yieldsim.YieldError(f"the report holds the window of {corners.DEFAULT.name} only")
-    source = report.REPORT / "window.csv"
+    source = kitmod.REPORT / "window.csv"
     summary = read_summary(source)
     recorded = DIGEST.search(source.read_text().splitlines()[0])
     if recorded is None:
         raise tables.TableError(f"{source}: the first line names no inputs sha256")
     target = float(summary.loc["target", "value"])
-    made = yieldsim.default_bank(corner.name)
+    loaded = inputsmod.load(corner)
+    made = yieldsim.default_bank(loaded)
     ps = yieldsim.PS_PER_NS
     recomputed = yieldsim.minimum_window(yieldsim.memory(DEFAULT_MEMORY, made), target) * ps
     committed = float(summary.loc["window", "value"])
     values = {"report_window_ps": committed, "recomputed_window_ps": recomputed}
-    if recorded.group(1) == inputs_digest(corner.name):
+    if recorded.group(1) == loaded.digest:
         return values, compare(committed, recomputed, NUMERICAL_PS, "the tables are the report's inputs")
-    error, parts = window_error(DEFAULT_MEMORY, made, target, corner.name)
+    error, parts = window_error(DEFAULT_MEMORY, made, target, loaded)
     values.update({"standard_error_ps": error * ps, **{f"error_{name}_ps": value * ps for name, value in parts.items()}})
     return values, compare(committed, recomputed, CHECK_Z * error * ps,
                            f"{CHECK_Z:g} standard errors of the inputs' sampling, as the tables differ from the report's")

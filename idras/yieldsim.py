@@ -1,21 +1,29 @@
 """Read yield of a memory in the bitline frame: exact quadrature and the literal sampler."""
 
 import math
+import re
 import tomllib
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize, special, stats
 
-from idras import corners, keff, kit as kitmod, studies, tables, threshold, timer
+from idras import inputs as inputsmod, keff, kit as kitmod, runs, studies, threshold, timer
 
 READS = (0, 1)
 NODES = 64
 PS_PER_NS = 1e3
 AMPLIFIERS = 32
 CELLS = 256
-MEMORIES = {"macro": 2, "1Mb": 256}
+MACRO = "macro"
+MACRO_BITS = 8 * 1024
+BANKS_PER_MACRO = 2
+SIZE = re.compile(r"^(\d+)([kMG])b$")
+DIES_PER_TASK = 50
+BLOCK_NORMALS = 1 << 20
 SEARCH_LIMIT_NS = 1e4
 SEARCH_RESOLUTION_NS = 1e-7
 FAILURE_FLOOR = 1e-300
@@ -173,9 +181,10 @@ def bank_failure(made: Bank, window: float, nodes: int = NODES) -> float:
 
 
 def die_failure(memory: list[Bank], window: float, nodes: int = NODES) -> float:
-    """A die passes when every bank does, each with its own window draw."""
+    """A die passes when every bank does, each with its own window draw; equal banks are integrated once."""
     with np.errstate(divide="ignore"):
-        logs = [np.log1p(-min(bank_failure(made, window, nodes), 1.0)) for made in memory]
+        logs = [count * np.log1p(-min(bank_failure(made, window, nodes), 1.0))
+                for made, count in Counter(memory).items()]
     return float(-np.expm1(sum(logs)))
 
 
@@ -185,43 +194,92 @@ def die_yield(memory: list[Bank], window: float, nodes: int = NODES) -> float:
 
 # literal sampler
 
-def die_passes(memory: list[Bank], window: float, rng: np.random.Generator) -> bool:
-    """The lead paper's Section 3, steps 1 to 7, for one die."""
-    for made in memory:
-        read0, read1 = made.reads
+def bank_normals(made: Bank) -> int:
+    """Normals that a bank takes: two thresholds of each amplifier, two slopes of each cell and one window."""
+    return 2 * made.amplifiers + 2 * made.amplifiers * made.cells + 1
 
-        # thresholds of N_SA amplifiers
-        normals = rng.standard_normal((2, made.amplifiers))
-        rho = made.correlation
-        first = read0.threshold + read0.threshold_sigma * normals[0]
-        second = read1.threshold + read1.threshold_sigma * (rho * normals[0] + math.sqrt(1 - rho ** 2) * normals[1])
 
-        # slopes of a read 0 and a read 1 of every cell
-        shape = (made.amplifiers, made.cells)
-        slopes0 = read0.slope + read0.slope_sigma * rng.standard_normal(shape)
-        slopes1 = read1.slope + read1.slope_sigma * rng.standard_normal(shape)
+def die_passes(memory: list[Bank], window: float, rng: np.random.Generator, scratch: dict | None = None) -> bool:
+    """The lead paper's Section 3, steps 1 to 7, for one die.
 
-        # one window for the bank
-        drawn = window + window_sigma(made, window) * rng.standard_normal()
+    Draw the normals of up to BLOCK_NORMALS banks in one call, in the order in which the banks take
+    them one by one, because a call per bank costs as much again as the draws on a 1 Mb die. A die
+    stops at its first failing bank, so the draws after it never change a verdict.
+    """
+    scratch = {} if scratch is None else scratch
+    first_bank = 0
+    while first_bank < len(memory):
+        # draw a block of banks
+        last_bank, count = first_bank + 1, bank_normals(memory[first_bank])
+        while last_bank < len(memory) and count + bank_normals(memory[last_bank]) <= BLOCK_NORMALS:
+            count += bank_normals(memory[last_bank])
+            last_bank += 1
+        if scratch.get("size", 0) < count:
+            scratch["normals"], scratch["size"] = np.empty(count), count
+        normals = scratch["normals"][:count]
+        rng.standard_normal(out=normals)
 
-        # fail the die on any cell below its amplifier's threshold
-        if (margin(slopes0, drawn, read0, first[:, None]) < 0).any():
-            return False
-        if (margin(slopes1, drawn, read1, second[:, None]) < 0).any():
-            return False
+        offset = 0
+        for made in memory[first_bank:last_bank]:
+            read0, read1 = made.reads
+            amplifiers, cells = made.amplifiers, made.cells
+
+            # thresholds of N_SA amplifiers
+            drawn = normals[offset:offset + 2 * amplifiers].reshape(2, amplifiers)
+            rho = made.correlation
+            first = read0.threshold + read0.threshold_sigma * drawn[0]
+            second = read1.threshold + read1.threshold_sigma * (rho * drawn[0] + math.sqrt(1 - rho ** 2) * drawn[1])
+            offset += 2 * amplifiers
+
+            # slopes of a read 0 and a read 1 of every cell, as z of K = mu_K + sigma_K z
+            slopes = normals[offset:offset + 2 * amplifiers * cells].reshape(2, amplifiers, cells)
+            offset += 2 * amplifiers * cells
+
+            # one window for the bank
+            time = window + window_sigma(made, window) * float(normals[offset])
+            offset += 1
+
+            # fail the die on any cell below its amplifier's threshold
+            if any_below(slopes[0], time, read0, first) or any_below(slopes[1], time, read1, second):
+                return False
+        first_bank = last_bank
     return True
 
 
-def literal(memory: list[Bank], window: float, dies: int, seed: int, progress: bool = False) -> int:
-    """Passing dies of a count, each die regenerated from (seed, die)."""
+def any_below(normals: np.ndarray, window: float, read: Read, thresholds: np.ndarray) -> bool:
+    """Whether any cell's K (t - t0) lies below its amplifier's T, with K = mu_K + sigma_K z, a row per amplifier.
+
+    Compare each row's extreme z with the z at which the margin crosses zero, so that the cells cost
+    one pass over the draws.
+    """
+    elapsed = window - read.offset
+    if elapsed == 0:
+        return bool((thresholds > 0).any())
+    critical = (thresholds / elapsed - read.slope) / read.slope_sigma
+    if elapsed > 0:
+        return bool((normals.min(axis=1) < critical).any())
+    return bool((normals.max(axis=1) > critical).any())
+
+
+def literal(memory: list[Bank], window: float, dies: int, seed: int, progress: bool = False,
+            workers: int | None = None) -> int:
+    """Passing dies of a count, each die regenerated from (seed, die), spread over the run pool's workers."""
     if dies < 1:
         raise YieldError(f"the literal sampler needs at least one die, not {dies}")
-    passed = 0
+    tasks = [range(start, min(dies, start + DIES_PER_TASK)) for start in range(0, dies, DIES_PER_TASK)]
+
+    def count(span: range) -> int:
+        scratch: dict = {}
+        return sum(die_passes(memory, window, np.random.default_rng([seed, die]), scratch) for die in span)
+
+    passed, done = 0, 0
     step = max(1, dies // 10)
-    for die in range(dies):
-        passed += die_passes(memory, window, np.random.default_rng([seed, die]))
-        if progress and (die + 1) % step == 0:
-            print(f"  literal sampler: {die + 1}/{dies} dies done", flush=True)
+    with ThreadPoolExecutor(max_workers=workers or runs.workers()) as pool:
+        for span, found in zip(tasks, pool.map(count, tasks)):
+            passed += found
+            if progress and (done + len(span)) // step > done // step:
+                print(f"  literal sampler: {done + len(span)}/{dies} dies done", flush=True)
+            done += len(span)
     return passed
 
 
@@ -315,27 +373,34 @@ def leakage_ratios(bitcell) -> dict[int, float]:
             for read in READS}
 
 
-def default_bank(corner_name: str = corners.DEFAULT.name, stages_to_wordline: int | None = None,
+def default_bank(loaded: inputsmod.Inputs | None = None, stages_to_wordline: int | None = None,
                  kit: kitmod.Kit | None = None) -> Bank:
-    """A bank of the macro from the committed tables, in the dual-port state."""
-    corner = corners.parse(corner_name)
-    slope_table = keff.read(tables.path(corner.name, "slope"))
+    """A bank of the macro from a corner's tables, by default the committed ones, in the dual-port state."""
+    loaded = loaded or inputsmod.load()
     slopes = {}
     for read in READS:
-        entry = slope_table.loc[keff.name(str(read), "dual")]
+        entry = loaded.slope.loc[keff.name(str(read), "dual")]
         slopes[read] = (float(entry["mean"]), float(entry["sigma"]), float(entry["offset_ps"]) / PS_PER_NS)
-    pair = threshold.load(tables.path(corner.name, "threshold"))
-    leakage = leakage_ratios(tables.read(tables.path(corner.name, "bitcell")))
-    stages = timer.load(tables.path(corner.name, "timer"))
     if stages_to_wordline is None:
         stages_to_wordline = len(timer.clock_to_wordline(kit or kitmod.open_kit()))
-    return bank(slopes, pair, leakage, stages, stages_to_wordline)
+    return bank(slopes, loaded.thresholds, leakage_ratios(loaded.bitcell), loaded.stages, stages_to_wordline)
+
+
+def banks(name: str) -> int:
+    """Banks of a memory: the macro's two, or a size in bits that is a whole number of macros."""
+    if name == MACRO:
+        return BANKS_PER_MACRO
+    found = SIZE.match(name)
+    if not found:
+        raise YieldError(f"unknown memory '{name}': write {MACRO} or a size in bits such as 64kb, 1Mb or 4Mb")
+    bits = int(found.group(1)) * 1024 ** ("kMG".index(found.group(2)) + 1)
+    if bits == 0 or bits % MACRO_BITS:
+        raise YieldError(f"memory '{name}' is not a whole number of macros of 8 kbit ({MACRO_BITS:,} bits each)")
+    return bits // MACRO_BITS * BANKS_PER_MACRO
 
 
 def memory(name: str, made: Bank) -> list[Bank]:
-    if name not in MEMORIES:
-        raise YieldError(f"unknown memory '{name}': IDRAS knows {', '.join(MEMORIES)}")
-    return [made] * MEMORIES[name]
+    return [made] * banks(name)
 
 
 def case(source: Path) -> tuple[list[Bank], dict]:

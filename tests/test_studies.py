@@ -35,6 +35,17 @@ def test_zero_spread_is_no_mismatch_and_a_tiny_one_is_kept():
     assert studies.relative_spread(tiny) is not None
 
 
+@pytest.mark.parametrize("spread, kept", [(0.9e-9, False), (1.1e-9, True)])
+def test_spread_just_either_side_of_no_mismatch(spread, kept):
+    # two currents 42 (1 -+ s / sqrt(2)) uA have sigma/mu s
+    values = 42.0 * (1 + spread / np.sqrt(2) * np.array([-1.0, 1.0]))
+    found = studies.relative_spread(values)
+    print(f"sigma/mu {spread:g}: {'kept' if found is not None else 'no mismatch'}")
+    assert (found is not None) == kept
+    if kept:
+        assert found == pytest.approx(spread, rel=1e-5)
+
+
 def test_inventory_without_mismatch_lists_every_model_and_gives_no_sigma(sky130, prepared, tmp_path):
     target = studies.inventory(samples=5, section="tt", kit=sky130, target=tmp_path / "inventory.csv")
     inventory = pd.read_csv(target, comment="#")

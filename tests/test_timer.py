@@ -80,6 +80,33 @@ def test_garbled_or_partial_timer_table_fails(tmp_path):
         timer.read(tmp_path / "absent.csv")
 
 
+def with_stage(source, tmp_path, mean: str, sigma: str | None = None):
+    """The committed timer table with the pooled stage's mean, and its sigma, replaced."""
+    lines = source.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("stage,"):
+            fields = line.split(",")
+            fields[3] = mean
+            fields[4] = sigma if sigma is not None else fields[4]
+            lines[index] = ",".join(fields)
+    target = tmp_path / f"timer_{mean}_{sigma}.csv"
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+@pytest.mark.parametrize("mean, sigma, accepted", [("0.5", None, True), ("0", None, False), ("-0.5", None, False),
+                                                   ("28", "0", True), ("28", "-0.001", False)])
+def test_stage_just_past_its_limits(tmp_path, mean, sigma, accepted):
+    # a stage delay must be positive, however small, and its sigma not negative
+    source = with_stage(tables.path("tt_1v80_27C", "timer"), tmp_path, mean, sigma)
+    print(f"stage mean {mean} ps, sigma {sigma or 'as committed'}: {'accepted' if accepted else 'refused'}")
+    if accepted:
+        assert timer.load(source).delay == float(mean)
+    else:
+        with pytest.raises(tables.TableError, match="stage delay must be positive"):
+            timer.read(source)
+
+
 def test_macro_clock_to_wordline_stages_by_hand(sky130):
     # counted by reading control_logic_rw: clkbuf (pdriver_1, 6 inverters), inv_clk_bar (1),
     # and2_gated_clk_bar (nand and inverter, 2), buf_wl_en (pdriver_2, 6), then the row's

@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from idras import corners, kit, tables, threshold, timer, yieldsim
+from idras import corners, inputs, kit, tables, threshold, timer, yieldsim
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -82,6 +82,87 @@ def test_literal_regenerates_each_die_from_its_seed(default):
     one_by_one = sum(yieldsim.die_passes(memory, window, np.random.default_rng([11, die])) for die in range(40))
     assert whole == one_by_one
     assert 0 < whole < 40
+
+
+def direct_die_passes(memory, window, rng):
+    """The sampler as the lead paper writes it: every cell's K (t - t0) against its amplifier's T."""
+    for made in memory:
+        read0, read1 = made.reads
+        normals = rng.standard_normal((2, made.amplifiers))
+        rho = made.correlation
+        first = read0.threshold + read0.threshold_sigma * normals[0]
+        second = read1.threshold + read1.threshold_sigma * (rho * normals[0] + math.sqrt(1 - rho ** 2) * normals[1])
+        shape = (made.amplifiers, made.cells)
+        slopes0 = read0.slope + read0.slope_sigma * rng.standard_normal(shape)
+        slopes1 = read1.slope + read1.slope_sigma * rng.standard_normal(shape)
+        drawn = window + yieldsim.window_sigma(made, window) * rng.standard_normal()
+        if (yieldsim.margin(slopes0, drawn, read0, first[:, None]) < 0).any():
+            return False
+        if (yieldsim.margin(slopes1, drawn, read1, second[:, None]) < 0).any():
+            return False
+    return True
+
+
+def test_literal_sampler_agrees_die_by_die_with_every_cell_checked(default):
+    # windows where some dies pass and some fail, and a bank whose window falls before t0 in some dies
+    small = replace(default, cells=64, amplifiers=8)
+    spread = replace(small, stage_sigma=0.02, reads=tuple(replace(read, threshold=read.threshold - 0.3)
+                                                          for read in small.reads))
+    for label, memory in (("default bank", [small, small]), ("wide window spread", [spread])):
+        window = yieldsim.minimum_window(memory, 0.5)
+        direct = [direct_die_passes(memory, window, np.random.default_rng([23, die])) for die in range(300)]
+        fast = [yieldsim.die_passes(memory, window, np.random.default_rng([23, die])) for die in range(300)]
+        print(f"{label}: {sum(fast)} of 300 dies pass, {sum(a != b for a, b in zip(direct, fast))} disagree")
+        assert direct == fast
+        assert 0 < sum(fast) < 300
+
+
+def test_any_below_on_each_side_of_t0():
+    # K 5 V/ns, sigma_K 0.5 V/ns, t0 0.1 ns, T 1.0 V: at t 0.3 ns the margin crosses zero at z = 0; at
+    # t 0.05 ns, before t0, it is K (t - t0) > T only for K < -20 V/ns, z < -50
+    made = read(slope=5.0, slope_sigma=0.5, offset=0.1, mean=1.0)
+    thresholds = np.array([1.0])
+    for row, window, below in (([3.0, -0.01], 0.3, True), ([3.0, 0.01], 0.3, False),
+                               ([3.0, 0.0], 0.3 - 1e-9, True), ([3.0, 0.0], 0.3 + 1e-9, False),
+                               ([-60.0, -55.0], 0.05, False), ([-60.0, -45.0], 0.05, True)):
+        found = yieldsim.any_below(np.array([row]), window, made, thresholds)
+        direct = bool((yieldsim.margin(5.0 + 0.5 * np.array(row), window, made, 1.0) < 0).any())
+        print(f"z {row}, t {window:.9f} ns: below {found}, every cell checked {direct}")
+        assert found == below == direct
+    assert yieldsim.any_below(np.zeros((1, 2)), 0.1, made, np.array([0.2]))
+    assert not yieldsim.any_below(np.zeros((1, 2)), 0.1, made, np.array([-0.2]))
+
+
+def test_literal_count_is_the_same_on_any_count_of_workers(default):
+    memory = yieldsim.memory("macro", replace(default, cells=16))
+    window = yieldsim.minimum_window(memory, 0.5)
+    counts = [yieldsim.literal(memory, window, 130, seed=17, workers=workers) for workers in (1, 3)]
+    print(f"130 dies: {counts[0]} pass on one worker, {counts[1]} on three")
+    assert counts[0] == counts[1]
+
+
+@pytest.mark.parametrize("name, banks", [("macro", 2), ("8kb", 2), ("64kb", 16), ("1Mb", 256), ("2Mb", 512),
+                                         ("4Mb", 1024), ("16Mb", 4096), ("1Gb", 262144)])
+def test_memory_of_whole_macros(name, banks):
+    assert yieldsim.banks(name) == banks
+    assert len(yieldsim.memory(name, one_cell())) == banks
+
+
+@pytest.mark.parametrize("name, message", [("4kb", "8 kbit"), ("12kb", "8 kbit"), ("0Mb", "8 kbit"),
+                                           ("1MB", "unknown memory"), ("1.5Mb", "unknown memory"),
+                                           ("Mb", "unknown memory"), ("", "unknown memory")])
+def test_memory_not_whole_macros_is_refused(name, message):
+    with pytest.raises(yieldsim.YieldError, match=message):
+        yieldsim.banks(name)
+
+
+def test_equal_banks_are_integrated_once_to_the_same_failure(default):
+    other = replace(default, amplifiers=16)
+    window = yieldsim.minimum_window([default], 0.999)
+    memory = [default, other, default, default, other]
+    each = -np.expm1(sum(np.log1p(-yieldsim.bank_failure(made, window)) for made in memory))
+    print(f"five banks of two kinds: {yieldsim.die_failure(memory, window):.9e} against {each:.9e} bank by bank")
+    assert yieldsim.die_failure(memory, window) == pytest.approx(each, rel=1e-12)
 
 
 def banks_in_both_orders(default):
@@ -185,7 +266,7 @@ def test_yield_outside_zero_one_fails(target):
 
 def test_bad_inputs_fail(tmp_path):
     with pytest.raises(yieldsim.YieldError, match="unknown memory"):
-        yieldsim.memory("2Mb", one_cell())
+        yieldsim.memory("2MB", one_cell())
     with pytest.raises(yieldsim.YieldError, match="missing case"):
         yieldsim.case(tmp_path / "absent.toml")
     garbled = tmp_path / "garbled.toml"
@@ -203,9 +284,9 @@ def test_bad_inputs_fail(tmp_path):
 
 def test_missing_table_and_unknown_corner_fail():
     with pytest.raises(tables.TableError, match="missing table"):
-        yieldsim.default_bank("tt_1v60_125C")
+        inputs.load("tt_1v60_125C")
     with pytest.raises(corners.CornerError, match="unknown corner"):
-        yieldsim.default_bank("nokit_corner")
+        inputs.load("nokit_corner")
 
 
 def test_default_bank_reads_the_tables_in_volts_and_nanoseconds(default):

@@ -22,6 +22,7 @@ Everything else is installed by the commands below, into a virtual environment i
 make run     # installs, runs CI's fixed sample at tt_1v80_27C and prints the minimum window
 make test    # the same, then the tests, signoff and the read-path validation (CI runs this)
 make full    # writes the committed tables in models/ afresh, then the window and the report
+make bench   # times the literal sampler on one core against numpy's draws; gates nothing
 ```
 
 The committed tables in `models/` are written by `make full`, with 1,000 samples of the device
@@ -54,7 +55,7 @@ kit's model files into each run deck.
 | `idras check threshold [--corner C]` | compares the nominal amplifier's boundary with the read path's own |
 | `idras characterise timer [--corner C] [--samples N]` | every stage delay of the (2, 6) and (6, 10) chains, writes `models/C/timer.csv` |
 | `idras check timer [--corner C]` | holds each pair's variance to (n^2 + m^2) sigma_td^2 within the chi-square 95% band |
-| `idras window [--corner C] [--yield Y] [--memory M] [--stages-to-wordline m] [--dies D]` | the smallest mean window that meets the read yield, the literal sampler's yield there and the worst-case window |
+| `idras window [--corner C] [--yield Y] [--memory M] [--stages-to-wordline m] [--dies D]` | the smallest mean window that meets the read yield, the literal sampler's yield there and the worst-case window; M is `macro` or a size in bits that is a whole number of 8 kbit macros (`64kb`, `1Mb`, `4Mb`) |
 | `idras check window` | recomputes the embedded default's window from the tables and holds the report's to it |
 | `idras characterise device\|inventory\|threshold\|timer --sample --samples N` | CI's fixed sample: the first N seeds of the study, written into `build/sample/C/` with no plot |
 | `idras check sample [--corner C]` | holds every statistic of the fixed sample to the committed table of the same seeds |
@@ -67,9 +68,9 @@ kit's model files into each run deck.
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
 is written as `tt_1v80_27C`. A bad corner, a missing kit file or subckt, a failed ngspice run, a
 missing or garbled figure, a flipped cell, a leakage below 10 gmin VDD, a read that never comes
-out right inside its search range, a yield outside (0, 1), an unknown memory, or a missing or
-garbled signoff report stops the command with a message that names it and, for a run, its folder
-under `build/runs/`. A check that misses prints each miss and exits with 1.
+out right inside its search range, a yield outside (0, 1), a memory that is not a whole number of
+macros, or a missing or garbled signoff report stops the command with a message that names it
+and, for a run, its folder under `build/runs/`. A check that misses prints each miss and exits with 1.
 
 ## Cells
 
@@ -98,6 +99,7 @@ Each deck in `decks/` is a template that you can run by hand from that folder af
 `idras cells` (`ngspice -b iread_dc.sp`). It loads the kit through `.lib`, which takes about 4 s.
 IDRAS replaces that line with the section's `.include` lines, sets the seed with `.option seed`,
 and runs one deck per sample in its own folder with one ngspice thread.
+*Deck notes* (`doc/decks.md`) gives each deck's circuit, control order and printed figures.
 
 | deck | measures |
 |---|---|
@@ -346,8 +348,25 @@ its own seed. The worst case puts together the slowest of 16,384 cells, the wors
 thresholds and the shorter of 2 windows, each at the z at which that many draws pass with a
 probability of 0.999 (z = 5.29, 4.16 and 3.29). Leakage lowers each K by N mu_leak / I_read =
 1.9e-7 and does not move the window. The curve is `report/yield_vs_window.png`, with its points in
-`report/yield_vs_window.csv`. With `--memory 1Mb` the die is 256 such banks. A die count below
-10 / (1 - Y) is flagged, because it cannot resolve the target.
+`report/yield_vs_window.csv`. A die count below 10 / (1 - Y) is flagged, because it cannot resolve
+the target.
+
+`--memory` takes any whole number of macros, each as two such banks: `64kb` is 8 macros and 16
+banks, `1Mb` 128 macros and 256 banks, `4Mb` 1,024 banks. A size that is not a whole number of
+8 kbit macros is refused. The quadrature integrates each distinct bank once. The literal sampler
+draws each die's normals in blocks of up to 2^20 in the order in which its banks take them, and
+compares each amplifier's lowest slope draw with the draw at which its margin crosses zero, so
+that a cell costs little more than its draw. It spreads dies over one worker per core, and the
+count does not depend on how many.
+
+`make bench` times, in one process pinned to one core, the sampler on a 1 Mb die at its
+worst-case window, where every die passes and draws all its 4,210,944 normals, and numpy drawing
+the same count in one call, a die of each in turn. It prints both and their ratio last, and
+gates nothing. On 2026-12-20, on core 7 of this machine otherwise idle, it gave 95.0 ms of CPU a
+die for the sampler against 76.0 ms for the draws, a ratio of 1.25 (1.28 on a second run). The
+previous release's sampler, timed the same way on 8 dies, took 126.9 ms against 75.5 ms (1.68):
+most of the old command's time went to integrating 256 equal banks afresh at every step of the
+search and the curve.
 
 The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on the tails of T0
 and T1. With the 200-sample tables of the previous release, in 20,000 dies drawn at the window
@@ -472,10 +491,11 @@ cut it, and no signoff row lost a sample:
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits and tables, a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), the yield engine (`yieldsim.py`) and its window command (`window.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line |
+| `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
 | `decks/` | the SPICE templates |
 | `models/` | the fitted tables, committed, each with the command and seeds that made it, and in `sample/` CI's fixed sample as `make full` wrote it |
 | `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |
 | `tests/` | the tests, with `cases/`, `fixtures/` and `faults/` |
 | `report/` | the report of the embedded default, and the read-path validation that `idras validate` writes after signoff |
 | `doc/design_review.rst` | the design review table |
+| `doc/decks.md` | each deck's circuit, control order and printed figures |
