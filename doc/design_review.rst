@@ -565,7 +565,8 @@ The code of the bit cell, threshold and yield-engine studies was reread once lan
      - ``idras/inputs.py`` reads the slope, threshold, bit cell and timer tables of a corner once,
        with the sha256 of the bytes it parsed, and the window, its check, the plan, the
        validation, the spec rows and the report take that object. The readers and their messages
-       stay.
+       stay; where several tables are broken, the spec rows and the report may name another one
+       first. The frame check reads the slope table alone, as before.
      - ``test_window_check_parses_each_table_once``, ``test_corner_is_parsed_once``,
        ``test_missing_table_names_itself`` and ``test_garbled_table_fails_in_its_reader``.
    * - X3
@@ -576,14 +577,17 @@ The code of the bit cell, threshold and yield-engine studies was reread once lan
      - ``test_every_deck_has_a_title_and_short_comments``; the decks' SPICE lines are unchanged.
    * - X4
      - ``idras window --memory 1Mb --dies 1000`` took 17 min 43 s and 940 CPU-seconds, about 10
-       times the cost of drawing its normals, and integrated each of its 256 equal banks afresh.
+       times the cost of drawing its dies' normals. Timed again on 4 cores it took 961 s and 961
+       CPU-seconds. Its sampler ran at 1.68 times the draws; most of the rest went to integrating
+       each of the 256 equal banks afresh at every step of the search and the curve.
      - breaks a requirement
      - Draw each die's normals in blocks in the order in which its banks take them, compare each
        amplifier's lowest draw with the draw at which its margin crosses zero, spread dies over
-       one worker per core, and integrate each distinct bank once. ``make bench`` measures the
-       sampler against the draws.
+       one worker per core, and integrate each distinct bank once. A verdict differs from checking
+       every cell only where a draw lies within a rounding error of its crossing. ``make bench``
+       measures the sampler against the draws.
      - ``test_literal_sampler_agrees_die_by_die_with_every_cell_checked``,
-       ``test_any_below_on_each_side_of_t0``,
+       ``test_blocks_of_normals_keep_each_bank_its_draws``, ``test_any_below_on_each_side_of_t0``,
        ``test_literal_count_is_the_same_on_any_count_of_workers``, the unchanged
        ``test_exact_yield_against_literal_sampler``, and the README's bench figures.
    * - X5

@@ -40,5 +40,5 @@ def load(corner: corners.Corner | str = corners.DEFAULT) -> Inputs:
             raise tables.TableError(f"missing table {source}")
         data = source.read_bytes()
         digest.update(data)
-        frames[name] = reader(source, data.decode())
+        frames[name] = reader(source, data.decode().replace("\r\n", "\n").replace("\r", "\n"))
     return Inputs(corner=corner, digest=digest.hexdigest()[:16], **frames)

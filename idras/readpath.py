@@ -260,7 +260,7 @@ def frame(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None
     kit = kit or kitmod.open_kit()
     kitmod.prepare_all(kit)
     plan_table = read_plan(tables.path(corner.name, "readpath_plan"))
-    slope_table = inputsmod.load(corner).slope
+    slope_table = keff.read(tables.path(corner.name, "slope"))
     path = decks.template(DECK)
     chains = {read: Chain(int(plan_table.loc[f"read{read}", "stages_n"]) - 2, 0.0) for read in READS}
     text = with_block(path.read_text(), block("idras check readpath", STAGES_M, chains, []))

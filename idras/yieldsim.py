@@ -21,7 +21,7 @@ CELLS = 256
 MACRO = "macro"
 MACRO_BITS = 8 * 1024
 BANKS_PER_MACRO = 2
-SIZE = re.compile(r"^(\d+)([kMG])b$")
+SIZE = re.compile(r"^([1-9]\d*)([kMG])b$", re.ASCII)
 DIES_PER_TASK = 50
 BLOCK_NORMALS = 1 << 20
 SEARCH_LIMIT_NS = 1e4
@@ -394,7 +394,7 @@ def banks(name: str) -> int:
     if not found:
         raise YieldError(f"unknown memory '{name}': write {MACRO} or a size in bits such as 64kb, 1Mb or 4Mb")
     bits = int(found.group(1)) * 1024 ** ("kMG".index(found.group(2)) + 1)
-    if bits == 0 or bits % MACRO_BITS:
+    if bits % MACRO_BITS:
         raise YieldError(f"memory '{name}' is not a whole number of macros of 8 kbit ({MACRO_BITS:,} bits each)")
     return bits // MACRO_BITS * BANKS_PER_MACRO
 

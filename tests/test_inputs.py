@@ -92,3 +92,13 @@ def test_garbled_table_fails_in_its_reader(copied, name, column):
 def test_unknown_corner_fails():
     with pytest.raises(corners.CornerError, match="unknown corner"):
         inputs.load("nokit_corner")
+
+
+@pytest.mark.parametrize("ending", ["\r\n", "\r"])
+def test_other_line_endings_parse_alike(copied, ending):
+    committed = inputs.load(CORNER).slope
+    source = copied / "slope.csv"
+    source.write_bytes(source.read_text().replace("\n", ending).encode())
+    loaded = inputs.load(CORNER)
+    print(f"slope table with {ending!r} endings: {len(loaded.slope)} rows, digest {loaded.digest}")
+    assert loaded.slope.equals(committed)

@@ -117,6 +117,22 @@ def test_literal_sampler_agrees_die_by_die_with_every_cell_checked(default):
         assert 0 < sum(fast) < 300
 
 
+def test_blocks_of_normals_keep_each_bank_its_draws(default, monkeypatch):
+    # blocks far smaller than a die, over banks of three shapes, give the verdicts of a bank at a time
+    shapes = [replace(default, amplifiers=4, cells=8), replace(default, amplifiers=2, cells=16),
+              replace(default, amplifiers=3, cells=5)]
+    memory = shapes * 4
+    window = yieldsim.minimum_window(memory, 0.5)
+    direct = [direct_die_passes(memory, window, np.random.default_rng([29, die])) for die in range(400)]
+    for block in (1, 50, 120, 1 << 20):
+        monkeypatch.setattr(yieldsim, "BLOCK_NORMALS", block)
+        fast = [yieldsim.die_passes(memory, window, np.random.default_rng([29, die])) for die in range(400)]
+        print(f"blocks of {block} normals: {sum(fast)} of 400 dies pass, "
+              f"{sum(a != b for a, b in zip(direct, fast))} disagree with a bank at a time")
+        assert fast == direct
+    assert 0 < sum(direct) < 400
+
+
 def test_any_below_on_each_side_of_t0():
     # K 5 V/ns, sigma_K 0.5 V/ns, t0 0.1 ns, T 1.0 V: at t 0.3 ns the margin crosses zero at z = 0; at
     # t 0.05 ns, before t0, it is K (t - t0) > T only for K < -20 V/ns, z < -50
@@ -148,7 +164,8 @@ def test_memory_of_whole_macros(name, banks):
     assert len(yieldsim.memory(name, one_cell())) == banks
 
 
-@pytest.mark.parametrize("name, message", [("4kb", "8 kbit"), ("12kb", "8 kbit"), ("0Mb", "8 kbit"),
+@pytest.mark.parametrize("name, message", [("4kb", "8 kbit"), ("12kb", "8 kbit"), ("0Mb", "unknown memory"),
+                                           ("008kb", "unknown memory"), ("\u0668kb", "unknown memory"),
                                            ("1MB", "unknown memory"), ("1.5Mb", "unknown memory"),
                                            ("Mb", "unknown memory"), ("", "unknown memory")])
 def test_memory_not_whole_macros_is_refused(name, message):

@@ -68,9 +68,10 @@ kit's model files into each run deck.
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
 is written as `tt_1v80_27C`. A bad corner, a missing kit file or subckt, a failed ngspice run, a
 missing or garbled figure, a flipped cell, a leakage below 10 gmin VDD, a read that never comes
-out right inside its search range, a yield outside (0, 1), a memory that is not a whole number of
-macros, or a missing or garbled signoff report stops the command with a message that names it
-and, for a run, its folder under `build/runs/`. A check that misses prints each miss and exits with 1.
+out right inside its search range, a yield outside (0, 1), an unknown memory or one that is not
+a whole number of macros, or a missing or garbled signoff report stops the command with a message
+that names it and, for a run, its folder under `build/runs/`. A check that misses prints each miss
+and exits with 1.
 
 ## Cells
 
@@ -356,17 +357,26 @@ banks, `1Mb` 128 macros and 256 banks, `4Mb` 1,024 banks. A size that is not a w
 8 kbit macros is refused. The quadrature integrates each distinct bank once. The literal sampler
 draws each die's normals in blocks of up to 2^20 in the order in which its banks take them, and
 compares each amplifier's lowest slope draw with the draw at which its margin crosses zero, so
-that a cell costs little more than its draw. It spreads dies over one worker per core, and the
-count does not depend on how many.
+that a cell costs little more than its draw. Its verdict on a die differs from checking every
+cell's margin only where a draw lies within a rounding error of that crossing. It spreads dies
+over one worker per core, and the count does not depend on how many.
+
+`idras window --memory 1Mb --dies 1000` took the times below on 2026-12-20, each held to cores 0
+to 3 of this machine with `taskset`.
+
+| sampler | wall | CPU-seconds (user plus system) |
+|---|---|---|
+| previous release (commit 4826254) | 961 s | 961 |
+| this release (commit 76b9de5) | 57 s | 164 |
 
 `make bench` times, in one process pinned to one core, the sampler on a 1 Mb die at its
 worst-case window, where every die passes and draws all its 4,210,944 normals, and numpy drawing
 the same count in one call, a die of each in turn. It prints both and their ratio last, and
-gates nothing. On 2026-12-20, on core 7 of this machine otherwise idle, it gave 95.0 ms of CPU a
-die for the sampler against 76.0 ms for the draws, a ratio of 1.25 (1.28 on a second run). The
-previous release's sampler, timed the same way on 8 dies, took 126.9 ms against 75.5 ms (1.68):
-most of the old command's time went to integrating 256 equal banks afresh at every step of the
-search and the curve.
+gates nothing. On 2026-12-20, with the sampler of commit 76b9de5 on core 7 of this machine
+otherwise idle, it gave 95.0 ms of CPU a die for the sampler against 76.0 ms for the draws, a
+ratio of 1.25 (1.28 on a second run). The sampler of commit 4826254, timed by the same method on
+8 dies, took 126.9 ms against 75.5 ms (1.68), so most of that commit's 961 CPU-seconds went to
+integrating 256 equal banks afresh at every step of the search and the curve.
 
 The window rests on the lead paper's sigma_t = sqrt(n^2 + m^2) sigma_td and on the tails of T0
 and T1. With the 200-sample tables of the previous release, in 20,000 dies drawn at the window
