@@ -202,9 +202,10 @@ def bank_normals(made: Bank) -> int:
 def die_passes(memory: list[Bank], window: float, rng: np.random.Generator, scratch: dict | None = None) -> bool:
     """The lead paper's Section 3, steps 1 to 7, for one die.
 
-    Draw the normals of up to BLOCK_NORMALS banks in one call, in the order in which the banks take
-    them one by one, because a call per bank costs as much again as the draws on a 1 Mb die. A die
-    stops at its first failing bank, so the draws after it never change a verdict.
+    Draw the normals of whole banks, up to BLOCK_NORMALS of them or one bank's, in one call and in
+    the order in which the banks take them one by one, because calls per bank added a third to a
+    half of the draws' own time on a 1 Mb die. A die stops at its first failing bank, so the draws
+    after it never change a verdict.
     """
     scratch = {} if scratch is None else scratch
     first_bank = 0

@@ -462,27 +462,34 @@ catches it by hand. Leakage added moves the window by 0.0003 ps, because N mu_le
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores, and this release keeps it under 35, so that the macro
-and STA fit in the rest. A clean clone of commit d66e123 ran `.ci/run` on this machine on
-2026-12-20, held to 2 cores with `taskset -c 6,7`, with an empty HOME and `CI=true`. It passed
-in 1,758 s (29.3 minutes) of wall time and 3,178 CPU-seconds (user plus system), and left the
-clone unchanged. The wall seconds of each step come from the time at which the step's command
-appeared in the output.
+CI must end within 60 minutes on 2 cores, and this release keeps it near 30, so that the macro
+and STA fit in the rest. A clean clone of commit 4160097 ran `.ci/run` on this machine on
+2026-12-20, held to 2 cores with `taskset -c 6,7` while the other cores stood idle, with an empty
+HOME and `CI=true`. It passed in 1,814 s (30.2 minutes) of wall time and 3,298 CPU-seconds (user
+plus system), and left the clone unchanged. The wall seconds of each step come from the time at
+which the step's command, or signoff's line for the group, appeared in the output. The previous
+column is the same kind of run of commit d66e123.
 
-| step | wall seconds on 2 cores |
-|---|---|
-| install and cells | 59 |
-| fixed sample: device decks 2 x 200 | 72 |
-| fixed sample: inventory 50 | 13 |
-| fixed sample: threshold 40, and the nominal amplifier | 209 |
-| fixed sample: timer 100 | 112 |
-| `check sample`, `sweep`, `check keff`, `check threshold`, `spec` | 38 |
-| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 23 |
-| unit tests | 146 |
-| signoff: spec rows (iread and leak benches at 200 samples each, threshold and timer at 100, the read path at 200, the nominal read path) | 876 |
-| signoff: 10 faults | 167 |
-| validate (the read path's frame check, the prediction, the histograms) | 43 |
-| total | 1,758 |
+| step | wall seconds on 2 cores | d66e123 |
+|---|---|---|
+| install and cells | 54 | 59 |
+| fixed sample: device decks 2 x 200 | 57 | 72 |
+| fixed sample: inventory 50 | 11 | 13 |
+| fixed sample: threshold 40, and the nominal amplifier | 155 | 209 |
+| fixed sample: timer 100 | 109 | 112 |
+| `check sample`, `sweep`, `check keff`, `check threshold`, `spec` | 42 | 38 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 17 | 23 |
+| unit tests | 158 | 146 |
+| signoff: spec rows (iread and leak benches at 200 samples each, threshold and timer at 100, the read path at 200, the nominal read path) | 999 | 876 |
+| signoff: 10 faults | 166 | 167 |
+| validate (the read path's frame check, the prediction, the histograms) | 46 | 43 |
+| total | 1,814 | 1,758 |
+
+No deck's SPICE lines changed between the two commits, so the ngspice steps differ by this
+machine's speed from run to run alone: the threshold sample ran 26% faster and signoff's spec
+rows 14% slower. The unit tests grew from 284 cases to 347. A run of 4160097's parent while
+other work loaded cores 0 to 5 took 2,138 s, with signoff's spec rows at 1,148 s, so measure on
+an idle machine.
 
 The same kind of run of a2fced1 took 83 minutes 42 seconds (9,282 CPU-seconds). Three things
 cut it, and no signoff row lost a sample:
