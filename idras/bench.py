@@ -15,11 +15,6 @@ DIES = 20
 SEED = 5
 
 
-def normals_per_die(memory: list[yieldsim.Bank]) -> int:
-    """Two thresholds of each amplifier, a read 0 and a read 1 slope of each cell, and one window, each bank."""
-    return sum(2 * made.amplifiers + 2 * made.amplifiers * made.cells + 1 for made in memory)
-
-
 def cpu_seconds(work) -> float:
     start = time.process_time()
     work()
@@ -39,7 +34,7 @@ def main(argv: list[str] | None = None) -> int:
     os.sched_setaffinity(0, {core})
     made = yieldsim.default_bank()
     memory = yieldsim.memory(MEMORY, made)
-    count = normals_per_die(memory)
+    count = sum(yieldsim.bank_normals(made) for made in memory)
     print(f"bench on core {core}: {MEMORY} ({len(memory)} banks), {count:,} normals a die, "
           f"{arguments.dies} dies each way", flush=True)
 

@@ -2,31 +2,22 @@
 
 from pathlib import Path
 
-import pandas as pd
-
-from idras import corners, inputs, tables, timer
+from idras import corners, inputs, studies, tables, timer
 from idras.kit import REPORT, ROOT
 
 
-def _inventory(corner: str) -> pd.DataFrame:
-    source = tables.MODELS / corner / "inventory.csv"
-    if not source.is_file():
-        raise tables.TableError(f"missing inventory {source}")
-    return pd.read_csv(source, comment="#")
-
-
-def _provenance(corner: str, name: str) -> str:
-    return tables.path(corner, name).read_text().splitlines()[0][2:].replace("made by: ", "made by ")
+def _provenance(loaded: inputs.Inputs, name: str) -> str:
+    return loaded.provenance[name][2:].replace("made by: ", "made by ")
 
 
 def write(corner_name: str = corners.DEFAULT.name) -> Path:
     corner = corners.parse(corner_name)
     loaded = inputs.load(corner)
     table = loaded.bitcell
-    inventory = _inventory(corner.name)
+    inventory = studies.read_inventory(tables.MODELS / corner.name / "inventory.csv")
     lines = [f"# Read-path statistics at {corner.name}", "",
              "## Bit cell", "",
-             f"The table below was {_provenance(corner.name, 'bitcell')}.", "",
+             f"The table below was {_provenance(loaded, 'bitcell')}.", "",
              "| quantity | unit | samples | mean | sigma/mu | Shapiro-Wilk p | nominal |",
              "|---|---|---|---|---|---|---|"]
     for quantity in ["iread0", "iread1", "iread0_dual", "iread1_dual", "leak"]:
@@ -65,7 +56,7 @@ def _sensing(loaded: inputs.Inputs) -> list[str]:
     corner = loaded.corner.name
     slopes, thresholds = loaded.slope, loaded.threshold
     lines = ["## Bitline slopes", "",
-             f"The slopes were {_provenance(corner, 'slope')}.", "",
+             f"The slopes were {_provenance(loaded, 'slope')}.", "",
              "| quantity | port 1 | K (V/ns) | sigma_K (V/ns) | sigma/mu from | boundary (ps) | offset t0 (ps) |",
              "|---|---|---|---|---|---|---|"]
     for quantity, entry in slopes.iterrows():
@@ -78,7 +69,7 @@ def _sensing(loaded: inputs.Inputs) -> list[str]:
               "of strength k reads right from t0 + (boundary - t0) / k, where t0 comes from the boundaries at "
               "k = 1 and k = 0.7, so the yield engine takes V_SAin = K (t - t0).", "",
               "## Sense amplifier thresholds", "",
-              f"The thresholds were {_provenance(corner, 'threshold')}.", "",
+              f"The thresholds were {_provenance(loaded, 'threshold')}.", "",
               "| quantity | samples | mean (mV) | sigma (mV) | nominal (mV) | boundary mean (ps) | boundary sigma (ps) | "
               "Shapiro-Wilk p | Anderson-Darling p | KS distance |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -100,10 +91,9 @@ def _sensing(loaded: inputs.Inputs) -> list[str]:
 
 def _timing(loaded: inputs.Inputs) -> list[str]:
     """Timer stages, drivers and each pair's window against the lead paper's form."""
-    corner = loaded.corner.name
     table = loaded.timer
     stage = table.loc["stage"]
-    lines = ["## Timer", "", f"The timer table was {_provenance(corner, 'timer')}.", "",
+    lines = ["## Timer", "", f"The timer table was {_provenance(loaded, 'timer')}.", "",
              f"The mean inv_1 stage delay is t_d = {stage['mean']:.2f} ps and sigma_td = {stage['sigma']:.3f} ps, "
              "pooled over the stages that an inv_1 drives.", "",
              "| quantity | mean (ps) | sigma (ps) |", "|---|---|---|"]

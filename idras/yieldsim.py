@@ -215,8 +215,8 @@ def die_passes(memory: list[Bank], window: float, rng: np.random.Generator, scra
         while last_bank < len(memory) and count + bank_normals(memory[last_bank]) <= BLOCK_NORMALS:
             count += bank_normals(memory[last_bank])
             last_bank += 1
-        if scratch.get("size", 0) < count:
-            scratch["normals"], scratch["size"] = np.empty(count), count
+        if "normals" not in scratch or scratch["normals"].size < count:
+            scratch["normals"] = np.empty(count)
         normals = scratch["normals"][:count]
         rng.standard_normal(out=normals)
 

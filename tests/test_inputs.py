@@ -67,6 +67,8 @@ def test_digest_is_the_sha256_of_the_four_tables_in_order():
     loaded = inputs.load(CORNER)
     print(f"digest {loaded.digest}, by hand {digest.hexdigest()[:16]}, in the report {recorded}")
     assert loaded.digest == digest.hexdigest()[:16] == recorded
+    for name in inputs.READERS:
+        assert loaded.provenance[name] == tables.path(CORNER, name).read_text().splitlines()[0]
 
 
 @pytest.mark.parametrize("name", list(inputs.READERS))
