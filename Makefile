@@ -16,7 +16,7 @@ SAMPLE_INVENTORY := 50
 SAMPLE_THRESHOLD := 40
 SAMPLE_TIMER := 100
 
-.PHONY: install cells characterise fresh sample window report run unit signoff validate plan test full bench clean
+.PHONY: install cells characterise grid fresh sample window report run unit signoff validate plan test full bench clean
 
 install: $(VENV)/installed
 
@@ -29,8 +29,11 @@ $(VENV)/installed: pyproject.toml
 cells: install
 	$(IDRAS) cells
 
-characterise: cells
-	$(IDRAS) characterise device --corner $(CORNER) --samples $(SAMPLES)
+# the device grid over VDD and temperature, with the interpolation errors at its off-grid points
+grid: cells
+	$(IDRAS) characterise grid --samples $(SAMPLES)
+
+characterise: grid
 	$(IDRAS) characterise inventory --corner $(CORNER) --samples $(INVENTORY_SAMPLES)
 	$(IDRAS) sweep --corner $(CORNER)
 	$(IDRAS) characterise keff --corner $(CORNER)
@@ -41,13 +44,16 @@ characterise: cells
 	$(IDRAS) spec --corner $(CORNER)
 
 fresh: cells
-	$(IDRAS) characterise device --sample --corner $(CORNER) --samples $(SAMPLE_DEVICE)
+	rm -rf build/sample
+	$(IDRAS) characterise grid --sample --samples $(SAMPLE_DEVICE)
 	$(IDRAS) characterise inventory --sample --corner $(CORNER) --samples $(SAMPLE_INVENTORY)
 	$(IDRAS) characterise threshold --sample --corner $(CORNER) --samples $(SAMPLE_THRESHOLD)
 	$(IDRAS) characterise timer --sample --corner $(CORNER) --samples $(SAMPLE_TIMER)
 
 sample: fresh
 	$(IDRAS) check sample --corner $(CORNER)
+	$(IDRAS) check interpolation --corner $(CORNER)
+	$(IDRAS) check scaling --corner $(CORNER)
 	$(IDRAS) sweep --corner $(CORNER)
 	$(IDRAS) check keff --corner $(CORNER)
 	$(IDRAS) check threshold --corner $(CORNER)
@@ -82,9 +88,12 @@ bench: install
 	$(PYTHON) -m idras.bench
 
 full: characterise fresh
-	rm -rf models/$(CORNER)/sample
-	cp -r build/sample/$(CORNER) models/$(CORNER)/sample
+	for point in build/sample/*/; do \
+	  name=$$(basename $$point); rm -rf models/$$name/sample; cp -r $$point models/$$name/sample; \
+	done
 	$(IDRAS) check sample --corner $(CORNER)
+	$(IDRAS) check interpolation --corner $(CORNER)
+	$(IDRAS) check scaling --corner $(CORNER)
 	$(IDRAS) window --corner $(CORNER)
 	$(IDRAS) report --corner $(CORNER)
 	$(MAKE) signoff validate

@@ -2,7 +2,6 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../build/cells/sky130_fd_bd_sram__openram_dp_cell.spice
 .param vdd=1.8
-.temp 27
 
 * Lower gmin to 1e-18: the default 1e-12 adds 1.8 pA at VDD, thirty times the leakage at 27 C.
 .option gmin=1e-18

@@ -66,14 +66,17 @@ First review
      - blocks the mission
      - Each bound is z sigma sqrt(1/n_table + 1/n_signoff) with a two-sided Bonferroni z for the
        whole family, plus a measured interpolation allowance.
-     - ``idras spec`` writes ``signoff/rows.toml`` with z = 3.008 for its 19 statistical rows.
-       ``tests/test_spec.py`` checks z, the half width by hand, a table off by 1.01 of the bound
-       on both sides, and the false-failure rate per row in 20,000 synthetic trials of a
-       1,000-sample table against 200 samples of signoff: 0.0031 for a mean row, 0.0028 for a
+     - ``idras spec`` writes ``signoff/rows.toml`` with z = 3.220 for its 39 statistical rows: 19 at
+       tt, 1.8 V, 27 C and 10 at each of the grid's two unseen points, 1.94 V and 118 C and 1.66 V
+       and -26 C. ``tests/test_spec.py`` checks z, the half width by hand at a grid point and at an
+       unseen point (with its allowance and the nodes' spread), a table off by 1.01 of the bound on
+       both sides, and the false-failure rate per row in 20,000 synthetic trials of a 1,000-sample
+       normal table against 200 samples of signoff at 19 rows: 0.0031 for a mean row, 0.0028 for a
        sigma/mu row, and 0.0034 and 0.0030 for the leakage's ln mean and ln sigma rows, against
        0.0026 designed. A bootstrap error of sigma/mu gave twice the designed rate and was
-       replaced by the normal formula, and the leakage is judged on its logarithm. The
-       interpolation allowance comes with the grid (S4).
+       replaced by the normal formula. The leakage is judged on its logarithm, whose sigma spreads
+       with the table's kurtosis (``test_sigma_spread_of_a_heavy_tail_against_repeated_draws``),
+       because below 50 C its logarithm is far from normal. The interpolation allowance is S4's.
    * - R5
      - The macro's Liberty cannot be judged arc by arc on any macro netlist here: 2,000 sky130
        FETs load in 94 s, and a full read of the macro ran over 30 minutes.
@@ -116,7 +119,8 @@ First review
        window did not move in its printed digits (711.906 ps, with the ideal enables of that
        release). ``tests/cases/leakage_heavy.toml``
        gives 385.714 ps by hand, and ``test_leakage_lowers_the_slope_as_by_hand`` fails under the
-       fault, which gives 253.8 ps.
+       fault, which gives 253.8 ps. Over the device grid N mu_leak / I_read runs from 1.3e-8 at
+       1.95 V and -55 C to 2.8e-5 at 1.60 V and 125 C, and the report lists it at every point.
    * - R9
      - A pass gate of L = 0.30 stops ngspice, because ``special_nfet_latch`` has one bin up to
        L = 0.1505 um, and signoff counts a crash as no catch.
@@ -187,8 +191,17 @@ Second review
      - breaks a requirement
      - Interpolate the logarithm of leakage, cap the allowance at 5% apart from the sampling
        term, and add temperature points until it is met.
-     - ``test_leakage_interpolation_at_76C`` measures the three points and keeps the miss listed
-       as ``idras:review:grid-allowance`` until the grid is built.
+     - ``idras characterise grid`` adds 18 temperatures to the specification's -55, 27 and 125 C
+       (3 C steps from -55 to -40 C and 5 C steps to 5 C, where the leakage leaves its floor, then
+       15, 50, 75 and 100 C) and measures each statistic at 264 off-grid points (the middle of
+       every cell and of every edge) with the grid's own draws and one nominal run. The largest
+       errors are 0.0010 of an I_read mean, 0.0037 of a sigma/mu and 0.0270 of the leakage's ln
+       sigma, against a cap of 0.05, and 0.0198 and 0.0211 in ln of its mean and nominal, against
+       ln 1.05 = 0.0488. ``idras check interpolation`` recomputes every reading and error and reruns
+       the nominal decks in CI, ``grid.allowance`` refuses a row past its cap
+       (``test_allowance_past_its_cap_fails``, ``test_unseen_row_just_either_side_of_the_cap``),
+       and ``test_leakage_interpolation_at_76C`` reads the grid at 62, 76 and 87 C against fresh
+       runs.
    * - S5
      - The window search varies the mean of t without saying how n and m follow, though sigma_t
        is sqrt(n^2 + m^2) sigma_td, so the window can be too short for the chain that makes it.

@@ -3,15 +3,16 @@
 import argparse
 import sys
 
-from idras import (corners, decks, fits, keff, kit, readpath, report, runs, sample, spec, studies, sweep, tables,
-                   threshold, timer, window, yieldsim)
+from idras import (corners, decks, fits, grid, keff, kit, readpath, report, runs, sample, spec, studies, sweep,
+                   tables, threshold, timer, window, yieldsim)
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
           yieldsim.YieldError, readpath.ValidateError, sample.SampleError)
-SAMPLED = ("device", "inventory", "threshold", "timer")
+SAMPLED = ("device", "grid", "inventory", "threshold", "timer")
 PENDING_STUDIES = ("macro",)
 CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check,
-          "readpath": readpath.frame, "sample": sample.check}
+          "readpath": readpath.frame, "sample": sample.check, "interpolation": lambda corner: grid.check(
+              corners.parse(corner).process), "scaling": keff.scaling}
 
 
 def report_check(values: dict, misses: list[str]) -> int:
@@ -27,7 +28,8 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="prepare the cells in build/cells")
     characterise = commands.add_parser("characterise", help="run one study and write its table")
-    characterise.add_argument("study", choices=("device", "inventory", "keff", "threshold", "timer") + PENDING_STUDIES)
+    characterise.add_argument("study", choices=("device", "grid", "inventory", "keff", "threshold", "timer")
+                              + PENDING_STUDIES)
     characterise.add_argument("--corner", default=corners.DEFAULT.name)
     characterise.add_argument("--samples", type=int)
     characterise.add_argument("--sample", action="store_true",
@@ -44,6 +46,12 @@ def main(argv: list[str] | None = None) -> int:
                              "64kb, 1Mb or 4Mb")
     search.add_argument("--stages-to-wordline", type=int, help="m; by default counted from the macro netlist")
     search.add_argument("--dies", type=int, help="dies of the literal sampler; by default 10 / (1 - Y)")
+    reading = commands.add_parser("interpolate", help="the bit cell statistics at a VDD and temperature, read off the "
+                                                     "grid")
+    reading.add_argument("--vdd", type=float, required=True)
+    reading.add_argument("--temp", type=float, required=True)
+    reading.add_argument("--process", default="tt")
+    reading.add_argument("--extrapolate", action="store_true", help="read beyond the grid, and say so")
     validate = commands.add_parser("validate", help="the read-path prediction against signoff's direct Monte Carlo")
     validate.add_argument("--corner", default=corners.DEFAULT.name)
     validate.add_argument("--plan", action="store_true", help="choose the test windows and write the deck's chains")
@@ -68,7 +76,11 @@ def main(argv: list[str] | None = None) -> int:
                 return 2
             folder = sample.folder(corners.parse(arguments.corner).name) if arguments.sample else None
             if arguments.study == "device":
-                studies.device(arguments.corner, arguments.samples or 200, folder=folder)
+                studies.device(arguments.corner, arguments.samples or 200,
+                               folder=sample.FOLDER if arguments.sample else None)
+            elif arguments.study == "grid":
+                grid.characterise(arguments.samples or 200, corners.parse(arguments.corner).process,
+                                  folder=sample.FOLDER if arguments.sample else None)
             elif arguments.study == "inventory":
                 target = None if folder is None else folder / "inventory.csv"
                 studies.inventory(arguments.corner, arguments.samples or 100, target=target, sampled=arguments.sample)
@@ -80,6 +92,8 @@ def main(argv: list[str] | None = None) -> int:
                 threshold.study(arguments.corner, arguments.samples or 200, folder=folder)
         elif arguments.command == "check":
             return report_check(*CHECKS[arguments.study](arguments.corner))
+        elif arguments.command == "interpolate":
+            grid.show(arguments.vdd, arguments.temp, arguments.process, arguments.extrapolate)
         elif arguments.command == "window":
             window.run(arguments.corner, arguments.target, arguments.memory, arguments.stages_to_wordline,
                        arguments.dies)

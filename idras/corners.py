@@ -36,4 +36,11 @@ def parse(name: str) -> Corner:
     return Corner(process, float(f"{volts}.{hundredths}"), temp)
 
 
+def reference(process: str) -> Corner:
+    """A process's corner at 1.8 V and 27 C, whose seeds every point of that process shares."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise CornerError(f"unknown process '{process}'")
+    return Corner(process, 1.8, 27.0)
+
+
 DEFAULT = parse("tt_1v80_27C")

@@ -12,6 +12,9 @@ INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.I)
 OPTION = re.compile(r"^\.option\s+(.*)$", re.I)
+CONTROL = re.compile(r"^\.control\s*$", re.I)
+ENDC = re.compile(r"^\.endc\s*$", re.I)
+POINT = "point"
 
 
 class DeckError(Exception):
@@ -49,13 +52,16 @@ def render(path: Path, kit: kitmod.Kit, section: str, seed: int, temp: float, pa
            text: str | None = None) -> str:
     """Text of one run deck: the kit section inlined, cells by absolute path, seed, temperature and params.
 
-    text, when given, stands in for the template's own lines; includes still resolve beside path.
+    text, when given, stands in for the template's own lines; includes still resolve beside path. A
+    template without a .temp line gets one after the seed.
     """
     lines = (path.read_text() if text is None else text).splitlines()
     if not lines or not lines[0].startswith("*"):
         raise DeckError(f"{path.name} has no title line")
     unset = dict(params)
     out = [lines[0], f".option seed={seed}"]
+    if not any(TEMP.match(line.strip()) for line in lines):
+        out.append(f".temp {temp:g}")
     for line in lines[1:]:
         stripped = line.strip()
         lib = LIB.match(stripped)
@@ -79,3 +85,27 @@ def render(path: Path, kit: kitmod.Kit, section: str, seed: int, temp: float, pa
     if unset:
         raise DeckError(f"{path.name} has no .param {', '.join(sorted(unset))}")
     return "\n".join(out) + "\n"
+
+
+def over_points(text: str, points: list[tuple[float, float]]) -> str:
+    """A rendered deck whose control block runs once for each (VDD, temperature) point.
+
+    Each pass prints 'point = k' first. A new VDD takes alterparam and reset, which keep the
+    sample's mismatch draws; a new temperature takes option temp.
+    """
+    if not points:
+        raise DeckError("a deck over points needs at least one point")
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if CONTROL.match(line.strip())]
+    ends = [index for index, line in enumerate(lines) if ENDC.match(line.strip())]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise DeckError("a deck over points needs exactly one .control block")
+    start, end = starts[0], ends[0]
+    body = lines[start + 1:end]
+    loop, vdd = [], None
+    for index, (volts, degrees) in enumerate(points):
+        if volts != vdd:
+            loop += [f"alterparam vdd = {volts:g}", "reset"]
+            vdd = volts
+        loop += [f"option temp = {degrees:g}", f"echo {POINT} = {index}"] + body
+    return "\n".join(lines[:start + 1] + loop + lines[end:]) + "\n"

@@ -26,6 +26,16 @@ def sigma_over_mu_error(ratio: float, samples: int) -> float:
     return ratio * np.sqrt((1 + 2 * ratio**2) / (2 * samples))
 
 
+def sigma_spread(sigma: float, kurtosis: float) -> float:
+    """The spread of one sample's sigma: sigma sqrt((kurtosis - 1) / 4), which is sigma / sqrt(2) for a normal.
+
+    The standard error of a sample's sigma is this over sqrt(n); a heavy tail widens it.
+    """
+    if not kurtosis >= 1:
+        raise FitError(f"a kurtosis of {kurtosis!r} is below 1, which no sample has")
+    return sigma * float(np.sqrt((kurtosis - 1) / 4))
+
+
 def normal(values, name: str) -> dict:
     array = _checked(values, name)
     mean = float(array.mean())
@@ -39,6 +49,7 @@ def normal(values, name: str) -> dict:
         "sigma_over_mu": sigma / mean,
         "se_sigma_over_mu": float(sigma_over_mu_error(sigma / mean, array.size)),
         "normality_p": float(stats.shapiro(array).pvalue),
+        "kurtosis": float(stats.kurtosis(array, fisher=False, bias=False)),
     }
 
 
@@ -52,6 +63,7 @@ def lognormal(values, name: str) -> dict:
     fit["ln_mu"] = float(logs.mean())
     fit["ln_sigma"] = float(logs.std(ddof=1))
     fit["normality_p"] = float(stats.shapiro(logs).pvalue)
+    fit["kurtosis"] = float(stats.kurtosis(logs, fisher=False, bias=False))
     return fit
 
 

@@ -215,3 +215,49 @@ def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
     tail = boundary(corner, kit, f"dual_{TAIL}", {"dual": 1, "strength": TAIL})
     tail_values, tail_misses = tail_check(slope_table, tail)
     return {**capacitances, **values, **tail_values}, misses + tail_misses
+
+
+SCALING_VDD, SCALING_TEMP = 1.60, 125.0
+SCALING_TOLERANCE = 0.05
+
+
+def scaled(slope_table, reference_bitcell, bitcell) -> dict[str, float]:
+    """K of each dual-port read at another corner: the reference's K times the ratio of mean I_read (lead paper,
+    Section 4)."""
+    out = {}
+    for read in READS:
+        source = iread_name(read, "dual")
+        ratio = float(bitcell.loc[source, "mean"]) / float(reference_bitcell.loc[source, "mean"])
+        out[read] = float(slope_table.loc[name(read, "dual"), "mean"]) * ratio
+    return out
+
+
+def scaling_misses(predicted: dict[str, float], measured: dict[str, float], corner: str,
+                   tolerance: float = SCALING_TOLERANCE) -> tuple[dict, list[str]]:
+    """The measured K of each read against the scaled one; misses past 5%."""
+    values, misses = {}, []
+    for read in READS:
+        found = measured[f"slope{read}_v_per_ns"]
+        error = found / predicted[read] - 1
+        values[f"scaled{read}_v_per_ns"] = predicted[read]
+        values[f"measured{read}_v_per_ns"] = found
+        values[f"scaling_error{read}"] = error
+        if abs(error) > tolerance:
+            misses.append(f"read {read} at {corner}: K {found:.4g} V/ns is {error:+.2%} from the scaled "
+                          f"{predicted[read]:.4g} V/ns")
+    return values, misses
+
+
+def scaling(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
+    """A second nominal read path at 1.60 V and 125 C of the same process against K scaled by the mean I_read of
+    the dual read."""
+    corner = corners.parse(corner_name)
+    far = corners.Corner(corner.process, SCALING_VDD, SCALING_TEMP)
+    kit = kitmod.open_kit()
+    kitmod.prepare_all(kit)
+    slope_table = read(tables.path(corner.name, "slope"))
+    reference_bitcell = tables.read(tables.path(corner.name, "bitcell"))
+    bitcell = tables.read(tables.path(far.name, "bitcell"))
+    print(f"K scaling: one nominal read path at {far.name} against K at {corner.name} scaled by I_read", flush=True)
+    measured = read_path(far, kit, "keff_scaling", {"dual": 1}, verdicts=VERDICTS)
+    return scaling_misses(scaled(slope_table, reference_bitcell, bitcell), measured, far.name)

@@ -149,3 +149,42 @@ def readpath_sain(target: Path, corner: str, ratios: dict[str, np.ndarray], spre
 def outcome(verdict) -> str:
     return (f"read {verdict.read}: predicted failure {verdict.predicted:.3f}, observed {verdict.count}/"
             f"{verdict.samples} ({verdict.low:.2f} to {verdict.high:.2f})")
+
+
+def grid_iread(target: Path, process: str, vdds, temps, series: dict, off: dict) -> Path:
+    """Mean and sigma/mu of the dual-port I_read against VDD at each temperature: nodes joined by the bilinear
+    reading, which is straight between them, and the simulated off-grid points."""
+    panels = list(series)
+    rows = (len(panels) + 1) // 2
+    figure, axes = plt.subplots(rows, 2, figsize=(10.0, 4.0 * rows), squeeze=False)
+    axes = axes.ravel()
+    colours = plt.cm.coolwarm(np.linspace(0, 1, len(temps)))
+    for axis, key in zip(axes, panels):
+        for colour, temp in zip(colours, temps):
+            axis.plot(vdds, series[key][temp], "o-", color=colour, markersize=3, linewidth=1,
+                      label=f"{temp:g} C")
+            middle, values = off[key].get(temp, ([], []))
+            axis.plot(middle, values, "x", color=colour, markersize=5)
+        quantity, statistic = key
+        axis.set_xlabel("VDD (V)")
+        axis.set_ylabel(f"{quantity} {'mean (uA)' if statistic == 'mean' else 'sigma/mu'}")
+        axis.set_title(f"{quantity} {statistic.replace('_over_', '/')}, {process}", fontsize=9)
+    axes[len(panels) - 1].legend(fontsize=6, ncol=3, title="line: interpolation; x: simulated", title_fontsize=6)
+    figure.tight_layout()
+    return save(figure, target, 120)
+
+
+def grid_leak(target: Path, process: str, vdds, temps, leak: dict, off: dict) -> Path:
+    """Median leakage exp(ln mu) against temperature at each VDD on a log axis, where the interpolation of its
+    logarithm is straight between nodes, with the simulated off-grid points."""
+    figure, axis = plt.subplots(figsize=(5.5, 4.0))
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(vdds)))
+    for colour, vdd in zip(colours, vdds):
+        axis.semilogy(temps, leak[vdd], "o-", color=colour, markersize=3, linewidth=1, label=f"{vdd:g} V")
+        middle, values = off.get(vdd, ([], []))
+        axis.semilogy(middle, values, "x", color=colour, markersize=5)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("leakage exp(ln mu) (pA)")
+    axis.set_title(f"access leakage, {process}; line: interpolation of ln, x: simulated", fontsize=9)
+    axis.legend(fontsize=7)
+    return save(figure, target, 120)

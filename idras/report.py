@@ -1,8 +1,9 @@
 """Short report of the embedded default."""
 
+import math
 from pathlib import Path
 
-from idras import corners, inputs, studies, tables, timer
+from idras import corners, grid, inputs, studies, tables, timer
 from idras.kit import REPORT, ROOT
 
 
@@ -43,6 +44,8 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
         lines.append("The devices marked 'no mismatch statistics' carry no spread in the kit's models, "
                      "and IDRAS gives them no sigma.")
         lines.append("")
+    if corner == corners.reference(corner.process):
+        lines += _grid(corner.process)
     lines += _sensing(loaded) + _timing(loaded) + _window(corner.name)
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"{corner.name}.md"
@@ -132,3 +135,73 @@ def _window(corner: str) -> list[str]:
             "After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte "
             f"Carlo of `decks/readpath_mc.sp` and writes `report/readpath_{corner}.md` with its error histograms, "
             f"`report/readpath_t_{corner}.png` and `report/readpath_sain_{corner}.png`.", ""]
+
+
+EXTRAPOLATION = ("The kit ships the Liberty of sky130_fd_sc_hd from -40 to 100 C, and no cell at -55 C or at 125 C. "
+                 "The figures at -55 C therefore extrapolate the kit's device models below any temperature the kit "
+                 "characterised its cells at, and those at 125 C above it.")
+
+
+def _grid(process: str) -> list[str]:
+    """The device grid, its interpolation errors at the off-grid points, and the statement on -55 C."""
+    surface = grid.read(process)
+    source = grid.interpolation_path(process)
+    errors = grid.read_errors(source)
+    first = source.read_text().partition("\n")[0][2:].replace("made by: ", "made by ")
+    lines = ["## Device grid", "",
+             f"Each point's bit cell table is `models/CORNER/bitcell.csv`, with its command and seeds in its first "
+             f"line. The grid is VDD {', '.join(f'{v:g}' for v in grid.VDDS)} V and temperature "
+             f"{', '.join(f'{t:g}' for t in grid.TEMPS)} C; -55, 27 and 125 C are the specification's, and "
+             f"{', '.join(f'{t:g}' for t in grid.ADDED_TEMPS)} C were added until every off-grid error met its cap. "
+             "Every point shares the same draws of mismatch.", "",
+             "| VDD (V) | T (C) | read 0 dual mean (uA) | sigma/mu | read 1 dual mean (uA) | sigma/mu | "
+             "read 0 mean (uA) | read 1 mean (uA) | leakage exp(ln mu) (pA) | ln sigma | N mu_leak / I_read |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for vdd in grid.VDDS:
+        for temp in grid.TEMPS:
+            frame = surface.frames[(vdd, temp)]
+            lines.append(f"| {vdd:g} | {temp:g} | {frame.loc['iread0_dual', 'mean']:.2f} | "
+                         f"{frame.loc['iread0_dual', 'sigma_over_mu']:.4f} | {frame.loc['iread1_dual', 'mean']:.2f} | "
+                         f"{frame.loc['iread1_dual', 'sigma_over_mu']:.4f} | {frame.loc['iread0', 'mean']:.2f} | "
+                         f"{frame.loc['iread1', 'mean']:.2f} | {math.exp(frame.loc['leak', 'ln_mu']):.4g} | "
+                         f"{frame.loc['leak', 'ln_sigma']:.3f} | {frame.loc['n_leak_over_iread', 'mean']:.2e} |")
+    ratios = [float(frame.loc["n_leak_over_iread", "mean"]) for frame in surface.frames.values()]
+    floor = [math.exp(surface.value(v, grid.TEMPS[0], "leak", "ln_mu")) for v in grid.VDDS]
+    floor_spread = max(surface.value(v, grid.TEMPS[0], "leak", "ln_sigma") for v in grid.VDDS)
+    lines += ["", f"N mu_leak / I_read runs from {min(ratios):.2e} to {max(ratios):.2e} over the grid, so leakage is "
+              "negligible on this macro at every point.", "",
+              f"{EXTRAPOLATION} At -55 C the median leakage is {min(floor):.4g} to {max(floor):.4g} pA over VDD, "
+              f"with a spread of its logarithm of at most {floor_spread:.3f}: the models give a floor there that "
+              "neither VDD nor temperature moves.", "",
+              "### Interpolation", "",
+              "`idras/tables.py` reads the grid bilinearly in (VDD, T): the mean and sigma/mu of each I_read, and "
+              "the mean and sigma of the logarithm of the leakage. Outside the grid it refuses unless you ask for "
+              "extrapolation, and then it marks the figure. The errors below come from "
+              f"`{tables.shown(source)}`, {first}. Each off-grid point is simulated with the grid's own draws, "
+              "so that the error is the interpolation's and not the sampling's, and with one nominal run. The "
+              "errors of the leakage's ln mean and ln nominal are differences of logarithms, capped at ln 1.05 = "
+              f"{grid.LOG_CAP:.4f} so that its median moves by under 5%; every other error is relative, capped at "
+              "5%. An unseen point's row takes the largest error in and around its cell as its allowance.", ""]
+    worst = grid.largest(errors)
+    lines += ["| quantity | statistic | largest error | at VDD (V) | at T (C) | cap |", "|---|---|---|---|---|---|"]
+    for (quantity, statistic), row in worst.items():
+        lines.append(f"| {quantity} | {statistic} | {row['error']:+.4f} | {row['vdd']:g} | {row['temp']:g} | "
+                     f"{grid.limit(row['scale']):.4f} |")
+    lines += ["", "Each off-grid point's largest error of each kind, over the four reads of I_read:", "",
+              "| point | VDD (V) | T (C) | I_read mean | I_read sigma/mu | I_read nominal | ln leakage mean | "
+              "ln leakage sigma | ln leakage nominal |", "|---|---|---|---|---|---|---|---|---|"]
+    for (vdd, temp), rows in errors.groupby(["vdd", "temp"], sort=True):
+        def worst_of(statistic: str) -> str:
+            chosen = rows[rows["statistic"] == statistic]["error"]
+            return f"{chosen.iloc[chosen.abs().argmax()]:+.4f}"
+        lines.append(f"| {rows['kind'].iloc[0]} | {vdd:g} | {temp:g} | {worst_of('mean')} | "
+                     f"{worst_of('sigma_over_mu')} | {worst_of('nominal')} | {worst_of('ln_mu')} | "
+                     f"{worst_of('ln_sigma')} | {worst_of('ln_nominal')} |")
+    lines += ["", f"The plots are `report/grid_iread_{process}.png` and `report/grid_leak_{process}.png`.", ""]
+    print(f"interpolation errors of the {process} grid at {len(errors.groupby(['vdd', 'temp']))} off-grid points:",
+          flush=True)
+    for (quantity, statistic), row in worst.items():
+        print(f"  {quantity} {statistic}: largest {row['error']:+.4f} ({row['scale']}) at {row['vdd']:g} V and "
+              f"{row['temp']:g} C, cap {grid.limit(row['scale']):.4f}", flush=True)
+    print(EXTRAPOLATION, flush=True)
+    return lines

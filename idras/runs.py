@@ -17,6 +17,7 @@ RUNS = BUILD / "runs"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"error|aborted|singular matrix|failed", re.I)
+POINT = re.compile(r"^point = (\d+)\s*$")
 SAMPLE_LIMIT = 10_000
 
 
@@ -60,7 +61,28 @@ def parse_log(text: str, figures: list[str], folder: Path, verdicts: dict[str, s
     return values
 
 
-def run_deck(folder: Path, text: str, figures: list[str], verdicts: dict[str, str] | None = None) -> dict[str, float]:
+def parse_points(text: str, figures: list[str], count: int, folder: Path,
+                 verdicts: dict[str, str] | None = None) -> list[dict[str, float]]:
+    """Figures of a deck over points, after each 'point = k' line in order; a point missing, repeated or out of
+    order fails, as does any line that parse_log refuses."""
+    chunks: list[list[str]] = []
+    for line in text.splitlines():
+        match = POINT.match(line)
+        if match:
+            if int(match.group(1)) != len(chunks):
+                raise StudyError(f"point {match.group(1)} follows point {len(chunks) - 1} in {folder}")
+            chunks.append([])
+        elif FAILURE.search(line):
+            raise StudyError(f"ngspice reported '{line.strip()}' in {folder}")
+        elif chunks:
+            chunks[-1].append(line)
+    if len(chunks) != count:
+        raise StudyError(f"{len(chunks)} of {count} points printed in {folder}")
+    return [parse_log("\n".join(chunk), figures, folder, verdicts) for chunk in chunks]
+
+
+def run_deck(folder: Path, text: str, figures: list[str], verdicts: dict[str, str] | None = None,
+             points: int | None = None) -> dict[str, float] | list[dict[str, float]]:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -72,6 +94,8 @@ def run_deck(folder: Path, text: str, figures: list[str], verdicts: dict[str, st
     output = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
+    if points is not None:
+        return parse_points(output, figures, points, folder, verdicts)
     return parse_log(output, figures, folder, verdicts)
 
 
@@ -85,8 +109,13 @@ def run_folder(study: str, corner: str, sample: int, base: Path = RUNS) -> Path:
 
 
 def run_study(study: str, corner: str, samples: int, deck: Callable[[int, int], str],
-              figures: list[str], base: Path = RUNS, verdicts: dict[str, str] | None = None) -> list[dict[str, float]]:
-    """Run every sample of a study; the first failed run stops it and names its folder."""
+              figures: list[str], base: Path = RUNS, verdicts: dict[str, str] | None = None,
+              seeds_from: str | None = None, points: int | None = None) -> list:
+    """Run every sample of a study; the first failed run stops it and names its folder.
+
+    seeds_from keys the seeds on another corner's name, so that several corners share draws; with
+    points, each run is a deck over that many points and gives a list of their figures.
+    """
     if samples < 1:
         raise StudyError(f"{study}: a study needs at least one sample, not {samples}")
     done = [0]
@@ -94,8 +123,8 @@ def run_study(study: str, corner: str, samples: int, deck: Callable[[int, int], 
     step = max(1, samples // 10)
 
     def one(sample: int) -> dict[str, float]:
-        seed = seed_for(study, corner, sample)
-        values = run_deck(run_folder(study, corner, sample, base), deck(sample, seed), figures, verdicts)
+        seed = seed_for(study, seeds_from or corner, sample)
+        values = run_deck(run_folder(study, corner, sample, base), deck(sample, seed), figures, verdicts, points)
         with lock:
             done[0] += 1
             if done[0] % step == 0 or done[0] == samples:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from idras import corners, fits, spec, studies, tables, threshold, timer
+from idras import corners, fits, grid, spec, studies, tables, threshold, timer
 from idras.kit import BUILD
 
 FOLDER = BUILD / "sample"
@@ -87,7 +87,7 @@ def bitcell(fresh: pd.DataFrame, committed: pd.DataFrame) -> tuple[list[Comparis
             out.append(Comparison("bitcell", f"{quantity} ln mean", ours["ln_mu"], theirs["ln_mu"], theirs["ln_sigma"],
                                   n, big))
             out.append(Comparison("bitcell", f"{quantity} ln sigma", ours["ln_sigma"], theirs["ln_sigma"],
-                                  theirs["ln_sigma"] / math.sqrt(2), n, big))
+                                  fits.sigma_spread(theirs["ln_sigma"], theirs["kurtosis"]), n, big))
         else:
             out.append(Comparison("bitcell", f"{quantity} mean", ours["mean"], theirs["mean"], theirs["sigma"], n, big))
             out.append(Comparison("bitcell", f"{quantity} sigma/mu", ours["sigma_over_mu"], theirs["sigma_over_mu"],
@@ -185,15 +185,18 @@ READERS = {"bitcell": tables.read, "inventory": studies.read_inventory, "thresho
 COMPARE = {"bitcell": bitcell, "inventory": inventory, "threshold": thresholds, "timer": timers}
 
 
-def compare(fresh_folder: Path, committed_folder: Path) -> tuple[list[Comparison], list[str]]:
-    """Every statistic of each fresh table against its committed one; missing tables and other seeds are misses."""
+def compare(fresh_folder: Path, committed_folder: Path, names: tuple[str, ...] = STUDIES,
+            where: str = "") -> tuple[list[Comparison], list[str]]:
+    """Every statistic of each fresh table against its committed one; missing tables and other seeds are misses.
+    where, when given, names the point in front of each table's name."""
     found, misses = [], []
-    for name in STUDIES:
+    for name in names:
         fresh, committed = pair(fresh_folder, committed_folder, name)
-        misses += check_seeds(fresh, committed)
+        misses += [f"{where}{miss}" for miss in check_seeds(fresh, committed)]
         made, missed = COMPARE[name](READERS[name](fresh), READERS[name](committed))
-        found += made
-        misses += missed
+        found += [Comparison(f"{where}{item.table}", item.name, item.fresh, item.committed, item.spread,
+                             item.fresh_samples, item.committed_samples) for item in made]
+        misses += [f"{where}{miss}" for miss in missed]
     return found, misses
 
 
@@ -229,10 +232,10 @@ def nearest(found: list[Comparison], z: float) -> tuple[Comparison, float]:
     return worst, share(worst)
 
 
-def reproduce(fresh_folder: Path, committed_folder: Path) -> list[str]:
+def reproduce(fresh_folder: Path, committed_folder: Path, names: tuple[str, ...] = STUDIES) -> list[str]:
     """Each fresh table against the committed sample of the same command, value by value to 2e-5."""
     misses = []
-    for name in STUDIES:
+    for name in names:
         fresh, committed = pair(fresh_folder, committed_folder, name)
         ours, theirs = (source.read_text().split("\n", 1) + [""] for source in (fresh, committed))
         if ours[0] != theirs[0]:
@@ -260,15 +263,30 @@ def reproduce(fresh_folder: Path, committed_folder: Path) -> list[str]:
     return misses
 
 
+def parts(corner: corners.Corner) -> list[tuple[str, tuple[str, ...]]]:
+    """The points and tables of the fixed sample: every study at the corner, and at the reference corner of a
+    process the bit cell table of each other point of the grid's sample."""
+    found = [(corner.name, STUDIES)]
+    if corner == corners.reference(corner.process):
+        found += [(point.name, ("bitcell",)) for point in grid.sample_points(corner.process) if point != corner]
+    return found
+
+
 def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
     """The fresh sample reproduces the committed one, and both lie within their sampling bounds of the table."""
     corner = corners.parse(corner_name)
-    committed = tables.MODELS / corner.name
-    misses = reproduce(folder(corner.name), committed / "sample")
-    found, missed = compare(folder(corner.name), committed)
+    misses, found = [], []
+    for point, names in parts(corner):
+        committed = tables.MODELS / point
+        where = "" if point == corner.name else f"{point} "
+        misses += [f"{where}{miss}" for miss in reproduce(folder(point), committed / "sample", names)]
+        made, missed = compare(folder(point), committed, names, where)
+        found += made
+        misses += missed
     z, judged = judge(found)
     worst, share = nearest(found, z)
     values = {"statistics": len(found), "family_z": z, "largest_share_of_bound": share}
-    print(f"fixed CI sample at {corner.name}: {len(found)} statistics, family z {z:.3f}; the nearest to its bound is "
-          f"{worst.table} {worst.name} at {share:.2f} of it", flush=True)
-    return values, misses + missed + judged
+    print(f"fixed CI sample at {corner.name} and {len(parts(corner)) - 1} more points of the grid: {len(found)} "
+          f"statistics, family z {z:.3f}; the nearest to its bound is {worst.table} {worst.name} at {share:.2f} of it",
+          flush=True)
+    return values, misses + judged

@@ -22,54 +22,118 @@ def _seeds(study: str, corner: str, samples: int) -> str:
     return f"{study} seeds {runs.seed_for(study, corner, 0)} to {runs.seed_for(study, corner, samples - 1)}"
 
 
-def check_storage(results: list[dict], nodes: list[str], vdd: float, study: str, corner: str) -> None:
+def _where(study: str, corner: str, sample: int, point: str | None) -> str:
+    folder = runs.run_folder(study, corner, sample)
+    return f"in {folder}" if point is None else f"at {point}, in {folder}"
+
+
+def check_storage(results: list[dict], nodes: list[str], vdd: float, study: str, corner: str,
+                  point: str | None = None) -> None:
     """A cell that flipped while biased is a failed sample, never a reading."""
     for sample, values in enumerate(results):
         for node in nodes:
             if values[node] >= vdd / 2:
                 raise runs.StudyError(f"{node} = {values[node]:g} V: the cell flipped, "
-                                      f"in {runs.run_folder(study, corner, sample)}")
+                                      f"{_where(study, corner, sample, point)}")
 
 
-def check_leak_floor(leaks_pa: list[float], gmin: float, vdd: float, study: str, corner: str) -> None:
+def check_leak_floor(leaks_pa: list[float], gmin: float, vdd: float, study: str, corner: str,
+                     point: str | None = None) -> None:
     """Fail a leakage that gmin could explain: below 10 gmin VDD."""
     floor_pa = LEAK_FLOOR_GMINS * gmin * vdd * 1e12
     for sample, leak in enumerate(leaks_pa):
         if leak < floor_pa:
             raise runs.StudyError(f"leakage {leak:g} pA is below {floor_pa:g} pA (10 gmin VDD), "
-                                  f"in {runs.run_folder(study, corner, sample)}")
+                                  f"{_where(study, corner, sample, point)}")
 
 
 def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kitmod.Kit | None = None,
            folder: Path | None = None) -> Path:
-    """The bit cell table in models/, or in folder with no plot."""
+    """The bit cell table of one corner in models/, or in folder/CORNER with no plot."""
     corner = corners.parse(corner_name)
+    command = f"idras characterise device --corner {corner.name} --samples {samples}{'' if folder is None else ' --sample'}"
+    return device_points([corner], samples, command, kit, folder)[corner]
+
+
+def device_points(points: list[corners.Corner], samples: int, command: str, kit: kitmod.Kit | None = None,
+                  folder: Path | None = None, extra: list[corners.Corner] | None = None,
+                  label: str | None = None) -> dict:
+    """The bit cell table of each point, from one run a sample over all points and one nominal run.
+
+    Every point of a process shares the seeds of its reference corner, so that each sample is the
+    same draw of mismatch at every VDD and temperature. The extra points are run and fitted but
+    written to no table: their fits are returned. Tables go to models/POINT/, or to folder/POINT/
+    with no plot.
+    """
+    processes = {point.process for point in points + (extra or [])}
+    if len(processes) != 1:
+        raise runs.StudyError(f"points of one process only, not {sorted(processes)}")
+    process = processes.pop()
+    reference = corners.reference(process).name
+    label = label or (points[0].name if len(points) == 1 and not extra else f"{process}_points")
+    everything = points + (extra or [])
     kit = kit or kitmod.open_kit()
     kitmod.prepare_all(kit)
     iread_deck = decks.template("iread_dc.sp")
     leak_deck = decks.template("leak_dc.sp")
     iread_figures = [f"{name}_ua" for name in IREADS] + STORAGE_NODES
+    placed = [(point.vdd, point.temp) for point in everything]
 
-    # run mismatch samples and one nominal
-    print(f"device study at {corner.name}: {samples} samples of I_read and of leakage", flush=True)
+    # run mismatch samples and one nominal, each run over every point
+    where = everything[0].name if len(everything) == 1 else f"{len(everything)} points"
+    print(f"device study at {where}: {samples} samples of I_read and of leakage", flush=True)
 
     def deck(template: Path, section: str):
-        return decks.runner(template, kit, section, corner.temp, corner.vdd)
+        def text(sample: int, seed: int) -> str:
+            first = everything[0]
+            return decks.over_points(decks.render(template, kit, section, seed, first.temp, {"vdd": first.vdd}),
+                                     placed)
+        return text
 
-    ireads = runs.run_study("device_iread", corner.name, samples, deck(iread_deck, corner.mismatch_section),
-                            iread_figures)
-    check_storage(ireads, STORAGE_NODES, corner.vdd, "device_iread", corner.name)
-    leaks = runs.run_study("device_leak", corner.name, samples, deck(leak_deck, corner.mismatch_section),
-                           ["leak_pa", "low_leak_v"])
-    check_storage(leaks, ["low_leak_v"], corner.vdd, "device_leak", corner.name)
-    check_leak_floor([v["leak_pa"] for v in leaks], decks.option(leak_deck, "gmin"), corner.vdd,
-                     "device_leak", corner.name)
-    nominal_iread = runs.run_study("device_iread_nominal", corner.name, 1, deck(iread_deck, corner.process),
-                                   iread_figures)[0]
-    nominal_leak = runs.run_study("device_leak_nominal", corner.name, 1, deck(leak_deck, corner.process),
-                                  ["leak_pa"])[0]
+    def run(study: str, template: Path, section: str, count: int, figures: list[str]) -> list[list[dict]]:
+        return runs.run_study(study, label, count, deck(template, section), figures, seeds_from=reference,
+                              points=len(everything))
 
-    # fit and write
+    ireads = run("device_iread", iread_deck, f"{process}_mm", samples, iread_figures)
+    leaks = run("device_leak", leak_deck, f"{process}_mm", samples, ["leak_pa", "low_leak_v"])
+    nominal_ireads = run("device_iread_nominal", iread_deck, process, 1, iread_figures)[0]
+    nominal_leaks = run("device_leak_nominal", leak_deck, process, 1, ["leak_pa"])[0]
+    gmin = decks.option(leak_deck, "gmin")
+    sections = f"{process}_mm"
+    seeds = f"{_seeds('device_iread', reference, samples)}; {_seeds('device_leak', reference, samples)}"
+
+    written, fitted_extra = {}, {}
+    for index, point in enumerate(everything):
+        at_point = [sample[index] for sample in ireads]
+        leak_at_point = [sample[index] for sample in leaks]
+        check_storage(at_point, STORAGE_NODES, point.vdd, "device_iread", label, point.name)
+        check_storage(leak_at_point, ["low_leak_v"], point.vdd, "device_leak", label, point.name)
+        check_leak_floor([v["leak_pa"] for v in leak_at_point], gmin, point.vdd, "device_leak", label, point.name)
+        samples_by_name, fitted, rows = fit_point(at_point, leak_at_point, nominal_ireads[index],
+                                                  nominal_leaks[index], samples)
+        if index >= len(points):
+            fitted_extra[point] = rows
+            continue
+        provenance = (f"made by: {command}; {seeds}; {samples} samples each from {sections}, nominal from "
+                      f"{process}, at {point.vdd:.2f} V and {point.temp:g} C"
+                      f"{'' if len(everything) == 1 else f', one run a sample over {len(everything)} points'}; "
+                      f"kit {kit.name}")
+        target = (tables.path(point.name, "bitcell") if folder is None
+                  else folder / point.name / "bitcell.csv")
+        tables.write(target, provenance, rows)
+        written[point] = target
+        if folder is None and point == corners.DEFAULT:
+            plotted = plots.histograms(kitmod.REPORT / f"bitcell_histograms_{point.name}.png", point.name,
+                                       samples_by_name, fitted)
+            print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
+    print(f"wrote {len(written)} bit cell tables, from {tables.shown(next(iter(written.values())))}"
+          if len(written) > 1 else f"wrote {tables.shown(next(iter(written.values())))}", flush=True)
+    return {**written, **fitted_extra}
+
+
+def fit_point(ireads: list[dict], leaks: list[dict], nominal_iread: dict, nominal_leak: dict,
+              samples: int) -> tuple[dict, dict, list[dict]]:
+    """The samples, fits and table rows of one point."""
     samples_by_name = {name: [v[f"{name}_ua"] for v in ireads] for name in IREADS}
     samples_by_name["leak"] = [v["leak_pa"] for v in leaks]
     fitted = {}
@@ -83,19 +147,7 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
                  "nominal": nominal_leak["leak_pa"]})
     rows.append({"quantity": "n_leak_over_iread", "unit": "1", "distribution": "derived", "samples": samples,
                  "mean": leak_ratio(leak_fit["mean"], [rows[0]["mean"], rows[1]["mean"]])})
-    provenance = (f"made by: idras characterise device --corner {corner.name} --samples {samples}"
-                  f"{'' if folder is None else ' --sample'}; "
-                  f"{_seeds('device_iread', corner.name, samples)}; {_seeds('device_leak', corner.name, samples)}; "
-                  f"{samples} samples each from {corner.mismatch_section}, nominal from {corner.process}; "
-                  f"kit {kit.name}")
-    target = tables.path(corner.name, "bitcell") if folder is None else folder / "bitcell.csv"
-    tables.write(target, provenance, rows)
-    print(f"wrote {tables.shown(target)}", flush=True)
-    if folder is None:
-        plotted = plots.histograms(kitmod.REPORT / f"bitcell_histograms_{corner.name}.png", corner.name,
-                                  samples_by_name, fitted)
-        print(f"wrote {plotted.relative_to(kitmod.ROOT)}", flush=True)
-    return target
+    return samples_by_name, fitted, rows
 
 
 def leak_ratio(mean_leak_pa: float, mean_ireads_ua: list[float]) -> float:

@@ -177,3 +177,36 @@ def test_nominal_slopes_against_the_table(sky130, prepared):
     for read in keff.READS:
         assert values[f"slope{read}_v_per_ns"] == pytest.approx(table.loc[f"slope{read}", "mean"], rel=1e-3)
     assert values["wordline_high_v"] > 0.9 * 1.8
+
+
+def scaling_tables(dual0=55.0, dual1=54.0, far0=34.0, far1=35.0):
+    slope_table = pd.DataFrame([{"quantity": "slope0", "mean": 5.0}, {"quantity": "slope1", "mean": 5.1}]
+                               ).set_index("quantity")
+    reference = pd.DataFrame([{"quantity": "iread0_dual", "mean": dual0}, {"quantity": "iread1_dual", "mean": dual1}]
+                             ).set_index("quantity")
+    far = pd.DataFrame([{"quantity": "iread0_dual", "mean": far0}, {"quantity": "iread1_dual", "mean": far1}]
+                       ).set_index("quantity")
+    return slope_table, reference, far
+
+
+def test_scaled_slope_by_hand_for_each_read():
+    # K0 5.0 V/ns x 34 / 55 = 3.0909 V/ns; K1 5.1 x 35 / 54 = 3.3056 V/ns
+    scaled = keff.scaled(*scaling_tables())
+    assert scaled == pytest.approx({"0": 3.090909, "1": 3.305556}, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor, missed", [(1.049, False), (1.051, True), (0.951, False), (0.949, True),
+                                            (2.0, True), (0.5, True)])
+def test_scaling_check_just_past_five_percent_and_a_factor_of_two(factor, missed):
+    predicted = {"0": 3.0, "1": 3.3}
+    measured = {"slope0_v_per_ns": 3.0 * factor, "slope1_v_per_ns": 3.3}
+    values, misses = keff.scaling_misses(predicted, measured, "tt_1v60_125C")
+    assert bool(misses) == missed
+    assert values["scaling_error0"] == pytest.approx(factor - 1)
+
+
+def test_scaling_check_catches_swapped_reads():
+    # the reads' K differ by 10%, so a swap of the measured reads misses on both
+    values, misses = keff.scaling_misses({"0": 3.0, "1": 3.3}, {"slope0_v_per_ns": 3.3, "slope1_v_per_ns": 3.0},
+                                         "tt_1v60_125C")
+    assert len(misses) == 2

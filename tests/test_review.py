@@ -4,7 +4,7 @@ import math
 
 from conftest import listed_miss
 
-from idras import decks, kit, runs
+from idras import decks, grid, kit, runs
 
 
 def nominal(kit, deck, temp, figure):
@@ -64,9 +64,18 @@ def test_measured_enables_come_from_buf_4():
 
 
 def test_leakage_interpolation_at_76C(sky130, prepared):
-    leaks = {temp: nominal(sky130, "leak_dc.sp", temp, "leak_pa") for temp in (27, 76, 125)}
+    # S4's case: across 27 to 125 C alone the leakage reads far off at 76 C; the grid's own reading in the
+    # middle of each interval next to it, off the logarithms of its nominal leakage, must lie within ln 1.05
+    # of a fresh nominal run
+    leaks = {temp: nominal(sky130, "leak_dc.sp", temp, "leak_pa") for temp in (27, 76, 125, 62, 87)}
     linear = (leaks[27] + leaks[125]) / 2 / leaks[76]
     logarithmic = math.sqrt(leaks[27] * leaks[125]) / leaks[76]
-    detail = (f"leakage {leaks[27]:.4g}, {leaks[76]:.4g}, {leaks[125]:.4g} pA at 27, 76, 125 C; "
-              f"interpolated at 76 C: linear {linear:.3g} times, logarithmic {logarithmic:.3g} times")
-    listed_miss("idras:review:grid-allowance", abs(logarithmic - 1) <= 0.05, detail)
+    surface = grid.read("tt")
+    errors = {temp: math.log(surface.at("leak", "nominal", 1.8, float(temp), log=True).value / leaks[temp])
+              for temp in (62, 76, 87)}
+    error = max(errors.values(), key=abs)
+    detail = (f"leakage {leaks[27]:.4g}, {leaks[76]:.4g}, {leaks[125]:.4g} pA at 27, 76, 125 C; from 27 and 125 C "
+              f"alone 76 C reads {linear:.3g} times linearly and {logarithmic:.3g} times on logarithms; the grid "
+              f"reads {', '.join(f'{e:+.4f}' for e in errors.values())} in ln at 62, 76 and 87 C against a cap of "
+              f"{grid.LOG_CAP:.4f}")
+    listed_miss("idras:review:grid-allowance", abs(error) <= grid.LOG_CAP, detail)

@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from idras import fits, sample, studies, tables, threshold, timer
+from idras import corners, fits, sample, studies, tables, threshold, timer
 
 FULL = 1000
 FRESH = 40
@@ -276,3 +276,11 @@ def test_missing_or_garbled_committed_sample_fails(tmp_path):
     (tmp_path / "kept" / "inventory.csv").unlink()
     with pytest.raises(tables.TableError, match="missing"):
         sample.reproduce(tmp_path / "fresh", tmp_path / "kept")
+
+
+def test_fixed_sample_takes_the_grid_points_at_the_reference_corner_alone():
+    at_reference = sample.parts(corners.DEFAULT)
+    assert at_reference[0] == ("tt_1v80_27C", sample.STUDIES)
+    assert sorted(name for name, tables_ in at_reference[1:] if tables_ == ("bitcell",)) == [
+        "tt_1v60_125C", "tt_1v60_n55C", "tt_1v95_125C", "tt_1v95_n55C"]
+    assert sample.parts(corners.parse("tt_1v60_125C")) == [("tt_1v60_125C", sample.STUDIES)]

@@ -7,7 +7,7 @@ import pandas as pd
 import pytest
 
 from conftest import listed_miss
-from idras import fits, spec, tables
+from idras import corners, fits, grid, spec, tables
 
 
 def table():
@@ -19,7 +19,7 @@ def table():
                      "ln_mu": float("nan"), "ln_sigma": float("nan")})
     rows.append({"quantity": "leak", "unit": "pA", "distribution": "lognormal", "samples": 200, "mean": 0.087,
                  "sigma": 0.085, "sigma_over_mu": 0.98, "se_sigma_over_mu": 0.13, "ln_mu": -2.727,
-                 "ln_sigma": 0.726})
+                 "ln_sigma": 0.726, "kurtosis": 3.0})
     return pd.DataFrame(rows).set_index("quantity")
 
 
@@ -58,7 +58,7 @@ def made():
 
 def test_rows_bound_each_mean_and_sigma_over_mu():
     rows, z = made()
-    assert len(rows) == 21
+    assert len(rows) == 26
     assert z == pytest.approx(spec.family_z(19))
     row = next(r for r in rows if r["name"] == "iread0_mean")
     width = z * 71.2 * 0.053 * math.sqrt(2 / 200)
@@ -122,10 +122,11 @@ def test_table_off_by_just_past_the_bound_fails(name):
 def test_rendered_rows_carry_samples_only_where_statistical():
     rows, z = made()
     blocks = spec.render("tt_1v80_27C", rows, z).split("[[spec]]")[1:]
-    assert len(blocks) == 21
-    assert sum("samples = 200" in block for block in blocks) == 10
+    assert len(blocks) == 26
+    assert sum("samples = 200" in block for block in blocks) == 15
     assert sum("samples = 100" in block for block in blocks) == 9
-    assert all("statistic" not in block for block in blocks if "slope" in block)
+    assert all("statistic" not in block for block in blocks if "slope" in block or "storage" in block)
+    assert all('corners = ["tt"]' in block and "reason = " in block for block in blocks if "storage" not in block)
 
 
 # the committed device table (make full) against signoff's device benches
@@ -191,3 +192,102 @@ def test_table_without_standard_error_fails():
     broken.loc["iread1", "se_sigma_over_mu"] = float("nan")
     with pytest.raises(tables.TableError, match="standard error"):
         spec.rows(broken, thresholds(), slopes(), timing(), 200)
+
+
+def node_table(vdd, temp):
+    """A bit cell table of 1,000 samples whose statistics vary with VDD and temperature, and not as a plane."""
+    rows = []
+    for quantity, offset in [("iread0", 0.0), ("iread1", 0.5), ("iread0_dual", -15.0), ("iread1_dual", -14.0)]:
+        mean = 70 + offset + 80 * (vdd - 1.8) - 0.1 * temp + 0.002 * temp * vdd
+        cv = 0.05 + 0.0001 * temp * (vdd - 1.5)
+        rows.append({"quantity": quantity, "unit": "uA", "distribution": "normal", "samples": 1000, "mean": mean,
+                     "sigma": mean * cv, "sigma_over_mu": cv, "se_sigma_over_mu": fits.sigma_over_mu_error(cv, 1000),
+                     "ln_mu": float("nan"), "ln_sigma": float("nan"), "nominal": mean})
+    rows.append({"quantity": "leak", "unit": "pA", "distribution": "lognormal", "samples": 1000, "mean": 1.0,
+                 "sigma": 1.0, "sigma_over_mu": 1.0, "se_sigma_over_mu": float("nan"),
+                 "ln_mu": -4.6 + 0.05 * (temp + 55) + vdd, "ln_sigma": 0.1 + 0.004 * (temp + 55) * vdd,
+                 "kurtosis": 3.0 + 0.01 * (temp + 55), "nominal": 0.01})
+    return pd.DataFrame(rows).set_index("quantity")
+
+
+def unseen_case(ln_sigma_error=0.02):
+    """A grid and its off-grid errors: in the cell of 1.94 V and 118 C at its centre and on its 1.95 V edge, and
+    a larger one in the next cell, which no row of that point may take."""
+    surface = tables.Grid("tt", grid.VDDS, grid.TEMPS, {(v, t): node_table(v, t) for v in grid.VDDS
+                                                        for t in grid.TEMPS})
+    rows = []
+    for where, kind, scale in (((1.925, 112.5), "centre", 1.0), ((1.95, 112.5), "temperature interval", 1.5),
+                               ((1.85, 112.5), "centre", 10.0)):
+        for quantity in ["iread0", "iread1", "iread0_dual", "iread1_dual"]:
+            for statistic, value in (("mean", 0.003), ("nominal", -0.004), ("sigma_over_mu", 0.02)):
+                rows.append((*where, kind, quantity, statistic, "relative", 1.0, 1.0, value * scale / 2.5))
+        for statistic, value, unit in (("ln_mu", 0.01, "ln"), ("ln_nominal", -0.03, "ln"),
+                                       ("ln_sigma", ln_sigma_error, "relative")):
+            rows.append((*where, kind, "leak", statistic, unit, 1.0, 1.0, value * (scale if scale < 2 else 1.2)))
+    columns = grid.COLUMNS
+    return surface, pd.DataFrame([dict(zip(columns, row)) for row in rows], columns=columns)
+
+
+def test_unseen_rows_by_hand():
+    surface, errors = unseen_case()
+    point = corners.Corner("tt", 1.94, 118.0)
+    made = {row["name"]: row for row in spec.unseen_rows(surface, errors, point, 200, 3.0)}
+    assert len(made) == 10 and all(row["corners"] == ["tt_1v94_118C"] for row in made.values())
+    # the cell 1.90 to 1.95 V and 100 to 125 C: fractions 0.8 in VDD and 0.72 in T
+    weights = {(1.90, 100.0): 0.2 * 0.28, (1.95, 100.0): 0.8 * 0.28, (1.90, 125.0): 0.2 * 0.72,
+               (1.95, 125.0): 0.8 * 0.72}
+
+    def reading(quantity, column):
+        return sum(w * node_table(v, t).loc[quantity, column] for (v, t), w in weights.items())
+
+    # the largest of the mean's and the nominal's errors in the cell, 0.004 x 1.5 / 2.5 = 0.0024 on the edge
+    mean, sigma = reading("iread0", "mean"), reading("iread0", "sigma")
+    width = 3.0 * sigma * math.sqrt(1 / 1000 + 1 / 200) + 0.0024 * mean
+    row = made["iread0_mean_tt_1v94_118C"]
+    print(f"iread0 mean at 1.94 V, 118 C: {mean:.4f} uA +- {width:.4f} by hand")
+    assert (row["min"], row["max"]) == pytest.approx((mean - width, mean + width), rel=1e-9)
+    # sigma/mu: the nodes' standard errors scaled back by sqrt(1000), and 0.02 x 1.5 / 2.5 = 0.012 of itself
+    ratio = reading("iread1_dual", "sigma_over_mu")
+    spread = reading("iread1_dual", "se_sigma_over_mu") * math.sqrt(1000)
+    width = 3.0 * spread * math.sqrt(1 / 1000 + 1 / 200) + 0.012 * ratio
+    row = made["iread1_dual_sigma_over_mu_tt_1v94_118C"]
+    assert (row["min"], row["max"]) == pytest.approx((ratio - width, ratio + width), rel=1e-9)
+    # ln sigma: each node's sigma spreads as ln_sigma sqrt((kurtosis - 1) / 4), here kurtosis 4.55 to 4.8, and
+    # its error is relative, 0.02 x 1.5 = 0.03 of itself
+    ln_sigma = reading("leak", "ln_sigma")
+    spread = sum(w * node_table(v, t).loc["leak", "ln_sigma"] * math.sqrt((node_table(v, t).loc["leak", "kurtosis"]
+                                                                           - 1) / 4) for (v, t), w in weights.items())
+    width = 3.0 * spread * math.sqrt(1 / 1000 + 1 / 200) + 0.03 * ln_sigma
+    row = made["leak_ln_sigma_tt_1v94_118C"]
+    assert (row["min"], row["max"]) == pytest.approx((ln_sigma - width, ln_sigma + width), rel=1e-9)
+    # ln mean: the larger of the ln mu and ln nominal errors in the cell, 0.03 x 1.5 = 0.045 in ln
+    row = made["leak_ln_mean_tt_1v94_118C"]
+    assert (row["min"] + row["max"]) / 2 == pytest.approx(reading("leak", "ln_mu"))
+    assert (row["max"] - row["min"]) / 2 == pytest.approx(3.0 * ln_sigma * math.sqrt(1 / 1000 + 1 / 200) + 0.045)
+
+
+@pytest.mark.parametrize("error, past", [(0.0333, False), (0.0334, True)])
+def test_unseen_row_just_either_side_of_the_cap(error, past):
+    # x 1.5 on the cell's edge: 0.04995 and 0.0501 of ln sigma, either side of 5%
+    surface, errors = unseen_case(ln_sigma_error=error)
+    point = corners.Corner("tt", 1.94, 118.0)
+    if past:
+        with pytest.raises(tables.TableError, match="past the cap"):
+            spec.unseen_rows(surface, errors, point, 200, 3.0)
+    else:
+        assert len(spec.unseen_rows(surface, errors, point, 200, 3.0)) == 10
+
+
+def test_unseen_points_join_the_family_and_carry_their_corner():
+    surface, errors = unseen_case()
+    point = corners.Corner("tt", 1.94, 118.0)
+    rows, z = spec.rows(table(), thresholds(), slopes(), timing(), 200, surface=surface, errors=errors,
+                        unseen=(point,))
+    assert z == pytest.approx(spec.family_z(29))
+    text = spec.render("tt_1v80_27C", rows, z, (point,))
+    assert '[[corner]]\nname = "tt_1v94_118C"\nprocess = "tt"\nvdd = 1.94\ntemp = 118' in text
+    storage = {row["name"]: row for row in rows if row["name"].startswith("storage_")}
+    assert len(storage) == 10
+    assert storage["storage_read0"]["corners"] == ["tt"] and storage["storage_read0"]["max"] == pytest.approx(0.9)
+    unseen = storage["storage_leak_tt_1v94_118C"]
+    assert unseen["corners"] == ["tt_1v94_118C"] and unseen["max"] == pytest.approx(0.97)

@@ -10,7 +10,9 @@ slopes K0 and K1, each sense amplifier's thresholds T0 and T1 at the bitlines, a
 stage delay and spread. The yield engine turns them into the smallest sensing window that meets
 the macro's read yield, with the worst-case design beside it. A direct Monte Carlo of the reduced
 read path, driven by its own timer, checks the method's predicted failure of a read 0 and a
-read 1.
+read 1. The bit cell's statistics also cover a grid over VDD 1.60 to 1.95 V and -55 to 125 C,
+read between its points by bilinear interpolation, so that you can take them where the part will
+fly.
 
 ## Set-up
 
@@ -47,6 +49,10 @@ kit's model files into each run deck.
 |---|---|
 | `idras cells` | copies the port 0 read-path cells and the timer cells from the kit into `build/cells/` |
 | `idras characterise device [--corner C] [--samples N]` | I_read and leakage Monte Carlo, writes `models/C/bitcell.csv` |
+| `idras characterise grid [--samples N]` | the same at every point of the device grid in one run a sample, writes `models/C/bitcell.csv` for each point, and the interpolation errors at the off-grid points in `models/grid/interpolation_tt.csv` with the plots |
+| `idras check interpolation` | recomputes each off-grid reading from the committed grid and each error from its table's own columns, checks that every off-grid point holds every statistic once, reruns the nominal decks at every point against the committed values, and holds each interpolation error to its cap |
+| `idras check scaling` | one nominal read path at 1.60 V and 125 C against K at 1.8 V and 27 C scaled by the mean I_read of the dual-port read, within 5% |
+| `idras interpolate --vdd V --temp T [--extrapolate]` | prints the bit cell's statistics read off the grid; outside it refuses unless asked, and then marks each figure |
 | `idras characterise inventory [--corner C] [--samples N]` | the spread of every device size in the cells, writes `models/C/inventory.csv` |
 | `idras sweep [--corner C]` | compares the table's nominal I_read with a DC sweep of the cell alone |
 | `idras characterise keff [--corner C]` | K0 and K1 from one nominal read path per port state, and the frame's offset t0, writes `models/C/slope.csv` |
@@ -57,7 +63,7 @@ kit's model files into each run deck.
 | `idras check timer [--corner C]` | holds each pair's variance to (n^2 + m^2) sigma_td^2 within the chi-square 95% band |
 | `idras window [--corner C] [--yield Y] [--memory M] [--stages-to-wordline m] [--dies D]` | the smallest mean window that meets the read yield, the literal sampler's yield there and the worst-case window; M is `macro` or a size in bits that is a whole number of 8 kbit macros (`64kb`, `1Mb`, `4Mb`) |
 | `idras check window` | recomputes the embedded default's window from the tables and holds the report's to it |
-| `idras characterise device\|inventory\|threshold\|timer --sample --samples N` | CI's fixed sample: the first N seeds of the study, written into `build/sample/C/` with no plot |
+| `idras characterise device\|grid\|inventory\|threshold\|timer --sample --samples N` | CI's fixed sample: the first N seeds of the study, written into `build/sample/C/` with no plot; for the grid, at its four corners and at 1.8 V and 27 C |
 | `idras check sample [--corner C]` | holds every statistic of the fixed sample to the committed table of the same seeds |
 | `idras spec [--corner C]` | writes the `[[spec]]` rows of `signoff/rows.toml` from the tables |
 | `idras validate --plan [--corner C]` | chooses each read's test window from the tables and writes the chains of `decks/readpath_mc.sp` and `models/C/readpath_plan.csv` |
@@ -98,8 +104,11 @@ the driver calls. Of the timer cells, `sky130_fd_sc_hd__dfxtp_1` uses it.
 
 Each deck in `decks/` is a template that you can run by hand from that folder after
 `idras cells` (`ngspice -b iread_dc.sp`). It loads the kit through `.lib`, which takes about 4 s.
-IDRAS replaces that line with the section's `.include` lines, sets the seed with `.option seed`,
-and runs one deck per sample in its own folder with one ngspice thread.
+IDRAS replaces that line with the section's `.include` lines, sets the seed with `.option seed`
+and the temperature with `.temp`, and runs one deck per sample in its own folder with one ngspice
+thread. The two device decks set no temperature of their own, so that signoff can run them at any
+corner (ngspice takes 27 C when you run them by hand), and the grid study runs each of them once a
+sample over all its points.
 *Deck notes* (`doc/decks.md`) gives each deck's circuit, control order and printed figures.
 
 | deck | measures |
@@ -157,6 +166,73 @@ sides and a leakage of 0.0578 pA, equal to the table's nominals within 1%. A han
 the latch NMOS spread from the kit's mismatch slopes and a nominal gm/Id gives 0.046 against the
 inventory's 0.059. The plots are `report/bitcell_histograms_tt_1v80_27C.png` and
 `report/iread_sweep_tt_1v80_27C.png`.
+
+### Device grid
+
+`idras characterise grid --samples 1000` (in `make full`) runs the device decks at every point of
+VDD 1.60, 1.70, 1.80, 1.90 and 1.95 V and of 21 temperatures: -55, -52, -49, -46, -43, -40, then
+every 5 C to 5 C, then 15, 27, 50, 75, 100 and 125 C. That is 105 points, each with a table in
+`models/tt_<VDD>_<T>C/bitcell.csv`. The specification names -55, 27 and 125 C, and the other 18
+temperatures were added until every interpolation error met its cap. Every point takes the seeds
+of tt, 1.8 V, 27 C, so a sample is the same draw of mismatch at every point, and the table at
+1.8 V and 27 C is the one above. Each sample is one run of each deck over the 105 points and the
+264 off-grid points, which repeats the deck's analysis at each. On 2026-12-20 the command took
+1,097 s of wall time on cores 0 to 5 of this machine and 6,452 CPU-seconds.
+
+| quantity | lowest mean | highest mean | lowest sigma/mu | highest sigma/mu |
+|---|---|---|---|---|
+| I_read, read 0 | 45.75 uA (1.60 V, 125 C) | 98.25 uA (1.95 V, -55 C) | 0.0466 (1.95 V, 125 C) | 0.0619 (1.60 V, -55 C) |
+| I_read, read 1 | 45.63 uA (1.60 V, 125 C) | 98.02 uA (1.95 V, -55 C) | 0.0430 (1.95 V, 125 C) | 0.0570 (1.60 V, -55 C) |
+| I_read, read 0, port 1 on the same row | 34.67 uA (1.60 V, 125 C) | 78.11 uA (1.95 V, -55 C) | 0.0571 (1.95 V, -55 C) | 0.0800 (1.60 V, 0 C) |
+| I_read, read 1, port 1 on the same row | 34.67 uA (1.60 V, 125 C) | 78.10 uA (1.95 V, -55 C) | 0.0549 (1.95 V, -55 C) | 0.0768 (1.60 V, 0 C) |
+
+At 125 C the leakage has a mean of 10.0 pA at 1.60 V to 13.5 pA at 1.95 V (median exp(ln mu)
+7.93 to 10.70 pA, ln sigma 0.679). At -55 C it settles at a median of 0.0100 pA at every VDD, with
+ln sigma 0.004 to 0.007 and a kurtosis of its logarithm near 48: the models give a floor there
+that neither VDD nor temperature moves, and the sampled spread rides on it as a thin tail. The
+logarithm of the leakage departs from a normal at 27 C and below (Shapiro-Wilk p at most 6e-8),
+so the bounds on its sigma take the table's kurtosis (see Sign-off). N mu_leak / I_read runs from
+1.3e-8 (1.95 V, -55 C) to 2.8e-5 (1.60 V, 125 C), so leakage is negligible at every point.
+
+The kit ships the Liberty of `sky130_fd_sc_hd` from -40 to 100 C and no cell at -55 C or 125 C,
+so the figures at -55 C extrapolate the kit's device models below any temperature at which the
+kit characterised its cells, and those at 125 C above it. `idras report` says so.
+
+`idras/tables.py` reads the grid bilinearly in (VDD, T): the mean and sigma/mu of each I_read, and
+the mean and sigma of the logarithm of the leakage. Outside the grid it refuses unless you ask for
+extrapolation, and then it marks the figure (`idras interpolate --vdd V --temp T`). The same
+command measures each statistic at 264 off-grid points, the middle of every cell and of every edge
+between two nodes, with the grid's own draws, so that the error is the interpolation's and not
+the sampling's, and with one nominal run. The errors of the leakage's ln mean and ln nominal are
+differences of logarithms, capped at ln 1.05 = 0.0488, so that its median moves by under 5%.
+Every other error, the leakage's ln sigma among them, is relative and capped at 5%. `models/grid/interpolation_tt.csv`
+holds every error, and `report/tt_1v80_27C.md` gives each point's.
+
+| statistic | largest error | at | cap |
+|---|---|---|---|
+| I_read mean (read 0 dual) | +0.0010 | 1.65 V, 62.5 C | 0.05 |
+| I_read sigma/mu (read 0 dual) | +0.0037 | 1.65 V, -55 C | 0.05 |
+| I_read nominal (read 0 dual) | +0.0010 | 1.65 V, 62.5 C | 0.05 |
+| leakage ln mean | -0.0198 | 1.95 V, 87.5 C | 0.0488 |
+| leakage ln sigma (relative) | -0.0270 | 1.60 V, 38.5 C | 0.05 |
+| leakage ln nominal | -0.0211 | 1.95 V, 62.5 C | 0.0488 |
+
+With -55, 27 and 125 C alone the logarithm of the leakage read 0.76 off at -10 C, in a scan of the
+nominal decks at 0.5 C steps that was run by hand and is not part of the project, because it
+bends from the floor into its exponential rise between -30 and 15 C. The sigma of its logarithm
+grows from 0.004 at -55 C to 0.2 at -15 C, nearly doubling in 5 C near -55 C, and a grid of
+-55, -30, -15, 0, 15, 27, 50, 75, 100 and 125 C read it 78% off at -42.5 C, so the grid steps by
+3 C from -55 to -40 C and by 5 C to 5 C.
+`idras check interpolation` recomputes every reading from the committed grid, reruns the nominal
+decks at all 369 points against the committed values within 2e-5, and holds each error to its cap.
+The plots are `report/grid_iread_tt.png` (mean and sigma/mu of the dual-port I_read against VDD
+at each temperature) and `report/grid_leak_tt.png` (the median leakage against temperature), each
+with the interpolation drawn through the nodes and the off-grid points marked.
+
+K scales by the mean I_read of the dual-port read (lead paper, Section 4). `idras check scaling`
+runs the nominal read path at 1.60 V and 125 C and measures K0 = 3.122 and K1 = 3.172 V/ns,
+against 3.167 and 3.201 V/ns scaled from 1.8 V and 27 C by the grid's mean I_read: -1.43% and
+-0.91%, inside the check's 5%.
 
 ### Bitline slopes
 
@@ -391,24 +467,37 @@ where even a 1-stage delay chain gives 838 ps (`idras:review:replica-timing`).
 ## Sign-off
 
 `signoff/idras-tables.toml` judges the statistics through `[[spec]]` rows. `idras spec` writes
-two rows for each quantity: the mean and sigma/mu of each I_read, the mean and sigma of the
-logarithm of the leakage, where its lognormal fit is normal, the mean and sigma of each read's
-boundary, which signoff searches afresh in every sample, and the mean and sigma of the window t
-of each timer pair, with one row for the mean inv_1 stage delay. Each row is bounded by
-z s sqrt(1/n_table + 1/n_signoff), where s is the spread of one sample of the statistic
-(sigma for a mean, sigma/sqrt(2) for a sigma, and sqrt(n) times cv sqrt((1 + 2 cv^2) / 2n) for
-sigma/mu), with z = 3.008 for the family of 19 rows (two-sided Bonferroni at 0.05). signoff runs
-200 fresh samples of the device benches, and 100 of the threshold and timer benches, to keep CI
-within its hour. On synthetic tables of this size (1,000 table samples against 200 of
-signoff) a correct table fails a mean row at 0.0031 to 0.0034, a sigma row at 0.0030 and a
-sigma/mu row at 0.0028 per row, against 0.0026 designed, because the bound uses the table's own
-estimate of the spread (`tests/test_spec.py`). With the 200-sample tables of the previous release
-a sigma/mu row failed at 0.0040. Two more rows hold the nominal K0 and K1 to signoff's own run of
-`decks/readpath.sp` within 1%, which covers only numerical differences, since the run is the same
-deck at the same models. The nine cells are `[[cell]]` entries with a bench and a reason. Rows
-hold each cell's stored state below VDD/2 in every sample, each amplifier sample right at the
-longest window and wrong when sense enable meets wordline 50%, and the nominal read path right at
-its long window with the accessed wordline above 0.9 VDD.
+two rows for each quantity at tt, 1.8 V, 27 C: the mean and sigma/mu of each I_read, the mean and
+sigma of the logarithm of the leakage, the mean and sigma of each read's boundary, which signoff
+searches afresh in every sample, and the mean and sigma of the window t of each timer pair, with
+one row for the mean inv_1 stage delay. Each row is bounded by z s sqrt(1/n_table + 1/n_signoff),
+where s is the spread of one sample of the statistic: sigma for a mean, sigma sqrt((kurtosis - 1)
+/ 4) for the leakage's ln sigma, from the kurtosis of the logarithm in the table, sigma/sqrt(2)
+for the other sigmas, which is the same formula for a normal, and sqrt(n) times
+cv sqrt((1 + 2 cv^2) / 2n) for sigma/mu. signoff runs 200 fresh samples of the device benches,
+and 100 of the threshold and timer benches, to keep CI within its hour. On synthetic normal
+tables of this size (1,000 table samples against 200 of signoff) a correct table fails a mean
+row at 0.0031 to 0.0034, a sigma row at 0.0030 and a sigma/mu row at 0.0028 per row, against
+0.0026 designed, because the bound uses the table's own estimate of the spread
+(`tests/test_spec.py`, at the family of 19 rows of the previous release). With the 200-sample
+tables of an earlier release a sigma/mu row failed at 0.0040. Two more rows hold the nominal K0
+and K1 to signoff's own run of `decks/readpath.sp` within 1%, which covers only numerical
+differences, since the run is the same deck at the same models. The nine cells are `[[cell]]`
+entries with a bench and a reason. Rows hold each amplifier sample right at the longest window and
+wrong when sense enable meets wordline 50%, and the nominal read path right at its long window
+with the accessed wordline above 0.9 VDD. Every row of the read path, thresholds and timer names
+the corner `tt` alone, because those studies are characterised there alone.
+
+The device grid adds two unseen points, which `idras spec` writes into `signoff/rows.toml` as
+`[[corner]]` entries with ten rows each: 1.94 V and 118 C, in the last interval of both axes, and
+1.66 V and -26 C, where the leakage leaves its floor. At each, signoff runs 200 fresh samples of
+the device benches, and each row holds them to the grid's bilinear reading. Every point of the
+grid shares the same draws, so the nodes' sampling errors move together, and s is taken as the
+reading of the nodes' spreads, which is exact when they move together and wider otherwise. To the
+sampling term each row adds the largest interpolation error measured at the off-grid points in
+and around its cell, and `idras spec` refuses to write a row whose error passes its cap. The 19
+rows at tt and the 20 at the unseen points form one family of 39, with z = 3.220. The stored
+state of each device sample is held below VDD/2 at all three corners.
 
 The rows `readpath_fail_read0` and `readpath_fail_read1` run `decks/readpath_mc.sp` 200 times and
 hold each read's failure fraction to 10 to 50% (`statistic = "mean"` of the 0/1 figures
@@ -436,19 +525,24 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | (n - m)^2 in place of n^2 + m^2 | `n_minus_m_squared.patch` | `idras check window` and the hand value of sigma_t at (2, 6) |
 | leakage added to I_read | `leakage_added.patch` | `tests/cases/leakage_heavy.toml`, with N mu_leak = 0.3 I_read, 385.7 ps by hand |
 
-CI's fixed sample runs the first 200 seeds of the device decks, 50 of the inventory deck, 40 of
+CI's fixed sample runs the first 200 seeds of the device decks at five points of the grid (its
+four corners and 1.8 V, 27 C, in one run a sample over the five), 50 of the inventory deck, 40 of
 the threshold deck and 100 of the timer deck. `idras check sample` holds it to the committed
 tables twice. First, every value of each fresh table must equal, within 2e-5, the same sample as
-`make full` wrote it into `models/tt_1v80_27C/sample/`, so any change of a deck, the kit or the
+`make full` wrote it into `models/<point>/sample/`, so any change of a deck, the kit or the
 code shows at once. Second, every statistic of the fresh sample must lie within
 z s sqrt(1/n - 1/N) of the committed table, where n and N are the two sample counts and s is the
-spread of one sample of the statistic, as in the rows above: sigma for a mean, sigma/sqrt(2) for a
-sigma, cv sqrt((1 + 2 cv^2) / 2) for a sigma/mu, 1 - rho^2 for a correlation, and for the pooled
-inv_1 stage sqrt(sum 2 sigma_i^4) / (2 k sigma_pool) over its k = 20 stages. The first n samples
-are part of the N, hence the minus sign. z is the two-sided Bonferroni z at 0.05 for every
-statistic of the four tables: 124 statistics and z = 3.538, of which the nearest to its bound,
-the mean of one timer stage, used 0.91 of it when `make full` wrote the tables. The slope table has no fixed sample. CI holds it by `idras check
-keff`, by signoff's nominal rows and by `idras check readpath`.
+spread of one sample of the statistic, as in the rows above: sigma for a mean, sigma
+sqrt((kurtosis - 1) / 4) for the leakage's ln sigma, sigma/sqrt(2) for the other sigmas,
+cv sqrt((1 + 2 cv^2) / 2) for a sigma/mu, 1 - rho^2 for a correlation, and for the pooled inv_1
+stage sqrt(sum 2 sigma_i^4) / (2 k sigma_pool) over its k = 20 stages. The first n samples are
+part of the N, hence the minus sign. z is the two-sided Bonferroni z at 0.05 for every statistic
+of the four tables at 1.8 V and 27 C and the bit cell tables of the other four points: 164
+statistics and z = 3.611. Of them the nearest to its bound, the mean of one timer stage, used 0.89
+of it when the tables were written. With sigma/sqrt(2) in place of the kurtosis the leakage's ln
+sigma at 1.60 V and at 1.95 V, -55 C, missed its bound, by up to 1.09 of it, because the floor's thin tail
+gives its logarithm a kurtosis near 48. The slope table has no fixed sample. CI holds it by
+`idras check keff`, by signoff's nominal rows and by `idras check readpath`.
 
 `idras check window` recomputes the embedded default's window from the tables. When the tables
 are the ones that `report/window.csv` names by their sha256, the window must agree within
@@ -508,9 +602,9 @@ cut it, and no signoff row lost a sample:
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), a module per study (`studies.py` for the device and inventory studies, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
+| `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), a module per study (`studies.py` for the device and inventory studies, `grid.py` for the device grid and its interpolation errors, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
 | `decks/` | the SPICE templates |
-| `models/` | the fitted tables, committed, each with the command and seeds that made it, and in `sample/` CI's fixed sample as `make full` wrote it |
+| `models/` | the fitted tables, committed, each with the command and seeds that made it, and in `sample/` CI's fixed sample as `make full` wrote it; `grid/` holds the interpolation errors at the grid's off-grid points |
 | `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |
 | `tests/` | the tests, with `cases/`, `fixtures/` and `faults/` |
 | `report/` | the report of the embedded default, and the read-path validation that `idras validate` writes after signoff |

@@ -191,6 +191,15 @@ discharges one bitline of each copy. The deck prints `capacitance0_ff` and `capa
 `itest` times the time that the bitline differential takes from 10% to 30% of VDD, the range over
 which the slope study measures K, over that 20% of VDD.
 
+## Device grid (`iread_dc.sp`, `leak_dc.sp`)
+
+The two device decks set no temperature of their own, so that signoff can run them at any corner;
+IDRAS writes `.temp` after the seed. The grid study runs each deck once per sample over all its
+points: `idras/decks.py` repeats the deck's control block for each point, after `alterparam vdd`
+and `reset` where VDD changes and `option temp` at each temperature, and prints `point = k` before
+each pass. A sample keeps its mismatch draws across `reset`, and `tests/test_grid.py` holds each
+point of such a run to the single deck at that point with the same seed.
+
 ## Read current (`iread_dc.sp`)
 
 Four bit cells, each on its own bitline sources at VDD, one source per measured side. A read 0
