@@ -100,8 +100,8 @@ First review
      - breaks a requirement
      - The read-path Monte Carlo runs once, as signoff's row. Decks print ``.meas`` and ``print``
        results and write no raw file. Each issue measures its CPU-seconds.
-     - The README's CI budget table: a clean clone of 4160097 passed ``.ci/run`` on 2 cores in
-       1,814 s and 3,298 CPU-seconds. No deck writes a raw file. The read path's 200 samples run
+     - The README's CI budget table: a clean clone of 661be5b, with the device grid, passed
+       ``.ci/run`` on 2 cores in 2,090 s and 3,746 CPU-seconds. No deck writes a raw file. The read path's 200 samples run
        once, in signoff. The
        lumped cells stand last in the deck, and ``test_lumped_cells_of_the_monte_carlo_deck``
        writes them out on one sample: V_SAin moved by 0.024% and 0.007%, and both verdicts held.
@@ -367,7 +367,8 @@ other than signoff's and gave 63 and 65 failures of 200, inside the intervals of
      - The rows of ``idras spec`` and ``signoff/idras-tables.toml``
        (``test_threshold_rows_bound_the_window_by_hand``), and the README's CI budget table. The
        cheaper search of W1 to W6 brought a clean clone on 2 cores to 3,178 CPU-seconds and
-       1,758 s; with the repairs of X1 to X6, 3,298 CPU-seconds and 1,814 s.
+       1,758 s; with the repairs of X1 to X6, 3,298 CPU-seconds and 1,814 s; with the device grid
+       of 661be5b, 3,746 CPU-seconds and 2,090 s.
    * - V2
      - In the macro ``wl_en0`` also drives the replica wordline, the wl0 of the 65 dummy cells of
        ``dummy_row_0`` and of one replica cell, which no deck carried. Adding them slowed the

@@ -141,7 +141,7 @@ starts the flip-flop's slave latch with Q low. The wordline rises at the same ti
 ends in all three decks. The measured amplifier's enable follows its buf_4 through a behavioural
 source, which loads nothing, so that the priming read can use the same amplifier.
 
-## Results at tt, 1.8 V, 27 C
+## Results at tt, 1.8 V, 27 C, and over the device grid
 
 ### Bit cell
 
@@ -556,34 +556,38 @@ catches it by hand. Leakage added moves the window by 0.0003 ps, because N mu_le
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores, and this release keeps it near 30, so that the macro
-and STA fit in the rest. A clean clone of commit 4160097 ran `.ci/run` on this machine on
+CI must end within 60 minutes on 2 cores, and this release keeps it near 35, so that the macro
+and STA fit in the rest. A clean clone of commit 661be5b ran `.ci/run` on this machine on
 2026-12-20, held to 2 cores with `taskset -c 6,7` while the other cores stood idle, with an empty
-HOME and `CI=true`. It passed in 1,814 s (30.2 minutes) of wall time and 3,298 CPU-seconds (user
+HOME and `CI=true`. It passed in 2,090 s (34.8 minutes) of wall time and 3,746 CPU-seconds (user
 plus system), and left the clone unchanged. The wall seconds of each step come from the time at
 which the step's command, or signoff's line for the group, appeared in the output. The previous
-column is the same kind of run of commit d66e123.
+column is the same kind of run of commit 4160097.
 
-| step | wall seconds on 2 cores | d66e123 |
+| step | wall seconds on 2 cores | 4160097 |
 |---|---|---|
-| install and cells | 54 | 59 |
-| fixed sample: device decks 2 x 200 | 57 | 72 |
-| fixed sample: inventory 50 | 11 | 13 |
-| fixed sample: threshold 40, and the nominal amplifier | 155 | 209 |
-| fixed sample: timer 100 | 109 | 112 |
-| `check sample`, `sweep`, `check keff`, `check threshold`, `spec` | 42 | 38 |
-| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 17 | 23 |
-| unit tests | 158 | 146 |
-| signoff: spec rows (iread and leak benches at 200 samples each, threshold and timer at 100, the read path at 200, the nominal read path) | 999 | 876 |
-| signoff: 10 faults | 166 | 167 |
-| validate (the read path's frame check, the prediction, the histograms) | 46 | 43 |
-| total | 1,814 | 1,758 |
+| install and cells | 79 | 54 |
+| fixed sample: device decks 2 x 200, at five grid points in this release and at 1.8 V, 27 C before | 94 | 57 |
+| fixed sample: inventory 50 | 15 | 11 |
+| fixed sample: threshold 40, and the nominal amplifier | 205 | 155 |
+| fixed sample: timer 100 | 134 | 109 |
+| `check sample`, `check interpolation`, `check scaling`, `sweep`, `check keff`, `check threshold`, `spec` | 58 | 42 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 21 | 17 |
+| unit tests | 178 | 158 |
+| signoff: spec rows (iread and leak benches at 200 samples each at tt and at the two unseen points, threshold and timer at 100, the read path at 200, the nominal read path) | 1,093 | 999 |
+| signoff: 10 faults | 160 | 166 |
+| validate (the read path's frame check, the prediction, the histograms) | 52 | 46 |
+| total | 2,090 | 1,814 |
 
-No deck's SPICE lines changed between the two commits, so the ngspice steps differ by this
-machine's speed from run to run alone: the threshold sample ran 26% faster and signoff's spec
-rows 14% slower. The unit tests grew from 284 cases to 347. A run of 4160097's parent while
-other work loaded cores 0 to 5 took 2,138 s, with signoff's spec rows at 1,148 s, so measure on
-an idle machine.
+The grid adds 37 s to the fixed sample, 16 s of interpolation and scaling checks, and 800 runs
+of the device benches to signoff, about 280 CPU-seconds. The threshold and timer samples, whose
+decks did not change, ran 32% and 23% slower than in the run of 4160097, so this machine was
+slower that day, and some of the rest of the growth is its speed. The unit tests grew from 347
+cases to 432. A run of 4160097's parent while other work loaded cores 0 to 5 took 2,138 s, so
+measure on an idle machine.
+
+`make full` writes the grid with 1,000 samples (`idras characterise grid --samples 1000`, 1,097 s
+of wall time and 6,452 CPU-seconds on cores 0 to 5 on 2026-12-20), which CI does not run.
 
 The same kind of run of a2fced1 took 83 minutes 42 seconds (9,282 CPU-seconds). Three things
 cut it, and no signoff row lost a sample:
@@ -595,8 +599,9 @@ cut it, and no signoff row lost a sample:
   (callgrind on signoff's sample 1: 8.99 against 9.30 billion). Most of its cost is loading the
   timer's 98 inv_1 instances through the kit's device wrappers.
 - CI runs the fixed sample above in place of the 200-sample studies and the slope study's
-  boundary searches, while `make full` writes the committed tables. On 8 cores `make full`, with
-  its signoff and validation, took 41 minutes of wall time and 17,270 CPU-seconds.
+  boundary searches, while `make full` writes the committed tables. On 8 cores `make full` of an
+  earlier release, before the grid, with its signoff and validation, took 41 minutes of wall time
+  and 17,270 CPU-seconds.
 
 ## Layout
 
