@@ -1,5 +1,7 @@
 """Command line: bad input stops with a message that names it."""
 
+import pytest
+
 from idras import cli, corners
 
 
@@ -34,3 +36,19 @@ def test_check_prints_figures_and_misses(capsys):
     assert cli.report_check({"error0": 0.01}, []) == 0
     assert cli.report_check({"error0": 0.5}, ["read 0: off by half"]) == 1
     assert "miss: read 0: off by half" in capsys.readouterr().out
+
+
+def test_interpolate_reads_the_committed_grid_between_its_points(capsys):
+    assert cli.main(["interpolate", "--vdd", "1.75", "--temp", "60"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "iread0_dual_mean_ua = " in out and "leak_ln_sigma = " in out and "extrapolated" not in out
+
+
+@pytest.mark.parametrize("vdd, temp", [("1.55", "27"), ("1.8", "130")])
+def test_interpolate_refuses_outside_the_grid_unless_asked(capsys, vdd, temp):
+    assert cli.main(["interpolate", "--vdd", vdd, "--temp", temp]) == 1
+    assert "outside the grid" in capsys.readouterr().err
+    assert cli.main(["interpolate", "--vdd", vdd, "--temp", temp, "--extrapolate"]) == 0
+    out = capsys.readouterr().out
+    assert out.count("(extrapolated beyond the grid)") == 10

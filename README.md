@@ -200,13 +200,14 @@ kit characterised its cells, and those at 125 C above it. `idras report` says so
 
 `idras/tables.py` reads the grid bilinearly in (VDD, T): the mean and sigma/mu of each I_read, and
 the mean and sigma of the logarithm of the leakage. Outside the grid it refuses unless you ask for
-extrapolation, and then it marks the figure (`idras interpolate --vdd V --temp T`). The same
-command measures each statistic at 264 off-grid points, the middle of every cell and of every edge
-between two nodes, with the grid's own draws, so that the error is the interpolation's and not
-the sampling's, and with one nominal run. The errors of the leakage's ln mean and ln nominal are
-differences of logarithms, capped at ln 1.05 = 0.0488, so that its median moves by under 5%.
-Every other error, the leakage's ln sigma among them, is relative and capped at 5%. `models/grid/interpolation_tt.csv`
-holds every error, and `report/tt_1v80_27C.md` gives each point's.
+extrapolation, and then it marks the figure (`idras interpolate --vdd V --temp T`).
+`idras characterise grid` also measures each statistic at 264 off-grid points, the middle of
+every cell and of every edge between two nodes, with the grid's own draws, so that the error is
+the interpolation's and not the sampling's, and with one nominal run. The errors of the leakage's
+ln mean and ln nominal are differences of logarithms, capped at ln 1.05 = 0.0488, so that its
+median moves by under 5%. Every other error, the leakage's ln sigma among them, is relative and
+capped at 5%. `models/grid/interpolation_tt.csv` holds every error, and `report/tt_1v80_27C.md`
+gives each point's.
 
 | statistic | largest error | at | cap |
 |---|---|---|---|
@@ -220,9 +221,10 @@ holds every error, and `report/tt_1v80_27C.md` gives each point's.
 With -55, 27 and 125 C alone the logarithm of the leakage read 0.76 off at -10 C, in a scan of the
 nominal decks at 0.5 C steps that was run by hand and is not part of the project, because it
 bends from the floor into its exponential rise between -30 and 15 C. The sigma of its logarithm
-grows from 0.004 at -55 C to 0.2 at -15 C, nearly doubling in 5 C near -55 C, and a grid of
--55, -30, -15, 0, 15, 27, 50, 75, 100 and 125 C read it 78% off at -42.5 C, so the grid steps by
-3 C from -55 to -40 C and by 5 C to 5 C.
+grows from 0.004 at -55 C to 0.2 at -15 C, nearly doubling in 5 C near -55 C. The first run of
+the command, on -55, -30, -15, 0, 15, 27, 50, 75, 100 and 125 C, read it 78% off at -42.5 C, so
+the grid steps by 3 C from -55 to -40 C and by 5 C to 5 C.
+
 `idras check interpolation` recomputes every reading from the committed grid, reruns the nominal
 decks at all 369 points against the committed values within 2e-5, and holds each error to its cap.
 The plots are `report/grid_iread_tt.png` (mean and sigma/mu of the dual-port I_read against VDD
