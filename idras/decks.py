@@ -48,6 +48,15 @@ def runner(path: Path, kit: kitmod.Kit, section: str, temp: float, vdd: float, p
     return deck
 
 
+def runner_over_points(path: Path, kit: kitmod.Kit, section: str, points: list[tuple[float, float]]):
+    """A deck function for run_study whose run covers every (VDD, temperature) point, from the first one's."""
+    volts, degrees = points[0]
+
+    def deck(sample: int, seed: int) -> str:
+        return over_points(render(path, kit, section, seed, degrees, {"vdd": volts}), points)
+    return deck
+
+
 def render(path: Path, kit: kitmod.Kit, section: str, seed: int, temp: float, params: dict,
            text: str | None = None) -> str:
     """Text of one run deck: the kit section inlined, cells by absolute path, seed, temperature and params.

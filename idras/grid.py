@@ -136,18 +136,17 @@ def characterise(samples: int, process: str = "tt", folder: Path | None = None,
     kinds = dict(off_grid)
     rows = error_rows(grid, {point: found[point] for point in kinds}, kinds)
     target = interpolation_path(process)
-    seeds = "; ".join(f"{study} seeds {runs.seed_for(study, corners.reference(process).name, 0)} to "
-                      f"{runs.seed_for(study, corners.reference(process).name, samples - 1)}"
+    seeds = "; ".join(studies.seed_range(study, corners.reference(process).name, samples)
                       for study in ("device_iread", "device_leak"))
     provenance = (f"made by: {command}; {seeds}; {samples} samples at each of {len(off_grid)} off-grid points, "
                   f"run with the grid's own draws; nominal from {process}")
     tables.write(target, provenance, rows, COLUMNS)
     print(f"wrote {tables.shown(target)}", flush=True)
-    worst = largest(read_errors(target))
-    for (quantity, statistic), row in worst.items():
+    errors = read_errors(target)
+    for (quantity, statistic), row in largest(errors).items():
         print(f"  largest error of {quantity} {statistic}: {row['error']:+.4f} ({row['scale']}) at "
               f"{row['vdd']:g} V and {row['temp']:g} C", flush=True)
-    plotted = plot(grid, read_errors(target), process)
+    plotted = plot(grid, errors, process)
     for path in plotted:
         print(f"wrote {tables.shown(path)}", flush=True)
     return [found[point] for point in points(process)] + [target, *plotted]
@@ -281,16 +280,11 @@ def check(process: str = "tt", kit: kitmod.Kit | None = None) -> tuple[dict, lis
 def nominal(everything: list[corners.Corner], kit: kitmod.Kit, process: str) -> list[dict]:
     """One nominal run of each device deck over the points."""
     placed = [(point.vdd, point.temp) for point in everything]
-    first = everything[0]
     out = [{} for _ in everything]
     for study, template, figures in (("grid_iread_nominal", "iread_dc.sp", [f"{q}_ua" for q in studies.IREADS]),
                                      ("grid_leak_nominal", "leak_dc.sp", ["leak_pa"])):
-        deck = decks.template(template)
-
-        def text(sample: int, seed: int, deck: Path = deck) -> str:
-            return decks.over_points(decks.render(deck, kit, process, seed, first.temp, {"vdd": first.vdd}), placed)
-
-        found = runs.run_study(study, f"{process}_grid", 1, text, figures, points=len(everything))[0]
+        deck = decks.runner_over_points(decks.template(template), kit, process, placed)
+        found = runs.run_study(study, f"{process}_grid", 1, deck, figures, points=len(everything))[0]
         for index, values in enumerate(found):
             out[index].update(values)
     return out

@@ -3,7 +3,7 @@
 import io
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import pandas as pd
@@ -194,8 +194,7 @@ def compare(fresh_folder: Path, committed_folder: Path, names: tuple[str, ...] =
         fresh, committed = pair(fresh_folder, committed_folder, name)
         misses += [f"{where}{miss}" for miss in check_seeds(fresh, committed)]
         made, missed = COMPARE[name](READERS[name](fresh), READERS[name](committed))
-        found += [Comparison(f"{where}{item.table}", item.name, item.fresh, item.committed, item.spread,
-                             item.fresh_samples, item.committed_samples) for item in made]
+        found += [replace(item, table=f"{where}{item.table}") for item in made]
         misses += [f"{where}{miss}" for miss in missed]
     return found, misses
 

@@ -1,11 +1,9 @@
 """Device and mismatch-inventory studies."""
 
-import io
 import re
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 
 from idras import corners, decks, fits, kit as kitmod, plots, runs, tables
 
@@ -15,10 +13,11 @@ STORAGE_NODES = ["low_read0_v", "low_read1_v", "low_dual0_v", "low_dual1_v"]
 LEAK_FLOOR_GMINS = 10
 ZERO_SPREAD = 1e-9
 INVENTORY_COLUMNS = ["model", "w_um", "l_um", "cells", "samples", "mean_on_current_ua", "sigma_over_mu", "mismatch"]
+INVENTORY_KEYS = ("model", "w_um", "l_um")
 INVENTORY_DEVICE = re.compile(r"^X(\w+)\s+.*?(sky130_fd_pr__\w+)\s+W=(\S+)\s+L=(\S+)", re.I)
 
 
-def _seeds(study: str, corner: str, samples: int) -> str:
+def seed_range(study: str, corner: str, samples: int) -> str:
     return f"{study} seeds {runs.seed_for(study, corner, 0)} to {runs.seed_for(study, corner, samples - 1)}"
 
 
@@ -51,7 +50,8 @@ def device(corner_name: str = corners.DEFAULT.name, samples: int = 200, kit: kit
            folder: Path | None = None) -> Path:
     """The bit cell table of one corner in models/, or in folder/CORNER with no plot."""
     corner = corners.parse(corner_name)
-    command = f"idras characterise device --corner {corner.name} --samples {samples}{'' if folder is None else ' --sample'}"
+    command = (f"idras characterise device --corner {corner.name} --samples {samples}"
+               f"{'' if folder is None else ' --sample'}")
     return device_points([corner], samples, command, kit, folder)[corner]
 
 
@@ -83,24 +83,17 @@ def device_points(points: list[corners.Corner], samples: int, command: str, kit:
     where = everything[0].name if len(everything) == 1 else f"{len(everything)} points"
     print(f"device study at {where}: {samples} samples of I_read and of leakage", flush=True)
 
-    def deck(template: Path, section: str):
-        def text(sample: int, seed: int) -> str:
-            first = everything[0]
-            return decks.over_points(decks.render(template, kit, section, seed, first.temp, {"vdd": first.vdd}),
-                                     placed)
-        return text
-
     def run(study: str, template: Path, section: str, count: int, figures: list[str]) -> list[list[dict]]:
-        return runs.run_study(study, label, count, deck(template, section), figures, seeds_from=reference,
-                              points=len(everything))
+        return runs.run_study(study, label, count, decks.runner_over_points(template, kit, section, placed), figures,
+                              seeds_from=reference, points=len(everything))
 
-    ireads = run("device_iread", iread_deck, f"{process}_mm", samples, iread_figures)
-    leaks = run("device_leak", leak_deck, f"{process}_mm", samples, ["leak_pa", "low_leak_v"])
+    sections = corners.reference(process).mismatch_section
+    ireads = run("device_iread", iread_deck, sections, samples, iread_figures)
+    leaks = run("device_leak", leak_deck, sections, samples, ["leak_pa", "low_leak_v"])
     nominal_ireads = run("device_iread_nominal", iread_deck, process, 1, iread_figures)[0]
     nominal_leaks = run("device_leak_nominal", leak_deck, process, 1, ["leak_pa"])[0]
     gmin = decks.option(leak_deck, "gmin")
-    sections = f"{process}_mm"
-    seeds = f"{_seeds('device_iread', reference, samples)}; {_seeds('device_leak', reference, samples)}"
+    seeds = f"{seed_range('device_iread', reference, samples)}; {seed_range('device_leak', reference, samples)}"
 
     written, fitted_extra = {}, {}
     for index, point in enumerate(everything):
@@ -164,25 +157,12 @@ def relative_spread(values: np.ndarray) -> float | None:
 
 
 def read_inventory(source: Path):
-    """The inventory table; a missing file, provenance line, column or number fails."""
-    if not source.is_file():
-        raise tables.TableError(f"missing table {source}")
-    first, _, body = source.read_text().partition("\n")
-    if not first.startswith("# ") or "samples" not in first:
-        raise tables.TableError(f"{source}: first line must name the command, seeds and sample count")
-    try:
-        frame = pd.read_csv(io.StringIO(body), dtype={"model": str, "cells": str, "mismatch": str})
-    except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
-        raise tables.TableError(f"{source}: {error}") from None
-    if list(frame.columns) != INVENTORY_COLUMNS:
-        raise tables.TableError(f"{source}: columns {list(frame.columns)} are not {INVENTORY_COLUMNS}")
-    for column in ("w_um", "l_um", "samples", "mean_on_current_ua", "sigma_over_mu"):
-        converted = pd.to_numeric(frame[column], errors="coerce")
-        if (converted.isna() & frame[column].notna()).any():
-            raise tables.TableError(f"{source}: garbled {column}")
-        frame[column] = converted
+    """The inventory table; a missing file, provenance line, column or number, or a device size listed twice,
+    fails."""
+    frame = tables.read_frame(source, INVENTORY_COLUMNS, [], keys=INVENTORY_KEYS,
+                              words=("model", "cells", "mismatch")).reset_index()
     spread = frame["mismatch"] == "yes"
-    if frame[["w_um", "l_um", "samples", "mean_on_current_ua"]].isna().any().any() \
+    if frame[["samples", "mean_on_current_ua"]].isna().any().any() \
             or frame.loc[spread, "sigma_over_mu"].isna().any() or frame.loc[~spread, "sigma_over_mu"].notna().any():
         raise tables.TableError(f"{source}: a value is missing, or a device without mismatch has a spread")
     return frame
@@ -255,7 +235,7 @@ def inventory(corner_name: str = corners.DEFAULT.name, samples: int = 100, secti
     target = target or tables.MODELS / corner.name / "inventory.csv"
     provenance = (f"made by: idras characterise inventory --corner {corner.name} --samples {samples}"
                   f"{' --sample' if sampled else ''}; "
-                  f"{_seeds(f'inventory_{section}', corner.name, samples)}; {samples} samples from {section}; "
+                  f"{seed_range(f'inventory_{section}', corner.name, samples)}; {samples} samples from {section}; "
                   f"kit {kit.name}")
     tables.write(target, provenance, rows, INVENTORY_COLUMNS)
     print(f"wrote {tables.shown(target)}", flush=True)

@@ -63,7 +63,8 @@ def read_frame(source: Path, columns: list[str], required: list[str], text: str 
         converted = pd.to_numeric(frame[column], errors="coerce")
         bad = converted.isna() & frame[column].notna()
         if bad.any():
-            raise TableError(f"{source}: garbled {column} of {frame.loc[bad, 'quantity'].tolist()}")
+            named = frame.loc[bad, keys[0]] if len(keys) == 1 else frame.loc[bad, list(keys)].values
+            raise TableError(f"{source}: garbled {column} of {named.tolist()}")
         frame[column] = converted
     for column in required:
         if not all(math.isfinite(v) for v in frame[column]):

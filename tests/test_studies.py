@@ -57,6 +57,37 @@ def test_inventory_without_mismatch_lists_every_model_and_gives_no_sigma(sky130,
     assert inventory["sigma_over_mu"].isna().all()
 
 
+def write_inventory(tmp_path, rows):
+    target = tmp_path / "inventory.csv"
+    tables.write(target, "made by: test; inventory seeds 1 to 5; 5 samples", rows, studies.INVENTORY_COLUMNS)
+    return target
+
+
+INVENTORY_ROWS = [
+    {"model": "sky130_fd_pr__nfet_01v8", "w_um": 0.42, "l_um": 0.15, "cells": "sense_amp", "samples": 5,
+     "mean_on_current_ua": 210.0, "sigma_over_mu": 0.02, "mismatch": "yes"},
+    {"model": "sky130_fd_pr__special_pfet_latch", "w_um": 0.14, "l_um": 0.08, "cells": "bitcell", "samples": 5,
+     "mean_on_current_ua": 3.1, "sigma_over_mu": None, "mismatch": "no mismatch statistics"},
+]
+
+
+def test_inventory_table_round_trip_keeps_its_columns(tmp_path):
+    frame = studies.read_inventory(write_inventory(tmp_path, INVENTORY_ROWS))
+    assert list(frame.columns) == studies.INVENTORY_COLUMNS
+    assert frame.loc[1, "mismatch"] == "no mismatch statistics" and np.isnan(frame.loc[1, "sigma_over_mu"])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"w_um": "0.4x"}, "garbled w_um"),
+    ({"sigma_over_mu": None}, "a value is missing"),
+    ({"model": "sky130_fd_pr__special_pfet_latch", "w_um": 0.14, "l_um": 0.08}, "appears twice"),
+])
+def test_garbled_or_repeated_inventory_row_fails(tmp_path, change, message):
+    target = write_inventory(tmp_path, [dict(INVENTORY_ROWS[0], **change), INVENTORY_ROWS[1]])
+    with pytest.raises(tables.TableError, match=message):
+        studies.read_inventory(target)
+
+
 def test_inventory_deck_missing_a_size_fails(sky130, tmp_path):
     cells = tmp_path / "cells"
     kit.prepare_all(sky130, cells)
