@@ -16,7 +16,7 @@ SAMPLE_INVENTORY := 50
 SAMPLE_THRESHOLD := 40
 SAMPLE_TIMER := 100
 
-.PHONY: install cells characterise grid fresh sample window report run unit signoff validate plan test full bench clean
+.PHONY: install cells characterise grid fresh sample window macro report run unit signoff validate plan test full bench costs clean
 
 install: $(VENV)/installed
 
@@ -63,6 +63,10 @@ window: cells
 	$(IDRAS) check window --corner $(CORNER)
 	$(IDRAS) window --corner $(CORNER)
 
+# the reduced macro's read at the committed chain against the window, its write, and the replica deck
+macro: cells
+	$(IDRAS) check macro
+
 report: cells
 	$(IDRAS) report --corner $(CORNER)
 
@@ -81,11 +85,15 @@ validate: cells
 plan: cells
 	$(IDRAS) validate --plan --corner $(CORNER)
 
-test: sample window report unit signoff validate
+test: sample window macro report unit signoff validate
 
 # the literal sampler's CPU a 1 Mb die on one core against numpy's draws; gates nothing
 bench: install
 	$(PYTHON) -m idras.bench
+
+# the reduced macro's device count and the CPU-seconds of a load, a reset and a read; gates nothing
+costs: cells
+	$(IDRAS) costs
 
 full: characterise fresh
 	for point in build/sample/*/; do \
@@ -95,8 +103,9 @@ full: characterise fresh
 	$(IDRAS) check interpolation --corner $(CORNER)
 	$(IDRAS) check scaling --corner $(CORNER)
 	$(IDRAS) window --corner $(CORNER)
+	$(IDRAS) characterise macro
 	$(IDRAS) report --corner $(CORNER)
-	$(MAKE) signoff validate
+	$(MAKE) signoff validate macro
 
 clean:
 	rm -rf build

@@ -182,7 +182,9 @@ Second review
        macro's 2 replica columns), the wordline enable with the 127 idle drivers' NAND inputs and
        each sense enable with 32 amplifiers. ``test_wordline_load_matches_the_macro`` counts the
        cells on a wordline of the macro's ``replica_bitcell_array`` and in every deck. The reduced
-       macro is not built (``idras:review:reduced-macro-loads``).
+       macro loads each kept net with ``m``-multiplied copies of the gates it leaves out, and
+       ``test_every_kept_net_carries_the_full_macros_gate_width`` holds all 269 kept nets to the
+       full netlist's connected gate width, with ``wl_en0`` (265.94 um) also by hand.
    * - S4
      - Leakage rises roughly exponentially with temperature, so a bilinear table is far off
        between grid points, and an uncapped interpolation allowance lets the row pass. Nominal
@@ -305,9 +307,12 @@ the deck, the engine and their tests, and ran decks of the macro's own sense-ena
        ``pand3_0`` and 32 amplifiers, all from ``wl_en``), fit the mean and sigma of t against
        the chain length, let the engine take sigma_t from that fit, and flag a window shorter
        than the shortest chain gives.
-     - Not built. The engine keeps the lead paper's form, as the method states it, and the
-       timer study's variance check lists its miss (``idras:timer-sigma-form``). The macro's
-       own timing stands in ``idras:review:replica-timing``.
+     - Partly built. The macro study flags a window that no chain reaches
+       (``test_stage_count_refuses_a_window_outside_the_chains``); on the reduced macro at 25 C a
+       1-stage chain gives t = 687 ps on port 0 and 879 ps on port 1. The engine keeps the lead
+       paper's form, as the method states it, and the timer study's variance check lists its
+       miss (``idras:timer-sigma-form``). sigma_t from the macro's own timing stands in
+       ``idras:review:replica-timing``.
    * - U2
      - ``dies_needed`` gave 100,001 dies for 0.9999 and 1,000,001 for 0.99999, because 1 - Y
        carries the rounding error of Y, so 100,000 dies were flagged at 0.9999.
@@ -431,8 +436,8 @@ Review of the macro Liberty and STA plan
 ----------------------------------------
 
 The plan's macro Liberty and STA sections were reread against the specification, the kit's macro
-netlist and Liberty, and small OpenSTA and ngspice runs, before that work began. None of it is
-built yet.
+netlist and Liberty, and small OpenSTA and ngspice runs, before that work began. The reduced macro
+and its sense timing are built; the Liberty and STA are not.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +455,16 @@ built yet.
      - breaks a requirement
      - Measure the low time of ``p_en_bar`` in the re-sized reduced macro, run the threshold study
        at that precharge, and repeat the window search and the re-sizing until they settle.
-     - Not built. It stands in ``idras:macro-liberty`` and ``idras:review:cycle-time-margin``.
+     - ``idras characterise macro`` measures it in the re-sized macro: 1,342.5 ps on port 0
+       (5 stages) and 1,268.5 ps on port 1 (1 stage), so the rounds settle in the first and the
+       threshold table stays at the deck's 1 ns. As shipped the reduced macro's precharge is
+       1,681.7 ps, longer than the estimate above assumed. ``idras check
+       macro`` reruns it in CI, ``test_committed_macro_precharge_is_not_shorter_than_the_threshold_decks``
+       fails when the macro's is shorter, and ``tests/test_access.py`` drives the rounds through a
+       rerun, a settled chain and four rounds that do not settle. The rerun itself stops and asks
+       for the threshold study by hand (``idras:macro-precharge-rerun``). The write at the 8 ns period is
+       checked by ``idras check macro``. The cycle that the Liberty publishes stands in
+       ``idras:review:cycle-time-margin``.
    * - M2
      - ``write_path_spice`` refuses the kit's hd SPICE, ties the macro's side inputs to 0 V so that
        it writes in every cycle, and ends the addr0 path in a bare node (16% off OpenSTA).
@@ -463,8 +477,12 @@ built yet.
      - breaks a requirement
      - Measure one reduced macro's costs first, run the full tables under ``make full``, and let CI
        rebuild a fixed sample.
-     - Not built. The CI budget change (W1 to W6 below) makes room for it, and the README's
-       CPU-second table gives what is left.
+     - ``idras costs`` measured the reduced macro with both ports (1,175 nfet_01v8 and pfet_01v8,
+       1,616 devices in all); the README's CI budget gives its load, ``alterparam`` and ``reset``
+       and read costs. A transient, not a reload, is the unit of cost. The
+       re-sizing runs under ``make full``; CI reruns only the committed chain, the write and the
+       replica deck (README, CI budget). The Liberty's fixed sample stands in
+       ``idras:macro-liberty``.
    * - M4
      - The shipped header declares the buses LSB first, while the kit's Verilog and SPICE list them
        MSB first, so OpenSTA binds Verilog bit 0 to Liberty bit 31.

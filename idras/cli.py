@@ -3,16 +3,16 @@
 import argparse
 import sys
 
-from idras import (corners, decks, fits, grid, keff, kit, readpath, report, runs, sample, spec, studies, sweep,
-                   tables, threshold, timer, window, yieldsim)
+from idras import (access, corners, decks, fits, grid, keff, kit, readpath, report, runs, sample, spec, studies,
+                   sweep, tables, threshold, timer, window, yieldsim)
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
           yieldsim.YieldError, readpath.ValidateError, sample.SampleError)
 SAMPLED = ("device", "grid", "inventory", "threshold", "timer")
-PENDING_STUDIES = ("macro",)
 CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check,
           "readpath": readpath.frame, "sample": sample.check, "interpolation": lambda corner: grid.check(
-              corners.parse(corner).process), "scaling": keff.scaling}
+              corners.parse(corner).process), "scaling": keff.scaling,
+          "macro": access.check}
 
 
 def report_check(values: dict, misses: list[str]) -> int:
@@ -28,8 +28,7 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="prepare the cells in build/cells")
     characterise = commands.add_parser("characterise", help="run one study and write its table")
-    characterise.add_argument("study", choices=("device", "grid", "inventory", "keff", "threshold", "timer")
-                              + PENDING_STUDIES)
+    characterise.add_argument("study", choices=("device", "grid", "inventory", "keff", "macro", "threshold", "timer"))
     characterise.add_argument("--corner", default=corners.DEFAULT.name)
     characterise.add_argument("--samples", type=int)
     characterise.add_argument("--sample", action="store_true",
@@ -55,6 +54,8 @@ def main(argv: list[str] | None = None) -> int:
     validate = commands.add_parser("validate", help="the read-path prediction against signoff's direct Monte Carlo")
     validate.add_argument("--corner", default=corners.DEFAULT.name)
     validate.add_argument("--plan", action="store_true", help="choose the test windows and write the deck's chains")
+    commands.add_parser("costs", help="the reduced macro's device count and the CPU-seconds of a load, a reset and a "
+                                      "read")
     for name, text in (("sweep", "compare the nominal I_read with a DC sweep of the cell alone"),
                        ("spec", "write signoff rows from the tables"),
                        ("report", "write the short report")):
@@ -64,12 +65,10 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         if arguments.command == "cells":
-            for path in kit.prepare_all(kit.open_kit()):
+            opened = kit.open_kit()
+            for path in kit.prepare_all(opened) + access.prepare(opened):
                 print(f"prepared {path.relative_to(kit.ROOT)}")
         elif arguments.command == "characterise":
-            if arguments.study in PENDING_STUDIES:
-                print(f"idras: the {arguments.study} study is not built yet (see signoff/pending)", file=sys.stderr)
-                return 2
             if arguments.sample and arguments.study not in SAMPLED:
                 print(f"idras: the {arguments.study} study has no fixed CI sample; CI holds its table by "
                       f"idras check {arguments.study} and signoff", file=sys.stderr)
@@ -86,12 +85,17 @@ def main(argv: list[str] | None = None) -> int:
                 studies.inventory(arguments.corner, arguments.samples or 100, target=target, sampled=arguments.sample)
             elif arguments.study == "keff":
                 keff.study(arguments.corner)
+            elif arguments.study == "macro":
+                access.study()
             elif arguments.study == "timer":
                 timer.study(arguments.corner, arguments.samples or 200, folder=folder)
             else:
                 threshold.study(arguments.corner, arguments.samples or 200, folder=folder)
         elif arguments.command == "check":
             return report_check(*CHECKS[arguments.study](arguments.corner))
+        elif arguments.command == "costs":
+            for name, value in access.costs().items():
+                print(f"{name} = {value:.6g}")
         elif arguments.command == "interpolate":
             grid.show(arguments.vdd, arguments.temp, arguments.process, arguments.extrapolate)
         elif arguments.command == "window":

@@ -27,6 +27,14 @@ TIMER_CELLS = {
     "enable_driver": "sky130_fd_sc_hd__buf_4",
     "launch": "sky130_fd_sc_hd__dfxtp_1",
 }
+REPLICA_CELLS = {
+    "replica": "sky130_fd_bd_sram__openram_dp_cell_replica",
+    "dummy": "sky130_fd_bd_sram__openram_dp_cell_dummy",
+    "chain": "delay_chain",
+    "sense_enable": "pand3_0",
+    "delay_inverter": "pinv_0",
+    "precharge_nand": "pnand2_1",
+}
 
 # ngspice 45 refuses the legacy wrapper ("Too many parameters for subcircuit type")
 ALIAS = ("sky130_fd_pr__special_pfet_pass", "sky130_fd_pr__special_pfet_latch")
@@ -163,6 +171,44 @@ def extract(lines: list[str], name: str, source: Path) -> list[str]:
     return text
 
 
+def leaf_cells(known: dict[str, list[str]]) -> set[str]:
+    """Subckts that hold devices only."""
+    out = set()
+    for name, body in known.items():
+        calls = [line.split() for line in body[1:] if line.split() and line.split()[0][0] in "xX"]
+        if all(next((w for w in reversed(words) if "=" not in w), "") not in known for words in calls):
+            out.add(name)
+    return out
+
+
+def instance(line: str) -> tuple[str, str, list[str]] | None:
+    """An X line's name, the subckt it calls and its nodes; None for any other line."""
+    words = line.split()
+    if not words or words[0][0] not in "xX":
+        return None
+    positional = [w for w in words[1:] if "=" not in w]
+    return words[0], positional[-1], positional[:-1]
+
+
+def flatten(known: dict[str, list[str]], leaves: set[str], cell: str, nets: dict[str, str], prefix: str,
+            gates: list[tuple[str, str, dict[str, str]]]) -> None:
+    """Every leaf gate under cell, with its pins on the top's net names."""
+    for line in known[cell][1:]:
+        called = instance(line)
+        if called is None or called[1] not in known:
+            continue
+        name, target, connected = called
+        pins = known[target][0].split()[2:]
+        if len(pins) != len(connected):
+            raise KitError(f"instance {name} of {target} in {cell} connects {len(connected)} of {len(pins)} pins")
+        local = {pin: nets.get(net, f"{prefix}{net}") for pin, net in zip(pins, connected)}
+        path = f"{prefix}{name}/"
+        if target in leaves:
+            gates.append((path.rstrip("/"), target, local))
+        else:
+            flatten(known, leaves, target, local, path, gates)
+
+
 def rewrite(text: list[str]) -> tuple[list[str], int]:
     old, new = ALIAS
     count = sum(line.count(old) for line in text)
@@ -187,7 +233,8 @@ def prepare_cell(kit: Kit, name: str, out_dir: Path = CELLS_DIR) -> Path:
 
 
 def prepare_all(kit: Kit, out_dir: Path = CELLS_DIR) -> list[Path]:
-    names = list(PORT0_CELLS.values()) + list(PORT1_TWINS.values()) + list(TIMER_CELLS.values())
+    names = (list(PORT0_CELLS.values()) + list(PORT1_TWINS.values()) + list(TIMER_CELLS.values())
+             + list(REPLICA_CELLS.values()))
     return [prepare_cell(kit, name, out_dir) for name in names]
 
 

@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from idras import corners, grid, inputs, studies, tables, timer
+from idras import access, corners, grid, inputs, studies, tables, timer
 from idras.kit import REPORT, ROOT
 
 
@@ -46,7 +46,7 @@ def write(corner_name: str = corners.DEFAULT.name) -> Path:
         lines.append("")
     if corner == corners.reference(corner.process):
         lines += _grid(corner.process)
-    lines += _sensing(loaded) + _timing(loaded) + _window(corner.name)
+    lines += _sensing(loaded) + _timing(loaded) + _window(corner.name) + _macro(corner.name)
     REPORT.mkdir(exist_ok=True)
     target = REPORT / f"{corner.name}.md"
     target.write_text("\n".join(lines))
@@ -135,6 +135,62 @@ def _window(corner: str) -> list[str]:
             "After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte "
             f"Carlo of `decks/readpath_mc.sp` and writes `report/readpath_{corner}.md` with its error histograms, "
             f"`report/readpath_t_{corner}.png` and `report/readpath_sain_{corner}.png`.", ""]
+
+
+def _macro(corner: str) -> list[str]:
+    """The reduced macro as shipped beside its chain at the window, from the macro table."""
+    if corner != corners.DEFAULT.name:
+        return []
+    source = tables.path(access.CORNER.name, access.STUDY)
+    frame = access.read(source)
+
+    def value(quantity: str, chain: str, port: str = "both") -> float:
+        if quantity == "t":
+            return max(value("t_read0", chain, port), value("t_read1", chain, port))
+        return float(frame.loc[(quantity, chain, port), "value"])
+
+    window = value("window", "window")
+    first = source.read_text().partition("\n")[0][2:].replace("made by: ", "made by ")
+    edges = {access.starting_edge({name: value(quantity, "window", str(port))
+                                   for name, (quantity, _) in access.PER_PORT.items()}, value("shift", "both"))
+             for port in access.PORTS}
+    edge = " and ".join(sorted(edges))
+    moved = max(abs(value("wordline_after_fall_read1", "window", str(port)) - value("wordline_after_fall", "window",
+                                                                                     str(port))) for port in access.PORTS)
+    lines = ["## The macro's sense timing", "",
+             f"`{tables.shown(source)}` was {first}. It holds the reduced macro read through its pins at the corner "
+             f"of the kit's macro Liberty, with an {value('period', 'both'):g} ns clock. The {edge} clock edge "
+             f"starts a read on both ports: after a high phase {value('shift', 'both'):g} ps longer, the wordline's "
+             f"delay from the falling edge moves by at most {moved:.1f} ps.", "",
+             "| figure | port 0 shipped | port 0 at the window | port 1 shipped | port 1 at the window |",
+             "|---|---|---|---|---|"]
+    rows = [("delay_chain stages", "stages", "{:.0f}"), ("trim capacitor (fF)", "trim", "{:.2f}"),
+            ("t, wordline 50% to s_en 50%, the later read (ps)", "t", "{:.1f}"),
+            ("clock fall to dout 50%, read 1 (ps)", "access_read1", "{:.1f}"),
+            ("clock rise to dout 50%, read 0 after a read 1 (ps)", "dout_fall_read0_from_rise", "{:.1f}"),
+            ("s_en 50% to dout 50%, read 1 (ps)", "sense_to_dout_read1", "{:.1f}"),
+            ("dout 10 to 90%, read 1, its foot following the bitline before s_en (ps)", "transition_read1", "{:.1f}"),
+            ("p_en_bar low time (ps)", "precharge_read0", "{:.1f}")]
+    for label, quantity, form in rows:
+        cells = [form.format(value(quantity, chain, str(port))) for port in access.PORTS for chain in access.CHAINS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    saved = [value("t", "shipped", str(port)) - value("t", "window", str(port)) for port in access.PORTS]
+    shortest = min(value(f"precharge_{read}", "window", str(port)) for port in access.PORTS for read in access.READS)
+    deck = value("threshold_precharge", "window")
+    lines += ["", f"The shipped macro waits its t for every read. At a read yield of 0.999 the method needs "
+              f"{window:.1f} ps, so the window takes {saved[0]:.0f} ps off port 0's t and {saved[1]:.0f} ps off port "
+              f"1's. At the window the macro's shortest precharge is {shortest:.0f} ps, "
+              f"{'not shorter than' if shortest >= deck else 'shorter than'} the threshold study's {deck:.0f} ps.",
+              ""]
+    period = value("period", "both")
+    for chain in access.CHAINS:
+        right = all(value(f"{write}_{kind}", chain, "0") == 1
+                    for write in access.WRITES for kind in ("stored", "read_back"))
+        outcome = "each is stored and read back right" if right else "a write or its read back comes out wrong"
+        lines.append(f"Through the {chain} chain, port 0 writes a 1 and then a 0 into bit 0 at the {period:g} ns "
+                     f"period, and {outcome}; the w_en pulse is {value('write_pulse', chain, '0'):.0f} ps.")
+    lines.append("")
+    return lines
 
 
 EXTRAPOLATION = ("The kit ships the Liberty of sky130_fd_sc_hd from -40 to 100 C, and no cell at -55 C or at 125 C. "

@@ -211,40 +211,6 @@ def check(corner_name: str = corners.DEFAULT.name) -> tuple[dict, list[str]]:
 
 # stages on the macro's clock-to-wordline path
 
-def _leaves(known: dict[str, list[str]]) -> set[str]:
-    """Subckts that hold devices only."""
-    out = set()
-    for name, body in known.items():
-        calls = [line.split() for line in body[1:] if line.split() and line.split()[0][0] in "xX"]
-        if all(next((w for w in reversed(words) if "=" not in w), "") not in known for words in calls):
-            out.add(name)
-    return out
-
-
-def _flatten(known: dict[str, list[str]], leaves: set[str], cell: str, nets: dict[str, str], prefix: str,
-             gates: list[tuple[str, str, dict[str, str]]]) -> None:
-    """Every leaf gate under cell, with its pins on the top's net names."""
-    for line in known[cell][1:]:
-        words = line.split()
-        if not words or words[0][0] not in "xX":
-            continue
-        positional = [w for w in words[1:] if "=" not in w]
-        target = positional[-1]
-        if target not in known:
-            continue
-        pins = known[target][0].split()[2:]
-        connected = positional[:-1]
-        if len(pins) != len(connected):
-            raise kitmod.KitError(f"instance {words[0]} of {target} in {cell} connects {len(connected)} of "
-                                  f"{len(pins)} pins")
-        local = {pin: nets.get(net, f"{prefix}{net}") for pin, net in zip(pins, connected)}
-        path = f"{prefix}{words[0]}/"
-        if target in leaves:
-            gates.append((path.rstrip("/"), target, local))
-        else:
-            _flatten(known, leaves, target, local, path, gates)
-
-
 def shortest_path(known: dict[str, list[str]], cell: str, start: str, end: str) -> list[tuple[str, str]]:
     """Fewest leaf gates from net start to net end inside cell, each as (instance path, gate)."""
     if cell not in known:
@@ -254,7 +220,7 @@ def shortest_path(known: dict[str, list[str]], cell: str, start: str, end: str) 
         if net not in ports:
             raise kitmod.KitError(f"'{net}' is not a port of {cell}")
     gates: list[tuple[str, str, dict[str, str]]] = []
-    _flatten(known, _leaves(known), cell, {p: p for p in ports}, "", gates)
+    kitmod.flatten(known, kitmod.leaf_cells(known), cell, {p: p for p in ports}, "", gates)
 
     # walk the gates from each input net to the output
     fanout: dict[str, list[int]] = {}

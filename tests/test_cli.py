@@ -10,9 +10,11 @@ def test_unknown_corner_is_named(capsys):
     assert "hot_corner" in capsys.readouterr().err
 
 
-def test_study_not_built_says_so(capsys):
-    assert cli.main(["characterise", "macro"]) == 2
-    assert "not built yet" in capsys.readouterr().err
+def test_macro_study_without_a_window_fails_before_any_run(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr("idras.access.WINDOW", tmp_path / "window.csv")
+    monkeypatch.setattr("idras.access.simulate", lambda *arguments, **keywords: pytest.fail("a run started"))
+    assert cli.main(["characterise", "macro"]) == 1
+    assert "window.csv" in capsys.readouterr().err
 
 
 def test_validate_without_a_signoff_report_fails(capsys, tmp_path, monkeypatch):

@@ -179,7 +179,7 @@ def test_wordline_load_matches_the_macro(sky130):
     known = kit.subckts(kit._read(sky130.macro_spice))
     ports = known["replica_bitcell_array"][0].split()[2:]
     gates: list = []
-    timer._flatten(known, timer._leaves(known), "replica_bitcell_array", {p: p for p in ports}, "", gates)
+    kit.flatten(known, kit.leaf_cells(known), "replica_bitcell_array", {p: p for p in ports}, "", gates)
     macro = sum(1 for _, _, pins in gates if pins.get("wl0") == "wl0_5")
     assert macro == 66
     for deck, net in (("readpath_mc.sp", "wl_a"), ("readpath.sp", "wl_a"), ("threshold_tran.sp", "wl_a"),
@@ -261,7 +261,7 @@ def test_wordline_enable_load_matches_the_macro(sky130):
     known = kit.subckts(kit._read(sky130.macro_spice))
     ports = known[kit.MACRO][0].split()[2:]
     gates: list = []
-    timer._flatten(known, timer._leaves(known), kit.MACRO, {p: p for p in ports}, "", gates)
+    kit.flatten(known, kit.leaf_cells(known), kit.MACRO, {p: p for p in ports}, "", gates)
     loads = {}
     for _, cell, pins in gates:
         for pin, net in pins.items():

@@ -25,6 +25,7 @@ make run     # installs, runs CI's fixed sample at tt_1v80_27C and prints the mi
 make test    # the same, then the tests, signoff and the read-path validation (CI runs this)
 make full    # writes the committed tables in models/ afresh, then the window and the report
 make bench   # times the literal sampler on one core against numpy's draws; gates nothing
+make costs   # the reduced macro's device count and load, reset and read costs; gates nothing
 ```
 
 The committed tables in `models/` are written by `make full`, with 1,000 samples of the device
@@ -47,7 +48,7 @@ kit's model files into each run deck.
 
 | command | does |
 |---|---|
-| `idras cells` | copies the port 0 read-path cells and the timer cells from the kit into `build/cells/` |
+| `idras cells` | copies the port 0 read-path cells, the timer cells and the replica path's cells from the kit into `build/cells/`, and writes the reduced macro there as shipped and, from the committed macro table, at the window |
 | `idras characterise device [--corner C] [--samples N]` | I_read and leakage Monte Carlo, writes `models/C/bitcell.csv` |
 | `idras characterise grid [--samples N]` | the same at every point of the device grid in one run a sample, writes `models/C/bitcell.csv` for each point, and the interpolation errors at the off-grid points in `models/grid/interpolation_tt.csv` with the plots |
 | `idras check interpolation` | recomputes each off-grid reading from the committed grid and each error from its table's own columns, checks that every off-grid point holds every statistic once, reruns the nominal decks at every point against the committed values, and holds each interpolation error to its cap |
@@ -69,6 +70,9 @@ kit's model files into each run deck.
 | `idras validate --plan [--corner C]` | chooses each read's test window from the tables and writes the chains of `decks/readpath_mc.sp` and `models/C/readpath_plan.csv` |
 | `idras check readpath [--corner C]` | finds each read's nominal boundary in `decks/readpath_mc.sp` by its trim and holds it to the slope table's within 1 ps |
 | `idras validate [--corner C]` | holds each read's predicted failure to the 95% interval of signoff's direct Monte Carlo, and writes `report/readpath_C.md` and the error histograms |
+| `idras characterise macro` | the reduced macro as shipped and its delay_chain re-sized to the window of `report/window.csv`, writes `models/tt_1v80_25C/macro.csv` |
+| `idras check macro` | reads through the reduced macro at the committed chain against the window within 1 ps, checks its precharge against the threshold deck's, writes a 1 and a 0 and reads them back, and runs the replica deck against the shipped t |
+| `idras costs` | the reduced macro's device count and the CPU-seconds of a load, an `alterparam` and `reset`, and one read, for both ports and for port 0 alone |
 | `idras report [--corner C]` | writes `report/C.md` |
 
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
@@ -95,6 +99,7 @@ model, W, L and nets to them.
 | column mux | `single_level_column_mux` (port 1: `single_level_column_mux_0`) |
 | wordline driver | `wordline_driver`, with `nand2_dec` and `pinv_dec_0` |
 | timer | `sky130_fd_sc_hd__inv_1`, `__clkinv_2`, `__buf_4`, `__dfxtp_1` |
+| replica path | `sky130_fd_bd_sram__openram_dp_cell_replica`, `_dummy`, `delay_chain`, `pand3_0`, `pinv_0`, `pnand2_1` |
 
 The wordline driver's devices are `nfet_01v8` and `pfet_01v8`. In the macro netlist
 `special_nfet_01v8` appears in `pinv_dec`, four other inverters and `write_driver`, none of which
@@ -463,8 +468,82 @@ threshold 2.6 sigma above its mean (1.4 to 3.8 sigma from the 10th to the 90th p
 Threshold sigmas 20% wider move the window by +19.9 ps. No check yet holds the window from the
 normal fits to one from the measured thresholds (`idras:review:threshold-tail`).
 The macro itself times its sense enable through a replica bitline and a 9-stage delay chain, not
-through a chain of n inverters, and a review measured a sigma of t of 26 to 27 ps on that path,
-where even a 1-stage delay chain gives 838 ps (`idras:review:replica-timing`).
+through a chain of n inverters, and a review measured a sigma of t of 26 to 27 ps on that path
+(`idras:review:replica-timing`). The next section sets that chain to the window.
+
+### The macro's sense timing
+
+`idras characterise macro` (in `make full`) reads through the pins of a reduced macro that
+`idras/macro.py` writes from the kit's netlist, first with the kit's 9-stage `delay_chain` and
+then with each port's chain re-sized to the window above. The runs are nominal, from section `tt`
+at 1.8 V and 25 C, the corner of the kit's macro Liberty, while the window comes from the
+statistics at 27 C. The clock is 8 ns with 50 ps ramps, and each dout carries 6.89 fF.
+`models/tt_1v80_25C/macro.csv` holds the figures below, and *Deck notes* gives the reduced
+macro's contents and the decks' figures.
+
+The reduced macro keeps the macro's name and 123 ports, both ports' control logic and address
+flip-flops whole, the decoder path of the two accessed rows, the replica columns and bit 0's data
+path: 253 of the netlist's 10,254 leaf gates. Of the 10,001 it leaves out, the 1,550 that touch a
+kept net load it as 63 `m`-multiplied copies. `tests/test_macro.py` holds the connected gate width
+of each of its 269 kept nets to the full netlist's, and that of `wl_en0`, 265.94 um, also by hand.
+
+The read starts at the clock's falling edge, which raises `wl_en`; the rising edge captures the
+address and chip select and starts the precharge. `decks/macro_read.sp` gives the read 0's cycle a
+high phase 0.5 ns longer than the read 1's: port 0's wordline then follows the falling edge by
+2,219 and 2,197 ps, 23 ps apart, and the rising edge by 6,719 and 6,197 ps, 523 ps apart. The
+kit's netlist gives slow internal clocks: the clock buffer ends in an inverter of 2 um devices
+that clocks 46 flip-flops, and wl_en rises in 1,730 ps from 10 to 90%.
+
+| figure | port 0 shipped | port 0 at the window | port 1 shipped | port 1 at the window |
+|---|---|---|---|---|
+| delay_chain stages | 9 | 5 | 9 | 1 |
+| trim capacitor | none | 0.400 fF | none | 19.41 fF |
+| t, wordline 50% to s_en 50% | 1,368.3 ps | 1,027.3 ps | 1,569.0 ps | 1,027.1 ps |
+| access, clock fall to dout 50% in a read 1 | 3,627.2 ps | 3,330.7 ps | 3,439.2 ps | 2,947.1 ps |
+| s_en 50% to dout 50% in a read 1 | 63.7 ps | 108.3 ps | 80.8 ps | 130.6 ps |
+| dout 10 to 90% in a read 1 | 883.8 ps | 575.6 ps | 884.3 ps | 119.8 ps |
+| p_en_bar low time (precharge) | 1,681.7 ps | 1,342.5 ps | 1,789.5 ps | 1,268.5 ps |
+| w_en pulse of a write | 2,256.9 ps | 1,917.2 ps | | |
+
+t is the later of the read 0 and the read 1, which differ by up to 2 ps. It comes within 0.25 ps
+of the window, while a step bound of 5 ps in place of the decks' 10 ps moves it by 1 to 2 ps (and
+one of 50 ps by 21 ps). Chains of 1 to 11 stages give t = 687 to 1,541 ps on port 0 and 879 to
+1,742 ps on port 1, about 86 ps a stage; at one stage port 0's read 1 comes out wrong, 22 ps below
+the read path's nominal boundary of 708.5 ps at 27 C. dout's rise starts before s_en, while the
+amplifier still follows the bitline, so its 10 to 90% time is longer than s_en to dout.
+
+The shipped macro waits 1,368 and 1,569 ps for every read, and the method needs 1,027.1 ps at a
+read yield of 0.999, so the window takes 341 ps off port 0's t and 542 ps off port 1's, and 297
+and 492 ps off their access times.
+
+A read 0 after a read 1 moves dout only after the rising edge, when the precharge reopens the
+amplifier onto the recharged bitlines: dout falls 3,578 ps after that edge on port 0 and 2,161 ps
+on port 1, before the falling edge that starts the read at a 50% duty cycle. After the falling
+edge dout stays low. The Liberty must carry this (`idras:macro-liberty`).
+
+The chain also ends the precharge and the write pulse (M1). At the window the shortest p_en_bar
+low time is 1,268.5 ps, on port 1, against the threshold deck's 1,000 ps, so the precharge rounds
+settle in the first and the threshold table stays the one at 1 ns. Had it been shorter, the study
+would stop and ask for the threshold study to be rerun at it, because that study's CI sample and
+signoff's bench take the deck's `tprecharge` (`idras:macro-precharge-rerun`).
+`test_committed_macro_precharge_is_not_shorter_than_the_threshold_decks` fails when the macro's
+precharge is the shorter. Through port 0's pins, at the 8 ns period, the study writes a 1 and then
+a 0 into bit 0 of row 0, each read back in the next cycle, through both chains: each is stored
+and read back right.
+
+`idras check macro`, in CI, reruns the committed chain and the write side by side, holds each
+port's t to the window within 1 ps, every other figure to the table within 1 ps, 1 mV or 0.1%,
+the starting edge, the precharge against the threshold deck's, and the write. It also runs
+`decks/macro_replica.sp`, a second simulation of port 0's shipped t written in the deck from the
+kit's subckts and started by a wl_en ramp of the reduced macro's 1,730 ps rise: 1,367.8 ps against
+the reduced macro's 1,368.3 ps (-0.04%), held within 5%. The access time, dout's transition, the
+precharge and the write pulse have no second simulation yet (`idras:macro-liberty`). When the
+window moves by more than 1 ps, `idras check macro` fails until you run `idras characterise
+macro` again.
+
+The whole study (the shipped run, the runs at 1 to 11 stages in parallel, four trim trials one
+at a time, and the writes) took 1,985 CPU-seconds and 18 minutes of wall time on 8 cores on
+2026-12-21, which CI does not run. Its costs are in the CI budget below.
 
 ## Sign-off
 
@@ -591,6 +670,22 @@ measure on an idle machine.
 `make full` writes the grid with 1,000 samples (`idras characterise grid --samples 1000`, 1,097 s
 of wall time and 6,452 CPU-seconds on cores 0 to 5 on 2026-12-20), which CI does not run.
 
+`idras costs` (`make costs`) measured the reduced macro on 2026-12-21, each figure from one
+ngspice run (CPU-seconds, user plus system):
+
+| netlist | nfet_01v8 | pfet_01v8 | other devices | load | `alterparam` and `reset` | one read |
+|---|---|---|---|---|---|---|
+| both ports | 515 | 660 | 441 | 4.6 | 2.2 | 52.5 |
+| port 0 alone | 291 | 365 | 328 | 3.3 | 2.1 | 26.5 |
+
+A read is a third of `decks/macro_read.sp`'s three-cycle transient, less the load. Two earlier
+runs of the command that day, with other runs on the machine and an earlier clock in the deck,
+gave 47.1 and 53.2 CPU-seconds for it with both ports and a load of 7.2, so take these figures to
+about 10%, the load to more. A transient, not a reload, is therefore the unit of the macro's cost, and
+the Liberty (`idras:macro-liberty`) should fit several table points into one transient. CI runs
+two of them, side by side in `idras check macro`: the read at the committed chain with both
+ports, and the write with port 0 alone.
+
 The same kind of run of a2fced1 took 83 minutes 42 seconds (9,282 CPU-seconds). Three things
 cut it, and no signoff row lost a sample:
 
@@ -609,7 +704,7 @@ cut it, and no signoff row lost a sample:
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), a module per study (`studies.py` for the device and inventory studies, `grid.py` for the device grid and its interpolation errors, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
+| `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), the reduced macro's writer (`macro.py`), a module per study (`studies.py` for the device and inventory studies, `grid.py` for the device grid and its interpolation errors, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation, `access.py` for the macro's read through its pins), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
 | `decks/` | the SPICE templates |
 | `models/` | the fitted tables, committed, each with the command and seeds that made it, and in `sample/` CI's fixed sample as `make full` wrote it; `grid/` holds the interpolation errors at the grid's off-grid points |
 | `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |

@@ -238,3 +238,66 @@ One device of each model and size in the port 0 read path cells, alone and fully
 has its drain and gate at VDD and its source and body at ground; each PMOS has its drain and gate
 at ground and its source and body at VDD. A zero-volt source in each drain measures the current,
 which the deck prints in uA as `i_<model>_w<width>_l<length>_ua`.
+
+## Reduced macro (`macro_read.sp`, `macro_write.sp`)
+
+Both decks include a reduced macro that `idras/macro.py` writes from the kit's netlist, and drive
+it through its own pins. Its subckt keeps the name `sram_1rw1r_32_256_8_sky130` and all 123 ports.
+Inside, each leaf gate of the netlist is kept or left out:
+
+| kept | why |
+|---|---|
+| `control_logic_rw`, `control_logic_r`, the row and column address flip-flops | whole, by name |
+| the cells of rows 0 and 1 in columns 0 and 1, and the replica and dummy cells on those rows and on `wl_en0` and `wl_en1` | bit 0 behind the 2:1 column mux, the two accessed rows, the replica columns |
+| the precharge of columns 0 and 1 and of each replica bitline, both muxes, amplifier 0, write driver 0 | bit 0's data path |
+| every gate behind a kept gate's input | the decoder path of rows 0 and 1, the mux select buffer, the write-mask gate and the flip-flops of `din0[0]` and `wmask0[0]` |
+
+Each gate left out that touches a kept net becomes a load copy: gates of one kind on the same kept
+nets are one instance with `m` their count, their outputs float on private nodes, and their other
+inputs sit at gnd (bitlines at VDD; an amplifier copy's `br` at gnd, so that it resolves).
+`tests/test_macro.py` holds every kept net's connected gate width to the full netlist's. Each
+port's `delay_chain` is rebuilt with the stage count asked for, each stage one `pinv_20` with four
+`pinv_20` loads as in the kit, and a trim capacitor sits on the output of its first stage (on
+`rbl_bl_delay` for one stage).
+
+`macro_read.sp` clocks both ports together with one 8 ns clock of 50 ps ramps, chip select low.
+Cycle 1 reads row 1, cycle 2 row 0 and cycle 3 row 1, so that the read 0 and the read 1 each follow
+a read of the opposite data; the row address moves at the falling ramp before its cycle. Cycle 3's
+high phase is `shift` (0.5 ns) longer, so the edge that starts a read is the one from which the
+wordline keeps its delay (`idras/access.py`, `starting_edge`). Row 0
+holds 0 and row 1 holds 1 in column 0, and column 1 holds the opposite. Every kept bitline starts
+at VDD by `.ic`, because the operating point can leave it low and a first wordline onto low
+bitlines writes the cell. The step is bounded at 10 ps. Each port prints:
+
+| figure | meaning |
+|---|---|
+| `pP_wordline_after_fall_ps`, `pP_wordline_after_rise_ps` | the read 0's wordline 50% after the falling and the rising clock edge of its cycle |
+| `pP_read1_wordline_after_fall_ps`, `pP_read1_wordline_after_rise_ps` | the same for the read 1, in the longer cycle |
+| `pP_wl_en_transition_ps` | wl_en's rise, 10 to 90% |
+| `pP_read0_t_ps`, `pP_read1_t_ps` | t, the accessed wordline 50% to s_en 50% |
+| `pP_read0_replica_ps`, `pP_read0_chain_ps`, `pP_read0_enable_ps` | t's parts: wordline to the replica bitline's 50% fall, through the chain to `rbl_bl_delay` 50%, and on to s_en |
+| `pP_read0_sain_mv` | the read 0's bitline differential at s_en 50% |
+| `pP_read1_access_ps` | the falling clock edge to dout 50% in the read 1 |
+| `pP_read1_sense_to_dout_ps` | s_en 50% to dout 50% in the read 1 |
+| `pP_read0_from_rise_ps`, `pP_read0_from_fall_ps` | dout's fall in the read 0's cycle, from its rising and its falling edge |
+| `pP_read0_transition_ps`, `pP_read1_transition_ps` | dout's fall and rise, 90 to 10% and 10 to 90% |
+| `pP_read0_precharge_ps`, `pP_read1_precharge_ps` | p_en_bar's low time, 50% to 50%, in each read's cycle |
+| `pP_read0_right`, `pP_read1_right` | 1 when dout holds the data at the end of the cycle |
+
+A read 0 moves dout only at the rising edge, when the precharge reopens the amplifier, so its verdict
+alone would pass a read that senses nothing; the run fails instead, because t needs s_en's rise.
+
+`macro_write.sp` holds port 0 alone. Cycle 1 writes 1 into bit 0 of row 0, which starts at 0,
+cycle 2 reads it, cycle 3 writes 0 and cycle 4 reads it, with `wmask0[0]` high. It prints whether
+each write stored its data at the end of its cycle and whether each read gave it back, the w_en
+pulse and the precharge after the first write.
+
+## Replica path (`macro_replica.sp`)
+
+Port 0's replica path as shipped, written in the deck from the kit's subckts rather than by
+`idras/macro.py`: a ramp on wl_en with the reduced macro's 10 to 90% time drives the accessed
+row's `wordline_driver` (64 cells and the two replica columns' cells on its wordline) and the
+replica cell of `wl_en0`, which discharges the replica bitline with the column's other 127
+replica cells and its dummy cell and precharge. The kit's 9-stage `delay_chain`, loaded by
+`pinv_0` and `pnand2_1` as in `control_logic_rw`, drives `pand3_0` into 32 amplifiers. It prints
+t, the wordline 50% to s_en 50%, and the same three parts as `macro_read.sp`.

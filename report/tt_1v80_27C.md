@@ -501,3 +501,23 @@ At a read yield of 0.999 for the macro (two banks of 32 amplifiers of 256 cells)
 ## Read-path Monte Carlo
 
 After signoff, `idras validate` compares each read's predicted failure with signoff's direct Monte Carlo of `decks/readpath_mc.sp` and writes `report/readpath_tt_1v80_27C.md` with its error histograms, `report/readpath_t_tt_1v80_27C.png` and `report/readpath_sain_tt_1v80_27C.png`.
+
+## The macro's sense timing
+
+`models/tt_1v80_25C/macro.csv` was made by idras characterise macro; nominal runs, no mismatch samples, from tt at 1.8 V and 25 C; window 1027.09 ps from report/window.csv; port 0 5 stages and 0.400 fF; port 1 1 stage and 19.413 fF; 1 precharge round; kit sky130A. It holds the reduced macro read through its pins at the corner of the kit's macro Liberty, with an 8 ns clock. The falling clock edge starts a read on both ports: after a high phase 500 ps longer, the wordline's delay from the falling edge moves by at most 22.6 ps.
+
+| figure | port 0 shipped | port 0 at the window | port 1 shipped | port 1 at the window |
+|---|---|---|---|---|
+| delay_chain stages | 9 | 5 | 9 | 1 |
+| trim capacitor (fF) | 0.00 | 0.40 | 0.00 | 19.41 |
+| t, wordline 50% to s_en 50%, the later read (ps) | 1368.3 | 1027.3 | 1569.0 | 1027.1 |
+| clock fall to dout 50%, read 1 (ps) | 3627.2 | 3330.7 | 3439.2 | 2947.1 |
+| clock rise to dout 50%, read 0 after a read 1 (ps) | 3577.6 | 3577.7 | 2161.2 | 2162.8 |
+| s_en 50% to dout 50%, read 1 (ps) | 63.7 | 108.3 | 80.8 | 130.6 |
+| dout 10 to 90%, read 1, its foot following the bitline before s_en (ps) | 883.8 | 575.6 | 884.3 | 119.8 |
+| p_en_bar low time (ps) | 1681.7 | 1342.5 | 1789.5 | 1268.5 |
+
+The shipped macro waits its t for every read. At a read yield of 0.999 the method needs 1027.1 ps, so the window takes 341 ps off port 0's t and 542 ps off port 1's. At the window the macro's shortest precharge is 1269 ps, not shorter than the threshold study's 1000 ps.
+
+Through the shipped chain, port 0 writes a 1 and then a 0 into bit 0 at the 8 ns period, and each is stored and read back right; the w_en pulse is 2257 ps.
+Through the window chain, port 0 writes a 1 and then a 0 into bit 0 at the 8 ns period, and each is stored and read back right; the w_en pulse is 1917 ps.
