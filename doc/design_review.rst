@@ -636,3 +636,62 @@ The code of the bit cell, threshold and yield-engine studies was reread once lan
      - Take any size in bits that is a whole number of 8 kbit macros, each macro two banks, and
        refuse any other with a message that names the macro's 8 kbit.
      - ``test_memory_of_whole_macros`` and ``test_memory_not_whole_macros_is_refused``.
+
+Review of the reduced macro
+---------------------------
+
+The reduced macro and its decks were reviewed once built, by reading the change against the
+issue and the committed macro table and by runs of single decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With 5 and 11 stages port 0's read 1 came out wrong, with 3, 7 and 9 right: the operating
+       point left the bitlines low, and the first wordline onto them wrote row 1's cell to 0.
+     - breaks a requirement
+     - Start every kept bitline at VDD by ``.ic`` in both macro decks.
+     - The macro table's ``reads_right`` rows, right at every stage count but port 0's single
+       stage, whose t lies 22 ps below the read path's nominal boundary.
+   * - Y2
+     - A supply node named ``vdd`` beside ``.param vdd`` in the macro's 123-node instance line
+       became a node ``{vdd}``, so the macro ran unpowered and every figure failed.
+     - blocks the mission
+     - Name the supply node ``supply`` in the macro decks.
+     - The decks' comment, and every macro run since.
+   * - Y3
+     - A dout crossing that never comes failed the stage sweep's run as a whole, so port 1's t at
+       one stage was lost with port 0's wrong read.
+     - breaks a requirement
+     - Drop dout's crossings from the sweep's runs and keep each read's verdict.
+     - The macro table's ``t_untrimmed`` and ``reads_right`` rows at every stage count.
+   * - Y4
+     - The starting clock edge was inferred from delays to both edges in one cycle, which holds
+       either way.
+     - breaks a requirement
+     - Give the read 0's cycle a 0.5 ns longer high phase and name the edge whose delay holds
+       within a tenth of that.
+     - ``test_starting_edge_is_the_one_whose_delay_holds``, and ``idras check macro``.
+   * - Y5
+     - ``idras check macro`` held t alone, so a stale table passed for every other figure; and
+       the rounds that settled the chain with a precharge still short of the threshold deck's
+       gave no miss.
+     - breaks a requirement
+     - Hold every figure of the committed chain to the table within 1 ps, 1 mV or 0.1%, and
+       return a miss where the chain settles with a short precharge.
+     - ``test_reproduction_just_past_its_tolerance`` and
+       ``test_rounds_that_settle_the_chain_with_a_short_precharge_list_it``.
+   * - Y6
+     - A read 0 gives no dout edge after the falling edge, since dout fell at the rising edge,
+       so its verdict alone passes a read that senses nothing; and dout's 10 to 90% rise in a
+       read 1 starts before s_en, while the amplifier follows the bitline.
+     - breaks a requirement
+     - A run without s_en's rise fails on t; the deck also prints s_en 50% to dout 50%. The
+       Liberty must define the read 0's arc and dout's slew on this waveform.
+     - *Deck notes*, and ``idras:macro-liberty``.

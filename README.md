@@ -12,7 +12,8 @@ the macro's read yield, with the worst-case design beside it. A direct Monte Car
 read path, driven by its own timer, checks the method's predicted failure of a read 0 and a
 read 1. The bit cell's statistics also cover a grid over VDD 1.60 to 1.95 V and -55 to 125 C,
 read between its points by bilinear interpolation, so that you can take them where the part will
-fly.
+fly. A reduced macro, written from the kit's netlist and read through its own pins, then sets each
+port's delay chain to the window and shows what the window buys against the macro as shipped.
 
 ## Set-up
 
@@ -637,35 +638,37 @@ catches it by hand. Leakage added moves the window by 0.0003 ps, because N mu_le
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores, and this release keeps it near 35, so that the macro
-and STA fit in the rest. A clean clone of commit 661be5b ran `.ci/run` on this machine on
-2026-12-20, held to 2 cores with `taskset -c 6,7` while the other cores stood idle, with an empty
-HOME and `CI=true`. It passed in 2,090 s (34.8 minutes) of wall time and 3,746 CPU-seconds (user
-plus system), and left the clone unchanged. The wall seconds of each step come from the time at
-which the step's command, or signoff's line for the group, appeared in the output. The previous
-column is the same kind of run of commit 4160097.
+CI must end within 60 minutes on 2 cores. A clean clone of commit b68b63d ran `.ci/run` on this
+machine on 2026-12-21, held to 2 cores with `taskset -c 6,7` while the other cores stood idle,
+with an empty HOME and `CI=true`. It passed in 3,075 s (51.3 minutes) of wall time and 5,491
+CPU-seconds (user plus system), and left the clone unchanged. The wall seconds of each step come
+from the time at which the step's command, or signoff's line for the group, appeared in the
+output. The previous column is the same kind of run of commit 661be5b on 2026-12-20.
 
-| step | wall seconds on 2 cores | 4160097 |
+| step | wall seconds on 2 cores | 661be5b |
 |---|---|---|
-| install and cells | 79 | 54 |
-| fixed sample: device decks 2 x 200, at five grid points in this release and at 1.8 V, 27 C before | 94 | 57 |
-| fixed sample: inventory 50 | 15 | 11 |
-| fixed sample: threshold 40, and the nominal amplifier | 205 | 155 |
-| fixed sample: timer 100 | 134 | 109 |
-| `check sample`, `check interpolation`, `check scaling`, `sweep`, `check keff`, `check threshold`, `spec` | 58 | 42 |
-| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 21 | 17 |
-| unit tests | 178 | 158 |
-| signoff: spec rows (iread and leak benches at 200 samples each at tt and at the two unseen points, threshold and timer at 100, the read path at 200, the nominal read path) | 1,093 | 999 |
-| signoff: 10 faults | 160 | 166 |
-| validate (the read path's frame check, the prediction, the histograms) | 52 | 46 |
-| total | 2,090 | 1,814 |
+| install and cells | 92 | 79 |
+| fixed sample: device decks 2 x 200 at five grid points | 116 | 94 |
+| fixed sample: inventory 50 | 17 | 15 |
+| fixed sample: threshold 40, and the nominal amplifier | 262 | 205 |
+| fixed sample: timer 100 | 179 | 134 |
+| `check sample`, `check interpolation`, `check scaling`, `sweep`, `check keff`, `check threshold`, `spec` | 87 | 58 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 28 | 21 |
+| `check macro` (the read at the window and the write side by side, the replica deck) | 164 | |
+| unit tests | 268 | 178 |
+| signoff: spec rows (iread and leak benches at 200 samples each at tt and at the two unseen points, threshold and timer at 100, the read path at 200, the nominal read path) | 1,590 | 1,093 |
+| signoff: 10 faults | 207 | 160 |
+| validate (the read path's frame check, the prediction, the histograms) | 64 | 52 |
+| total | 3,075 | 2,090 |
 
-The grid adds 37 s to the fixed sample, 16 s of interpolation and scaling checks, and 800 runs
-of the device benches to signoff, about 280 CPU-seconds. The threshold and timer samples, whose
-decks did not change, ran 32% and 23% slower than in the run of 4160097, so this machine was
-slower that day, and some of the rest of the growth is its speed. The unit tests grew from 347
-cases to 432. A run of 4160097's parent while other work loaded cores 0 to 5 took 2,138 s, so
-measure on an idle machine.
+The macro adds 164 s and about 240 CPU-seconds (`/usr/bin/time` of `idras check macro` at
+b68b63d on otherwise idle cores: 239 s user and 3 s system). The rest of the growth is this machine's speed:
+the threshold and timer samples, whose decks did not change, ran 28% and 34% slower than in the
+run of 661be5b, and signoff's spec rows, also unchanged, 45% slower. The unit tests grew from 439
+cases to 469. At the speed of 661be5b's day this run would have taken about 2,300 s, and on a day
+as slow as this one CI keeps about 9 minutes in hand, so the Liberty's fixed sample must come
+with its own cuts (`idras:macro-liberty`). Measure on an idle machine: a run of 4160097's parent
+while other work loaded cores 0 to 5 took 2,138 s against 1,814 s.
 
 `make full` writes the grid with 1,000 samples (`idras characterise grid --samples 1000`, 1,097 s
 of wall time and 6,452 CPU-seconds on cores 0 to 5 on 2026-12-20), which CI does not run.
