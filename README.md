@@ -543,8 +543,8 @@ window moves by more than 1 ps, `idras check macro` fails until you run `idras c
 macro` again.
 
 The whole study (the shipped run, the runs at 1 to 11 stages in parallel, four trim trials one
-at a time, and the writes) took 1,985 CPU-seconds and 18 minutes of wall time on 8 cores on
-2026-12-21, which CI does not run. Its costs are in the CI budget below.
+at a time, and the writes) took 2,008 CPU-seconds (user plus system) and 18 minutes of wall time
+on 8 cores on 2026-12-21, which CI does not run. Its costs are in the CI budget below.
 
 ## Sign-off
 
