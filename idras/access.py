@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from idras import corners, decks, kit as kitmod, macro, runs, tables
+from idras import corners, decks, kit as kitmod, macro, runs, tables, window
 
 STUDY = "macro"
 CORNER = corners.parse("tt_1v80_25C")
@@ -79,36 +79,16 @@ class Chain:
 SHIPPED = Chain({port: macro.STAGES for port in PORTS}, {port: 0.0 for port in PORTS})
 
 
-def spice_number(text: str) -> float:
-    """A SPICE number with its scale suffix, such as 1n or 673p."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)[a-z]*", text.strip().lower())
-    if match is None:
-        raise decks.DeckError(f"'{text}' is not a SPICE number")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    return float(match.group(1)) * scale[match.group(2)]
-
-
-def template_param(path: Path, name: str) -> float:
-    """The value a template's .param line gives."""
-    for line in path.read_text().splitlines():
-        match = decks.PARAM.match(line.strip())
-        if match and match.group(1) == name:
-            return spice_number(match.group(2))
-    raise decks.DeckError(f"{path.name} sets no .param {name}")
-
-
 def threshold_precharge_ps() -> float:
     """The precharge of the threshold study's deck, from its p_en_bar low time."""
-    return template_param(decks.template("threshold_tran.sp"), "tprecharge") * 1e12
+    return decks.param(decks.template("threshold_tran.sp"), "tprecharge") * 1e12
 
 
 def chosen_window(source: Path | None = None) -> float:
     """The window in ps that report/window.csv gives."""
     source = source or WINDOW
-    if not source.is_file():
-        raise tables.TableError(f"missing {source}: run idras window first")
-    frame = pd.read_csv(source, comment="#").set_index("quantity")
-    if "window" not in frame.index or frame.loc["window", "unit"] != "ps":
+    frame = window.read_summary(source)
+    if frame.loc["window", "unit"] != "ps":
         raise tables.TableError(f"{source}: no window in ps")
     value = float(frame.loc["window", "value"])
     if not math.isfinite(value) or value <= 0:
@@ -159,7 +139,7 @@ def starting_edge(figures: dict[str, float], shift_ps: float) -> str:
 
 
 def shift_ps() -> float:
-    return template_param(decks.template("macro_read.sp"), "shift") * 1e12
+    return decks.param(decks.template("macro_read.sp"), "shift") * 1e12
 
 
 def t_of(values: dict[str, float], port: int) -> float:
@@ -359,7 +339,7 @@ def study(kit: kitmod.Kit | None = None) -> Path:
               "value": second["replica_deck_t_ps"]},
              {"quantity": "window", "unit": "ps", "chain": "window", "port": "both", "value": window_ps},
              {"quantity": "period", "unit": "ns", "chain": "both", "port": "both",
-              "value": spice_number(PERIOD) * 1e9},
+              "value": decks.spice_number(PERIOD) * 1e9},
              {"quantity": "shift", "unit": "ps", "chain": "both", "port": "both", "value": shift_ps()},
              {"quantity": "threshold_precharge", "unit": "ps", "chain": "window", "port": "both",
               "value": threshold_precharge_ps()},

@@ -40,6 +40,24 @@ def option(path: Path, key: str) -> float:
     raise DeckError(f"{path.name} sets no .option {key}")
 
 
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix, such as 1n or 673p."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)[a-z]*", text.strip().lower())
+    if match is None:
+        raise DeckError(f"'{text}' is not a SPICE number")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def param(path: Path, name: str) -> float:
+    """The value a template's .param line gives."""
+    for line in path.read_text().splitlines():
+        match = PARAM.match(line.strip())
+        if match and match.group(1) == name:
+            return spice_number(match.group(2))
+    raise DeckError(f"{path.name} sets no .param {name}")
+
+
 def runner(path: Path, kit: kitmod.Kit, section: str, temp: float, vdd: float, params: dict | None = None,
            text: str | None = None):
     """A deck function for run_study: one sample's text from its seed."""

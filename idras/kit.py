@@ -142,11 +142,9 @@ def subckts(lines: list[str]) -> dict[str, list[str]]:
 def _called(body: list[str], known: dict[str, list[str]]) -> list[str]:
     calls = []
     for line in body[1:]:
-        words = line.split()
-        if words and words[0][0] in "xX":
-            target = next((w for w in reversed(words) if "=" not in w), None)
-            if target in known and target not in calls:
-                calls.append(target)
+        called = instance(line)
+        if called is not None and called[1] in known and called[1] not in calls:
+            calls.append(called[1])
     return calls
 
 
@@ -173,12 +171,7 @@ def extract(lines: list[str], name: str, source: Path) -> list[str]:
 
 def leaf_cells(known: dict[str, list[str]]) -> set[str]:
     """Subckts that hold devices only."""
-    out = set()
-    for name, body in known.items():
-        calls = [line.split() for line in body[1:] if line.split() and line.split()[0][0] in "xX"]
-        if all(next((w for w in reversed(words) if "=" not in w), "") not in known for words in calls):
-            out.add(name)
-    return out
+    return {name for name, body in known.items() if not _called(body, known)}
 
 
 def instance(line: str) -> tuple[str, str, list[str]] | None:

@@ -194,13 +194,6 @@ def load_tie(cell: str, pin: str) -> str:
     return "vdd" if lowered in BITLINE_PINS else "gnd"
 
 
-def device_lines(known: dict[str, list[str]], cells: set[str]) -> dict[str, list[re.Match]]:
-    out = {}
-    for cell in cells:
-        out[cell] = [match for line in known[cell][1:] if (match := DEVICE.match(line.strip()))]
-    return out
-
-
 def parameter(text: str, name: str, default: float | None = None) -> float:
     found = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", text, re.I)
     if found is None:

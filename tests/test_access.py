@@ -16,31 +16,33 @@ def figures(t: dict[int, tuple[float, float]], precharge: dict[int, tuple[float,
 
 
 def test_spice_numbers_and_a_garbled_one():
-    assert access.spice_number("1n") == pytest.approx(1e-9)
-    assert access.spice_number("673p") == pytest.approx(673e-12)
-    assert access.spice_number("0.1m") == pytest.approx(1e-4)
-    assert access.spice_number("2.5") == pytest.approx(2.5)
-    assert access.spice_number("10meg") == pytest.approx(1e7)
+    assert decks.spice_number("1n") == pytest.approx(1e-9)
+    assert decks.spice_number("673p") == pytest.approx(673e-12)
+    assert decks.spice_number("0.1m") == pytest.approx(1e-4)
+    assert decks.spice_number("2.5") == pytest.approx(2.5)
+    assert decks.spice_number("10meg") == pytest.approx(1e7)
     for garbled in ("n1", "", "1..2n"):
         with pytest.raises(decks.DeckError):
-            access.spice_number(garbled)
+            decks.spice_number(garbled)
 
 
 def test_threshold_deck_precharge_is_its_tprecharge():
     assert access.threshold_precharge_ps() == pytest.approx(1000.0)
     with pytest.raises(decks.DeckError, match="nosuch"):
-        access.template_param(decks.template("threshold_tran.sp"), "nosuch")
+        decks.param(decks.template("threshold_tran.sp"), "nosuch")
 
 
 def test_window_is_read_and_a_bad_file_fails(tmp_path):
     good = tmp_path / "window.csv"
-    good.write_text("# made by: a test\nquantity,unit,value\ntarget,1,0.999\nwindow,ps,1027.09\n")
+    header = "# made by: a test; no samples\nquantity,unit,value\n"
+    good.write_text(header + "target,1,0.999\nwindow,ps,1027.09\n")
     assert access.chosen_window(good) == pytest.approx(1027.09)
     with pytest.raises(tables.TableError, match="missing"):
         access.chosen_window(tmp_path / "absent.csv")
-    for body in ("target,1,0.999\n", "window,ns,1.027\n", "window,ps,-3\n", "window,ps,nan\n"):
+    for body in ("target,1,0.999\n", "target,1,0.999\nwindow,ns,1.027\n", "target,1,0.999\nwindow,ps,-3\n",
+                 "target,1,0.999\nwindow,ps,nan\n", "window,ps,1027.09\ntarget,1,0.999\nwindow,ps,1027.09\n"):
         bad = tmp_path / "bad.csv"
-        bad.write_text("# made by: a test\nquantity,unit,value\n" + body)
+        bad.write_text(header + body)
         with pytest.raises(tables.TableError):
             access.chosen_window(bad)
 
