@@ -16,7 +16,7 @@ SAMPLE_INVENTORY := 50
 SAMPLE_THRESHOLD := 40
 SAMPLE_TIMER := 100
 
-.PHONY: install cells characterise grid fresh sample window macro report run unit signoff validate plan test full bench costs clean
+.PHONY: install cells characterise grid fresh sample window macro liberty report run unit signoff validate plan test full bench costs clean
 
 install: $(VENV)/installed
 
@@ -67,6 +67,11 @@ window: cells
 macro: cells
 	$(IDRAS) check macro
 
+# the macro's Liberty rebuilt from the committed tables, and signoff's rows on fresh runs of the reduced macro
+liberty: cells
+	$(IDRAS) liberty --out build/liberty
+	signoff run signoff/idras-macro.toml
+
 report: cells
 	$(IDRAS) report --corner $(CORNER)
 
@@ -85,7 +90,7 @@ validate: cells
 plan: cells
 	$(IDRAS) validate --plan --corner $(CORNER)
 
-test: sample window macro report unit signoff validate
+test: sample window macro liberty report unit signoff validate
 
 # the literal sampler's CPU a 1 Mb die on one core against numpy's draws; gates nothing
 bench: install
@@ -104,8 +109,14 @@ full: characterise fresh
 	$(IDRAS) check scaling --corner $(CORNER)
 	$(IDRAS) window --corner $(CORNER)
 	$(IDRAS) characterise macro
+	$(IDRAS) characterise arcs
+	$(IDRAS) characterise cycle
+	$(IDRAS) characterise pins
+	$(IDRAS) liberty
+	$(IDRAS) spec --liberty
+	$(IDRAS) liberty --compare
 	$(IDRAS) report --corner $(CORNER)
-	$(MAKE) signoff validate macro
+	$(MAKE) signoff validate macro liberty
 
 clean:
 	rm -rf build

@@ -49,14 +49,14 @@ Cload0 dout0 0 {load}
 Cload1 dout1 0 {load}
 
 * Store bit 0 on both rows, with the other column of the mux holding the opposite data.
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c0.q)=0
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c0.q_bar)={vdd}
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r1_c0.q)={vdd}
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r1_c0.q_bar)=0
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c1.q)={vdd}
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c1.q_bar)=0
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r1_c1.q)=0
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r1_c1.q_bar)={vdd}
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q)=0
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q_bar)={vdd}
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r1_c0_q)={vdd}
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r1_c0_q_bar)=0
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c1_q)={vdd}
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c1_q_bar)=0
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r1_c1_q)=0
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r1_c1_q_bar)={vdd}
 
 * Bound the step at 10 ps: at 20 ps t moves by up to 3 ps and at 50 ps by 21 ps against 5 ps.
 * Skip gmin stepping: its first attempt fails with a line that the run parser takes as an error, and

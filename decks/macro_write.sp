@@ -1,6 +1,6 @@
 * Reduced macro write through port 0's pins: bit 0 written 1 and then 0, each read back
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/cells/sram_1rw1r_32_256_8_sky130_reduced.spice
+* The reduced macro comes from signoff's cell list or from idras, which adds its include here.
 .param vdd=1.8
 .param period=8n
 .param slew=50p
@@ -8,25 +8,27 @@
 .param tmax=10p
 .temp 25
 
-* Cycle k starts at the clock's rising ramp at tstart + (k - 1) period: cycle 1 writes 1, cycle 2
-* reads it, cycle 3 writes 0 and cycle 4 reads it. web0 and din0[0] move at the falling ramp before
-* their cycle.
+* Cycle k starts at the clock's rising ramp at tstart + (k - 1) (high + low): cycle 1 writes 1,
+* cycle 2 reads it, cycle 3 writes 0 and cycle 4 reads it. web0 and din0[0] move at the falling ramp
+* before their cycle. A cycle check sets the phases high and low; they default to half the period.
+.param high={period/2}
+.param low={period/2}
 .param tstart=0.2n
-.param fall1={tstart+period/2+slew/2}
-.param rise2={tstart+period+slew/2}
-.param rise3={rise2+period}
-.param rise4={rise3+period}
-.param rise5={rise4+period}
-.param change2={tstart+period/2}
-.param change3={change2+period}
-.param change4={change3+period}
+.param fall1={tstart+high+slew/2}
+.param rise2={tstart+high+low+slew/2}
+.param rise3={rise2+high+low}
+.param rise4={rise3+high+low}
+.param rise5={rise4+high+low}
+.param change2={tstart+high}
+.param change3={change2+high+low}
+.param change4={change3+high+low}
 .param t_stop={rise5}
 
 * pins; the supply node is not named vdd, because ngspice reads a node named as a parameter
 * in a long instance line as that parameter
 Vsupply supply 0 {vdd}
 Vlow low 0 0
-Vclk clk 0 pulse(0 {vdd} {tstart} {slew} {slew} {period/2-slew} {period})
+Vclk clk 0 pulse(0 {vdd} {tstart} {slew} {slew} {high-slew} {high+low})
 Vweb web 0 pwl(0 0 {change2} 0 {change2+slew} {vdd} {change3} {vdd} {change3+slew} 0 {change4} 0
 + {change4+slew} {vdd})
 Vdin din 0 pwl(0 {vdd} {change3} {vdd} {change3+slew} 0)
@@ -46,8 +48,8 @@ Xmacro low low low low low low low low low low low low low low low low
 Cload0 dout0 0 {load}
 
 * Store 0 in bit 0 of row 0, so that the first write flips it.
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c0.q)=0
-.ic v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c0.q_bar)={vdd}
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q)=0
+.ic v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q_bar)={vdd}
 
 * Start every kept bitline precharged. The operating point leaves them where its solution lands, and
 * a first wordline onto low bitlines writes the accessed cell: at 5 stages it flipped row 1's 1.
@@ -68,12 +70,17 @@ Cload0 dout0 0 {load}
 .meas tran write_precharge_ps param='(precharge_off-precharge_on)*1e12'
 
 * stored data after each write, and dout at the end of each read
-.meas tran q1 find v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c0.q) at={rise2-10p}
-.meas tran q0 find v(xmacro.xbank0_replica_bitcell_array_bitcell_array_bit_r0_c0.q) at={rise4-10p}
+.meas tran q1 find v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q) at={rise2-10p}
+.meas tran q0 find v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q) at={rise4-10p}
 .meas tran back1 find v(dout0) at={rise3-10p}
 .meas tran back0 find v(dout0) at={rise5-10p}
 .meas tran write1_stored param='(sgn(q1-vdd/2)+1)/2'
 .meas tran write0_stored param='(sgn(vdd/2-q0)+1)/2'
 .meas tran write1_read_back param='(sgn(back1-vdd/2)+1)/2'
 .meas tran write0_read_back param='(sgn(vdd/2-back0)+1)/2'
+
+* stored data at the end of the read after each write, which a cycle check judges the write by
+.meas tran kept1 find v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q) at={rise3-10p}
+.meas tran kept0 find v(xmacro.bank0_replica_bitcell_array_bitcell_array_bit_r0_c0_q) at={rise5-10p}
+.meas tran write_right param='(sgn(kept1-vdd/2)+1)/2*(sgn(vdd/2-kept0)+1)/2'
 .end

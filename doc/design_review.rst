@@ -84,7 +84,10 @@ First review
      - The macro cell is judged by signoff's ``liberty`` check and, for timing, by a ``[[cell]]``
        with ``bench`` and ``reason`` whose rows hold each value to the reduced macro netlist. CI
        holds tt only.
-     - Macro Liberty, not built (``idras:macro-liberty``).
+     - ``signoff/idras-macro.toml``: its ``liberty`` check passes, and 37 rows written by
+       ``idras spec --liberty`` hold the Liberty's arcs at a grid point and between grid points,
+       clk0's and clk1's ``minimum_period`` at and 5% short of it, the write at it, and every
+       input's capacitance, to fresh runs of the reduced macro.
    * - R6
      - 127 unaccessed cells lumped with ``mult = 127`` made a column 5.7 times too light, because
        the latch wrapper uses ``mult`` only in its mismatch term.
@@ -170,7 +173,11 @@ Second review
      - breaks a requirement
      - Publish no min_period or pulse width shorter than the precharge time of the threshold
        study, or bisect only until T0 or T1 rises by an allowance that the window includes.
-     - Not built (``idras:review:cycle-time-margin``).
+     - ``idras characterise cycle`` publishes nothing shorter than the threshold deck's 1,000 ps,
+       and a cycle counts as working only when the precharge before the read is no shorter than
+       that and t no shorter than at 8 ns less 2 ps. The precharge binds clk0's period and high
+       pulse (855.6 ps 5% short of the period), and t clk1's high pulse (5.4 ps shorter 5% short).
+       signoff's rows hold both clocks' period at and 5% short of its value.
    * - S3
      - A one-bit reduced macro drives 2 columns from a wordline driver that drives 64 in the
        macro, and one amplifier from a sense-enable driver that drives 32, so access and cycle
@@ -463,8 +470,8 @@ and its sense timing are built; the Liberty and STA are not.
        fails when the macro's is shorter, and ``tests/test_access.py`` drives the rounds through a
        rerun, a settled chain and four rounds that do not settle. The rerun itself stops and asks
        for the threshold study by hand (``idras:macro-precharge-rerun``). The write at the 8 ns period is
-       checked by ``idras check macro``. The cycle that the Liberty publishes stands in
-       ``idras:review:cycle-time-margin``.
+       checked by ``idras check macro``, and at the published cycle by ``idras characterise cycle``
+       and signoff's row ``clk0_period_write``.
    * - M2
      - ``write_path_spice`` refuses the kit's hd SPICE, ties the macro's side inputs to 0 V so that
        it writes in every cycle, and ends the addr0 path in a bare node (16% off OpenSTA).
@@ -481,22 +488,27 @@ and its sense timing are built; the Liberty and STA are not.
        1,616 devices in all); the README's CI budget gives its load, ``alterparam`` and ``reset``
        and read costs. A transient, not a reload, is the unit of cost. The
        re-sizing runs under ``make full``; CI reruns only the committed chain, the write and the
-       replica deck (README, CI budget). The Liberty's fixed sample stands in
-       ``idras:macro-liberty``.
+       replica deck (README, CI budget). The Liberty's full tables run under ``make full`` (71
+       points, the cycle bisections and the pins); CI's sample is signoff's rows: two runs of the
+       arcs deck, two at clk0's and clk1's period, one write and one pin run.
    * - M4
      - The shipped header declares the buses LSB first, while the kit's Verilog and SPICE list them
        MSB first, so OpenSTA binds Verilog bit 0 to Liberty bit 31.
      - breaks a requirement
      - Write the bus types MSB first with ``downto : true``, and check in ``idras sta`` that the
        nets on ``dout0[0]`` and ``addr0[0]`` are the design's bit 0.
-     - Not built. It stands in ``idras:macro-liberty`` and ``idras:sta``.
+     - The Liberty's types run MSB first with ``downto : true`` (``test_written_liberty_edges_and_types``).
+       The check in ``idras sta`` stands in ``idras:sta``.
    * - M5
      - The shipped transition index ends at 40 ps while dfxtp_1 gives 103.8 ps at addr0, and OpenSTA
        extrapolated a setup of 364.1 ps without a warning.
      - breaks a requirement
      - Extend both transition axes past the design's slews, cover them with between-point checks,
        and fail ``idras sta`` on any lookup outside a table.
-     - Not built. It stands in ``idras:macro-liberty`` and ``idras:sta``.
+     - The clock index reaches 1,600 ps, past the slowest hd clock edge at its largest load
+       (1,514.2 ps), and the load index runs from one dfxtp_1 D pin to 55.12 fF; every cell's
+       centre is simulated and a missed cell is split. The constraint tables and the check in
+       ``idras sta`` stand in ``idras:macro-setup-hold`` and ``idras:sta``.
 
 Review of the CI budget change
 ------------------------------
@@ -694,4 +706,5 @@ issue and the committed macro table and by runs of single decks.
      - breaks a requirement
      - A run without s_en's rise fails on t; the deck also prints s_en 50% to dout 50%. The
        Liberty must define the read 0's arc and dout's slew on this waveform.
-     - *Deck notes*, and ``idras:macro-liberty``.
+     - *Deck notes*. The Liberty gives dout's fall as a ``rising_edge`` arc; dout0's rise, whose
+       slew cannot be tabulated, is left out (``idras:macro-liberty:dout0-rise``).

@@ -27,6 +27,7 @@ EDGE_SHARE = 0.1
 WINDOW = kitmod.REPORT / "window.csv"
 COLUMNS = ["quantity", "unit", "chain", "port", "value"]
 INCLUDE = re.compile(r"^\.include\s+\S*sram_1rw1r_32_256_8_sky130_reduced\.spice\s*$", re.M)
+LIBRARY = re.compile(r"^\.lib\s.*$", re.M)
 
 # figures of decks/macro_read.sp for each port, by name without the port
 PER_PORT = {
@@ -97,18 +98,25 @@ def chosen_window(source: Path | None = None) -> float:
 
 
 def deck_text(template: str, netlist: Path) -> str:
-    """A macro deck's text that includes the given reduced macro."""
+    """A macro deck's text that includes the given reduced macro: in place of its own include, or after its .lib line
+    where it has none, as in a signoff bench, whose cell list supplies the netlist."""
     text = decks.template(template).read_text()
-    if len(INCLUDE.findall(text)) != 1:
-        raise decks.DeckError(f"{template} must include the reduced macro once")
-    return INCLUDE.sub(f".include {netlist}", text)
+    found = len(INCLUDE.findall(text))
+    if found == 1:
+        return INCLUDE.sub(f".include {netlist}", text)
+    libraries = LIBRARY.findall(text)
+    if found > 1 or len(libraries) != 1:
+        raise decks.DeckError(f"{template} must include the reduced macro once, or have one .lib line and no include")
+    return LIBRARY.sub(lambda match: f"{match.group(0)}\n.include {netlist}", text)
 
 
 def simulate(kit: kitmod.Kit, chain: Chain, label: str, params: dict | None = None,
              template: str = "macro_read.sp", ports: tuple[int, ...] = PORTS, figures: list[str] | None = None,
-             verdicts: dict[str, str] | None = None, timing_only: bool = False) -> dict[str, float]:
+             verdicts: dict[str, str] | None = None, timing_only: bool = False,
+             may_fail: frozenset[str] = frozenset()) -> dict[str, float]:
     """One nominal run of a macro deck on a reduced macro with the given chain; timing_only drops dout's crossings,
-    so that a read that comes out wrong still gives its t and verdict."""
+    so that a read that comes out wrong still gives its t and verdict, and may_fail names measures that may find
+    no crossing."""
     base = runs.RUNS / STUDY / CORNER.name
     netlist = macro.write(kit, base / f"{label}.spice", ports,
                           {p: chain.stages[p] for p in ports}, {p: chain.trim[p] for p in ports})
@@ -117,7 +125,8 @@ def simulate(kit: kitmod.Kit, chain: Chain, label: str, params: dict | None = No
         text = DOUT_MEASURES.sub("", text)
     text = decks.render(decks.template(template), kit, CORNER.process, 1, CORNER.temp,
                         {"vdd": CORNER.vdd, "period": PERIOD, **(params or {})}, text)
-    return runs.run_deck(base / label, text, figures or FIGURES, VERDICTS if verdicts is None else verdicts)
+    return runs.run_deck(base / label, text, figures or FIGURES, VERDICTS if verdicts is None else verdicts,
+                         may_fail=may_fail)
 
 
 def per_port(values: dict[str, float]) -> dict[int, dict[str, float]]:

@@ -3,11 +3,12 @@
 import argparse
 import sys
 
-from idras import (access, corners, decks, fits, grid, keff, kit, readpath, report, runs, sample, spec, studies,
-                   sweep, tables, threshold, timer, window, yieldsim)
+from idras import (access, arcs, corners, cycle, decks, fits, grid, keff, kit, liberty, pins, readpath, report, runs,
+                   sample, shipped, spec, studies, sweep, tables, threshold, timer, window, yieldsim)
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
-          yieldsim.YieldError, readpath.ValidateError, sample.SampleError)
+          yieldsim.YieldError, readpath.ValidateError, sample.SampleError, shipped.ShippedError, liberty.LibertyError)
+MACRO_STUDIES = {"macro": access.study, "arcs": arcs.study, "cycle": cycle.study, "pins": pins.study}
 SAMPLED = ("device", "grid", "inventory", "threshold", "timer")
 CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check,
           "readpath": readpath.frame, "sample": sample.check, "interpolation": lambda corner: grid.check(
@@ -28,7 +29,8 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="prepare the cells in build/cells")
     characterise = commands.add_parser("characterise", help="run one study and write its table")
-    characterise.add_argument("study", choices=("device", "grid", "inventory", "keff", "macro", "threshold", "timer"))
+    characterise.add_argument("study", choices=("device", "grid", "inventory", "keff", "threshold", "timer",
+                                                *MACRO_STUDIES))
     characterise.add_argument("--corner", default=corners.DEFAULT.name)
     characterise.add_argument("--samples", type=int)
     characterise.add_argument("--sample", action="store_true",
@@ -56,11 +58,19 @@ def main(argv: list[str] | None = None) -> int:
     validate.add_argument("--plan", action="store_true", help="choose the test windows and write the deck's chains")
     commands.add_parser("costs", help="the reduced macro's device count and the CPU-seconds of a load, a reset and a "
                                       "read")
+    writing = commands.add_parser("liberty", help="write the macro's Liberty from the macro, arcs, cycle and pins "
+                                                  "tables")
+    writing.add_argument("--out", default=str(liberty.FOLDER.relative_to(kit.ROOT)), help="folder of the Liberty")
+    writing.add_argument("--compare", action="store_true",
+                         help="put the committed Liberty beside the shipped one, into report/")
     for name, text in (("sweep", "compare the nominal I_read with a DC sweep of the cell alone"),
                        ("spec", "write signoff rows from the tables"),
                        ("report", "write the short report")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--corner", default=corners.DEFAULT.name)
+        if name == "spec":
+            command.add_argument("--liberty", action="store_true",
+                                 help=f"write {liberty.ROWS.relative_to(kit.ROOT)} from the committed Liberty")
     arguments = parser.parse_args(argv)
 
     try:
@@ -85,8 +95,8 @@ def main(argv: list[str] | None = None) -> int:
                 studies.inventory(arguments.corner, arguments.samples or 100, target=target, sampled=arguments.sample)
             elif arguments.study == "keff":
                 keff.study(arguments.corner)
-            elif arguments.study == "macro":
-                access.study()
+            elif arguments.study in MACRO_STUDIES:
+                MACRO_STUDIES[arguments.study]()
             elif arguments.study == "timer":
                 timer.study(arguments.corner, arguments.samples or 200, folder=folder)
             else:
@@ -108,8 +118,14 @@ def main(argv: list[str] | None = None) -> int:
                 return report_check(*readpath.validate(arguments.corner))
         elif arguments.command == "sweep":
             return report_check(*sweep.check(arguments.corner))
+        elif arguments.command == "spec" and arguments.liberty:
+            liberty.write_rows()
         elif arguments.command == "spec":
             spec.write(arguments.corner)
+        elif arguments.command == "liberty" and arguments.compare:
+            liberty.compare_report()
+        elif arguments.command == "liberty":
+            liberty.write(folder=kit.ROOT / arguments.out)
         elif arguments.command == "report":
             report.write(arguments.corner)
     except ERRORS as error:

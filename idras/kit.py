@@ -61,6 +61,20 @@ class Kit:
     def hd_spice(self) -> Path:
         return self.root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
+    @property
+    def macro_liberty(self) -> Path:
+        """The shipped macro Liberty at tt, 1.8 V and 25 C."""
+        return self.root / "libs.ref" / "sky130_sram_macros" / "lib" / f"{MACRO}_TT_1p8V_25C.lib"
+
+    @property
+    def macro_lef(self) -> Path:
+        return self.root / "libs.ref" / "sky130_sram_macros" / "lef" / f"{MACRO}.lef"
+
+    @property
+    def hd_liberty(self) -> Path:
+        """The hd Liberty at tt, 1.8 V and 25 C."""
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
 
 KITS = ("sky130A",)
 

@@ -13,6 +13,10 @@ COLUMNS = (0, 1)
 PORTS = (0, 1)
 STAGES = 9
 FANOUT = 4
+BITCELL = kitmod.PORT0_CELLS["bitcell"]
+# the accessed cells bring their storage nodes out, so that a deck sets them with a one-level .ic
+PROBED = f"{BITCELL}_probed"
+STORAGE = ("Q", "Q_bar")
 OUTPUT_PINS = {"z", "q", "dout"}
 SUPPLY_NETS = {"vdd", "gnd"}
 BITLINE_PINS = {"bl", "br", "bl0", "br0", "bl1", "br1", "bl_out", "br_out"}
@@ -292,10 +296,16 @@ def render(reduced: Reduced, known: dict[str, list[str]], source: Path) -> list[
         "",
     ]
     lines = [f".subckt {NAME} {' '.join(top)}"]
+    probed = False
     for leaf in reduced.leaves:
         cell_pins = known[leaf.cell][0].split()[2:]
         nets = " ".join(names[leaf.pins[pin]] for pin in cell_pins)
         multiplier = f" m={leaf.count}" if leaf.count > 1 else ""
+        if leaf.cell == BITCELL and leaf.count == 1:
+            storage = " ".join(f"{node(leaf.path)}_{name.lower()}" for name in STORAGE)
+            lines.append(f"X{node(leaf.path)} {nets} {storage} {PROBED}")
+            probed = True
+            continue
         lines.append(f"X{node(leaf.path)} {nets} {leaf.cell}{multiplier}")
     for port, capacitance in reduced.trim.items():
         if capacitance > 0:
@@ -303,6 +313,10 @@ def render(reduced: Reduced, known: dict[str, list[str]], source: Path) -> list[
     lines += [f".ends {NAME}", ""]
     for cell in sorted({leaf.cell for leaf in reduced.leaves}):
         lines += known[cell] + [""]
+    if probed:
+        body = known[BITCELL]
+        lines += [" ".join(body[0].split()[:1] + [PROBED] + body[0].split()[2:] + list(STORAGE))] + body[1:-1] + \
+            [f".ENDS {PROBED}", ""]
     return header + kitmod.rewrite(lines)[0]
 
 

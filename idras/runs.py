@@ -18,6 +18,9 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"error|aborted|singular matrix|failed", re.I)
 POINT = re.compile(r"^point = (\d+)\s*$")
+# ngspice's lines about a measure that found no crossing, and about the lines that use it
+MEASURE_FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)\s|\.meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$|(\w+)\s*=\s*failed\s*$)",
+                            re.I)
 SAMPLE_LIMIT = 10_000
 
 
@@ -33,18 +36,23 @@ def seed_for(study: str, corner: str, sample: int) -> int:
     return base * SAMPLE_LIMIT + sample + 1
 
 
-def parse_log(text: str, figures: list[str], folder: Path, verdicts: dict[str, str] | None = None) -> dict[str, float]:
+def parse_log(text: str, figures: list[str], folder: Path, verdicts: dict[str, str] | None = None,
+              may_fail: frozenset[str] = frozenset()) -> dict[str, float]:
     """Figures printed as 'name = value'; any error line, missing or garbled figure fails.
 
     A verdict is a 0/1 figure that the deck prints in place of a result it could not reach; a 0
-    fails the run with the verdict's message.
+    fails the run with the verdict's message. A measure named in may_fail may fail, and so may those
+    that use it; they are then left out of the figures.
     """
     values: dict[str, float] = {}
     for line in text.splitlines():
+        failed = MEASURE_FAILED.match(line)
+        if failed and next(name for name in failed.groups() if name) in may_fail:
+            continue
         if FAILURE.search(line):
             raise StudyError(f"ngspice reported '{line.strip()}' in {folder}")
         match = FIGURE.match(line)
-        if match and match.group(1) in figures:
+        if match and (match.group(1) in figures or match.group(1) in may_fail):
             try:
                 value = float(match.group(2))
             except ValueError:
@@ -82,7 +90,7 @@ def parse_points(text: str, figures: list[str], count: int, folder: Path,
 
 
 def run_deck(folder: Path, text: str, figures: list[str], verdicts: dict[str, str] | None = None,
-             points: int | None = None) -> dict[str, float] | list[dict[str, float]]:
+             points: int | None = None, may_fail: frozenset[str] = frozenset()) -> dict[str, float] | list[dict[str, float]]:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -96,7 +104,7 @@ def run_deck(folder: Path, text: str, figures: list[str], verdicts: dict[str, st
         raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
     if points is not None:
         return parse_points(output, figures, points, folder, verdicts)
-    return parse_log(output, figures, folder, verdicts)
+    return parse_log(output, figures, folder, verdicts, may_fail)
 
 
 def workers() -> int:

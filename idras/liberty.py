@@ -1,0 +1,400 @@
+"""The macro's Liberty."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from idras import access, arcs, compare, cycle, kit as kitmod, macro, pins, shipped, tables
+
+CORNER = access.CORNER
+FOLDER = kitmod.ROOT / "liberty"
+LIBRARY = f"{macro.NAME}_{CORNER.name}"
+TEMPLATE = "dout_table"
+PORTS = macro.PORTS
+WRITE_PORT = cycle.WRITE_PORT
+BUS_TYPES = {"din": "data", "dout": "data", "addr": "addr", "wmask": "wmask"}
+# dout rises after the falling edge that starts a read, and returns to zero after the rising edge that
+# starts the next cycle's precharge, so each edge carries one direction
+EDGE_TABLES = {"falling_edge": ("cell_rise", "rise_transition"), "rising_edge": ("cell_fall", "fall_transition")}
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Port:
+    """A port of the netlist: a pin, or a bus with its width."""
+    name: str
+    width: int = 0
+
+    @property
+    def bus(self) -> bool:
+        return self.width > 0
+
+
+def netlist_ports(path: Path) -> list[Port]:
+    """The subckt's ports in order, with each bus gathered and checked to run MSB first without a gap."""
+    known = kitmod.subckts(path.read_text().splitlines()) if path.is_file() else {}
+    if macro.NAME not in known:
+        raise LibertyError(f"{path} holds no subckt {macro.NAME}")
+    names = known[macro.NAME][0].split()[2:]
+    ports: list[Port] = []
+    bits: dict[str, list[int]] = {}
+    for name in names:
+        found = re.fullmatch(r"(\w+)\[(\d+)\]", name)
+        if found is None:
+            ports.append(Port(name))
+            continue
+        base = found.group(1)
+        if base not in bits:
+            bits[base] = []
+            ports.append(Port(base, -1))
+        bits[base].append(int(found.group(2)))
+    out = []
+    for port in ports:
+        if port.width == -1:
+            order = bits[port.name]
+            if order != list(range(len(order) - 1, -1, -1)):
+                raise LibertyError(f"{path}: bus {port.name} does not run from {len(order) - 1} down to 0")
+            out.append(Port(port.name, len(order)))
+        else:
+            out.append(port)
+    return out
+
+
+def port_number(name: str) -> int | None:
+    found = re.fullmatch(r"[a-z]+(\d)", name)
+    return int(found.group(1)) if found else None
+
+
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def values_block(name: str, template: str, slews: list[float], loads: list[float], grid: np.ndarray,
+                 time_scale: float, load_scale: float, indent: str) -> list[str]:
+    """One table in the Liberty's units, with its own index."""
+    rows = [", ".join(number(v * 1e-12 / time_scale) for v in row) for row in grid]
+    lines = [f"{indent}{name} ({template}) {{",
+             f'{indent}  index_1 ("{", ".join(number(s * 1e-12 / time_scale) for s in slews)}");',
+             f'{indent}  index_2 ("{", ".join(number(c * 1e-15 / load_scale) for c in loads)}");',
+             f"{indent}  values ( \\"]
+    lines += [f'{indent}    "{row}"{", " if k < len(rows) - 1 else ""}\\' for k, row in enumerate(rows)]
+    lines[-1] = lines[-1].rstrip("\\")
+    lines.append(f"{indent}  );")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def capacitance(frame, pin: str, scale: float) -> dict[str, float]:
+    rise = float(frame.loc[(pin, "rise"), "value"])
+    fall = float(frame.loc[(pin, "fall"), "value"])
+    return {"capacitance": max(rise, fall) * 1e-15 / scale, "rise_capacitance": rise * 1e-15 / scale,
+            "fall_capacitance": fall * 1e-15 / scale}
+
+
+def bit_zero(port: Port) -> str:
+    return f"{port.name}[0]" if port.bus else port.name
+
+
+def write(kit: kitmod.Kit | None = None, folder: Path = FOLDER, netlist: Path | None = None) -> Path:
+    """The Liberty at tt, 1.8 V and 25 C from the committed tables; an arc whose between point misses is left out
+    and named."""
+    kit = kit or kitmod.open_kit()
+    head = shipped.header(kit.macro_liberty)
+    width, height = shipped.lef_size(kit.macro_lef)
+    netlist = netlist or kitmod.CELLS_DIR / f"{macro.NAME}_window.spice"
+    ports = netlist_ports(netlist)
+    table = access.read()
+    chain = access.committed_chain(table)
+    window_ps = float(table.loc[("window", "window", "both"), "value"])
+    arc_frame = arcs.read()
+    checked = arcs.between(arc_frame)
+    cycles = cycle.read()
+    caps = pins.read()
+    time_scale, load_scale = head.time_scale, head.capacitance_scale
+    left_out = sorted({(int(row.port), row.table) for row in checked.itertuples() if row.miss})
+
+    # header
+    sources = ", ".join(str(tables.shown(tables.path(CORNER.name, name))) for name in ("macro", "arcs", "cycle",
+                                                                                        "pins"))
+    lines = [f"/* made by: idras liberty; {macro.NAME} at {CORNER.process}, {CORNER.vdd:g} V and {CORNER.temp:g} C "
+             f"with the sensing window {window_ps:.2f} ps from the statistics at tt, 1.8 V and 27 C; delay_chain "
+             f"{chain.describe()}; from {sources}; nominal ngspice runs of the reduced macro, whose dout0[1..31] and "
+             f"dout1[1..31] are unconnected, so each bus carries bit 0's figures */",
+             f"library ({LIBRARY}) {{",
+             "  delay_model : table_lookup;"]
+    lines += [f'  {name} : "{value}";' for name, value in head.units.items()]
+    count, unit = head.capacitive_load_unit
+    lines.append(f"  capacitive_load_unit ({count:g}, {unit});")
+    lines += [f"  {name} : {value:g};" for name, value in head.thresholds.items()]
+    lines += ["  nom_process : 1;", f"  nom_voltage : {CORNER.vdd:g};", f"  nom_temperature : {CORNER.temp:g};",
+              f"  operating_conditions ({CORNER.name}) {{", "    process : 1;", f"    voltage : {CORNER.vdd:g};",
+              f"    temperature : {CORNER.temp:g};", "  }", f"  default_operating_conditions : {CORNER.name};",
+              f"  voltage_map (VDD, {CORNER.vdd:g});", "  voltage_map (GND, 0);"]
+    slews, loads, _ = arcs.table(arc_frame, 0, "cell_rise")
+    lines += [f"  lu_table_template ({TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              f'    index_1 ("{", ".join(number(s * 1e-12 / time_scale) for s in slews)}");',
+              f'    index_2 ("{", ".join(number(c * 1e-15 / load_scale) for c in loads)}");', "  }"]
+    widths = {}
+    for port in ports:
+        if port.bus:
+            kind = BUS_TYPES.get(re.sub(r"\d$", "", port.name))
+            if kind is None:
+                raise LibertyError(f"no bus type for {port.name}")
+            if widths.setdefault(kind, port.width) != port.width:
+                raise LibertyError(f"buses of type {kind} differ in width")
+    for kind, bits in widths.items():
+        lines += [f"  type ({kind}) {{", "    base_type : array;", "    data_type : bit;", f"    bit_width : {bits};",
+                  f"    bit_from : {bits - 1};", "    bit_to : 0;", "    downto : true;", "  }"]
+
+    # cell
+    address = widths["addr"]
+    words = widths["data"]
+    lines += [f"  cell ({macro.NAME}) {{", "    memory () {", "      type : ram;", f"      address_width : {address};",
+              f"      word_width : {words};", "    }", "    interface_timing : true;", "    dont_use : true;",
+              "    dont_touch : true;", "    map_only : true;",
+              f"    area : {width * height:.4f};"]
+    for port in ports:
+        if port.name in ("vdd", "gnd"):
+            kind = "primary_power" if port.name == "vdd" else "primary_ground"
+            lines += [f"    pg_pin ({port.name}) {{", f"      voltage_name : {port.name.upper()};",
+                      f"      pg_type : {kind};", "    }"]
+            continue
+        number_of = port_number(port.name)
+        group = "bus" if port.bus else "pin"
+        body: list[str] = []
+        if port.bus:
+            body.append(f"bus_type : {BUS_TYPES[re.sub(r'[0-9]$', '', port.name)]};")
+        if port.name.startswith("dout"):
+            slews, loads, _ = arcs.table(arc_frame, number_of, "cell_rise")
+            body += ["direction : output;",
+                     "/* no capacitance: dout is the sense amplifier's output inverter, and loads nothing but its "
+                     "driver */",
+                     f"max_capacitance : {number(loads[-1] * 1e-15 / load_scale)};",
+                     "memory_read () {", f"  address : addr{number_of};", "}"]
+            for edge, names in EDGE_TABLES.items():
+                # Leave out a whole arc when one of its tables misses: OpenSTA warns of a delay without its slew.
+                if any((number_of, name) in left_out for name in names):
+                    continue
+                body += ["timing () {", f"  related_pin : clk{number_of};", f"  timing_type : {edge};"]
+                for name in names:
+                    body += values_block(name, TEMPLATE, *arcs.table(arc_frame, number_of, name), time_scale,
+                                         load_scale, "  ")
+                body.append("}")
+        else:
+            pin = bit_zero(port)
+            body.append("direction : input;")
+            if port.name.startswith("clk"):
+                body.insert(0, "clock : true;")
+            for name, value in capacitance(caps, pin, load_scale).items():
+                body.append(f"{name} : {number(value)};")
+            if port.name.startswith("din"):
+                body += ["memory_write () {", f"  address : addr{number_of};", f"  clocked_on : clk{number_of};", "}"]
+            if port.name.startswith("clk"):
+                period = cycle.published(cycles, "period", number_of)
+                high = cycle.published(cycles, "high", number_of)
+                low = cycle.published(cycles, "low", number_of)
+                body += ["timing () {", "  timing_type : minimum_period;", f"  related_pin : {port.name};",
+                         f'  rise_constraint (scalar) {{ values ("{number(period * 1e-12 / time_scale)}"); }}',
+                         f'  fall_constraint (scalar) {{ values ("{number(period * 1e-12 / time_scale)}"); }}', "}",
+                         "timing () {", "  timing_type : min_pulse_width;", f"  related_pin : {port.name};",
+                         f'  rise_constraint (scalar) {{ values ("{number(high * 1e-12 / time_scale)}"); }}',
+                         f'  fall_constraint (scalar) {{ values ("{number(low * 1e-12 / time_scale)}"); }}', "}"]
+        lines.append(f"    {group} ({port.name}) {{")
+        lines += [f"      {line}" for line in body]
+        lines.append("    }")
+    lines += ["  }", "}"]
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{LIBRARY}.lib"
+    target.write_text("\n".join(lines) + "\n")
+    print(f"wrote {tables.shown(target)}", flush=True)
+    for port, name in left_out:
+        worst = checked[(checked["port"] == port) & (checked["table"] == name)]
+        row = worst.loc[worst["error"].abs().idxmax()]
+        edge = next(edge for edge, names in EDGE_TABLES.items() if name in names)
+        print(f"  left out: dout{port}'s {edge} arc, whose {name} misses by {row['error']:+.1f} ps at "
+              f"{row['slew_ps']:g} ps and {row['load_ff']:g} fF between grid points", flush=True)
+    return target
+
+
+def compare_report(kit: kitmod.Kit | None = None, target: Path | None = None) -> Path:
+    """The committed Liberty beside the shipped one, value by value, in report/."""
+    kit = kit or kitmod.open_kit()
+    ours = FOLDER / f"{LIBRARY}.lib"
+    ports = kitmod.subckts(kitmod.CELLS_DIR.joinpath(f"{macro.NAME}_window.spice").read_text().splitlines())
+    return compare.write(ours, kit.macro_liberty, ports[macro.NAME][0].split()[2:],
+                         target or kitmod.REPORT / "liberty_compare.md")
+
+
+# signoff rows
+ROWS = kitmod.ROOT / "signoff" / "macro_rows.toml"
+# the shipped template's middle point, in ps and fF
+GRID_POINT = (5.0, 6.89)
+CAPACITANCE_TOLERANCE = 0.05
+ROW_REASON = "the macro's Liberty is written at tt, 1.8 V and 25 C alone"
+
+
+def committed(path: Path | None = None):
+    """The committed Liberty's cell, parsed, with its time and capacitance scales."""
+    path = path or FOLDER / f"{LIBRARY}.lib"
+    library = shipped.parse(path)
+    found = shipped.cells(library).get(macro.NAME)
+    if found is None:
+        raise LibertyError(f"{path} has no cell {macro.NAME}")
+    time_scale, load_scale = shipped.scales(library, path.name)
+    return found, time_scale, load_scale
+
+
+def group_named(cell, kind: str, name: str):
+    for group in cell.get_groups(kind):
+        if str(group.args[0]).strip('"') == name:
+            return group
+    raise LibertyError(f"the Liberty has no {kind} {name}")
+
+
+def liberty_table(cell, port: int, name: str, time_scale: float, load_scale: float):
+    """One dout table of the Liberty in ps and fF."""
+    bus = group_named(cell, "bus", f"dout{port}")
+    for timing in bus.get_groups("timing"):
+        for group in timing.get_groups(name):
+            slews = [v * time_scale * 1e12 for v in group.get_array("index_1")[0]]
+            loads = [v * load_scale * 1e15 for v in group.get_array("index_2")[0]]
+            values = np.asarray(group.get_array("values"), dtype=float) * time_scale * 1e12
+            return slews, loads, values
+    return None
+
+
+def scalar(timing, kind: str, time_scale: float) -> float:
+    groups = timing.get_groups(kind)
+    if len(groups) != 1:
+        raise LibertyError(f"a timing group has {len(groups)} {kind}")
+    return float(np.asarray(groups[0].get_array("values"), dtype=float).ravel()[0]) * time_scale * 1e12
+
+
+def clock_figures(cell, port: int, time_scale: float) -> dict[str, float]:
+    """minimum_period and min_pulse_width high and low of clk<port> in ps."""
+    out = {}
+    for timing in group_named(cell, "pin", f"clk{port}").get_groups("timing"):
+        kind = str(timing["timing_type"]).strip('"')
+        if kind == "minimum_period":
+            out["period"] = scalar(timing, "rise_constraint", time_scale)
+        elif kind == "min_pulse_width":
+            out["high"] = scalar(timing, "rise_constraint", time_scale)
+            out["low"] = scalar(timing, "fall_constraint", time_scale)
+    if set(out) != {"period", "high", "low"}:
+        raise LibertyError(f"clk{port} lacks {sorted({'period', 'high', 'low'} - set(out))}")
+    return out
+
+
+def time_row(name: str, figure: str, value: float, at: dict, about: str) -> dict:
+    width = arcs.allowed(value)
+    return {"name": name, "figure": figure, "min": value - width, "max": value + width, "unit": "ps", "at": at,
+            "about": about}
+
+
+def spec_rows(path: Path | None = None) -> list[dict]:
+    """Rows that hold the committed Liberty to fresh runs: each dout table at a grid point and between grid
+    points, each clock's minimum_period at its value and 5% short, the write at it, and each input's
+    capacitance."""
+    cell, time_scale, load_scale = committed(path)
+    frame = cycle.read()
+    rows: list[dict] = []
+    slews, loads, _ = arcs.table(arcs.read(), 0, "cell_rise")
+    if GRID_POINT[0] not in slews or GRID_POINT[1] not in loads or GRID_POINT[0] == slews[-1] \
+            or GRID_POINT[1] == loads[-1]:
+        raise LibertyError(f"the tables have no inner grid point at {GRID_POINT[0]:g} ps and {GRID_POINT[1]:g} fF")
+    i, j = slews.index(GRID_POINT[0]), loads.index(GRID_POINT[1])
+    points = {"grid": (slews[i], loads[j]), "between": ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)}
+    for kind, (slew, load) in points.items():
+        at = {**{f"slew{p}": f"{slew:.6g}p" for p in PORTS}, **{f"load{p}": f"{load:.6g}f" for p in PORTS}}
+        for port in PORTS:
+            for name in arcs.TABLES:
+                found = liberty_table(cell, port, name, time_scale, load_scale)
+                if found is None:
+                    continue
+                value = arcs.interpolate(*found, slew, load)
+                rows.append(time_row(f"dout{port}_{name}_{kind}", f"arcs.p{port}_{name}_ps", value, at,
+                                     f"dout{port} {name} at {slew:g} ps and {load:g} fF, "
+                                     f"{'a grid point' if kind == 'grid' else 'between grid points'}"))
+
+    # hold each clock's minimum_period
+    clocks = {port: clock_figures(cell, port, time_scale) for port in PORTS}
+    for share, kind in ((1.0, "at"), (cycle.CLOSE, "close")):
+        values = {port: share * clocks[port]["period"] for port in PORTS}
+        at = cycle.read_params("period", values)
+        for port in PORTS:
+            bound = int(frame.loc[("period", str(port), "bound_by_write"), "value"]) == 1
+            if kind == "at":
+                reference = float(frame.loc[("reference", str(port), "t_at"), "value"])
+                rows += [{"name": f"clk{port}_period_reads", "figure": f"arcs.p{port}_works", "min": 1, "max": None,
+                          "unit": "1", "at": at,
+                          "about": f"port {port} reads right at clk{port}'s minimum_period of "
+                                   f"{clocks[port]['period']:.0f} ps, after a precharge no shorter than the threshold "
+                                   "deck's"},
+                         {"name": f"clk{port}_period_t", "figure": f"arcs.p{port}_t_ps",
+                          "min": reference - cycle.T_SHRINK_PS, "max": None, "unit": "ps", "at": at,
+                          "about": f"port {port}'s t at its minimum_period is no shorter than at 8 ns"}]
+            elif not bound:
+                rows.append({"name": f"clk{port}_period_close_fails", "figure": f"arcs.p{port}_works", "min": None,
+                             "max": 0, "unit": "1", "at": at,
+                             "about": f"port {port} fails 5% short of clk{port}'s minimum_period"})
+            if port != cycle.WRITE_PORT or (kind == "close" and not bound):
+                continue
+            high, low = cycle.phases("period", values[port])
+            verb = "right at" if kind == "at" else "wrong 5% short of"
+            rows.append({"name": f"clk{port}_period_write" + ("" if kind == "at" else "_close_fails"),
+                         "figure": "write.write_right", "min": 1 if kind == "at" else None,
+                         "max": None if kind == "at" else 0, "unit": "1",
+                         "at": {"high": f"{high:.6g}p", "low": f"{low:.6g}p"},
+                         "about": f"port {port} writes 1 and 0 {verb} clk{port}'s minimum_period"})
+
+    # hold each input's capacitance
+    figures = {pins.port_name(pin): pin for pin in pins.measured_pins()}
+    for group_kind in ("pin", "bus"):
+        for group in cell.get_groups(group_kind):
+            name = str(group.args[0]).strip('"')
+            if str(group["direction"]).strip('"') != "input":
+                continue
+            bit = f"{name}[0]" if group_kind == "bus" else name
+            if bit not in figures:
+                raise LibertyError(f"the pin deck does not measure {bit}")
+            for edge in pins.EDGES:
+                value = float(group[f"{edge}_capacitance"]) * load_scale * 1e15
+                width = CAPACITANCE_TOLERANCE * value
+                rows.append({"name": f"{name}_{edge}_capacitance", "figure": f"pins.{figures[bit]}_{edge}_ff",
+                             "min": value - width, "max": value + width, "unit": "fF", "at": None,
+                             "about": f"{bit}'s {edge} charge over VDD"})
+    return rows
+
+
+def render_rows(made: list[dict], source: Path) -> str:
+    def toml_value(value) -> str:
+        return f'"{value}"' if isinstance(value, str) else f"{value:.6g}"
+
+    lines = [f"# Generated by idras spec --liberty from {tables.shown(source)}; do not edit.",
+             "# Each time is held to 5% or 2 ps, whichever is larger, and each capacitance to 5%.", ""]
+    for row in made:
+        lines += ["[[spec]]", f'name = "{row["name"]}"', f'figure = "{row["figure"]}"']
+        if row["min"] is not None:
+            lines.append(f"min = {row['min']:.6g}")
+        if row["max"] is not None:
+            lines.append(f"max = {row['max']:.6g}")
+        lines.append(f'unit = "{row["unit"]}"')
+        if row["at"]:
+            lines.append("at = {" + ", ".join(f"{key} = {toml_value(value)}" for key, value in row["at"].items())
+                         + "}")
+        lines += [f'about = "{row["about"]}"', 'corners = ["tt"]', f'reason = "{ROW_REASON}"', ""]
+    return "\n".join(lines)
+
+
+def write_rows(path: Path | None = None, target: Path = ROWS) -> Path:
+    source = path or FOLDER / f"{LIBRARY}.lib"
+    made = spec_rows(source)
+    target.write_text(render_rows(made, source))
+    print(f"wrote {len(made)} rows to {tables.shown(target)}", flush=True)
+    return target

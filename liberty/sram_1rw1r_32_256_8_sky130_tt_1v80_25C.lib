@@ -1,0 +1,270 @@
+/* made by: idras liberty; sram_1rw1r_32_256_8_sky130 at tt, 1.8 V and 25 C with the sensing window 1027.09 ps from the statistics at tt, 1.8 V and 27 C; delay_chain port 0 5 stages and 0.400 fF; port 1 1 stage and 19.413 fF; from models/tt_1v80_25C/macro.csv, models/tt_1v80_25C/arcs.csv, models/tt_1v80_25C/cycle.csv, models/tt_1v80_25C/pins.csv; nominal ngspice runs of the reduced macro, whose dout0[1..31] and dout1[1..31] are unconnected, so each bus carries bit 0's figures */
+library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  resistance_unit : "1kohm";
+  leakage_power_unit : "1mW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pF);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  nom_process : 1;
+  nom_voltage : 1.8;
+  nom_temperature : 25;
+  operating_conditions (tt_1v80_25C) {
+    process : 1;
+    voltage : 1.8;
+    temperature : 25;
+  }
+  default_operating_conditions : tt_1v80_25C;
+  voltage_map (VDD, 1.8);
+  voltage_map (GND, 0);
+  lu_table_template (dout_table) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
+    index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+  }
+  type (data) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 32;
+    bit_from : 31;
+    bit_to : 0;
+    downto : true;
+  }
+  type (addr) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 8;
+    bit_from : 7;
+    bit_to : 0;
+    downto : true;
+  }
+  type (wmask) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 4;
+    bit_from : 3;
+    bit_to : 0;
+    downto : true;
+  }
+  cell (sram_1rw1r_32_256_8_sky130) {
+    memory () {
+      type : ram;
+      address_width : 8;
+      word_width : 32;
+    }
+    interface_timing : true;
+    dont_use : true;
+    dont_touch : true;
+    map_only : true;
+    area : 167998.5528;
+    bus (din0) {
+      bus_type : data;
+      direction : input;
+      capacitance : 0.00472929;
+      rise_capacitance : 0.00472929;
+      fall_capacitance : 0.00472077;
+      memory_write () {
+        address : addr0;
+        clocked_on : clk0;
+      }
+    }
+    bus (addr0) {
+      bus_type : addr;
+      direction : input;
+      capacitance : 0.00472929;
+      rise_capacitance : 0.00472929;
+      fall_capacitance : 0.00472077;
+    }
+    bus (addr1) {
+      bus_type : addr;
+      direction : input;
+      capacitance : 0.00472901;
+      rise_capacitance : 0.00472901;
+      fall_capacitance : 0.00472168;
+    }
+    pin (csb0) {
+      direction : input;
+      capacitance : 0.00472929;
+      rise_capacitance : 0.00472929;
+      fall_capacitance : 0.00472077;
+    }
+    pin (csb1) {
+      direction : input;
+      capacitance : 0.00472901;
+      rise_capacitance : 0.00472901;
+      fall_capacitance : 0.00472168;
+    }
+    pin (web0) {
+      direction : input;
+      capacitance : 0.00472929;
+      rise_capacitance : 0.00472929;
+      fall_capacitance : 0.00472077;
+    }
+    pin (clk0) {
+      clock : true;
+      direction : input;
+      capacitance : 0.00182589;
+      rise_capacitance : 0.00182589;
+      fall_capacitance : 0.00182494;
+      timing () {
+        timing_type : minimum_period;
+        related_pin : clk0;
+        rise_constraint (scalar) { values ("4.71875"); }
+        fall_constraint (scalar) { values ("4.71875"); }
+      }
+      timing () {
+        timing_type : min_pulse_width;
+        related_pin : clk0;
+        rise_constraint (scalar) { values ("2.35938"); }
+        fall_constraint (scalar) { values ("1.5625"); }
+      }
+    }
+    pin (clk1) {
+      clock : true;
+      direction : input;
+      capacitance : 0.00182589;
+      rise_capacitance : 0.00182589;
+      fall_capacitance : 0.00182494;
+      timing () {
+        timing_type : minimum_period;
+        related_pin : clk1;
+        rise_constraint (scalar) { values ("5.32812"); }
+        fall_constraint (scalar) { values ("5.32812"); }
+      }
+      timing () {
+        timing_type : min_pulse_width;
+        related_pin : clk1;
+        rise_constraint (scalar) { values ("1.16406"); }
+        fall_constraint (scalar) { values ("2.66406"); }
+      }
+    }
+    bus (wmask0) {
+      bus_type : wmask;
+      direction : input;
+      capacitance : 0.00472929;
+      rise_capacitance : 0.00472929;
+      fall_capacitance : 0.00472077;
+    }
+    bus (dout0) {
+      bus_type : data;
+      direction : output;
+      /* no capacitance: dout is the sense amplifier's output inverter, and loads nothing but its driver */
+      max_capacitance : 0.05512;
+      memory_read () {
+        address : addr0;
+      }
+      timing () {
+        related_pin : clk0;
+        timing_type : rising_edge;
+        cell_fall (dout_table) {
+          index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
+          index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+          values ( \
+            "3.46002, 3.52055, 3.57153, 3.89218, 4.07929, 4.25755", \
+            "3.46068, 3.5212, 3.57219, 3.89283, 4.07994, 4.2582", \
+            "3.4681, 3.52862, 3.5796, 3.90025, 4.08737, 4.26563", \
+            "3.49577, 3.55629, 3.60727, 3.92792, 4.11504, 4.2933", \
+            "3.52537, 3.58589, 3.63687, 3.95752, 4.14463, 4.32289", \
+            "3.55935, 3.61987, 3.67085, 3.9915, 4.17861, 4.35687"
+          );
+        }
+        fall_transition (dout_table) {
+          index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
+          index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+          values ( \
+            "0.229633, 0.301412, 0.368932, 0.850194, 1.15077, 1.44255", \
+            "0.229603, 0.301524, 0.368954, 0.850211, 1.15075, 1.44254", \
+            "0.229196, 0.301602, 0.368789, 0.850282, 1.15077, 1.44259", \
+            "0.229505, 0.301449, 0.368798, 0.850262, 1.15079, 1.44258", \
+            "0.229437, 0.301406, 0.368828, 0.850252, 1.15079, 1.44258", \
+            "0.229608, 0.301375, 0.368891, 0.850227, 1.15078, 1.44256"
+          );
+        }
+      }
+    }
+    bus (dout1) {
+      bus_type : data;
+      direction : output;
+      /* no capacitance: dout is the sense amplifier's output inverter, and loads nothing but its driver */
+      max_capacitance : 0.05512;
+      memory_read () {
+        address : addr1;
+      }
+      timing () {
+        related_pin : clk1;
+        timing_type : falling_edge;
+        cell_rise (dout_table) {
+          index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
+          index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+          values ( \
+            "2.88932, 2.9145, 2.9323, 3.02746, 3.08502, 3.14282", \
+            "2.89034, 2.91554, 2.93335, 3.0285, 3.08606, 3.14385", \
+            "2.89944, 2.92463, 2.94242, 3.03758, 3.09514, 3.15294", \
+            "2.93233, 2.95741, 2.97526, 3.07042, 3.12801, 3.1858", \
+            "2.97191, 2.99697, 3.01483, 3.10998, 3.16758, 3.22537", \
+            "3.02714, 3.05223, 3.07009, 3.16525, 3.22284, 3.28063"
+          );
+        }
+        rise_transition (dout_table) {
+          index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
+          index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+          values ( \
+            "0.0762282, 0.101331, 0.121639, 0.292706, 0.415815, 0.541731", \
+            "0.0761788, 0.101394, 0.121754, 0.292778, 0.415791, 0.541781", \
+            "0.0762272, 0.101343, 0.121656, 0.292716, 0.415813, 0.541738", \
+            "0.0760882, 0.100991, 0.121277, 0.292692, 0.415795, 0.541727", \
+            "0.0762088, 0.10088, 0.121276, 0.292702, 0.415781, 0.541739", \
+            "0.0761238, 0.10087, 0.121295, 0.292698, 0.41579, 0.541731"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk1;
+        timing_type : rising_edge;
+        cell_fall (dout_table) {
+          index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
+          index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+          values ( \
+            "2.03098, 2.09191, 2.14325, 2.46638, 2.6552, 2.83506", \
+            "2.03158, 2.09252, 2.14385, 2.46699, 2.65581, 2.83567", \
+            "2.03928, 2.10021, 2.15155, 2.47469, 2.66351, 2.84337", \
+            "2.06695, 2.12788, 2.17922, 2.50236, 2.69117, 2.87103", \
+            "2.0965, 2.15744, 2.20877, 2.53191, 2.72073, 2.90058", \
+            "2.13042, 2.19135, 2.24269, 2.56582, 2.75464, 2.9345"
+          );
+        }
+        fall_transition (dout_table) {
+          index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
+          index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+          values ( \
+            "0.233169, 0.30571, 0.373572, 0.860192, 1.16333, 1.45712", \
+            "0.233203, 0.305691, 0.373644, 0.860207, 1.16333, 1.45714", \
+            "0.233004, 0.305655, 0.373663, 0.860272, 1.16332, 1.45714", \
+            "0.232933, 0.305621, 0.373612, 0.860254, 1.16331, 1.4571", \
+            "0.232982, 0.305624, 0.373617, 0.860247, 1.16332, 1.45711", \
+            "0.233095, 0.305685, 0.37361, 0.860224, 1.16333, 1.45712"
+          );
+        }
+      }
+    }
+    pg_pin (vdd) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (gnd) {
+      voltage_name : GND;
+      pg_type : primary_ground;
+    }
+  }
+}

@@ -1,0 +1,192 @@
+"""The macro's Liberty and the kit's views it reads."""
+
+import numpy as np
+import pytest
+from conftest import listed_miss
+
+from idras import arcs, cycle, kit as kitmod, liberty, macro, pins, shipped
+
+WINDOW = kitmod.CELLS_DIR / f"{macro.NAME}_window.spice"
+
+
+def test_shipped_header_units_thresholds_and_index(sky130):
+    head = shipped.header(sky130.macro_liberty)
+    assert head.units["time_unit"] == "1ns"
+    assert head.time_scale == pytest.approx(1e-9)
+    assert head.capacitance_scale == pytest.approx(1e-12)
+    assert head.thresholds["slew_lower_threshold_pct_rise"] == 10.0
+    assert head.thresholds["slew_upper_threshold_pct_fall"] == 90.0
+    assert head.thresholds["input_threshold_pct_rise"] == 50.0
+    assert head.slews == (0.00125, 0.005, 0.04)
+    assert head.loads[-1] == pytest.approx(0.02756)
+
+
+@pytest.mark.parametrize("text, unit", [("1ns", 1e-9), ("10ps", 1e-11), ("1us", 1e-6)])
+def test_time_units(text, unit):
+    assert shipped.unit_scale(text) == pytest.approx(unit)
+
+
+@pytest.mark.parametrize("text", ["1 furlong", "ns", ""])
+def test_garbled_time_unit_fails(text):
+    with pytest.raises(shipped.ShippedError):
+        shipped.unit_scale(text)
+
+
+def test_missing_and_garbled_liberty_fail(tmp_path):
+    with pytest.raises(shipped.ShippedError, match="missing"):
+        shipped.header(tmp_path / "none.lib")
+    broken = tmp_path / "broken.lib"
+    broken.write_text("library (x) { time_unit : \"1ns\" ; cell (y) { area : ")
+    with pytest.raises(shipped.ShippedError):
+        shipped.header(broken)
+
+
+def test_header_without_a_threshold_fails(sky130, tmp_path):
+    text = sky130.macro_liberty.read_text().replace("slew_lower_threshold_pct_rise  :  10.0 ;", "")
+    path = tmp_path / "cut.lib"
+    path.write_text(text)
+    with pytest.raises(shipped.ShippedError, match="slew_lower_threshold_pct_rise"):
+        shipped.header(path)
+
+
+def test_lef_size_and_its_faults(sky130, tmp_path):
+    width, height = shipped.lef_size(sky130.macro_lef)
+    assert (width, height) == (376.48, 446.235)
+    garbled = tmp_path / "macro.lef"
+    garbled.write_text(f"MACRO {macro.NAME}\n   SIZE 376.48 446.235 ;\nEND {macro.NAME}\n")
+    with pytest.raises(shipped.ShippedError, match="garbled"):
+        shipped.lef_size(garbled)
+    garbled.write_text(f"MACRO nokit_macro\n   SIZE 1 BY 2 ;\nEND nokit_macro\n")
+    with pytest.raises(shipped.ShippedError, match="no SIZE"):
+        shipped.lef_size(garbled)
+
+
+def test_slowest_clock_edge_picks_the_largest_of_either_order(tmp_path):
+    def library(first: float, second: float) -> str:
+        cells = []
+        for name, value in (("sky130_fd_sc_hd__clkbuf_1", first), ("sky130_fd_sc_hd__clkinv_2", second)):
+            cells.append(f"""cell ({name}) {{ pin (X) {{ direction : output; timing () {{ related_pin : "A";
+              rise_transition (t) {{ index_1 ("0.01, 1.5"); index_2 ("0.001, 0.1");
+                values ("0.1, {value}", "0.2, 0.3"); }} }} }} }}""")
+        return "library (case) { time_unit : \"1ns\"; capacitive_load_unit (1, pF); " + " ".join(cells) + " }"
+
+    path = tmp_path / "clock.lib"
+    for first, second, cell in ((1.4, 0.9, "clkbuf_1"), (0.9, 1.4, "clkinv_2")):
+        path.write_text(library(first, second))
+        edge, name = shipped.slowest_clock_edge(shipped.parse(path), path.name)
+        assert edge == pytest.approx(1.4) and name.endswith(cell)
+
+
+def test_ports_gather_buses_msb_first(tmp_path):
+    ports = liberty.netlist_ports(WINDOW)
+    widths = {port.name: port.width for port in ports}
+    assert widths["din0"] == 32 and widths["addr1"] == 8 and widths["wmask0"] == 4 and widths["dout1"] == 32
+    assert "wmask1" not in widths and widths["clk0"] == 0
+    subckt = tmp_path / "gap.spice"
+    subckt.write_text(f".subckt {macro.NAME} a[1] a[0] a[3] clk vdd gnd\n.ends\n")
+    with pytest.raises(liberty.LibertyError, match="down to 0"):
+        liberty.netlist_ports(subckt)
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("liberty")
+    return liberty.write(folder=folder)
+
+
+def test_written_liberty_holds_the_tables(written):
+    cell, time_scale, load_scale = liberty.committed(written)
+    frame = arcs.read()
+    missed = {(row.port, row.table) for row in arcs.between(frame).itertuples() if row.miss}
+    for port in arcs.PORTS:
+        for name in arcs.TABLES:
+            slews, loads, values = arcs.table(frame, port, name)
+            found = liberty.liberty_table(cell, port, name, time_scale, load_scale)
+            edge = next(names for names in liberty.EDGE_TABLES.values() if name in names)
+            if any((port, other) in missed for other in edge):
+                assert found is None
+                continue
+            assert np.allclose(found[0], slews) and np.allclose(found[1], loads)
+            assert np.allclose(found[2], values, rtol=1e-5)
+    clocks = cycle.read()
+    for port in arcs.PORTS:
+        figures = liberty.clock_figures(cell, port, time_scale)
+        for quantity in cycle.QUANTITIES:
+            assert figures[quantity] == pytest.approx(cycle.published(clocks, quantity, port), rel=1e-5)
+
+
+def test_written_liberty_edges_and_types(written):
+    text = written.read_text()
+    assert text.count("downto : true;") == 3 and "bit_from : 31;" in text and "bit_to : 0;" in text
+    cell, time_scale, _ = liberty.committed(written)
+    found = {}
+    for port in arcs.PORTS:
+        bus = liberty.group_named(cell, "bus", f"dout{port}")
+        found[port] = {str(timing["timing_type"]).strip('"'): {group.group_name for group in timing.groups}
+                       for timing in bus.get_groups("timing")}
+        assert found[port]["rising_edge"] == {"cell_fall", "fall_transition"}
+        assert bus["capacitance"] is None
+    assert found[1]["falling_edge"] == {"cell_rise", "rise_transition"}
+    listed_miss("idras:macro-liberty:dout0-rise", "falling_edge" in found[0],
+                "dout0's access arc, left out while its rise_transition misses between grid points")
+
+
+def test_written_liberty_capacitance_and_area(written, sky130):
+    cell, _, load_scale = liberty.committed(written)
+    frame = pins.read()
+    csb0 = liberty.group_named(cell, "pin", "csb0")
+    assert float(csb0["rise_capacitance"]) * load_scale * 1e15 == pytest.approx(frame.loc[("csb0", "rise"), "value"],
+                                                                                 rel=1e-5)
+    width, height = shipped.lef_size(sky130.macro_lef)
+    assert float(cell["area"]) == pytest.approx(width * height, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(4.7, 4.8), (4.8, 4.7)])
+def test_capacitance_is_the_larger_edge_in_either_order(rise, fall):
+    import pandas as pd
+    frame = pd.DataFrame({"value": [rise, fall]}, index=pd.MultiIndex.from_tuples([("p", "rise"), ("p", "fall")]))
+    found = liberty.capacitance(frame, "p", 1e-12)
+    assert found["capacitance"] == pytest.approx(4.8e-3)
+    assert found["rise_capacitance"] == pytest.approx(rise * 1e-3)
+
+
+def test_an_arc_that_misses_between_points_is_left_out(monkeypatch, tmp_path):
+    frame = arcs.read()
+    bent = frame.copy()
+    row = bent[(bent["kind"] == "between") & (bent["port"] == "1") & (bent["quantity"] == "fall_transition")].index[0]
+    bent.loc[row, "value"] = bent.loc[row, "value"] * 1.5
+    monkeypatch.setattr(arcs, "read", lambda *args, **kwargs: bent)
+    written = liberty.write(folder=tmp_path)
+    cell, time_scale, load_scale = liberty.committed(written)
+    assert liberty.liberty_table(cell, 1, "fall_transition", time_scale, load_scale) is None
+    assert liberty.liberty_table(cell, 1, "cell_fall", time_scale, load_scale) is None
+    assert liberty.liberty_table(cell, 1, "cell_rise", time_scale, load_scale) is not None
+    assert liberty.liberty_table(cell, 0, "fall_transition", time_scale, load_scale) is not None
+
+
+def test_rows_hold_each_table_at_two_points_and_each_input(written):
+    rows = liberty.spec_rows(written)
+    names = {row["name"] for row in rows}
+    cell, time_scale, load_scale = liberty.committed(written)
+    for port in arcs.PORTS:
+        for name in arcs.TABLES:
+            present = liberty.liberty_table(cell, port, name, time_scale, load_scale) is not None
+            assert ({f"dout{port}_{name}_grid", f"dout{port}_{name}_between"} <= names) is present
+        assert f"clk{port}_period_reads" in names
+    assert {"csb0_rise_capacitance", "addr1_fall_capacitance", "clk1_rise_capacitance"} <= names
+    for row in rows:
+        if row["unit"] == "ps" and row["max"] is not None and row["min"] is not None:
+            centre = (row["min"] + row["max"]) / 2
+            assert row["max"] - centre == pytest.approx(arcs.allowed(centre))
+
+
+def test_grid_row_by_hand(written):
+    rows = {row["name"]: row for row in liberty.spec_rows(written)}
+    slews, loads, values = arcs.table(arcs.read(), 0, "cell_fall")
+    i, j = slews.index(liberty.GRID_POINT[0]), loads.index(liberty.GRID_POINT[1])
+    row = rows["dout0_cell_fall_grid"]
+    assert (row["min"] + row["max"]) / 2 == pytest.approx(values[i, j], rel=1e-5)
+    assert row["at"]["slew0"] == f"{slews[i]:.6g}p" and row["at"]["load1"] == f"{loads[j]:.6g}f"
+    between = rows["dout0_cell_fall_between"]
+    corners = values[i:i + 2, j:j + 2]
+    assert (between["min"] + between["max"]) / 2 == pytest.approx(corners.mean(), rel=1e-5)

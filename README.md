@@ -74,6 +74,12 @@ kit's model files into each run deck.
 | `idras characterise macro` | the reduced macro as shipped and its delay_chain re-sized to the window of `report/window.csv`, writes `models/tt_1v80_25C/macro.csv` |
 | `idras check macro` | reads through the reduced macro at the committed chain against the window within 1 ps, checks its precharge against the threshold deck's, writes a 1 and a 0 and reads them back, and runs the replica deck against the shipped t |
 | `idras costs` | the reduced macro's device count and the CPU-seconds of a load, an `alterparam` and `reset`, and one read, for both ports and for port 0 alone |
+| `idras characterise arcs` | dout0's and dout1's four tables over clock transition and load at every grid point and cell centre, splitting a cell that misses, writes `models/tt_1v80_25C/arcs.csv` |
+| `idras characterise cycle` | each clock's minimum period and high and low pulse widths by bisection of the read and port 0's write, checked at the value and 5% and 30% short, writes `models/tt_1v80_25C/cycle.csv` |
+| `idras characterise pins` | each input's charge over VDD, rising and falling, writes `models/tt_1v80_25C/pins.csv` |
+| `idras liberty [--out DIR]` | writes the macro's Liberty from those tables into `liberty/` (or DIR), leaving out an arc that misses between grid points |
+| `idras liberty --compare` | writes `report/liberty_compare.md`, the committed Liberty beside the shipped one |
+| `idras spec --liberty` | writes `signoff/macro_rows.toml`, the rows that hold the committed Liberty to fresh runs |
 | `idras report [--corner C]` | writes `report/C.md` |
 
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
@@ -520,7 +526,7 @@ and 492 ps off their access times.
 A read 0 after a read 1 moves dout only after the rising edge, when the precharge reopens the
 amplifier onto the recharged bitlines: dout falls 3,578 ps after that edge on port 0 and 2,161 ps
 on port 1, before the falling edge that starts the read at a 50% duty cycle. After the falling
-edge dout stays low. The Liberty must carry this (`idras:macro-liberty`).
+edge dout stays low. The Liberty therefore gives dout's fall from the rising edge (below).
 
 The chain also ends the precharge and the write pulse (M1). At the window the shortest p_en_bar
 low time is 1,268.5 ps, on port 1, against the threshold deck's 1,000 ps, so the precharge rounds
@@ -538,13 +544,108 @@ the starting edge, the precharge against the threshold deck's, and the write. It
 `decks/macro_replica.sp`, a second simulation of port 0's shipped t written in the deck from the
 kit's subckts and started by a wl_en ramp of the reduced macro's 1,730 ps rise: 1,367.8 ps against
 the reduced macro's 1,368.3 ps (-0.04%), held within 5%. The access time, dout's transition, the
-precharge and the write pulse have no second simulation yet (`idras:macro-liberty`). When the
+precharge and the write pulse have no second simulation in this check; the Liberty's deck gives
+the first three afresh (below). When the
 window moves by more than 1 ps, `idras check macro` fails until you run `idras characterise
 macro` again.
 
 The whole study (the shipped run, the runs at 1 to 11 stages in parallel, four trim trials one
 at a time, and the writes) took 2,008 CPU-seconds (user plus system) and 18 minutes of wall time
 on 8 cores on 2026-12-21, which CI does not run. Its costs are in the CI budget below.
+
+### The macro's Liberty
+
+`liberty/sram_1rw1r_32_256_8_sky130_tt_1v80_25C.lib` is the macro at tt, 1.8 V and 25 C with the
+window above. `idras liberty` writes it from four tables of `models/tt_1v80_25C/`: `macro.csv`
+(the chain), `arcs.csv`, `cycle.csv` and `pins.csv`, which `idras characterise arcs`, `cycle` and
+`pins` make from nominal runs of the reduced macro at the window (*Deck notes*). Its units,
+thresholds (50% delays, 10 to 90% slews) and delay template's first index come from the shipped
+macro Liberty, read with liberty-parser, its area from the kit's LEF (376.48 um by 446.235 um), and
+its pins from the netlist's ports, so it has no `wmask1`. The bus types run MSB first with `downto :
+true` (M4). Each bus carries bit 0's figures, because the reduced macro leaves the other bits'
+dout unconnected. Setup and hold are not in it yet (`idras:macro-setup-hold`).
+
+| pin | what the Liberty gives |
+|---|---|
+| `clk0`, `clk1` | `clock`; capacitance; `minimum_period`; `min_pulse_width` high (rise constraint) and low (fall constraint) |
+| `dout0`, `dout1` | `memory_read`; a `falling_edge` arc with `cell_rise` and `rise_transition` (the read 1) and a `rising_edge` arc with `cell_fall` and `fall_transition` (the return to zero); `max_capacitance`; no capacitance of its own |
+| `din0` | capacitance; `memory_write` on `clk0` |
+| `addr0`, `addr1`, `csb0`, `csb1`, `web0`, `wmask0` | capacitance |
+
+dout is the sense amplifier's output. It rises after the falling edge in a read 1 and falls after
+the next rising edge, when the precharge reopens the amplifier, whatever the next read holds; so
+the fall, which is the read 0's data and the end of the read 1's, hangs on the rising edge. A
+`falling_edge` arc with a `cell_fall` would need a negative delay that moves with the duty cycle.
+
+The tables run over the clock's 10 to 90% transition and dout's load. The clock index starts from
+the shipped 1.25, 5 and 40 ps, adds 200 and 600 ps, and ends at 1,600 ps, past the slowest edge of
+an hd clock buffer or inverter at its largest load (1,514.2 ps, `clkbuf_8`, from the hd tt
+Liberty). The load index starts at one dfxtp_1 D pin, 1.678 fF, in place of the shipped 1.7225 fF,
+keeps 6.89 and 27.56 fF and ends at 55.12 fF, which is `max_capacitance` (M5). The study runs every
+grid point and every cell's centre, and splits a cell whose centre misses its bilinear lookup by
+more than 5% or 2 ps along the axis over which its table changes more; one such round added 4.284
+and 41.34 fF, for 6 transitions by 6 loads and 71 points in all.
+
+At the shipped middle point, a 5 ps clock edge and 6.89 fF (`models/tt_1v80_25C/arcs.csv`):
+
+| arc | dout0 | dout1 |
+|---|---|---|
+| `cell_rise`, falling edge to dout 50% (the access time) | 3,309.6 ps (left out) | 2,933.3 ps |
+| `rise_transition` | 652.6 ps (left out) | 121.8 ps |
+| `cell_fall`, rising edge to dout 50% | 3,572.2 ps | 2,143.8 ps |
+| `fall_transition` | 369.0 ps | 373.6 ps |
+
+The delays grow by about 140 ps over the clock index and by 240 (rise) to 800 ps (fall) over the
+load index; the transitions move with the load alone. Of the 280 values between grid points, every
+one of the tables kept lies within its bound; the closest is dout1's `rise_transition` at 1,100 ps
+and 2.981 fF, 1.69 ps off its lookup against a bound of 4.5 ps. dout0's `rise_transition` cannot
+be tabulated: in a read 1, dout0 rises to a bump before s_en (0.77 V at 1.678 fF, 0.49 V at 6.89 fF)
+and dips again, and the dip stays above 10% of VDD from about 2 fF, so the 10 to 90% time jumps
+from 115.7 ps at 1.678 fF to 644.2 ps at 2.981 fF, and the lookup misses by -262.5 ps (-40.7%)
+there. OpenSTA warns of a `cell_rise` without its `rise_transition`, so dout0's whole `falling_edge`
+arc is left out and listed (`idras:macro-liberty:dout0-rise`); its `cell_rise` alone misses no
+between point by more than 0.1%.
+
+The cycle comes from bisections on the reduced macro at the window, to 1% from a quarter of the
+study's 8 ns clock, one for each port at once on `decks/macro_arcs.sp` and one on port 0's write
+(`decks/macro_write.sp`): the period at a 50% duty cycle, and each phase with the other at 4 ns. A
+port works at a cycle when cycles 2 and 3 at that cycle read 1 and 0 right, the precharge before
+the read 0 is no shorter than the threshold deck's 1,000 ps, and t is no shorter than at 8 ns less
+2 ps (S2). A write works when row 0 holds each written value after the read that follows it. The
+published value is the longest of the read's, the write's and the threshold deck's precharge
+(`models/tt_1v80_25C/cycle.csv`):
+
+| figure | clk0 | its bound | clk1 | its bound |
+|---|---|---|---|---|
+| `minimum_period` | 4,718.8 ps | the precharge: 855.6 ps 5% short | 5,328.1 ps | the read: s_en misses 90% 5% short |
+| `min_pulse_width` high | 2,359.4 ps | the precharge | 1,164.1 ps | t: 5.4 ps shorter 5% short |
+| `min_pulse_width` low | 1,562.5 ps | the read | 2,664.1 ps | the read |
+| the write, port 0 | period 4,343.8, high 2,171.9, low 1,023.4 ps | | | |
+
+Each published value was run again: every port reads (and port 0 writes) right at it, and each
+port fails 5% and 30% short of it. The precharge is cut by the falling edge on port 0, whose
+control logic starts it 2.5 ns after the rising edge, and port 1's sense enable by the next rising
+edge. t at each published value is within 1.9 ps of its value at 8 ns; 5% short of port 1's high
+pulse the reads still come out right, but t is 5.4 ps shorter, which the window does not allow.
+
+Each input is a D pin of the macro's own `dff`: 4.73 fF rising and 4.72 fF falling, against 4.99 fF
+from its gate area (0.6 um^2 at 8.33 fF/um^2; `tests/test_arcs.py`). Each clock is 1.83 fF, against
+1.85 fF from 0.222 um^2. The Liberty gives the larger edge as `capacitance`, with both edges.
+
+`idras liberty --compare` writes `report/liberty_compare.md`, the shipped macro Liberty beside this
+one. The shipped file's tables are constants from OpenRAM's analytical model, so the comparison is
+reported, not bounded, and the specification's median error against the kit's tables is not
+applied to this cell. The headers agree but for the bus types, which the shipped file declares LSB
+first. The shipped access time is 0.478 ns at the middle point against 2,933 ps here on port 1
+(port 0's is left out); the shipped cell_fall, also from the falling edge, is 0.478 ns against
+3,572 and 2,144 ps from the rising edge here; its transitions are 2 to 16 ps against 77 to 1,457
+ps; its cycle is 0.119 ns and its pulse width 0.0595 ns against 4.7 to 5.3 ns and 1.2 to 2.7 ns;
+and every input is 6.89 fF against 4.73 fF (1.83 fF on the clocks). The shipped file has `wmask1`,
+which the netlist lacks.
+
+signoff judges the Liberty in `signoff/idras-macro.toml` (*Sign-off*). On 2026-12-21 the cycle
+study took 28 minutes of wall time on 8 cores, side by side with the arcs study, whose 71 runs
+ended 3 minutes later; CI runs neither.
 
 ## Sign-off
 
@@ -596,6 +697,34 @@ an `m`-multiplied instance of such a subckt (here `nand2_dec`) then fails in ngs
 "Undefined parameter [m]". `decks/timer_tran.sp` therefore writes the 127 idle wordline drivers'
 NAND out device by device, which is the same load, and `test_idle_drivers_are_nand2_dec_device_for_device`
 holds it to the kit's cell.
+
+`signoff/idras-macro.toml` judges the macro's Liberty, at its corner `tt` (1.8 V, 25 C). Its
+`liberty` check reads the file with OpenSTA and Yosys and holds its pins to the reduced macro's
+ports and its area to the kit's LEF. The macro is a `[[cell]]` whose netlist is the reduced macro
+at the window, with a bench and a reason, because the full macro cannot be simulated arc by arc
+(R5); its `logic` and `arcs` are judged by that bench's binding rows. `idras spec --liberty` writes
+the 37 rows of `signoff/macro_rows.toml` from the committed Liberty:
+
+| rows | run | bound |
+|---|---|---|
+| each table of dout0 and dout1 at the shipped middle point (5 ps, 6.89 fF) and at the centre of the cell above it (22.5 ps, 17.225 fF) | two of `decks/macro_arcs.sp` | the Liberty's value, or its bilinear lookup, within 5% or 2 ps, whichever is larger |
+| each port reads right at its clock's `minimum_period`, and its t is no shorter than at 8 ns less 2 ps | one, both clocks at their own period | 1; the t of `models/tt_1v80_25C/cycle.csv` |
+| each port fails 5% short of it | one | 0 |
+| port 0 writes a 1 and a 0 at clk0's `minimum_period` | one of `decks/macro_write.sp` | 1 |
+| each input's rising and falling capacitance | one of `decks/macro_pins.sp` | within 5% |
+
+These rows are the Liberty's CI sample: accuracy gates, which never stand in `signoff/pending`.
+`[[rebuilt]]` holds the committed Liberty to the one that `idras liberty --out build/liberty`
+writes from the committed tables. The pulse widths have no row; `idras characterise cycle`
+checks each at its value and 5% and 30% short of it, and `make full` runs it.
+
+signoff hands a bench the cell's netlist itself and copies into the deck every subckt of any other
+file the deck includes, so the macro's bench decks include no netlist and `idras` adds the include
+in its own runs: copies of the reduced macro's leaf cells beside the netlist's own made each
+`m`-multiplied load copy fail with "Undefined parameter [m]". signoff also rewrites a probe two
+levels into the cell, such as `v(xmacro.xcell.q)`, as `v(xmacro.xcell_q)`, so the four accessed
+bit cells of the reduced macro bring Q and Q_bar out as ports, and the decks set them one level
+down.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
 
@@ -707,11 +836,12 @@ cut it, and no signoff row lost a sample:
 
 | path | holds |
 |---|---|
-| `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), the reduced macro's writer (`macro.py`), a module per study (`studies.py` for the device and inventory studies, `grid.py` for the device grid and its interpolation errors, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation, `access.py` for the macro's read through its pins), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
+| `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), the reduced macro's writer (`macro.py`), a module per study (`studies.py` for the device and inventory studies, `grid.py` for the device grid and its interpolation errors, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation, `access.py` for the macro's read through its pins, `arcs.py`, `cycle.py` and `pins.py` for its Liberty's tables), the kit's own Liberty and LEF read (`shipped.py`), the Liberty writer (`liberty.py`) and its comparison with the shipped one (`compare.py`), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
 | `decks/` | the SPICE templates |
 | `models/` | the fitted tables, committed, each with the command and seeds that made it, and in `sample/` CI's fixed sample as `make full` wrote it; `grid/` holds the interpolation errors at the grid's off-grid points |
-| `signoff/` | `idras-tables.toml`, the generated `rows.toml` and `pending` |
+| `signoff/` | `idras-tables.toml` and `idras-macro.toml`, the generated `rows.toml` and `macro_rows.toml`, and `pending` |
+| `liberty/` | the macro's Liberty at tt, 1.8 V and 25 C, written by `idras liberty` |
 | `tests/` | the tests, with `cases/`, `fixtures/` and `faults/` |
-| `report/` | the report of the embedded default, and the read-path validation that `idras validate` writes after signoff |
+| `report/` | the report of the embedded default, the read-path validation that `idras validate` writes after signoff, and the Liberty comparison |
 | `doc/design_review.rst` | the design review table |
 | `doc/decks.md` | each deck's circuit, control order and printed figures |
