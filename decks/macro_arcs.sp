@@ -13,6 +13,7 @@
 .param tprecharge=1n
 .param tail=6n
 .param sense_after=2n
+.param hold=3n
 .param tmax=10p
 .temp 25
 
@@ -52,9 +53,10 @@ Vclk1 clk1 0 pwl(0 0 {c1-ramp1/2} 0 {c1+ramp1/2} {vdd} {d1-ramp1/2} {vdd} {d1+ra
 + {c4-ramp1/2} 0 {c4+ramp1/2} {vdd})
 
 * Port 0 reads rows 0, 1 and 0 of column 0, port 1 rows 1, 0 and 1 of column 1, so that the two
-* ports never share a cell or a bitline. Each row address moves at the falling edge before its cycle.
-Vrow0 row0 0 pwl(0 0 {b1} 0 {b1+50p} {vdd} {b2} {vdd} {b2+50p} 0)
-Vrow1 row1 0 pwl(0 {vdd} {d1} {vdd} {d1+50p} 0 {d2} 0 {d2+50p} {vdd})
+* ports never share a cell or a bitline. Each row address moves hold past the rising edge before its
+* cycle: port 0's flip-flops sample about 2 ns after clk0 rises, after the falling edge of a short high.
+Vrow0 row0 0 pwl(0 0 {a1+hold} 0 {a1+hold+50p} {vdd} {a2+hold} {vdd} {a2+hold+50p} 0)
+Vrow1 row1 0 pwl(0 {vdd} {c1+hold} {vdd} {c1+hold+50p} 0 {c2+hold} 0 {c2+hold+50p} {vdd})
 Xmacro low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
 + low low low low low low row0 low
@@ -93,10 +95,10 @@ Cload1 dout1 0 {load1}
 .tran 10p {t_stop} 0 {tmax}
 
 * dout rises after cycle 2's falling edge (read 1) and falls after cycle 3's rising edge, when the
-* precharge returns the sense amplifier to zero. The rise's 10% point is its last before 50%, past
-* the foot that dout shows while the bitline falls before the sense enable.
+* precharge returns the amplifier to zero. The rise's 10% point is its last in the run, past the foot
+* before the sense enable, even when a short cycle brings the rise after cycle 3's edge.
 .meas tran p0_rise50 when v(dout0)={vdd/2} rise=1 from={b2}
-.meas tran p0_rise10 when v(dout0)={0.1*vdd} rise=last from={b2} to={a3}
+.meas tran p0_rise10 when v(dout0)={0.1*vdd} rise=last from={b2} to={t_stop}
 .meas tran p0_rise90 when v(dout0)={0.9*vdd} rise=1 from={b2}
 .meas tran p0_fall50 when v(dout0)={vdd/2} fall=1 from={a3}
 .meas tran p0_fall90 when v(dout0)={0.9*vdd} fall=1 from={a3}
@@ -106,7 +108,7 @@ Cload1 dout1 0 {load1}
 .meas tran p0_cell_fall_ps param='(p0_fall50-a3)*1e12'
 .meas tran p0_fall_transition_ps param='(p0_fall10-p0_fall90)*1e12'
 .meas tran p1_rise50 when v(dout1)={vdd/2} rise=1 from={d2}
-.meas tran p1_rise10 when v(dout1)={0.1*vdd} rise=last from={d2} to={c3}
+.meas tran p1_rise10 when v(dout1)={0.1*vdd} rise=last from={d2} to={t_stop}
 .meas tran p1_rise90 when v(dout1)={0.9*vdd} rise=1 from={d2}
 .meas tran p1_fall50 when v(dout1)={vdd/2} fall=1 from={c3}
 .meas tran p1_fall90 when v(dout1)={0.9*vdd} fall=1 from={c3}
@@ -145,10 +147,10 @@ Bprecharge1 precharge1 0 V='1/(1+exp((v(xmacro.p_en_bar1)-vdd/2)/0.01))'
 .meas tran p0_sensed_read0_ps param='p0_gate3*1e12'
 .meas tran p1_sensed_read1_ps param='p1_gate2*1e12'
 .meas tran p1_sensed_read0_ps param='p1_gate3*1e12'
-.meas tran p0_read1_right param='(sgn(p0_gate2-100p)+1)/2*(sgn(p0_data2-p0_gate2/2)+1)/2'
-.meas tran p0_read0_right param='(sgn(p0_gate3-100p)+1)/2*(sgn(p0_gate3/2-p0_data3)+1)/2'
-.meas tran p1_read1_right param='(sgn(p1_gate2-100p)+1)/2*(sgn(p1_data2-p1_gate2/2)+1)/2'
-.meas tran p1_read0_right param='(sgn(p1_gate3-100p)+1)/2*(sgn(p1_gate3/2-p1_data3)+1)/2'
+.meas tran p0_read1_right param='(sgn(p0_gate2-1p)+1)/2*(sgn(p0_data2-p0_gate2/2)+1)/2'
+.meas tran p0_read0_right param='(sgn(p0_gate3-1p)+1)/2*(sgn(p0_gate3/2-p0_data3)+1)/2'
+.meas tran p1_read1_right param='(sgn(p1_gate2-1p)+1)/2*(sgn(p1_data2-p1_gate2/2)+1)/2'
+.meas tran p1_read0_right param='(sgn(p1_gate3-1p)+1)/2*(sgn(p1_gate3/2-p1_data3)+1)/2'
 
 * precharge before the read 0: p_en_bar's low time from cycle 3's rising edge
 .meas tran p0_precharge3 integ v(precharge0) from={a3} to={min(a4, t_stop)}

@@ -708,3 +708,117 @@ issue and the committed macro table and by runs of single decks.
        Liberty must define the read 0's arc and dout's slew on this waveform.
      - *Deck notes*. The Liberty gives dout's fall as a ``rising_edge`` arc; dout0's rise, whose
        slew cannot be tabulated, is left out (``idras:macro-liberty:dout0-rise``).
+
+Review of the macro Liberty
+---------------------------
+
+The Liberty, its studies and its signoff rows were reviewed once built, by reading the change
+against the issue and the tables, by five runs of the reduced macro at the published cycle and by
+OpenSTA on the written file. The first four rows below came up while it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - At clk0's first published period and high pulse (4,718.8 and 2,359.4 ps) the clock buffer
+       never reached full swing and s_en0 pulsed to 75% of VDD before the wordline, so dout0's fall
+       came 4,036 ps after the rising edge against the table's 3,572 ps (+13%), while every verdict
+       passed.
+     - breaks a requirement
+     - A cycle works only while each delay and each transition that the Liberty carries stays within
+       5% or 2 ps of its value at 8 ns; the cycle study was run again, and signoff holds each table's
+       grid point in the run at each clock's minimum_period.
+     - ``test_read_works_only_while_its_arcs_hold``, ``models/tt_1v80_25C/cycle.csv`` and the rows
+       ``dout0_cell_fall_grid`` to ``dout1_fall_transition_grid``.
+   * - Z2
+     - OpenSTA 3.1.0 applied neither the ``minimum_period`` nor the ``min_pulse_width`` groups: the
+       macro has no check arc, and a 4 ns clock on clk0 reported nothing.
+     - breaks a requirement
+     - Write ``min_period`` as a pin attribute, which OpenSTA applies; the pulse-width groups wait
+       for the setup and hold arcs.
+     - ``test_opensta_holds_each_clock_to_its_minimum_period``; the pulse widths stand in
+       ``idras:macro-liberty:pulse-width-check``.
+   * - Z3
+     - The write deck's first write was never clocked: from the operating point, w_en0 and the
+       wordline were high and wrote the cell before the first edge; the write's low limit was the
+       bisection's floor, published as a limit; and the judging read ran past the end of the run.
+     - breaks a requirement
+     - A read cycle first, the two writes into two rows, each cell judged at the end of a run that
+       ends 3 ns past the last read's edge, and a write that works down to the floor recorded as
+       such (``write_at_floor``).
+     - ``idras characterise macro`` and ``idras characterise cycle`` run again on the new deck;
+       signoff's row ``clk0_period_write``.
+   * - Z4
+     - The decks moved port 0's inputs at the falling edge, but its flip-flops sample about 2 ns
+       after the rising edge, so below a 2 ns high phase the decks broke their own hold time.
+     - degrades
+     - Move each input ``hold`` (3 ns) past the rising edge before its cycle.
+     - *Deck notes*; the cycle study run again.
+   * - Z5
+     - A read counted only with s_en above 90% for 100 ps, which failed reads that came out right
+       and set clk1's period and low pulse.
+     - degrades
+     - A read counts when s_en reaches 90% of VDD, as the threshold deck's enable does, and its
+       arcs hold (Z1).
+     - *Deck notes*; ``models/tt_1v80_25C/cycle.csv``.
+   * - Z6
+     - No signoff row held either clock's pulse widths.
+     - degrades
+     - Rows hold each port's reads, t and arcs at each clock's high and low ``min_pulse_width``; the
+       5%- and 30%-short checks of the pulse widths and the write at them stay in
+       ``idras characterise cycle``, to keep CI within its hour.
+     - ``signoff/macro_rows.toml``.
+   * - Z7
+     - The README gave dout0's ``cell_rise`` a worst between-point error of 0.1%; it was 0.22%, and
+       0.21% once the arcs were run again.
+     - cosmetic
+     - Give the measured figure.
+     - README.
+   * - Z8
+     - The threshold deck's 1 ns precharge, as a candidate for the published cycle, can never bind
+       against periods of 4.7 ns and more.
+     - cosmetic
+     - Keep it as the literal floor of S2, and say that the guard that binds is the precharge inside
+       the cycle's test.
+     - README, *The macro's Liberty*.
+   * - Z9
+     - Splitting every missed cell along both axes in each round grew the grid to 390 points, and
+       dout0's ``rise_transition`` missed anyway.
+     - degrades
+     - Split a missed cell along the axis over which its table changes more, in one round.
+     - ``test_refine_splits_a_missed_cell_along_the_axis_that_changes_more``.
+   * - Z10
+     - In a read 1, dout0 rises to a bump before s_en whose dip stays above 10% of VDD from about
+       2 fF, so its 10 to 90% rise jumps from 115.7 to 644.2 ps; a ``cell_rise`` without its
+       ``rise_transition`` makes OpenSTA warn.
+     - breaks a requirement
+     - Leave dout0's whole ``falling_edge`` arc out and list it.
+     - ``idras:macro-liberty:dout0-rise``; ``test_written_liberty_edges_and_types``.
+   * - Z11
+     - signoff copies into a bench every subckt of the deck's own includes beside the cell's netlist,
+       and each ``m``-multiplied load copy then failed with "Undefined parameter [m]"; it also wrote
+       ``v(xmacro.xcell.q)`` as ``v(xmacro.xcell_q)``, a node that does not exist.
+     - blocks the mission
+     - The macro's bench decks include no netlist (``idras`` adds it), and the four accessed bit
+       cells bring Q and Q_bar out as ports.
+     - signoff's run of ``signoff/idras-macro.toml``.
+   * - Z12
+     - A read 0 moves dout only after the rising edge, so a ``falling_edge`` ``cell_fall`` would be
+       negative and move with the duty cycle.
+     - breaks a requirement
+     - Give dout's fall as a ``rising_edge`` arc and its rise as a ``falling_edge`` arc.
+     - ``test_written_liberty_edges_and_types``; the rows ``dout1_cell_fall_between`` and
+       ``dout0_cell_fall_grid``.
+   * - Z13
+     - The read 1's 10% point was sought only before cycle 3's rising edge, so at a cycle short
+       enough to bring dout's rise past that edge its transition went unmeasured, and clk1's
+       period and low pulse were set by the measurement, at 5,750 and 2,875 ps.
+     - degrades
+     - Take the last 10% crossing of the run: cycle 3 reads 0, so dout rises no more.
+     - *Deck notes*; ``models/tt_1v80_25C/cycle.csv``, where they are now 5,093.8 and 2,546.9 ps.

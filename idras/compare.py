@@ -264,6 +264,10 @@ def cycle_values(liberty: Liberty) -> dict[tuple[str, str, str], float]:
                     if values.size != 1:
                         raise CompareError(f"{where} holds {values.size} values, not one")
                     found[(port.name, kind, edge)] = float(values[0, 0]) * liberty.time_ps
+        # read the period given as a pin attribute, as the project writes it
+        if port.group["min_period"] is not None:
+            for edge in EDGES:
+                found[(port.name, "minimum_period", edge)] = float(port.group["min_period"]) * liberty.time_ps
     return found
 
 

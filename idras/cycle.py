@@ -67,11 +67,25 @@ def read_trial(kit: kitmod.Kit, quantity: str, values: dict[int, float], label: 
                          READ_FIGURES, {}, may_fail=READ_MAY_FAIL)
 
 
-def read_works(found: dict[str, float], port: int, t_reference: float) -> bool:
+def held_tables(frame) -> dict[int, tuple[str, ...]]:
+    """The tables each port's arcs must keep at a short cycle: both delays, and each transition that the Liberty
+    carries."""
+    missed = {(row.port, row.table) for row in arcs.between(frame).itertuples() if row.miss}
+    return {port: tuple(name for name in arcs.TABLES
+                        if name.startswith("cell_") or (port, name) not in missed) for port in PORTS}
+
+
+def read_works(found: dict[str, float], port: int, reference: dict[str, float], held: tuple[str, ...] = ()) -> bool:
     """Both reads right after a precharge no shorter than the threshold deck's, with t no shorter than at the
-    study's period."""
+    study's period and each held arc within 5% or 2 ps of its value there."""
     t = found.get(f"p{port}_t_ps")
-    return found[f"p{port}_works"] == 1 and t is not None and t >= t_reference - T_SHRINK_PS
+    if found[f"p{port}_works"] != 1 or t is None or t < reference[f"p{port}_t_ps"] - T_SHRINK_PS:
+        return False
+    for name in held:
+        key = f"p{port}_{name}_ps"
+        if key not in found or abs(found[key] - reference[key]) > arcs.allowed(reference[key]):
+            return False
+    return True
 
 
 def write_trial(kit: kitmod.Kit, chain: access.Chain, quantity: str, value_ps: float, label: str) -> dict:
@@ -79,6 +93,12 @@ def write_trial(kit: kitmod.Kit, chain: access.Chain, quantity: str, value_ps: f
     return access.simulate(kit, chain, label, {"high": f"{high:.6g}p", "low": f"{low:.6g}p"},
                            template="macro_write.sp", ports=(WRITE_PORT,), figures=["write_right"], verdicts={},
                            may_fail=WRITE_MAY_FAIL)
+
+
+def at_floor(limit_ps: float, quantity: str) -> bool:
+    """Whether a bisected limit lies within one resolution step of the bisection's untried floor, so that the
+    operation may work below it."""
+    return limit_ps <= (LOWEST_SHARE + RESOLUTION) * nominal(quantity)
 
 
 def bisect(trial, good: dict, bad: dict, resolution: dict) -> dict:
@@ -114,11 +134,12 @@ def study(kit: kitmod.Kit | None = None) -> Path:
     print(f"cycle study at {CORNER.name}: {chain.describe()}; floor {floor:.0f} ps from the threshold deck",
           flush=True)
 
-    # run the read at the study's period for its t
+    # run the read at the study's period for its t and arcs
+    held = held_tables(arcs.read())
     reference = read_trial(kit, "period", {port: 2 * PHASE_PS for port in PORTS}, "nominal")
     t_reference = {port: reference[f"p{port}_t_ps"] for port in PORTS}
     for port in PORTS:
-        if not read_works(reference, port, t_reference[port]):
+        if not read_works(reference, port, reference, held[port]):
             raise runs.StudyError(f"port {port} does not read right at the study's {2 * PHASE_PS:g} ps period")
     print("  at 8 ns: " + ", ".join(f"port {p} t {t_reference[p]:.1f} ps, precharge "
                                     f"{reference[f'p{p}_precharge_ps']:.0f} ps" for p in PORTS), flush=True)
@@ -129,7 +150,7 @@ def study(kit: kitmod.Kit | None = None) -> Path:
         def trial(values: dict) -> dict:
             steps[0] += 1
             found = read_trial(kit, quantity, values, f"read_{quantity}_{steps[0]}")
-            verdict = {port: read_works(found, port, t_reference[port]) for port in PORTS}
+            verdict = {port: read_works(found, port, reference, held[port]) for port in PORTS}
             print(f"    read {quantity} step {steps[0]}: " + ", ".join(
                 f"port {p} {values[p]:.0f} ps {'works' if verdict[p] else 'fails'}" for p in PORTS), flush=True)
             return verdict
@@ -163,11 +184,14 @@ def study(kit: kitmod.Kit | None = None) -> Path:
     for quantity in QUANTITIES:
         for port in PORTS:
             read_limit = limits[("read", quantity)][port]
-            if read_limit <= LOWEST_SHARE * nominal(quantity) * (1 + RESOLUTION):
+            if at_floor(read_limit, quantity):
                 raise runs.StudyError(f"port {port}'s read works down to the bisection's floor for {quantity}")
             candidates = {"read": read_limit, "floor": floor}
             if port == WRITE_PORT:
                 candidates["write"] = limits[("write", quantity)][port]
+                # Record a write that works down to the bisection's floor as such: its limit lies below.
+                rows.append({"quantity": quantity, "port": str(port), "figure": "write_at_floor", "unit": "1",
+                             "value": int(at_floor(candidates["write"], quantity))})
             kind = max(candidates, key=candidates.get)
             published[(quantity, port)], binding[(quantity, port)] = candidates[kind], kind
             rows += [{"quantity": quantity, "port": str(port), "figure": f"{name}_limit", "unit": "ps",
@@ -190,7 +214,7 @@ def study(kit: kitmod.Kit | None = None) -> Path:
         values = {port: share * published[(quantity, port)] for port in PORTS}
         if kind == "read":
             found = read_trial(kit, quantity, values, f"check_read_{quantity}_{name}")
-            return job, {port: (read_works(found, port, t_reference[port]), found) for port in PORTS}
+            return job, {port: (read_works(found, port, reference, held[port]), found) for port in PORTS}
         found = write_trial(kit, chain, quantity, values[WRITE_PORT], f"check_write_{quantity}_{name}")
         return job, {WRITE_PORT: (found["write_right"] == 1, found)}
 
@@ -219,13 +243,23 @@ def study(kit: kitmod.Kit | None = None) -> Path:
             found = results[("read", quantity, 1.0, "at")][port][1]
             rows.append({"quantity": quantity, "port": str(port), "figure": "precharge_at", "unit": "ps",
                          "value": found[f"p{port}_precharge_ps"]})
-            rows.append({"quantity": quantity, "port": str(port), "figure": "t_at", "unit": "ps",
-                         "value": found.get(f"p{port}_t_ps", float("nan"))})
+            rows += [{"quantity": quantity, "port": str(port), "figure": f"{name}_at", "unit": "ps",
+                      "value": found[f"p{port}_{name}_ps"]} for name in ("t",) + held[port]
+                     if f"p{port}_{name}_ps" in found]
+            # keep what the read gave 5% short, so that signoff's row can hold the figure that failed
+            close = results[("read", quantity, CLOSE, "close")][port][1]
+            rows.append({"quantity": quantity, "port": str(port), "figure": "works_close", "unit": "1",
+                         "value": close[f"p{port}_works"]})
+            rows += [{"quantity": quantity, "port": str(port), "figure": f"{name}_close", "unit": "ps",
+                      "value": close[f"p{port}_{name}_ps"]} for name in ("t",) + held[port]
+                     if f"p{port}_{name}_ps" in close]
             rows.append({"quantity": quantity, "port": str(port), "figure": "bound_by_write", "unit": "1",
                          "value": int(bound == "write")})
     for port in PORTS:
         rows.append({"quantity": "reference", "port": str(port), "figure": "t_at", "unit": "ps",
                      "value": t_reference[port]})
+        rows += [{"quantity": "reference", "port": str(port), "figure": f"{name}_at", "unit": "ps",
+                  "value": reference[f"p{port}_{name}_ps"]} for name in held[port]]
     provenance = (f"made by: idras characterise cycle; nominal runs, no mismatch samples, of decks/macro_arcs.sp "
                   f"(both ports) and decks/macro_write.sp (port {WRITE_PORT}) on the reduced macro at the window, from "
                   f"{CORNER.process} at {CORNER.vdd:g} V and {CORNER.temp:g} C; bisected to {100 * RESOLUTION:g}% from "

@@ -1,5 +1,6 @@
 """The macro's Liberty."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -199,9 +200,9 @@ def write(kit: kitmod.Kit | None = None, folder: Path = FOLDER, netlist: Path | 
                 period = cycle.published(cycles, "period", number_of)
                 high = cycle.published(cycles, "high", number_of)
                 low = cycle.published(cycles, "low", number_of)
-                body += ["timing () {", "  timing_type : minimum_period;", f"  related_pin : {port.name};",
-                         f'  rise_constraint (scalar) {{ values ("{number(period * 1e-12 / time_scale)}"); }}',
-                         f'  fall_constraint (scalar) {{ values ("{number(period * 1e-12 / time_scale)}"); }}', "}",
+                # Give the period as an attribute: OpenSTA 3.1.0 applies a minimum_period group only to a pin
+                # with a check arc, and the macro has none until setup and hold are written.
+                body += [f"min_period : {number(period * 1e-12 / time_scale)};",
                          "timing () {", "  timing_type : min_pulse_width;", f"  related_pin : {port.name};",
                          f'  rise_constraint (scalar) {{ values ("{number(high * 1e-12 / time_scale)}"); }}',
                          f'  fall_constraint (scalar) {{ values ("{number(low * 1e-12 / time_scale)}"); }}', "}"]
@@ -277,13 +278,14 @@ def scalar(timing, kind: str, time_scale: float) -> float:
 
 
 def clock_figures(cell, port: int, time_scale: float) -> dict[str, float]:
-    """minimum_period and min_pulse_width high and low of clk<port> in ps."""
+    """min_period and min_pulse_width high and low of clk<port> in ps."""
     out = {}
-    for timing in group_named(cell, "pin", f"clk{port}").get_groups("timing"):
+    pin = group_named(cell, "pin", f"clk{port}")
+    if pin["min_period"] is not None:
+        out["period"] = float(pin["min_period"]) * time_scale * 1e12
+    for timing in pin.get_groups("timing"):
         kind = str(timing["timing_type"]).strip('"')
-        if kind == "minimum_period":
-            out["period"] = scalar(timing, "rise_constraint", time_scale)
-        elif kind == "min_pulse_width":
+        if kind == "min_pulse_width":
             out["high"] = scalar(timing, "rise_constraint", time_scale)
             out["low"] = scalar(timing, "fall_constraint", time_scale)
     if set(out) != {"period", "high", "low"}:
@@ -297,10 +299,43 @@ def time_row(name: str, figure: str, value: float, at: dict, about: str) -> dict
             "about": about}
 
 
+def close_row(frame, tables: dict, quantity: str, port: int, at: dict, name: str, about: str) -> dict:
+    """The row that holds a port failing 5% short of a cycle: on its verdict where the read came out wrong or
+    lost its precharge, else on the figure that left its bound there, by the most, as the study found it."""
+    if float(frame.loc[(quantity, str(port), "works_close"), "value"]) == 0:
+        return {"name": name, "figure": f"arcs.p{port}_works", "min": None, "max": 0, "unit": "1", "at": at,
+                "about": about}
+    worst, row = 1.0, None
+    reference = float(frame.loc[("reference", str(port), "t_at"), "value"])
+    t = frame["value"].get((quantity, str(port), "t_close"))
+    if t is not None and t < reference - cycle.T_SHRINK_PS:
+        worst, row = float("inf"), {"min": None, "max": reference - cycle.T_SHRINK_PS, "figure": f"arcs.p{port}_t_ps",
+                                    "unit": "ps", "what": "t shorter than at 8 ns less 2 ps"}
+    for table in arcs.TABLES:
+        value = frame["value"].get((quantity, str(port), f"{table}_close"))
+        if value is None:
+            continue
+        # take the Liberty's value, or the study's at 8 ns for an arc the Liberty leaves out
+        found = tables.get((port, table))
+        liberty_value = arcs.interpolate(*found, *GRID_POINT) if found is not None else \
+            float(frame.loc[("reference", str(port), f"{table}_at"), "value"])
+        ratio = abs(value - liberty_value) / arcs.allowed(liberty_value)
+        if ratio > worst:
+            bound = liberty_value + math.copysign(arcs.allowed(liberty_value), value - liberty_value)
+            worst, row = ratio, {"min": bound if value > liberty_value else None,
+                                 "max": bound if value < liberty_value else None,
+                                 "figure": f"arcs.p{port}_{table}_ps", "unit": "ps",
+                                 "what": f"{table} outside 5% or 2 ps of its value at 8 ns"}
+    if row is None:
+        raise LibertyError(f"port {port} worked 5% short of its {quantity} in the cycle study")
+    return {"name": name, "figure": row["figure"], "min": row["min"], "max": row["max"], "unit": row["unit"],
+            "at": at, "about": f"{about}: {row['what']}"}
+
+
 def spec_rows(path: Path | None = None) -> list[dict]:
-    """Rows that hold the committed Liberty to fresh runs: each dout table at a grid point and between grid
-    points, each clock's minimum_period at its value and 5% short, the write at it, and each input's
-    capacitance."""
+    """Rows that hold the committed Liberty to fresh runs: each dout table at its grid point in the run at each
+    clock's minimum_period and between grid points in a run at 8 ns, each port reading right at its period and
+    pulse widths and failing 5% short of its period, the write at clk0's period, and each input's capacitance."""
     cell, time_scale, load_scale = committed(path)
     frame = cycle.read()
     rows: list[dict] = []
@@ -309,49 +344,51 @@ def spec_rows(path: Path | None = None) -> list[dict]:
             or GRID_POINT[1] == loads[-1]:
         raise LibertyError(f"the tables have no inner grid point at {GRID_POINT[0]:g} ps and {GRID_POINT[1]:g} fF")
     i, j = slews.index(GRID_POINT[0]), loads.index(GRID_POINT[1])
-    points = {"grid": (slews[i], loads[j]), "between": ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)}
-    for kind, (slew, load) in points.items():
-        at = {**{f"slew{p}": f"{slew:.6g}p" for p in PORTS}, **{f"load{p}": f"{load:.6g}f" for p in PORTS}}
-        for port in PORTS:
-            for name in arcs.TABLES:
-                found = liberty_table(cell, port, name, time_scale, load_scale)
-                if found is None:
-                    continue
-                value = arcs.interpolate(*found, slew, load)
-                rows.append(time_row(f"dout{port}_{name}_{kind}", f"arcs.p{port}_{name}_ps", value, at,
-                                     f"dout{port} {name} at {slew:g} ps and {load:g} fF, "
-                                     f"{'a grid point' if kind == 'grid' else 'between grid points'}"))
+    between = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+    tables = {(port, name): found for port in PORTS for name in arcs.TABLES
+              if (found := liberty_table(cell, port, name, time_scale, load_scale)) is not None}
 
-    # hold each clock's minimum_period
+    # hold each table between grid points at 8 ns
+    at = {**{f"slew{p}": f"{between[0]:.6g}p" for p in PORTS}, **{f"load{p}": f"{between[1]:.6g}f" for p in PORTS}}
+    for (port, name), found in tables.items():
+        rows.append(time_row(f"dout{port}_{name}_between", f"arcs.p{port}_{name}_ps",
+                             arcs.interpolate(*found, *between), at,
+                             f"dout{port} {name} at {between[0]:g} ps and {between[1]:g} fF, between grid points"))
+
+    # hold each clock's period and pulse widths, and each table's grid point at the period
     clocks = {port: clock_figures(cell, port, time_scale) for port in PORTS}
-    for share, kind in ((1.0, "at"), (cycle.CLOSE, "close")):
-        values = {port: share * clocks[port]["period"] for port in PORTS}
-        at = cycle.read_params("period", values)
-        for port in PORTS:
-            bound = int(frame.loc[("period", str(port), "bound_by_write"), "value"]) == 1
-            if kind == "at":
+    labels = {"period": "minimum_period", "high": "high min_pulse_width", "low": "low min_pulse_width"}
+    for quantity in cycle.QUANTITIES:
+        shares = ((1.0, "at"), (cycle.CLOSE, "close")) if quantity == "period" else ((1.0, "at"),)
+        for share, kind in shares:
+            values = {port: share * clocks[port][quantity] for port in PORTS}
+            at = cycle.read_params(quantity, values)
+            for port in PORTS:
+                name, label = f"clk{port}_{quantity}", f"clk{port}'s {labels[quantity]}"
+                if kind == "close":
+                    if int(frame.loc[(quantity, str(port), "bound_by_write"), "value"]) != 1:
+                        rows.append(close_row(frame, tables, quantity, port, at, f"{name}_close_fails",
+                                              f"port {port} fails 5% short of {label}"))
+                    continue
                 reference = float(frame.loc[("reference", str(port), "t_at"), "value"])
-                rows += [{"name": f"clk{port}_period_reads", "figure": f"arcs.p{port}_works", "min": 1, "max": None,
+                rows += [{"name": f"{name}_reads", "figure": f"arcs.p{port}_works", "min": 1, "max": None,
                           "unit": "1", "at": at,
-                          "about": f"port {port} reads right at clk{port}'s minimum_period of "
-                                   f"{clocks[port]['period']:.0f} ps, after a precharge no shorter than the threshold "
-                                   "deck's"},
-                         {"name": f"clk{port}_period_t", "figure": f"arcs.p{port}_t_ps",
-                          "min": reference - cycle.T_SHRINK_PS, "max": None, "unit": "ps", "at": at,
-                          "about": f"port {port}'s t at its minimum_period is no shorter than at 8 ns"}]
-            elif not bound:
-                rows.append({"name": f"clk{port}_period_close_fails", "figure": f"arcs.p{port}_works", "min": None,
-                             "max": 0, "unit": "1", "at": at,
-                             "about": f"port {port} fails 5% short of clk{port}'s minimum_period"})
-            if port != cycle.WRITE_PORT or (kind == "close" and not bound):
-                continue
-            high, low = cycle.phases("period", values[port])
-            verb = "right at" if kind == "at" else "wrong 5% short of"
-            rows.append({"name": f"clk{port}_period_write" + ("" if kind == "at" else "_close_fails"),
-                         "figure": "write.write_right", "min": 1 if kind == "at" else None,
-                         "max": None if kind == "at" else 0, "unit": "1",
-                         "at": {"high": f"{high:.6g}p", "low": f"{low:.6g}p"},
-                         "about": f"port {port} writes 1 and 0 {verb} clk{port}'s minimum_period"})
+                          "about": f"port {port} reads right at {label} of {values[port]:.0f} ps, after a precharge "
+                                   "no shorter than the threshold deck's"},
+                         {"name": f"{name}_t", "figure": f"arcs.p{port}_t_ps", "min": reference - cycle.T_SHRINK_PS,
+                          "max": None, "unit": "ps", "at": at,
+                          "about": f"port {port}'s t at {label} is no shorter than at 8 ns"}]
+                if quantity == "period":
+                    rows += [time_row(f"dout{port}_{table}_grid", f"arcs.p{port}_{table}_ps",
+                                      arcs.interpolate(*found, *GRID_POINT), at,
+                                      f"dout{port} {table} at {GRID_POINT[0]:g} ps and {GRID_POINT[1]:g} fF, a grid "
+                                      f"point, at {label}")
+                             for (owner, table), found in tables.items() if owner == port]
+                if port == cycle.WRITE_PORT and quantity == "period":
+                    high, low = cycle.phases(quantity, values[port])
+                    rows.append({"name": f"{name}_write", "figure": "write.write_right", "min": 1, "max": None,
+                                 "unit": "1", "at": {"high": f"{high:.6g}p", "low": f"{low:.6g}p"},
+                                 "about": f"port {port} writes 1 and 0 right at {label}"})
 
     # hold each input's capacitance
     figures = {pins.port_name(pin): pin for pin in pins.measured_pins()}

@@ -117,17 +117,12 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
       capacitance : 0.00182589;
       rise_capacitance : 0.00182589;
       fall_capacitance : 0.00182494;
-      timing () {
-        timing_type : minimum_period;
-        related_pin : clk0;
-        rise_constraint (scalar) { values ("4.71875"); }
-        fall_constraint (scalar) { values ("4.71875"); }
-      }
+      min_period : 5.65625;
       timing () {
         timing_type : min_pulse_width;
         related_pin : clk0;
-        rise_constraint (scalar) { values ("2.35938"); }
-        fall_constraint (scalar) { values ("1.5625"); }
+        rise_constraint (scalar) { values ("2.82812"); }
+        fall_constraint (scalar) { values ("1.49219"); }
       }
     }
     pin (clk1) {
@@ -136,17 +131,12 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
       capacitance : 0.00182589;
       rise_capacitance : 0.00182589;
       fall_capacitance : 0.00182494;
-      timing () {
-        timing_type : minimum_period;
-        related_pin : clk1;
-        rise_constraint (scalar) { values ("5.32812"); }
-        fall_constraint (scalar) { values ("5.32812"); }
-      }
+      min_period : 5.09375;
       timing () {
         timing_type : min_pulse_width;
         related_pin : clk1;
         rise_constraint (scalar) { values ("1.16406"); }
-        fall_constraint (scalar) { values ("2.66406"); }
+        fall_constraint (scalar) { values ("2.54688"); }
       }
     }
     bus (wmask0) {
@@ -175,8 +165,8 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
             "3.46068, 3.5212, 3.57219, 3.89283, 4.07994, 4.2582", \
             "3.4681, 3.52862, 3.5796, 3.90025, 4.08737, 4.26563", \
             "3.49577, 3.55629, 3.60727, 3.92792, 4.11504, 4.2933", \
-            "3.52537, 3.58589, 3.63687, 3.95752, 4.14463, 4.32289", \
-            "3.55935, 3.61987, 3.67085, 3.9915, 4.17861, 4.35687"
+            "3.52537, 3.58589, 3.63687, 3.95752, 4.14464, 4.32289", \
+            "3.55935, 3.61987, 3.67086, 3.9915, 4.17862, 4.35687"
           );
         }
         fall_transition (dout_table) {
@@ -187,7 +177,7 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
             "0.229603, 0.301524, 0.368954, 0.850211, 1.15075, 1.44254", \
             "0.229196, 0.301602, 0.368789, 0.850282, 1.15077, 1.44259", \
             "0.229505, 0.301449, 0.368798, 0.850262, 1.15079, 1.44258", \
-            "0.229437, 0.301406, 0.368828, 0.850252, 1.15079, 1.44258", \
+            "0.229437, 0.301407, 0.368828, 0.850252, 1.15079, 1.44258", \
             "0.229608, 0.301375, 0.368891, 0.850227, 1.15078, 1.44256"
           );
         }
@@ -208,24 +198,24 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
           index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
           index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
           values ( \
-            "2.88932, 2.9145, 2.9323, 3.02746, 3.08502, 3.14282", \
-            "2.89034, 2.91554, 2.93335, 3.0285, 3.08606, 3.14385", \
-            "2.89944, 2.92463, 2.94242, 3.03758, 3.09514, 3.15294", \
-            "2.93233, 2.95741, 2.97526, 3.07042, 3.12801, 3.1858", \
-            "2.97191, 2.99697, 3.01483, 3.10998, 3.16758, 3.22537", \
-            "3.02714, 3.05223, 3.07009, 3.16525, 3.22284, 3.28063"
+            "2.88909, 2.91418, 2.93202, 3.02719, 3.08477, 3.14257", \
+            "2.89014, 2.91518, 2.93305, 3.0282, 3.0858, 3.14358", \
+            "2.90031, 2.92529, 2.94318, 3.03834, 3.09592, 3.15371", \
+            "2.93224, 2.95732, 2.97517, 3.07033, 3.12792, 3.18571", \
+            "2.97157, 2.99661, 3.01448, 3.10964, 3.16723, 3.22502", \
+            "3.02714, 3.05223, 3.07008, 3.16525, 3.22284, 3.28063"
           );
         }
         rise_transition (dout_table) {
           index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
           index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
           values ( \
-            "0.0762282, 0.101331, 0.121639, 0.292706, 0.415815, 0.541731", \
-            "0.0761788, 0.101394, 0.121754, 0.292778, 0.415791, 0.541781", \
-            "0.0762272, 0.101343, 0.121656, 0.292716, 0.415813, 0.541738", \
-            "0.0760882, 0.100991, 0.121277, 0.292692, 0.415795, 0.541727", \
-            "0.0762088, 0.10088, 0.121276, 0.292702, 0.415781, 0.541739", \
-            "0.0761238, 0.10087, 0.121295, 0.292698, 0.41579, 0.541731"
+            "0.0761021, 0.101015, 0.121274, 0.292688, 0.415798, 0.541725", \
+            "0.0763111, 0.100758, 0.121256, 0.292703, 0.415775, 0.54176", \
+            "0.0764965, 0.10068, 0.1215, 0.292764, 0.415784, 0.541813", \
+            "0.0761006, 0.100969, 0.121277, 0.292694, 0.415792, 0.541729", \
+            "0.0763001, 0.10078, 0.121263, 0.292705, 0.415776, 0.541759", \
+            "0.0761242, 0.10087, 0.121295, 0.292698, 0.41579, 0.541731"
           );
         }
       }
@@ -250,7 +240,7 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
           values ( \
             "0.233169, 0.30571, 0.373572, 0.860192, 1.16333, 1.45712", \
             "0.233203, 0.305691, 0.373644, 0.860207, 1.16333, 1.45714", \
-            "0.233004, 0.305655, 0.373663, 0.860272, 1.16332, 1.45714", \
+            "0.233004, 0.305655, 0.373663, 0.860273, 1.16332, 1.45714", \
             "0.232933, 0.305621, 0.373612, 0.860254, 1.16331, 1.4571", \
             "0.232982, 0.305624, 0.373617, 0.860247, 1.16332, 1.45711", \
             "0.233095, 0.305685, 0.37361, 0.860224, 1.16333, 1.45712"

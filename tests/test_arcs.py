@@ -144,7 +144,27 @@ def test_read_works_just_past_the_t_limit(works, t, verdict):
     found = {"p0_works": works}
     if t is not None:
         found["p0_t_ps"] = t
-    assert cycle.read_works(found, 0, 1000.0) is verdict
+    assert cycle.read_works(found, 0, {"p0_t_ps": 1000.0}) is verdict
+
+
+@pytest.mark.parametrize("cell_fall, verdict", [
+    (3000.0 * 1.05, True), (3000.0 * 1.0501, False), (3000.0 * 0.95, True), (3000.0 * 0.9499, False), (None, False),
+])
+def test_read_works_only_while_its_arcs_hold(cell_fall, verdict):
+    reference = {"p1_t_ps": 1000.0, "p1_cell_fall_ps": 3000.0, "p1_fall_transition_ps": 30.0}
+    found = {"p1_works": 1, "p1_t_ps": 1000.0, "p1_fall_transition_ps": 31.9}
+    if cell_fall is not None:
+        found["p1_cell_fall_ps"] = cell_fall
+    assert cycle.read_works(found, 1, reference, ("cell_fall", "fall_transition")) is verdict
+    found["p1_fall_transition_ps"] = 32.1
+    assert cycle.read_works(found, 1, reference, ("cell_fall", "fall_transition")) is False
+
+
+def test_held_tables_drop_a_transition_that_misses_between_points():
+    rows = full_rows() + ["0,between,25,5,rise_transition,300", "1,between,25,5,rise_transition,"
+                          f"{by_hand(25, 5)}"]
+    held = cycle.held_tables(arcs.read(Path("case.csv"), table_text(rows)))
+    assert held == {0: ("cell_rise", "cell_fall", "fall_transition"), 1: arcs.TABLES}
 
 
 def test_measures_named_may_fail_and_no_others():
@@ -210,3 +230,22 @@ def test_second_simulation_of_access_transition_and_precharge():
             listed_miss("idras:macro-liberty:dout0-rise", abs(transition[i, j] / other - 1) < 0.05,
                         f"dout0's rise {transition[i, j]:.1f} ps alone on its row against {other:.1f} ps with port 1 "
                         "on the same cells")
+
+
+@pytest.mark.parametrize("along, added", [("load", "5 fF"), ("slew", "25 ps")])
+def test_refine_splits_a_missed_cell_along_the_axis_that_changes_more(along, added):
+    slews, loads = [10.0, 40.0], [2.0, 8.0]
+    found = {}
+    for s in slews:
+        for c in loads:
+            value = 100.0 + (50.0 * c if along == "load" else 5.0 * s)
+            found[(s, c)] = {f"p{p}_{t}_ps": value for p in arcs.PORTS for t in arcs.TABLES}
+    missed = [{"port": 0, "table": "cell_rise", "slew_ps": 25.0, "load_ff": 5.0}]
+    assert arcs.refine(missed, found, slews, loads) == [added]
+    assert (slews, loads) == (([10.0, 25.0, 40.0], [2.0, 8.0]) if along == "slew" else ([10.0, 40.0], [2.0, 5.0, 8.0]))
+
+
+@pytest.mark.parametrize("limit, floor", [(1000.0, True), (1040.0, True), (1040.1, False), (1023.44, True)])
+def test_a_limit_within_one_step_of_the_floor_is_at_it(limit, floor):
+    # a quarter of the 4 ns phase is the untried floor, and 1% of it one step
+    assert cycle.at_floor(limit, "low") is floor

@@ -186,7 +186,94 @@ def test_grid_row_by_hand(written):
     i, j = slews.index(liberty.GRID_POINT[0]), loads.index(liberty.GRID_POINT[1])
     row = rows["dout0_cell_fall_grid"]
     assert (row["min"] + row["max"]) / 2 == pytest.approx(values[i, j], rel=1e-5)
-    assert row["at"]["slew0"] == f"{slews[i]:.6g}p" and row["at"]["load1"] == f"{loads[j]:.6g}f"
+    # the grid point is run at clk0's minimum_period, where the deck's defaults are the grid point
+    cell, time_scale, _ = liberty.committed(written)
+    period = liberty.clock_figures(cell, 0, time_scale)["period"]
+    assert row["at"]["high0"] == f"{period / 2:.6g}p" and "slew0" not in row["at"]
+    assert arcs.decks.param(arcs.decks.template(arcs.TEMPLATE), "slew0") * 1e12 == pytest.approx(slews[i])
+    assert arcs.decks.param(arcs.decks.template(arcs.TEMPLATE), "load0") * 1e15 == pytest.approx(loads[j])
     between = rows["dout0_cell_fall_between"]
     corners = values[i:i + 2, j:j + 2]
     assert (between["min"] + between["max"]) / 2 == pytest.approx(corners.mean(), rel=1e-5)
+    assert between["at"]["slew1"] == f"{(slews[i] + slews[i + 1]) / 2:.6g}p"
+
+
+def opensta_checks(liberty_path, periods: dict[int, float], highs: dict[int, float], folder) -> str:
+    """OpenSTA's period and pulse-width report on the macro alone, each clock at its period in ns with its high
+    phase."""
+    import subprocess
+    script = folder / "checks.tcl"
+    clocks = "\n".join(f"create_clock -name c{port} -period {periods[port]:.6g} -waveform {{0 {highs[port]:.6g}}} "
+                       f"[get_ports clk{port}]" for port in periods)
+    script.write_text(f"read_liberty {liberty_path}\nread_verilog {kitmod.ROOT / 'tests/cases/clocked_macro.v'}\n"
+                      f"link_design clocked_macro\n{clocks}\n"
+                      "report_check_types -min_period -min_pulse_width -violators\nputs checked\n")
+    found = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    assert "checked" in found.stdout, found.stdout + found.stderr
+    return found.stdout
+
+
+def test_opensta_holds_each_clock_to_its_minimum_period(written, tmp_path):
+    cell, time_scale, _ = liberty.committed(written)
+    figures = {port: liberty.clock_figures(cell, port, time_scale) for port in arcs.PORTS}
+    # 5% short: both clocks violate, each by its own margin
+    short = {port: 0.95 * figures[port]["period"] / 1000 for port in arcs.PORTS}
+    report = opensta_checks(written, short, {port: short[port] / 2 for port in arcs.PORTS}, tmp_path)
+    print(report)
+    for port in arcs.PORTS:
+        line = next(line for line in report.splitlines() if line.strip().startswith(f"u_mem/clk{port}"))
+        assert "VIOLATED" in line
+        assert float(line.split()[2]) == pytest.approx(figures[port]["period"] / 1000, abs=0.01)
+    # at the published period neither does
+    at = {port: figures[port]["period"] / 1000 + 0.001 for port in arcs.PORTS}
+    wide = {port: at[port] / 2 + 1.5 for port in arcs.PORTS}
+    assert "VIOLATED" not in opensta_checks(written, at, {p: min(wide[p], at[p] - 0.1) for p in at}, tmp_path)
+
+
+def test_opensta_holds_each_clock_to_its_pulse_widths(written, tmp_path):
+    cell, time_scale, _ = liberty.committed(written)
+    figures = {port: liberty.clock_figures(cell, port, time_scale) for port in arcs.PORTS}
+    # a long period with each high phase 5% short of its min_pulse_width
+    periods = {port: 20.0 for port in arcs.PORTS}
+    report = opensta_checks(written, periods, {port: 0.95 * figures[port]["high"] / 1000 for port in arcs.PORTS},
+                            tmp_path)
+    print(report)
+    listed_miss("idras:macro-liberty:pulse-width-check", "VIOLATED" in report,
+                "OpenSTA reports a high phase 5% short of each clock's min_pulse_width")
+
+
+def cycle_case(rows: list[str]):
+    import pandas as pd
+    text = "# made by: hand for a test, no samples\nquantity,port,figure,unit,value\n" + "\n".join(
+        ["period,0,published,ps,5000", "period,1,published,ps,5000", "high,0,published,ps,2500",
+         "high,1,published,ps,2500", "low,0,published,ps,2500", "low,1,published,ps,2500",
+         "reference,0,t_at,ps,1000"] + rows) + "\n"
+    return cycle.read(kitmod.ROOT / "case.csv", text)
+
+
+CLOSE_TABLES = {(0, "cell_fall"): ([1.0, 5.0, 40.0], [1.0, 6.89, 20.0], np.full((3, 3), 3000.0)),
+                (0, "fall_transition"): ([1.0, 5.0, 40.0], [1.0, 6.89, 20.0], np.full((3, 3), 30.0))}
+
+
+@pytest.mark.parametrize("rows, figure, low, high", [
+    (["period,0,works_close,1,0"], "arcs.p0_works", None, 0),
+    (["period,0,works_close,1,1", "period,0,t_close,ps,1000", "period,0,cell_fall_close,ps,3200",
+      "period,0,fall_transition_close,ps,31"], "arcs.p0_cell_fall_ps", 3150.0, None),
+    (["period,0,works_close,1,1", "period,0,t_close,ps,1000", "period,0,cell_fall_close,ps,2800",
+      "period,0,fall_transition_close,ps,30"], "arcs.p0_cell_fall_ps", None, 2850.0),
+    (["period,0,works_close,1,1", "period,0,t_close,ps,1000", "period,0,cell_fall_close,ps,3160",
+      "period,0,fall_transition_close,ps,25"], "arcs.p0_fall_transition_ps", None, 28.0),
+    (["period,0,works_close,1,1", "period,0,t_close,ps,997.9", "period,0,cell_fall_close,ps,3000"],
+     "arcs.p0_t_ps", None, 998.0),
+])
+def test_close_row_holds_the_figure_that_failed_by_the_most(rows, figure, low, high):
+    row = liberty.close_row(cycle_case(rows), CLOSE_TABLES, "period", 0, {}, "case", "case")
+    assert row["figure"] == figure
+    assert row["min"] == (pytest.approx(low) if low is not None else None)
+    assert row["max"] == (pytest.approx(high) if high is not None else None)
+
+
+def test_close_row_refuses_a_port_that_worked_short():
+    with pytest.raises(liberty.LibertyError, match="worked 5% short"):
+        liberty.close_row(cycle_case(["period,0,works_close,1,1", "period,0,t_close,ps,1000",
+                                      "period,0,cell_fall_close,ps,3100"]), CLOSE_TABLES, "period", 0, {}, "c", "c")

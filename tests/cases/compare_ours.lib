@@ -133,12 +133,7 @@ library (mini_ours_lib) {
       capacitance : 4.2;
       rise_capacitance : 4.2;
       fall_capacitance : 4.0;
-      timing () {
-        timing_type : minimum_period;
-        related_pin : clk0;
-        rise_constraint (scalar) { values ("2500"); }
-        fall_constraint (scalar) { values ("2500"); }
-      }
+      min_period : 2500;
       timing () {
         timing_type : min_pulse_width;
         related_pin : clk0;

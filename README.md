@@ -510,7 +510,7 @@ that clocks 46 flip-flops, and wl_en rises in 1,730 ps from 10 to 90%.
 | s_en 50% to dout 50% in a read 1 | 63.7 ps | 108.3 ps | 80.8 ps | 130.6 ps |
 | dout 10 to 90% in a read 1 | 883.8 ps | 575.6 ps | 884.3 ps | 119.8 ps |
 | p_en_bar low time (precharge) | 1,681.7 ps | 1,342.5 ps | 1,789.5 ps | 1,268.5 ps |
-| w_en pulse of a write | 2,256.9 ps | 1,917.2 ps | | |
+| w_en pulse of a write | 2,255.3 ps | 1,915.6 ps | | |
 
 t is the later of the read 0 and the read 1, which differ by up to 2 ps. It comes within 0.25 ps
 of the window, while a step bound of 5 ps in place of the decks' 10 ps moves it by 1 to 2 ps (and
@@ -534,9 +534,9 @@ settle in the first and the threshold table stays the one at 1 ns. Had it been s
 would stop and ask for the threshold study to be rerun at it, because that study's CI sample and
 signoff's bench take the deck's `tprecharge` (`idras:macro-precharge-rerun`).
 `test_committed_macro_precharge_is_not_shorter_than_the_threshold_decks` fails when the macro's
-precharge is the shorter. Through port 0's pins, at the 8 ns period, the study writes a 1 and then
-a 0 into bit 0 of row 0, each read back in the next cycle, through both chains: each is stored
-and read back right.
+precharge is the shorter. Through port 0's pins, at the 8 ns period and after a first read, the
+study writes a 1 into bit 0 of row 0 and a 0 into row 1, each read back in the next cycle,
+through both chains: each is stored and read back right.
 
 `idras check macro`, in CI, reruns the committed chain and the write side by side, holds each
 port's t to the window within 1 ps, every other figure to the table within 1 ps, 1 mV or 0.1%,
@@ -590,43 +590,46 @@ At the shipped middle point, a 5 ps clock edge and 6.89 fF (`models/tt_1v80_25C/
 
 | arc | dout0 | dout1 |
 |---|---|---|
-| `cell_rise`, falling edge to dout 50% (the access time) | 3,309.6 ps (left out) | 2,933.3 ps |
-| `rise_transition` | 652.6 ps (left out) | 121.8 ps |
+| `cell_rise`, falling edge to dout 50% (the access time) | 3,309.7 ps (left out) | 2,933.0 ps |
+| `rise_transition` | 652.6 ps (left out) | 121.3 ps |
 | `cell_fall`, rising edge to dout 50% | 3,572.2 ps | 2,143.8 ps |
 | `fall_transition` | 369.0 ps | 373.6 ps |
 
 The delays grow by about 140 ps over the clock index and by 240 (rise) to 800 ps (fall) over the
 load index; the transitions move with the load alone. Of the 280 values between grid points, every
 one of the tables kept lies within its bound; the closest is dout1's `rise_transition` at 1,100 ps
-and 2.981 fF, 1.69 ps off its lookup against a bound of 4.5 ps. dout0's `rise_transition` cannot
+and 2.981 fF, 1.62 ps off its lookup against a bound of 4.5 ps. dout0's `rise_transition` cannot
 be tabulated: in a read 1, dout0 rises to a bump before s_en (0.77 V at 1.678 fF, 0.49 V at 6.89 fF)
 and dips again, and the dip stays above 10% of VDD from about 2 fF, so the 10 to 90% time jumps
 from 115.7 ps at 1.678 fF to 644.2 ps at 2.981 fF, and the lookup misses by -262.5 ps (-40.7%)
 there. OpenSTA warns of a `cell_rise` without its `rise_transition`, so dout0's whole `falling_edge`
 arc is left out and listed (`idras:macro-liberty:dout0-rise`); its `cell_rise` alone misses no
-between point by more than 0.1%.
+between point by more than 0.21%.
 
 The cycle comes from bisections on the reduced macro at the window, to 1% from a quarter of the
 study's 8 ns clock, one for each port at once on `decks/macro_arcs.sp` and one on port 0's write
 (`decks/macro_write.sp`): the period at a 50% duty cycle, and each phase with the other at 4 ns. A
-port works at a cycle when cycles 2 and 3 at that cycle read 1 and 0 right, the precharge before
-the read 0 is no shorter than the threshold deck's 1,000 ps, and t is no shorter than at 8 ns less
-2 ps (S2). A write works when row 0 holds each written value after the read that follows it. The
-published value is the longest of the read's, the write's and the threshold deck's precharge
-(`models/tt_1v80_25C/cycle.csv`):
+port works at a cycle when cycles 2 and 3 at that cycle read 1 and 0 right with s_en reaching 90%
+of VDD, the precharge before the read 0 is no shorter than the threshold deck's 1,000 ps, t is no
+shorter than at 8 ns less 2 ps (S2), and each delay and each transition that the Liberty carries
+stays within 5% or 2 ps of its value at 8 ns, so that the tables hold at the published cycle (Z1).
+A write works when both written cells hold their values at the end of the run, after each one's
+read. The published value is the longest of the read's, the write's and the threshold deck's
+precharge; the last can never bind here, and the guard of S2 that binds is the precharge inside
+the read's test (`models/tt_1v80_25C/cycle.csv`):
 
-| figure | clk0 | its bound | clk1 | its bound |
+| figure | clk0 | what fails 5% short | clk1 | what fails 5% short |
 |---|---|---|---|---|
-| `minimum_period` | 4,718.8 ps | the precharge: 855.6 ps 5% short | 5,328.1 ps | the read: s_en misses 90% 5% short |
-| `min_pulse_width` high | 2,359.4 ps | the precharge | 1,164.1 ps | t: 5.4 ps shorter 5% short |
-| `min_pulse_width` low | 1,562.5 ps | the read | 2,664.1 ps | the read |
-| the write, port 0 | period 4,343.8, high 2,171.9, low 1,023.4 ps | | | |
+| `min_period` | 5,656.2 ps | port 0's access moves by -5.9% | 5,093.8 ps | the reads |
+| `min_pulse_width` high | 2,828.1 ps | port 0's access moves by -5.9% | 1,164.1 ps | t is 5.4 ps shorter |
+| `min_pulse_width` low | 1,492.2 ps | the reads | 2,546.9 ps | the reads |
+| the write, port 0 | period 4,343.8 ps, high 2,171.9 ps, and low down to the bisection's floor of 1,000 ps | | | |
 
 Each published value was run again: every port reads (and port 0 writes) right at it, and each
-port fails 5% and 30% short of it. The precharge is cut by the falling edge on port 0, whose
-control logic starts it 2.5 ns after the rising edge, and port 1's sense enable by the next rising
-edge. t at each published value is within 1.9 ps of its value at 8 ns; 5% short of port 1's high
-pulse the reads still come out right, but t is 5.4 ps shorter, which the window does not allow.
+port fails 5% and 30% short of it. At clk0's published period and high pulse port 0's access is
+3,149.5 ps, 4.8% short of its value at 8 ns, because port 0's clock buffer rises about 2 ns
+after clk0 (Z1); its `cell_fall` and `fall_transition` stay within 0.2%. At every published
+value t is within 1.9 ps of its value at 8 ns, and the precharge is 1,190 ps or more.
 
 Each input is a D pin of the macro's own `dff`: 4.73 fF rising and 4.72 fF falling, against 4.99 fF
 from its gate area (0.6 um^2 at 8.33 fF/um^2; `tests/test_arcs.py`). Each clock is 1.83 fF, against
@@ -638,8 +641,8 @@ reported, not bounded, and the specification's median error against the kit's ta
 applied to this cell. The headers agree but for the bus types, which the shipped file declares LSB
 first. The shipped access time is 0.478 ns at the middle point against 2,933 ps here on port 1
 (port 0's is left out); the shipped cell_fall, also from the falling edge, is 0.478 ns against
-3,572 and 2,144 ps from the rising edge here; its transitions are 2 to 16 ps against 77 to 1,457
-ps; its cycle is 0.119 ns and its pulse width 0.0595 ns against 4.7 to 5.3 ns and 1.2 to 2.7 ns;
+3,572 and 2,144 ps from the rising edge here; its transitions are 2 to 16 ps against 76 to 1,457
+ps; its cycle is 0.119 ns and its pulse width 0.0595 ns against 5.1 to 5.7 ns and 1.2 to 2.8 ns;
 and every input is 6.89 fF against 4.73 fF (1.83 fF on the clocks). The shipped file has `wmask1`,
 which the netlist lacks.
 
@@ -703,20 +706,21 @@ holds it to the kit's cell.
 ports and its area to the kit's LEF. The macro is a `[[cell]]` whose netlist is the reduced macro
 at the window, with a bench and a reason, because the full macro cannot be simulated arc by arc
 (R5); its `logic` and `arcs` are judged by that bench's binding rows. `idras spec --liberty` writes
-the 37 rows of `signoff/macro_rows.toml` from the committed Liberty:
+the 45 rows of `signoff/macro_rows.toml` from the committed Liberty, over seven runs:
 
 | rows | run | bound |
 |---|---|---|
-| each table of dout0 and dout1 at the shipped middle point (5 ps, 6.89 fF) and at the centre of the cell above it (22.5 ps, 17.225 fF) | two of `decks/macro_arcs.sp` | the Liberty's value, or its bilinear lookup, within 5% or 2 ps, whichever is larger |
-| each port reads right at its clock's `minimum_period`, and its t is no shorter than at 8 ns less 2 ps | one, both clocks at their own period | 1; the t of `models/tt_1v80_25C/cycle.csv` |
-| each port fails 5% short of it | one | 0 |
-| port 0 writes a 1 and a 0 at clk0's `minimum_period` | one of `decks/macro_write.sp` | 1 |
-| each input's rising and falling capacitance | one of `decks/macro_pins.sp` | within 5% |
+| each table of dout0 and dout1 between grid points, at the centre of the cell above the shipped middle point (22.5 ps, 17.225 fF) | `decks/macro_arcs.sp` at 8 ns | the Liberty's bilinear lookup within 5% or 2 ps, whichever is larger |
+| each port reads right at its clock's `min_period`, its t is no shorter than at 8 ns less 2 ps, and each table at its grid point (5 ps, 6.89 fF, the deck's defaults) | `decks/macro_arcs.sp`, both clocks at their own period | 1; the t of `models/tt_1v80_25C/cycle.csv`; the Liberty's value within 5% or 2 ps |
+| each port fails 5% short of its period | the same, 5% short | 0 |
+| the same reads and t at each clock's high and low `min_pulse_width` | one run for each, the other phase at 4 ns | as above |
+| port 0 writes a 1 and a 0 at clk0's `min_period` | `decks/macro_write.sp` | 1 |
+| each input's rising and falling capacitance | `decks/macro_pins.sp` | within 5% |
 
 These rows are the Liberty's CI sample: accuracy gates, which never stand in `signoff/pending`.
 `[[rebuilt]]` holds the committed Liberty to the one that `idras liberty --out build/liberty`
-writes from the committed tables. The pulse widths have no row; `idras characterise cycle`
-checks each at its value and 5% and 30% short of it, and `make full` runs it.
+writes from the committed tables. The pulse widths' 5%- and 30%-short checks and the write at
+them stay in `idras characterise cycle`, which `make full` runs, to keep CI within its hour.
 
 signoff hands a bench the cell's netlist itself and copies into the deck every subckt of any other
 file the deck includes, so the macro's bench decks include no netlist and `idras` adds the include

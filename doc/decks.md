@@ -287,13 +287,16 @@ bitlines writes the cell. The step is bounded at 10 ps. Each port prints:
 A read 0 moves dout only at the rising edge, when the precharge reopens the amplifier, so its verdict
 alone would pass a read that senses nothing; the run fails instead, because t needs s_en's rise.
 
-`macro_write.sp` holds port 0 alone. Cycle 1 writes 1 into bit 0 of row 0, which starts at 0,
-cycle 2 reads it, cycle 3 writes 0 and cycle 4 reads it, with `wmask0[0]` high. It prints whether
-each write stored its data at the end of its cycle and whether each read gave it back, the w_en
-pulse and the precharge after the first write. A cycle check sets the clock's `high` and `low`
-phases (half the period by default) and judges the writes by `write_right`: row 0's cell holds
-each written value at the end of the read that follows it, since at a short cycle the read-back
-verdicts above would judge when dout arrives rather than what was stored.
+`macro_write.sp` holds port 0 alone. Cycle 1 reads row 0, which sets the control logic's state
+(from the operating point alone, w_en and the wordline started high and wrote the cell before the
+first edge); cycle 2 writes 1 into bit 0 of row 0, which starts at 0, and cycle 3 reads it; cycle 4
+writes 0 into row 1, which starts at 1, and cycle 5 reads it, all with `wmask0[0]` high. The inputs
+move `hold` (3 ns) past the rising edge before their cycle, after port 0's flip-flops have sampled
+(about 2 ns after clk0 rises). It prints whether each write stored its data at the end of its
+cycle and whether each read gave it back, the w_en pulse of the first write and the precharge
+after it. A cycle check sets the clock's `high` and `low` phases (half the period by default) and
+judges the writes by `write_right`: both cells hold their written values at the end of the run,
+`settle` (3 ns) past cycle 6's rising edge, after each cell's read. The deck solves with KLU.
 
 ## Read arcs and cycle (`macro_arcs.sp`)
 
@@ -301,17 +304,18 @@ The Liberty's read arcs and cycle checks run on the reduced macro at the window.
 own clock: cycle 1 is 8 ns at a 50% duty cycle, and cycles 2 and 3 have the phases `highP` and
 `lowP`, 4 ns each unless a cycle check shortens them. Port 0 reads rows 0, 1 and 0 of column 0 and
 port 1 rows 1, 0 and 1 of column 1, so each port reads 0, 1 and 0, and the two never share a cell
-or a bitline. `slewP` is the clock's 10 to 90% time, its ramp `slewP / 0.8`, and `loadP` the
+or a bitline. Each row address moves `hold` (3 ns) past the rising edge before its cycle: port 0's
+flip-flops sample about 2 ns after clk0 rises, after the falling edge of a short high phase. `slewP` is the clock's 10 to 90% time, its ramp `slewP / 0.8`, and `loadP` the
 capacitor on `doutP`. The deck solves with KLU, which took 118 CPU-seconds against 159 for one run
 and moved every arc by under 3 ps. By default the run stops `tail` (6 ns) after cycle 3's rising
 edge; a cycle check sets `t_stop` past cycle 4's.
 
 | figure | meaning |
 |---|---|
-| `pP_cell_rise_ps`, `pP_rise_transition_ps` | cycle 2's falling edge to dout 50% in the read 1, and dout's 10 to 90%, from the last 10% crossing before cycle 3 |
+| `pP_cell_rise_ps`, `pP_rise_transition_ps` | cycle 2's falling edge to dout 50% in the read 1, and dout's 10 to 90%, from the run's last rising 10% crossing |
 | `pP_cell_fall_ps`, `pP_fall_transition_ps` | cycle 3's rising edge to dout 50%, where the precharge returns the amplifier to zero, and dout's 90 to 10% |
 | `pP_t_ps` | t of the read 1 |
-| `pP_read1_right`, `pP_read0_right` | 1 when dout is high (read 1, cycle 2) or low (read 0, cycle 3) for most of the time that s_en is above 90%, and s_en is there for 100 ps or more |
+| `pP_read1_right`, `pP_read0_right` | 1 when s_en reaches 90% of VDD, as the threshold deck's enable does, and dout is high (read 1, cycle 2) or low (read 0, cycle 3) for most of the time that it is there |
 | `pP_sensed_read1_ps`, `pP_sensed_read0_ps` | the time s_en spends above 90% in each read |
 | `pP_precharge_ps` | p_en_bar's low time after cycle 3's rising edge |
 | `pP_works` | 1 when both reads are right and the precharge is no shorter than `tprecharge`, the threshold deck's 1 ns |

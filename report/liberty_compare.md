@@ -76,21 +76,21 @@ Written by `idras liberty --compare`, which read `liberty/sram_1rw1r_32_256_8_sk
 | dout0 | clk0 | fall_transition | - | falling_edge | only in theirs | - | - | - | - | - | - | - |
 | dout0 | clk0 | cell_fall | rising_edge | - | only in ours | - | - | - | - | - | - | - |
 | dout0 | clk0 | fall_transition | rising_edge | - | only in ours | - | - | - | - | - | - | - |
-| dout1 | clk1 | cell_rise | falling_edge | falling_edge | middle | 5 | 6.89 | 2933 | 478 | 2455 | 513.7 | no |
-| dout1 | clk1 | cell_rise | falling_edge | falling_edge | slew low, load low | 1.25 | 1.723 | 2890 | 449 | 2441 | 543.6 | no |
+| dout1 | clk1 | cell_rise | falling_edge | falling_edge | middle | 5 | 6.89 | 2933 | 478 | 2455 | 513.6 | no |
+| dout1 | clk1 | cell_rise | falling_edge | falling_edge | slew low, load low | 1.25 | 1.723 | 2890 | 449 | 2441 | 543.5 | no |
 | dout1 | clk1 | cell_rise | falling_edge | falling_edge | slew low, load high | 1.25 | 27.56 | 3027 | 595 | 2432 | 408.8 | no |
-| dout1 | clk1 | cell_rise | falling_edge | falling_edge | slew high, load low | 40 | 1.723 | 2900 | 449 | 2451 | 545.9 | no |
-| dout1 | clk1 | cell_rise | falling_edge | falling_edge | slew high, load high | 40 | 27.56 | 3038 | 595 | 2443 | 410.5 | no |
+| dout1 | clk1 | cell_rise | falling_edge | falling_edge | slew high, load low | 40 | 1.723 | 2901 | 449 | 2452 | 546 | no |
+| dout1 | clk1 | cell_rise | falling_edge | falling_edge | slew high, load high | 40 | 27.56 | 3038 | 595 | 2443 | 410.6 | no |
 | dout1 | clk1 | cell_fall | rising_edge | falling_edge | middle | 5 | 6.89 | 2144 | 478 | 1666 | 348.5 | no |
 | dout1 | clk1 | cell_fall | rising_edge | falling_edge | slew low, load low | 1.25 | 1.723 | 2032 | 449 | 1583 | 352.6 | no |
 | dout1 | clk1 | cell_fall | rising_edge | falling_edge | slew low, load high | 1.25 | 27.56 | 2466 | 595 | 1871 | 314.5 | no |
 | dout1 | clk1 | cell_fall | rising_edge | falling_edge | slew high, load low | 40 | 1.723 | 2040 | 449 | 1591 | 354.4 | no |
 | dout1 | clk1 | cell_fall | rising_edge | falling_edge | slew high, load high | 40 | 27.56 | 2475 | 595 | 1880 | 315.9 | no |
-| dout1 | clk1 | rise_transition | falling_edge | falling_edge | middle | 5 | 6.89 | 121.8 | 5 | 116.8 | 2335 | no |
-| dout1 | clk1 | rise_transition | falling_edge | falling_edge | slew low, load low | 1.25 | 1.723 | 76.66 | 2 | 74.66 | 3733 | no |
+| dout1 | clk1 | rise_transition | falling_edge | falling_edge | middle | 5 | 6.89 | 121.3 | 5 | 116.3 | 2325 | no |
+| dout1 | clk1 | rise_transition | falling_edge | falling_edge | slew low, load low | 1.25 | 1.723 | 76.53 | 2 | 74.53 | 3726 | no |
 | dout1 | clk1 | rise_transition | falling_edge | falling_edge | slew low, load high | 1.25 | 27.56 | 292.7 | 16 | 276.7 | 1729 | no |
-| dout1 | clk1 | rise_transition | falling_edge | falling_edge | slew high, load low | 40 | 1.723 | 76.66 | 2 | 74.66 | 3733 | no |
-| dout1 | clk1 | rise_transition | falling_edge | falling_edge | slew high, load high | 40 | 27.56 | 292.7 | 16 | 276.7 | 1729 | no |
+| dout1 | clk1 | rise_transition | falling_edge | falling_edge | slew high, load low | 40 | 1.723 | 76.91 | 2 | 74.91 | 3745 | no |
+| dout1 | clk1 | rise_transition | falling_edge | falling_edge | slew high, load high | 40 | 27.56 | 292.8 | 16 | 276.8 | 1730 | no |
 | dout1 | clk1 | cell_fall | - | falling_edge | only in theirs | - | - | - | - | - | - | - |
 | dout1 | clk1 | fall_transition | - | falling_edge | only in theirs | - | - | - | - | - | - | - |
 | dout1 | clk1 | cell_fall | rising_edge | - | only in ours | - | - | - | - | - | - | - |
@@ -100,14 +100,14 @@ Written by `idras liberty --compare`, which read `liberty/sram_1rw1r_32_256_8_sk
 
 | pin | timing_type | edge | ours_ps | theirs_ps | difference_ps | difference_pct |
 |---|---|---|---|---|---|---|
-| clk0 | minimum_period | rise | 4719 | 119 | 4600 | 3865 |
-| clk0 | minimum_period | fall | 4719 | 119 | 4600 | 3865 |
-| clk0 | min_pulse_width | rise | 2359 | 59.5 | 2300 | 3865 |
-| clk0 | min_pulse_width | fall | 1563 | 59.5 | 1503 | 2526 |
-| clk1 | minimum_period | rise | 5328 | 119 | 5209 | 4377 |
-| clk1 | minimum_period | fall | 5328 | 119 | 5209 | 4377 |
+| clk0 | minimum_period | rise | 5656 | 119 | 5537 | 4653 |
+| clk0 | minimum_period | fall | 5656 | 119 | 5537 | 4653 |
+| clk0 | min_pulse_width | rise | 2828 | 59.5 | 2769 | 4653 |
+| clk0 | min_pulse_width | fall | 1492 | 59.5 | 1433 | 2408 |
+| clk1 | minimum_period | rise | 5094 | 119 | 4975 | 4180 |
+| clk1 | minimum_period | fall | 5094 | 119 | 4975 | 4180 |
 | clk1 | min_pulse_width | rise | 1164 | 59.5 | 1105 | 1856 |
-| clk1 | min_pulse_width | fall | 2664 | 59.5 | 2605 | 4377 |
+| clk1 | min_pulse_width | fall | 2547 | 59.5 | 2487 | 4180 |
 
 ## Capacitance
 
