@@ -770,10 +770,10 @@ OpenSTA on the written file. The first four rows below came up while it was buil
    * - Z6
      - No signoff row held either clock's pulse widths.
      - degrades
-     - Rows hold each port's reads, t and arcs at each clock's high and low ``min_pulse_width``; the
-       5%- and 30%-short checks of the pulse widths and the write at them stay in
-       ``idras characterise cycle``, to keep CI within its hour.
-     - ``signoff/macro_rows.toml``.
+     - None in CI: rows at both pulse widths passed, but their two runs would take CI past its hour
+       on a day as slow as the slowest seen. ``idras characterise cycle`` checks each pulse width at
+       its value and 5% and 30% short of it, with the write, under ``make full``.
+     - ``models/tt_1v80_25C/cycle.csv``; README, *CI budget*.
    * - Z7
      - The README gave dout0's ``cell_rise`` a worst between-point error of 0.1%; it was 0.22%, and
        0.21% once the arcs were run again.

@@ -236,6 +236,7 @@ def compare_report(kit: kitmod.Kit | None = None, target: Path | None = None) ->
 ROWS = kitmod.ROOT / "signoff" / "macro_rows.toml"
 # the shipped template's middle point, in ps and fF
 GRID_POINT = (5.0, 6.89)
+CLOCK_ROWS = ("period",)
 CAPACITANCE_TOLERANCE = 0.05
 ROW_REASON = "the macro's Liberty is written at tt, 1.8 V and 25 C alone"
 
@@ -334,8 +335,8 @@ def close_row(frame, tables: dict, quantity: str, port: int, at: dict, name: str
 
 def spec_rows(path: Path | None = None) -> list[dict]:
     """Rows that hold the committed Liberty to fresh runs: each dout table at its grid point in the run at each
-    clock's minimum_period and between grid points in a run at 8 ns, each port reading right at its period and
-    pulse widths and failing 5% short of its period, the write at clk0's period, and each input's capacitance."""
+    clock's min_period and between grid points in a run at 8 ns, each port reading right at its period and failing
+    5% short of it, the write at clk0's period, and each input's capacitance."""
     cell, time_scale, load_scale = committed(path)
     frame = cycle.read()
     rows: list[dict] = []
@@ -358,9 +359,10 @@ def spec_rows(path: Path | None = None) -> list[dict]:
     # hold each clock's period and pulse widths, and each table's grid point at the period
     clocks = {port: clock_figures(cell, port, time_scale) for port in PORTS}
     labels = {"period": "minimum_period", "high": "high min_pulse_width", "low": "low min_pulse_width"}
-    for quantity in cycle.QUANTITIES:
-        shares = ((1.0, "at"), (cycle.CLOSE, "close")) if quantity == "period" else ((1.0, "at"),)
-        for share, kind in shares:
+    # Hold the pulse widths in idras characterise cycle alone: their two runs would take CI past its hour
+    # on a slow day.
+    for quantity in CLOCK_ROWS:
+        for share, kind in ((1.0, "at"), (cycle.CLOSE, "close")):
             values = {port: share * clocks[port][quantity] for port in PORTS}
             at = cycle.read_params(quantity, values)
             for port in PORTS:

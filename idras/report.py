@@ -187,8 +187,8 @@ def _macro(corner: str) -> list[str]:
         right = all(value(f"{write}_{kind}", chain, "0") == 1
                     for write in access.WRITES for kind in ("stored", "read_back"))
         outcome = "each is stored and read back right" if right else "a write or its read back comes out wrong"
-        lines.append(f"Through the {chain} chain, port 0 writes a 1 and then a 0 into bit 0 at the {period:g} ns "
-                     f"period, and {outcome}; the w_en pulse is {value('write_pulse', chain, '0'):.0f} ps.")
+        lines.append(f"Through the {chain} chain, port 0 writes a 1 into bit 0 of row 0 and a 0 into row 1 at the "
+                     f"{period:g} ns period, and {outcome}; the w_en pulse is {value('write_pulse', chain, '0'):.0f} ps.")
     lines.append("")
     return lines
 

@@ -706,21 +706,22 @@ holds it to the kit's cell.
 ports and its area to the kit's LEF. The macro is a `[[cell]]` whose netlist is the reduced macro
 at the window, with a bench and a reason, because the full macro cannot be simulated arc by arc
 (R5); its `logic` and `arcs` are judged by that bench's binding rows. `idras spec --liberty` writes
-the 45 rows of `signoff/macro_rows.toml` from the committed Liberty, over seven runs:
+the 37 rows of `signoff/macro_rows.toml` from the committed Liberty, over five runs:
 
 | rows | run | bound |
 |---|---|---|
 | each table of dout0 and dout1 between grid points, at the centre of the cell above the shipped middle point (22.5 ps, 17.225 fF) | `decks/macro_arcs.sp` at 8 ns | the Liberty's bilinear lookup within 5% or 2 ps, whichever is larger |
 | each port reads right at its clock's `min_period`, its t is no shorter than at 8 ns less 2 ps, and each table at its grid point (5 ps, 6.89 fF, the deck's defaults) | `decks/macro_arcs.sp`, both clocks at their own period | 1; the t of `models/tt_1v80_25C/cycle.csv`; the Liberty's value within 5% or 2 ps |
 | each port fails 5% short of its period | the same, 5% short | 0 |
-| the same reads and t at each clock's high and low `min_pulse_width` | one run for each, the other phase at 4 ns | as above |
 | port 0 writes a 1 and a 0 at clk0's `min_period` | `decks/macro_write.sp` | 1 |
 | each input's rising and falling capacitance | `decks/macro_pins.sp` | within 5% |
 
 These rows are the Liberty's CI sample: accuracy gates, which never stand in `signoff/pending`.
 `[[rebuilt]]` holds the committed Liberty to the one that `idras liberty --out build/liberty`
-writes from the committed tables. The pulse widths' 5%- and 30%-short checks and the write at
-them stay in `idras characterise cycle`, which `make full` runs, to keep CI within its hour.
+writes from the committed tables. The pulse widths have no row: `idras characterise cycle`, which
+`make full` runs, checks each at its value and 5% and 30% short of it, with the write. Rows at both
+pulse widths took two more runs, about 100 s of CI on 2 cores, and on a day as slow as the slowest
+seen they would take CI past its hour (*CI budget*).
 
 signoff hands a bench the cell's netlist itself and copies into the deck every subckt of any other
 file the deck includes, so the macro's bench decks include no netlist and `idras` adds the include
@@ -771,37 +772,41 @@ catches it by hand. Leakage added moves the window by 0.0003 ps, because N mu_le
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores. A clean clone of commit b68b63d ran `.ci/run` on this
+CI must end within 60 minutes on 2 cores. A clean clone of commit ee80917 ran `.ci/run` on this
 machine on 2026-12-21, held to 2 cores with `taskset -c 6,7` while the other cores stood idle,
-with an empty HOME and `CI=true`. It passed in 3,075 s (51.3 minutes) of wall time and 5,491
-CPU-seconds (user plus system), and left the clone unchanged. The wall seconds of each step come
-from the time at which the step's command, or signoff's line for the group, appeared in the
-output. The previous column is the same kind of run of commit 661be5b on 2026-12-20.
+with an empty HOME and `CI=true`. It passed in 2,608 s (43.5 minutes) of wall time and 4,642
+CPU-seconds (user plus system); it rewrote the report's two write-pulse lines, which the next
+commit carries. The wall seconds of each step come from the time at which the step's command, or
+signoff's line for the group, appeared in the output. The other columns are the same kind of run
+of commits b68b63d and 661be5b, on 2026-12-21 and 2026-12-20.
 
-| step | wall seconds on 2 cores | 661be5b |
-|---|---|---|
-| install and cells | 92 | 79 |
-| fixed sample: device decks 2 x 200 at five grid points | 116 | 94 |
-| fixed sample: inventory 50 | 17 | 15 |
-| fixed sample: threshold 40, and the nominal amplifier | 262 | 205 |
-| fixed sample: timer 100 | 179 | 134 |
-| `check sample`, `check interpolation`, `check scaling`, `sweep`, `check keff`, `check threshold`, `spec` | 87 | 58 |
-| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 28 | 21 |
-| `check macro` (the read at the window and the write side by side, the replica deck) | 164 | |
-| unit tests | 268 | 178 |
-| signoff: spec rows (iread and leak benches at 200 samples each at tt and at the two unseen points, threshold and timer at 100, the read path at 200, the nominal read path) | 1,590 | 1,093 |
-| signoff: 10 faults | 207 | 160 |
-| validate (the read path's frame check, the prediction, the histograms) | 64 | 52 |
-| total | 3,075 | 2,090 |
+| step | wall seconds on 2 cores | b68b63d | 661be5b |
+|---|---|---|---|
+| install and cells | 72 | 92 | 79 |
+| fixed sample: device decks 2 x 200 at five grid points | 74 | 116 | 94 |
+| fixed sample: inventory 50 | 12 | 17 | 15 |
+| fixed sample: threshold 40, and the nominal amplifier | 159 | 262 | 205 |
+| fixed sample: timer 100 | 130 | 179 | 134 |
+| `check sample`, `check interpolation`, `check scaling`, `sweep`, `check keff`, `check threshold`, `spec` | 90 | 87 | 58 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 28 | 28 | 21 |
+| `check macro` (the read at the window and the write side by side, the replica deck) | 116 | 164 | |
+| `liberty`: `idras liberty` and `signoff run signoff/idras-macro.toml` (seven runs of the reduced macro, OpenSTA and Yosys) | 297 | | |
+| unit tests | 197 | 268 | 178 |
+| signoff: spec rows (iread and leak benches at 200 samples each at tt and at the two unseen points, threshold and timer at 100, the read path at 200, the nominal read path) | 1,149 | 1,590 | 1,093 |
+| signoff: 10 faults | 214 | 207 | 160 |
+| validate (the read path's frame check, the prediction, the histograms) | 71 | 64 | 52 |
+| total | 2,608 | 3,075 | 2,090 |
 
-The macro adds 164 s and about 240 CPU-seconds (`/usr/bin/time` of `idras check macro` at
-b68b63d on otherwise idle cores: 239 s user and 3 s system). The rest of the growth is this machine's speed:
-the threshold and timer samples, whose decks did not change, ran 28% and 34% slower than in the
-run of 661be5b, and signoff's spec rows, also unchanged, 45% slower. The unit tests grew from 439
-cases to 469. At the speed of 661be5b's day this run would have taken about 2,300 s, and on a day
-as slow as this one CI keeps about 9 minutes in hand, so the Liberty's fixed sample must come
-with its own cuts (`idras:macro-liberty`). Measure on an idle machine: a run of 4160097's parent
-while other work loaded cores 0 to 5 took 2,138 s against 1,814 s.
+The macro's Liberty adds 297 s, of which signoff's macro run took 291 s and about 700
+CPU-seconds (a run of the same configuration on 8 cores: 11 minutes 20 seconds of user and 14 s
+of system time). This machine ran at about the speed of 661be5b's day: the threshold and timer
+samples took 0.78 and 0.97 times as long, and signoff's spec rows 1.05 times. On a day as slow
+as b68b63d's, whose unchanged steps ran 1.4 to 1.65 times as long as here, this run would have
+taken about 3,600 s, at the hour. The two runs of the reduced macro at the clocks' pulse widths
+(about 100 s here) therefore left CI in the next commit, and signoff's macro run holds five runs:
+between grid points at 8 ns, at each clock's `min_period` and 5% short of it, the write at clk0's,
+and the pins. Measure on an idle machine: a run of 4160097's parent while other work loaded cores
+0 to 5 took 2,138 s against 1,814 s.
 
 `make full` writes the grid with 1,000 samples (`idras characterise grid --samples 1000`, 1,097 s
 of wall time and 6,452 CPU-seconds on cores 0 to 5 on 2026-12-20), which CI does not run.
@@ -818,9 +823,9 @@ A read is a third of `decks/macro_read.sp`'s three-cycle transient, less the loa
 runs of the command that day, with other runs on the machine and an earlier clock in the deck,
 gave 47.1 and 53.2 CPU-seconds for it with both ports and a load of 7.2, so take these figures to
 about 10%, the load to more. A transient, not a reload, is therefore the unit of the macro's cost, and
-the Liberty (`idras:macro-liberty`) should fit several table points into one transient. CI runs
-two of them, side by side in `idras check macro`: the read at the committed chain with both
-ports, and the write with port 0 alone.
+each run of `decks/macro_arcs.sp` measures both ports at once, each on its own rows. `idras check
+macro` runs two transients side by side, the read at the committed chain with both ports and the
+write with port 0 alone, and signoff's macro run five more.
 
 The same kind of run of a2fced1 took 83 minutes 42 seconds (9,282 CPU-seconds). Three things
 cut it, and no signoff row lost a sample:

@@ -519,5 +519,5 @@ After signoff, `idras validate` compares each read's predicted failure with sign
 
 The shipped macro waits its t for every read. At a read yield of 0.999 the method needs 1027.1 ps, so the window takes 341 ps off port 0's t and 542 ps off port 1's. At the window the macro's shortest precharge is 1269 ps, not shorter than the threshold study's 1000 ps.
 
-Through the shipped chain, port 0 writes a 1 and then a 0 into bit 0 at the 8 ns period, and each is stored and read back right; the w_en pulse is 2257 ps.
-Through the window chain, port 0 writes a 1 and then a 0 into bit 0 at the 8 ns period, and each is stored and read back right; the w_en pulse is 1917 ps.
+Through the shipped chain, port 0 writes a 1 into bit 0 of row 0 and a 0 into row 1 at the 8 ns period, and each is stored and read back right; the w_en pulse is 2255 ps.
+Through the window chain, port 0 writes a 1 into bit 0 of row 0 and a 0 into row 1 at the 8 ns period, and each is stored and read back right; the w_en pulse is 1916 ps.
