@@ -19,8 +19,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"error|aborted|singular matrix|failed", re.I)
 POINT = re.compile(r"^point = (\d+)\s*$")
 # ngspice's lines about a measure that found no crossing, and about the lines that use it
-MEASURE_FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)\s|\.meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$|(\w+)\s*=\s*failed\s*$)",
-                            re.I)
+MEASURE_FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)\s|\.meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$"
+                            r"|(\w+)\s*=\s*failed\s*$)", re.I)
 SAMPLE_LIMIT = 10_000
 
 
@@ -90,7 +90,8 @@ def parse_points(text: str, figures: list[str], count: int, folder: Path,
 
 
 def run_deck(folder: Path, text: str, figures: list[str], verdicts: dict[str, str] | None = None,
-             points: int | None = None, may_fail: frozenset[str] = frozenset()) -> dict[str, float] | list[dict[str, float]]:
+             points: int | None = None,
+             may_fail: frozenset[str] = frozenset()) -> dict[str, float] | list[dict[str, float]]:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
