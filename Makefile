@@ -63,9 +63,11 @@ window: cells
 	$(IDRAS) check window --corner $(CORNER)
 	$(IDRAS) window --corner $(CORNER)
 
-# the reduced macro's read at the committed chain against the window, its write, and the replica deck
+# the reduced macro's read at the committed chain against the window, its write, and the replica deck; addr0's
+# setup against its flip-flop alone
 macro: cells
 	$(IDRAS) check macro
+	$(IDRAS) check constraints
 
 # the macro's Liberty rebuilt from the committed tables, and signoff's rows on fresh runs of the reduced macro
 liberty: cells
@@ -112,6 +114,7 @@ full: characterise fresh
 	$(IDRAS) characterise arcs
 	$(IDRAS) characterise cycle
 	$(IDRAS) characterise pins
+	$(IDRAS) characterise constraints
 	$(IDRAS) liberty
 	$(IDRAS) spec --liberty
 	$(IDRAS) liberty --compare

@@ -6,7 +6,8 @@ Each finding below keeps its ID from the review of the first plan (R1 to R10), t
 (S1 to S5), the review of the threshold and slope measurement (T1 to T4), the review of the timer
 and the yield engine (U1 to U5), the review of the read-path Monte Carlo (V1 to V8), the review
 of the macro Liberty and STA plan (M1 to M5), the review of the CI budget change (W1 to W6) or the
-review of the landed studies' code (X1 to X6).
+review of the landed studies' code (X1 to X6), and the project's own rows found while building the
+reduced macro (Y), its Liberty (Z) and its setup and hold (AA).
 The last column names the test or run that covers the fix, or the part of the design that will
 build it while it stands in ``signoff/pending``.
 
@@ -489,8 +490,10 @@ and its sense timing are built; the Liberty and STA are not.
        and read costs. A transient, not a reload, is the unit of cost. The
        re-sizing runs under ``make full``; CI reruns only the committed chain, the write and the
        replica deck (README, CI budget). The Liberty's full tables run under ``make full`` (71
-       points, the cycle bisections and the pins); CI's sample is signoff's rows: two runs of the
-       arcs deck, two at clk0's and clk1's period, one write and one pin run.
+       points, the cycle bisections, the pins and the setup and hold searches, each on one port's
+       netlist alone); CI's sample is signoff's rows: two runs of the arcs deck, two at clk0's and
+       clk1's period, one write, one pin run, and 30 single-edge runs that hold addr0, din0 and
+       web0 at the grid point of each of their constraint tables.
    * - M4
      - The shipped header declares the buses LSB first, while the kit's Verilog and SPICE list them
        MSB first, so OpenSTA binds Verilog bit 0 to Liberty bit 31.
@@ -507,8 +510,9 @@ and its sense timing are built; the Liberty and STA are not.
        and fail ``idras sta`` on any lookup outside a table.
      - The clock index reaches 1,600 ps, past the slowest hd clock edge at its largest load
        (1,514.2 ps), and the load index runs from one dfxtp_1 D pin to 55.12 fF; every cell's
-       centre is simulated and a missed cell is split. The constraint tables and the check in
-       ``idras sta`` stand in ``idras:macro-setup-hold`` and ``idras:sta``.
+       centre is simulated and a missed cell is split. The constraint tables run over 1.25 to
+       1,600 ps of clock and of input transition, each cell's centre is searched, and a missed
+       cell is split (AA4). The check in ``idras sta`` stands in ``idras:sta``.
 
 Review of the CI budget change
 ------------------------------
@@ -822,3 +826,56 @@ OpenSTA on the written file. The first four rows below came up while it was buil
      - degrades
      - Take the last 10% crossing of the run: cycle 3 reads 0, so dout rises no more.
      - *Deck notes*; ``models/tt_1v80_25C/cycle.csv``, where they are now 5,093.8 and 2,546.9 ps.
+
+Review of the setup and hold study
+----------------------------------
+
+These rows came up while the setup and hold study was built and run, and were checked by single
+runs of the reduced macro and of its flip-flop alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AA1
+     - Port 0's clock buffer ramps over about 3 ns into 46 flip-flops, so they sample about 2 ns
+       after clk0 rises: setup is -1,976 ps and hold 1,992 ps for a rising addr0 at a 200 ps
+       clock, where the shipped file gives 0.165 and -0.052 ns. An hd flip-flop that launches
+       addr0 on clk0's edge breaks the hold by about 1.6 ns.
+     - breaks a requirement
+     - None in the macro, which is the kit's: the Liberty carries the measured values, and STA
+       around the macro must launch its inputs to suit them.
+     - ``models/tt_1v80_25C/constraints.csv``; ``idras check constraints``; ``idras:sta``.
+   * - AA2
+     - A rising input is sampled about 360 ps later than a falling one on port 0 (190 ps on port
+       1), so one table for both edges would be wrong by that much for one of them.
+     - breaks a requirement
+     - Search each edge on its own: ``rise_constraint`` and ``fall_constraint`` each come from
+       their own runs.
+     - ``test_flop_alone_tells_the_edges_apart``.
+   * - AA3
+     - With one port's netlist alone, the other port's dout load hung on an unconnected pin and the
+       operating point failed ("timestep too small").
+     - blocks the mission
+     - Mark each line that names one port's nets with ``$ port P``; ``idras`` drops the other
+       port's lines, and signoff keeps them all on the whole reduced macro.
+     - ``test_port_text_keeps_one_ports_lines``; signoff's ``constraints`` rows.
+   * - AA4
+     - Port 1's four ``fall_constraint`` tables missed their bilinear lookup between grid points by
+       up to 20.7 ps against 12 ps, and then ``csb1``'s setup by 0.9 ps past its bound.
+     - breaks a requirement
+     - Split a missed cell along its faster axis, up to two rounds, in that table alone.
+     - ``test_refine_splits_a_missed_cell_along_the_axis_that_changes_more``;
+       ``test_written_liberty_holds_the_constraints``.
+   * - AA5
+     - At clk0's shortest legal high phase, 2,828 ps, clk_buf0 stops short of the rail, which
+       could move the hold that the tables take at a 4 ns high phase.
+     - degrades
+     - Search addr0's four values again at that high phase: they move by 8 ps or less.
+     - ``test_addr0_holds_its_constraints_at_the_shortest_legal_high_phase``.
+

@@ -127,26 +127,30 @@ def misses(found: dict, slews: list[float], loads: list[float]) -> list[dict]:
     return out
 
 
+def split(cells: list[tuple[int, int, np.ndarray]], first: list[float], second: list[float]) -> list[tuple[int, float]]:
+    """Split each cell, given by its first corner's indexes and its 2 x 2 values, along the axis over which it
+    changes more; each axis gains its points in order, and the points are given as (axis, value)."""
+    wanted: set[tuple[int, float]] = set()
+    for i, j, corners in cells:
+        if abs(corners[1, :] - corners[0, :]).max() >= abs(corners[:, 1] - corners[:, 0]).max():
+            wanted.add((0, round((first[i] + first[i + 1]) / 2, 6)))
+        else:
+            wanted.add((1, round((second[j] + second[j + 1]) / 2, 6)))
+    for axis, value in sorted(wanted):
+        target = first if axis == 0 else second
+        target.append(value)
+        target.sort()
+    return sorted(wanted)
+
+
 def refine(missed: list[dict], found: dict, slews: list[float], loads: list[float]) -> list[str]:
     """Split each missed cell along the axis over which its table changes more, and give the points added."""
-    wanted: set[tuple[int, float]] = set()
+    cells = []
     for row in missed:
         i = max(k for k, s in enumerate(slews) if s < row["slew_ps"])
         j = max(k for k, c in enumerate(loads) if c < row["load_ff"])
-        values = grid_values(found, slews, loads, row["port"], row["table"])[i:i + 2, j:j + 2]
-        along_slew = abs(values[1, :] - values[0, :]).max()
-        along_load = abs(values[:, 1] - values[:, 0]).max()
-        if along_slew >= along_load:
-            wanted.add((0, round((slews[i] + slews[i + 1]) / 2, 6)))
-        else:
-            wanted.add((1, round((loads[j] + loads[j + 1]) / 2, 6)))
-    added = []
-    for axis, value in sorted(wanted):
-        target = slews if axis == 0 else loads
-        target.append(value)
-        target.sort()
-        added.append(f"{value:g} {'ps' if axis == 0 else 'fF'}")
-    return added
+        cells.append((i, j, grid_values(found, slews, loads, row["port"], row["table"])[i:i + 2, j:j + 2]))
+    return [f"{value:g} {'ps' if axis == 0 else 'fF'}" for axis, value in split(cells, slews, loads)]
 
 
 def study(kit: kitmod.Kit | None = None, rounds: int = ROUNDS) -> Path:

@@ -3,17 +3,18 @@
 import argparse
 import sys
 
-from idras import (access, arcs, corners, cycle, decks, fits, grid, keff, kit, liberty, pins, readpath, report, runs,
-                   sample, shipped, spec, studies, sweep, tables, threshold, timer, window, yieldsim)
+from idras import (access, arcs, constraints, corners, cycle, decks, fits, grid, keff, kit, liberty, pins, readpath,
+                   report, runs, sample, shipped, spec, studies, sweep, tables, threshold, timer, window, yieldsim)
 
 ERRORS = (kit.KitError, corners.CornerError, decks.DeckError, runs.StudyError, fits.FitError, tables.TableError,
           yieldsim.YieldError, readpath.ValidateError, sample.SampleError, shipped.ShippedError, liberty.LibertyError)
-MACRO_STUDIES = {"macro": access.study, "arcs": arcs.study, "cycle": cycle.study, "pins": pins.study}
+MACRO_STUDIES = {"macro": access.study, "arcs": arcs.study, "cycle": cycle.study, "pins": pins.study,
+                 "constraints": constraints.study}
 SAMPLED = ("device", "grid", "inventory", "threshold", "timer")
 CHECKS = {"keff": keff.check, "threshold": threshold.check, "timer": timer.check, "window": window.check,
           "readpath": readpath.frame, "sample": sample.check, "interpolation": lambda corner: grid.check(
               corners.parse(corner).process), "scaling": keff.scaling,
-          "macro": access.check}
+          "macro": access.check, "constraints": constraints.check}
 
 
 def report_check(values: dict, misses: list[str]) -> int:
@@ -76,7 +77,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if arguments.command == "cells":
             opened = kit.open_kit()
-            for path in kit.prepare_all(opened) + access.prepare(opened):
+            for path in kit.prepare_all(opened) + access.prepare(opened) + constraints.prepare(opened):
                 print(f"prepared {path.relative_to(kit.ROOT)}")
         elif arguments.command == "characterise":
             if arguments.sample and arguments.study not in SAMPLED:

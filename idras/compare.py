@@ -13,9 +13,12 @@ from idras import arcs, shipped, tables
 
 TRANSITION = "input_net_transition"
 LOAD = "total_output_net_capacitance"
+RELATED = "related_pin_transition"
+CONSTRAINED = "constrained_pin_transition"
 DELAY_TABLES = arcs.TABLES
 ACCESS_TABLES = ("cell_rise", "cell_fall")
 CYCLE_TYPES = ("minimum_period", "min_pulse_width")
+CHECK_TYPES = ("setup_rising", "hold_rising")
 EDGES = ("rise", "fall")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 TIME_UNITS = {"s", "ms", "us", "ns", "ps", "fs"}
@@ -30,12 +33,14 @@ COLUMNS = {
              "netlist_width", "differs"],
     "arcs": ["pin", "related_pin", "table", "ours_edge", "theirs_edge", "point", "slew_ps", "load_ff", "ours_ps",
              "theirs_ps", "difference_ps", "difference_pct", "extrapolated"],
+    "constraints": ["pin", "related_pin", "check", "constraint", "point", "related_ps", "constrained_ps", "ours_ps",
+                    "theirs_ps", "difference_ps", "difference_pct", "extrapolated"],
     "cycle": ["pin", "timing_type", "edge", "ours_ps", "theirs_ps", "difference_ps", "difference_pct"],
     "capacitance": ["name", "quantity", "ours_ff", "theirs_ff", "ratio"],
     "missing": ["item", "kind", "in_ours", "in_theirs", "in_netlist"],
 }
-TITLES = {"header": "Header", "pins": "Pins and buses", "arcs": "Arcs", "cycle": "Cycle",
-          "capacitance": "Capacitance", "missing": "Lacking items"}
+TITLES = {"header": "Header", "pins": "Pins and buses", "arcs": "Arcs", "constraints": "Setup and hold",
+          "cycle": "Cycle", "capacitance": "Capacitance", "missing": "Lacking items"}
 
 
 class CompareError(Exception):
@@ -44,9 +49,10 @@ class CompareError(Exception):
 
 @dataclass(frozen=True)
 class Table:
-    """A delay table in ps over transition in ps and load in fF."""
-    slews: tuple[float, ...]
-    loads: tuple[float, ...]
+    """A table in ps, its rows over index_1 and its columns over index_2: transition in ps and load in fF for a
+    delay, related and constrained transition in ps for a setup or hold check."""
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
     values: np.ndarray
 
 
@@ -191,8 +197,9 @@ def index_of(group, name: str, where: str) -> tuple[float, ...]:
     return tuple(float(v) for v in found)
 
 
-def delay_table(liberty: Liberty, group, where: str) -> Table:
-    """A table in ps over ps and fF, its index its own or its template's."""
+def two_axis_table(liberty: Liberty, group, where: str, axes: tuple[str, str], scales: tuple[float, float]) -> Table:
+    """A table in ps with its rows over the first axis, each index in ps or fF by its scale; its index its own or
+    its template's."""
     values = values_of(group, where)
     template_name = text(group.args[0]) if group.args else "scalar"
     if template_name == "scalar":
@@ -201,23 +208,33 @@ def delay_table(liberty: Liberty, group, where: str) -> Table:
         return Table((0.0,), (0.0,), values * liberty.time_ps)
     templates = liberty.library.get_groups("lu_table_template")
     template = next((t for t in templates if t.args and text(t.args[0]) == template_name), None)
-    variables = (text(template["variable_1"]), text(template["variable_2"])) if template else (TRANSITION, LOAD)
+    variables = (text(template["variable_1"]), text(template["variable_2"])) if template else axes
     indexes = []
     for k in (1, 2):
         source = group if f"index_{k}" in group else template
         if source is None or f"index_{k}" not in source:
             raise CompareError(f"{where} has no index_{k}, neither its own nor from a template {template_name}")
         indexes.append(index_of(source, f"index_{k}", where))
-    # turn a table over load then transition round, so that rows run over transition
-    if variables == (LOAD, TRANSITION):
-        variables, indexes, values = (TRANSITION, LOAD), indexes[::-1], values.T
-    if variables != (TRANSITION, LOAD):
-        raise CompareError(f"{where}: template {template_name} runs over {variables}, not transition and load")
+    # turn a table over the axes in reverse round, so that rows run over the first axis
+    if variables == axes[::-1]:
+        variables, indexes, values = axes, indexes[::-1], values.T
+    if variables != axes:
+        raise CompareError(f"{where}: template {template_name} runs over {variables}, not {axes[0]} and {axes[1]}")
     if values.shape != (len(indexes[0]), len(indexes[1])):
         raise CompareError(f"{where}: {values.shape[0]}x{values.shape[1]} values over a "
                            f"{len(indexes[0])}x{len(indexes[1])} index")
-    return Table(tuple(v * liberty.time_ps for v in indexes[0]), tuple(v * liberty.load_ff for v in indexes[1]),
+    return Table(tuple(v * scales[0] for v in indexes[0]), tuple(v * scales[1] for v in indexes[1]),
                  values * liberty.time_ps)
+
+
+def delay_table(liberty: Liberty, group, where: str) -> Table:
+    """A delay table in ps over transition in ps and load in fF."""
+    return two_axis_table(liberty, group, where, (TRANSITION, LOAD), (liberty.time_ps, liberty.load_ff))
+
+
+def constraint_table(liberty: Liberty, group, where: str) -> Table:
+    """A setup or hold table in ps over related and constrained transition in ps."""
+    return two_axis_table(liberty, group, where, (RELATED, CONSTRAINED), (liberty.time_ps, liberty.time_ps))
 
 
 def delay_tables(liberty: Liberty) -> dict[tuple[str, str, str, str], Table]:
@@ -234,18 +251,19 @@ def delay_tables(liberty: Liberty) -> dict[tuple[str, str, str, str], Table]:
     return found
 
 
-def constraints(liberty: Liberty) -> set[tuple[str, str, str]]:
-    """Setup and hold checks by pin, related pin and timing type, each of whose tables must hold values."""
-    found = set()
+def constraints(liberty: Liberty) -> dict[tuple[str, str, str], dict[str, Table]]:
+    """Setup and hold checks by pin, related pin and timing type, each with its tables by edge."""
+    found: dict[tuple[str, str, str], dict[str, Table]] = {}
     for port in liberty.ports.values():
         for timing in timings(port.group):
             related, kind = timing_key(timing)
             if not kind.startswith(("setup_", "hold_")):
                 continue
+            edges = found.setdefault((port.name, related, kind), {})
             for edge in EDGES:
                 for group in timing.get_groups(f"{edge}_constraint"):
-                    values_of(group, f"{liberty.path}: {port.name} {related} {kind} {edge}_constraint")
-            found.add((port.name, related, kind))
+                    where = f"{liberty.path}: {port.name} {related} {kind} {edge}_constraint"
+                    edges.setdefault(edge, constraint_table(liberty, group, where))
     return found
 
 
@@ -313,9 +331,10 @@ def differs(first, second) -> bool:
 
 
 def percent(difference: float | None, reference: float | None) -> float | None:
+    """The difference as a share of the reference's magnitude, so that its sign stays the difference's."""
     if difference is None or reference is None or reference == 0:
         return None
-    return 100.0 * difference / reference
+    return 100.0 * difference / abs(reference)
 
 
 def operating(liberty: Liberty):
@@ -389,30 +408,30 @@ def pins_section(ours: Liberty, theirs: Liberty, ports: list[str], missing: list
     return frame("pins", rows)
 
 
-def points(table: Table) -> list[tuple[str, float, float]]:
-    """The table's middle and its four corners, each once."""
+def points(table: Table, names: tuple[str, str] = ("slew", "load")) -> list[tuple[str, float, float]]:
+    """The table's middle and its four corners, each once, each corner labelled by the names of its axes."""
     def middle(index: tuple[float, ...]) -> float:
         half = len(index) // 2
         return index[half] if len(index) % 2 else (index[half - 1] + index[half]) / 2
 
-    found = [("middle", middle(table.slews), middle(table.loads))]
-    for slew_name, slew in (("low", table.slews[0]), ("high", table.slews[-1])):
-        for load_name, load in (("low", table.loads[0]), ("high", table.loads[-1])):
-            found.append((f"slew {slew_name}, load {load_name}", slew, load))
+    found = [("middle", middle(table.index_1), middle(table.index_2))]
+    for first_name, first in (("low", table.index_1[0]), ("high", table.index_1[-1])):
+        for second_name, second in (("low", table.index_2[0]), ("high", table.index_2[-1])):
+            found.append((f"{names[0]} {first_name}, {names[1]} {second_name}", first, second))
     kept = {}
-    for label, slew, load in found:
-        kept.setdefault((slew, load), label)
-    return [(label, slew, load) for (slew, load), label in kept.items()]
+    for label, first, second in found:
+        kept.setdefault((first, second), label)
+    return [(label, first, second) for (first, second), label in kept.items()]
 
 
-def lookup(table: Table, slew: float, load: float) -> float:
-    slews, loads, values = list(table.slews), list(table.loads), table.values
+def lookup(table: Table, first: float, second: float) -> float:
+    index_1, index_2, values = list(table.index_1), list(table.index_2), table.values
     # widen a one-point axis: interpolate needs two points, and the table is flat along it
-    if len(slews) == 1:
-        slews, values = [slews[0], slews[0] + 1.0], np.vstack([values, values])
-    if len(loads) == 1:
-        loads, values = [loads[0], loads[0] + 1.0], np.hstack([values, values])
-    return arcs.interpolate(slews, loads, values, slew, load)
+    if len(index_1) == 1:
+        index_1, values = [index_1[0], index_1[0] + 1.0], np.vstack([values, values])
+    if len(index_2) == 1:
+        index_2, values = [index_2[0], index_2[0] + 1.0], np.hstack([values, values])
+    return arcs.interpolate(index_1, index_2, values, first, second)
 
 
 def outside(index: tuple[float, ...], value: float) -> bool:
@@ -444,7 +463,7 @@ def arcs_section(ours: Liberty, theirs: Liberty, missing: list[dict]) -> pd.Data
                              "theirs_edge": their_key[2], "point": label, "slew_ps": slew, "load_ff": load,
                              "ours_ps": ours_ps, "theirs_ps": theirs_ps, "difference_ps": ours_ps - theirs_ps,
                              "difference_pct": percent(ours_ps - theirs_ps, theirs_ps),
-                             "extrapolated": outside(ours_table.slews, slew) or outside(ours_table.loads, load)})
+                             "extrapolated": outside(ours_table.index_1, slew) or outside(ours_table.index_2, load)})
         for key in ordered(other, mine):
             if key[0] != pin or (key in mine) == (key in other):
                 continue
@@ -487,12 +506,44 @@ def capacitance_section(ours: Liberty, theirs: Liberty) -> pd.DataFrame:
     return frame("capacitance", rows)
 
 
-def constraint_section(ours: Liberty, theirs: Liberty, missing: list[dict]) -> None:
-    """Setup and hold checks that one file has and the other lacks; their values are not compared yet."""
+def constraint_section(ours: Liberty, theirs: Liberty, missing: list[dict]) -> pd.DataFrame:
+    """Setup and hold values of both files at the points of the shipped table, and the checks and tables that one
+    file lacks."""
     mine, other = constraints(ours), constraints(theirs)
-    for key in sorted(mine ^ other):
-        missing.append({"item": f"{key[0]} {key[1]} {key[2]}", "kind": key[2].split("_")[0], "in_ours": key in mine,
-                        "in_theirs": key in other, "in_netlist": None})
+    rows = []
+    for key in ordered(other, mine):
+        pin, related, kind = key
+        check = kind.split("_")[0]
+        # list a check that one file lacks
+        if (key in mine) != (key in other):
+            rows.append({"pin": pin, "related_pin": related, "check": check,
+                         "point": f"only in {'ours' if key in mine else 'theirs'}"})
+            missing.append({"item": " ".join(key), "kind": check, "in_ours": key in mine, "in_theirs": key in other,
+                            "in_netlist": None})
+            continue
+        for edge in EDGES:
+            ours_table, theirs_table = mine[key].get(edge), other[key].get(edge)
+            # list a table that one file lacks
+            if (ours_table is None) != (theirs_table is None):
+                rows.append({"pin": pin, "related_pin": related, "check": check, "constraint": edge,
+                             "point": f"only in {'ours' if ours_table is not None else 'theirs'}"})
+                missing.append({"item": f"{' '.join(key)} {edge}_constraint", "kind": check,
+                                "in_ours": ours_table is not None, "in_theirs": theirs_table is not None,
+                                "in_netlist": None})
+                continue
+            if ours_table is None or kind not in CHECK_TYPES:
+                continue
+            # compare both at the shipped table's points
+            for label, related_ps, constrained_ps in points(theirs_table, ("related", "constrained")):
+                ours_ps = lookup(ours_table, related_ps, constrained_ps)
+                theirs_ps = lookup(theirs_table, related_ps, constrained_ps)
+                beyond = any(outside(table.index_1, related_ps) or outside(table.index_2, constrained_ps)
+                             for table in (ours_table, theirs_table))
+                rows.append({"pin": pin, "related_pin": related, "check": check, "constraint": edge, "point": label,
+                             "related_ps": related_ps, "constrained_ps": constrained_ps, "ours_ps": ours_ps,
+                             "theirs_ps": theirs_ps, "difference_ps": ours_ps - theirs_ps,
+                             "difference_pct": percent(ours_ps - theirs_ps, theirs_ps), "extrapolated": beyond})
+    return frame("constraints", rows)
 
 
 def frame(section: str, rows: list[dict]) -> pd.DataFrame:
@@ -508,10 +559,10 @@ def compare(ours: Path, theirs: Path, ports: list[str]) -> dict[str, pd.DataFram
     sections = {"header": header_section(mine, other, missing),
                 "pins": pins_section(mine, other, list(ports), missing),
                 "arcs": arcs_section(mine, other, missing),
+                "constraints": constraint_section(mine, other, missing),
                 "cycle": cycle_section(mine, other, missing),
                 "capacitance": capacitance_section(mine, other)}
     # gather what one side lacks
-    constraint_section(mine, other, missing)
     sections["missing"] = frame("missing", missing)
     sections["header"].attrs.update({"ours": str(tables.shown(mine.path)), "theirs": str(tables.shown(other.path))})
     return sections

@@ -7,12 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from idras import access, arcs, compare, cycle, kit as kitmod, macro, pins, shipped, tables
+from idras import access, arcs, compare, constraints, cycle, kit as kitmod, macro, pins, shipped, tables
 
 CORNER = access.CORNER
 FOLDER = kitmod.ROOT / "liberty"
 LIBRARY = f"{macro.NAME}_{CORNER.name}"
 TEMPLATE = "dout_table"
+CONSTRAINT_TEMPLATE = "constraint_table"
+CHECK_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
 PORTS = macro.PORTS
 WRITE_PORT = cycle.WRITE_PORT
 BUS_TYPES = {"din": "data", "dout": "data", "addr": "addr", "wmask": "wmask"}
@@ -76,18 +78,40 @@ def number(value: float) -> str:
 
 
 def values_block(name: str, template: str, slews: list[float], loads: list[float], grid: np.ndarray,
-                 time_scale: float, load_scale: float, indent: str) -> list[str]:
-    """One table in the Liberty's units, with its own index."""
+                 time_scale: float, load_scale: float, indent: str, second_unit: float = 1e-15) -> list[str]:
+    """One table in the Liberty's units, with its own index: the second index is in fF, or in ps with a
+    second_unit of 1e-12 and the time scale."""
     rows = [", ".join(number(v * 1e-12 / time_scale) for v in row) for row in grid]
     lines = [f"{indent}{name} ({template}) {{",
              f'{indent}  index_1 ("{", ".join(number(s * 1e-12 / time_scale) for s in slews)}");',
-             f'{indent}  index_2 ("{", ".join(number(c * 1e-15 / load_scale) for c in loads)}");',
+             f'{indent}  index_2 ("{", ".join(number(c * second_unit / load_scale) for c in loads)}");',
              f"{indent}  values ( \\"]
     lines += [f'{indent}    "{row}"{", " if k < len(rows) - 1 else ""}\\' for k, row in enumerate(rows)]
     lines[-1] = lines[-1].rstrip("\\")
     lines.append(f"{indent}  );")
     lines.append(f"{indent}}}")
     return lines
+
+
+def constraint_block(name: str, related: list[float], constrained: list[float], grid: np.ndarray,
+                     time_scale: float, indent: str) -> list[str]:
+    """One constraint table in the Liberty's units: clock transition by input transition."""
+    return values_block(name, CONSTRAINT_TEMPLATE, related, constrained, grid, time_scale, time_scale, indent,
+                        second_unit=1e-12)
+
+
+def left_out_constraints(frame) -> dict[tuple[str, str, str], str]:
+    """Each constraint table that the Liberty leaves out, with the reason: a cell centre that misses its lookup,
+    or a point whose search was not monotonic."""
+    out = {}
+    for row in constraints.between(frame).itertuples():
+        if row.miss:
+            out[(row.pin, row.check, row.edge)] = (f"misses by {row.error:+.1f} ps at {row.related_ps:g} and "
+                                                   f"{row.constrained_ps:g} ps between grid points")
+    for row in constraints.not_monotonic(frame).itertuples():
+        out.setdefault((row.pin, row.check, row.edge), f"is not monotonic at {row.related_ps:g} and "
+                                                       f"{row.constrained_ps:g} ps")
+    return out
 
 
 def capacitance(frame, pin: str, scale: float) -> dict[str, float]:
@@ -116,12 +140,14 @@ def write(kit: kitmod.Kit | None = None, folder: Path = FOLDER, netlist: Path | 
     checked = arcs.between(arc_frame)
     cycles = cycle.read()
     caps = pins.read()
+    checks = constraints.read()
+    dropped = left_out_constraints(checks)
     time_scale, load_scale = head.time_scale, head.capacitance_scale
     left_out = sorted({(int(row.port), row.table) for row in checked.itertuples() if row.miss})
 
     # header
-    sources = ", ".join(str(tables.shown(tables.path(CORNER.name, name))) for name in ("macro", "arcs", "cycle",
-                                                                                        "pins"))
+    sources = ", ".join(str(tables.shown(tables.path(CORNER.name, name)))
+                        for name in ("macro", "arcs", "cycle", "pins", "constraints"))
     lines = [f"/* made by: idras liberty; {macro.NAME} at {CORNER.process}, {CORNER.vdd:g} V and {CORNER.temp:g} C "
              f"with the sensing window {window_ps:.2f} ps from the statistics at tt, 1.8 V and 27 C; delay_chain "
              f"{chain.describe()}; from {sources}; nominal ngspice runs of the reduced macro, whose dout0[1..31] and "
@@ -141,6 +167,11 @@ def write(kit: kitmod.Kit | None = None, folder: Path = FOLDER, netlist: Path | 
               "    variable_2 : total_output_net_capacitance;",
               f'    index_1 ("{", ".join(number(s * 1e-12 / time_scale) for s in slews)}");',
               f'    index_2 ("{", ".join(number(c * 1e-15 / load_scale) for c in loads)}");', "  }"]
+    related, constrained, _ = constraints.table(checks, constraints.PINS[0].name, "setup", "rise")
+    lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{", "    variable_1 : related_pin_transition;",
+              "    variable_2 : constrained_pin_transition;",
+              f'    index_1 ("{", ".join(number(r * 1e-12 / time_scale) for r in related)}");',
+              f'    index_2 ("{", ".join(number(c * 1e-12 / time_scale) for c in constrained)}");', "  }"]
     widths = {}
     for port in ports:
         if port.bus:
@@ -196,12 +227,22 @@ def write(kit: kitmod.Kit | None = None, folder: Path = FOLDER, netlist: Path | 
                 body.append(f"{name} : {number(value)};")
             if port.name.startswith("din"):
                 body += ["memory_write () {", f"  address : addr{number_of};", f"  clocked_on : clk{number_of};", "}"]
+            if port.name in constraints.BY_NAME:
+                for check, kind in CHECK_TYPES.items():
+                    kept = [edge for edge in constraints.EDGES if (port.name, check, edge) not in dropped]
+                    if not kept:
+                        continue
+                    body += ["timing () {", f"  related_pin : clk{number_of};", f"  timing_type : {kind};"]
+                    for edge in kept:
+                        body += constraint_block(f"{edge}_constraint",
+                                                 *constraints.table(checks, port.name, check, edge), time_scale, "  ")
+                    body.append("}")
             if port.name.startswith("clk"):
                 period = cycle.published(cycles, "period", number_of)
                 high = cycle.published(cycles, "high", number_of)
                 low = cycle.published(cycles, "low", number_of)
                 # Give the period as an attribute: OpenSTA 3.1.0 applies a minimum_period group only to a pin
-                # with a check arc, and the macro has none until setup and hold are written.
+                # with a check arc.
                 body += [f"min_period : {number(period * 1e-12 / time_scale)};",
                          "timing () {", "  timing_type : min_pulse_width;", f"  related_pin : {port.name};",
                          f'  rise_constraint (scalar) {{ values ("{number(high * 1e-12 / time_scale)}"); }}',
@@ -220,6 +261,8 @@ def write(kit: kitmod.Kit | None = None, folder: Path = FOLDER, netlist: Path | 
         edge = next(edge for edge, names in EDGE_TABLES.items() if name in names)
         print(f"  left out: dout{port}'s {edge} arc, whose {name} misses by {row['error']:+.1f} ps at "
               f"{row['slew_ps']:g} ps and {row['load_ff']:g} fF between grid points", flush=True)
+    for (pin, check, edge), reason in sorted(dropped.items()):
+        print(f"  left out: {pin}'s {check} {edge}_constraint, which {reason}", flush=True)
     return target
 
 
@@ -237,6 +280,9 @@ ROWS = kitmod.ROOT / "signoff" / "macro_rows.toml"
 # the shipped template's middle point, in ps and fF
 GRID_POINT = (5.0, 6.89)
 CLOCK_ROWS = ("period",)
+# the inputs whose setup and hold CI holds, and the edge of each check that it holds to a fresh bracket
+CONSTRAINT_PINS = ("addr0", "din0", "web0")
+HELD_EDGE = "rise"
 CAPACITANCE_TOLERANCE = 0.05
 ROW_REASON = "the macro's Liberty is written at tt, 1.8 V and 25 C alone"
 
@@ -269,6 +315,55 @@ def liberty_table(cell, port: int, name: str, time_scale: float, load_scale: flo
             values = np.asarray(group.get_array("values"), dtype=float) * time_scale * 1e12
             return slews, loads, values
     return None
+
+
+def liberty_constraint(cell, pin: str, check: str, edge: str, time_scale: float):
+    """One constraint table of the Liberty in ps, or None where the Liberty leaves it out."""
+    found = [group for kind in ("pin", "bus") for group in cell.get_groups(kind)
+             if str(group.args[0]).strip('"') == pin]
+    if len(found) != 1:
+        raise LibertyError(f"the Liberty has {len(found)} groups named {pin}")
+    for timing in found[0].get_groups("timing"):
+        if str(timing["timing_type"]).strip('"') != CHECK_TYPES[check]:
+            continue
+        for group in timing.get_groups(f"{edge}_constraint"):
+            related = [v * time_scale * 1e12 for v in group.get_array("index_1")[0]]
+            constrained = [v * time_scale * 1e12 for v in group.get_array("index_2")[0]]
+            values = np.asarray(group.get_array("values"), dtype=float) * time_scale * 1e12
+            return related, constrained, values
+    return None
+
+
+def constraint_rows(cell, time_scale: float) -> list[dict]:
+    """Rows that hold each sampled input at the grid point of each of its tables: the macro works at the value and
+    fails 30% short of it, and for the held edge fails 5% or 2 ps short, so that a fresh search lands within 5% or
+    2 ps of the value."""
+    rows = []
+    related, constrained = constraints.GRID_POINT
+    for name in CONSTRAINT_PINS:
+        pin = constraints.BY_NAME[name]
+        figure = f"constraints.p{pin.port}_works"
+        for check in constraints.CHECKS:
+            for edge in constraints.EDGES:
+                found = liberty_constraint(cell, name, check, edge, time_scale)
+                if found is None:
+                    continue
+                value = arcs.interpolate(*found, related, constrained)
+                label = (f"{name}'s {check} {edge}_constraint of {value:.1f} ps at {related:g} ps of clock and "
+                         f"{constrained:g} ps of input transition")
+                trials = [("works", value, 1, None, f"the macro works with {label}: {pin.right}"),
+                          ("fails_short", constraints.short_of(value), None, 0,
+                           f"the macro fails 30% short of {label}")]
+                if edge == HELD_EDGE:
+                    trials.append(("fails_within", value - arcs.allowed(value), None, 0,
+                                   f"the macro fails 5% or 2 ps short of {label}, so that a search lands within it"))
+                for kind, offset, low, high, about in trials:
+                    rows.append({"name": f"{name}_{check}_{edge}_{kind}", "figure": figure, "min": low, "max": high,
+                                 "unit": "1",
+                                 "at": constraints.changed(constraints.params(pin, check, edge, offset, related,
+                                                                              constrained)),
+                                 "about": about})
+    return rows
 
 
 def scalar(timing, kind: str, time_scale: float) -> float:
@@ -336,7 +431,8 @@ def close_row(frame, tables: dict, quantity: str, port: int, at: dict, name: str
 def spec_rows(path: Path | None = None) -> list[dict]:
     """Rows that hold the committed Liberty to fresh runs: each dout table at its grid point in the run at each
     clock's min_period and between grid points in a run at 8 ns, each port reading right at its period and failing
-    5% short of it, the write at clk0's period, and each input's capacitance."""
+    5% short of it, the write at clk0's period, a sample of inputs at their setup and hold, and each input's
+    capacitance."""
     cell, time_scale, load_scale = committed(path)
     frame = cycle.read()
     rows: list[dict] = []
@@ -391,6 +487,9 @@ def spec_rows(path: Path | None = None) -> list[dict]:
                     rows.append({"name": f"{name}_write", "figure": "write.write_right", "min": 1, "max": None,
                                  "unit": "1", "at": {"high": f"{high:.6g}p", "low": f"{low:.6g}p"},
                                  "about": f"port {port} writes 1 and 0 right at {label}"})
+
+    # hold a sample of inputs at their setup and hold
+    rows += constraint_rows(cell, time_scale)
 
     # hold each input's capacitance
     figures = {pins.port_name(pin): pin for pin in pins.measured_pins()}

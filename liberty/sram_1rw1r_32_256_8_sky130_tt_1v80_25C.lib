@@ -1,4 +1,4 @@
-/* made by: idras liberty; sram_1rw1r_32_256_8_sky130 at tt, 1.8 V and 25 C with the sensing window 1027.09 ps from the statistics at tt, 1.8 V and 27 C; delay_chain port 0 5 stages and 0.400 fF; port 1 1 stage and 19.413 fF; from models/tt_1v80_25C/macro.csv, models/tt_1v80_25C/arcs.csv, models/tt_1v80_25C/cycle.csv, models/tt_1v80_25C/pins.csv; nominal ngspice runs of the reduced macro, whose dout0[1..31] and dout1[1..31] are unconnected, so each bus carries bit 0's figures */
+/* made by: idras liberty; sram_1rw1r_32_256_8_sky130 at tt, 1.8 V and 25 C with the sensing window 1027.09 ps from the statistics at tt, 1.8 V and 27 C; delay_chain port 0 5 stages and 0.400 fF; port 1 1 stage and 19.413 fF; from models/tt_1v80_25C/macro.csv, models/tt_1v80_25C/arcs.csv, models/tt_1v80_25C/cycle.csv, models/tt_1v80_25C/pins.csv, models/tt_1v80_25C/constraints.csv; nominal ngspice runs of the reduced macro, whose dout0[1..31] and dout1[1..31] are unconnected, so each bus carries bit 0's figures */
 library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -32,6 +32,12 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.00125, 0.005, 0.04, 0.2, 0.6, 1.6");
     index_2 ("0.001678, 0.004284, 0.00689, 0.02756, 0.04134, 0.05512");
+  }
+  lu_table_template (constraint_table) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.00125, 0.2, 1.6");
+    index_2 ("0.00125, 1.6");
   }
   type (data) {
     base_type : array;
@@ -78,6 +84,50 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
         address : addr0;
         clocked_on : clk0;
       }
+      timing () {
+        related_pin : clk0;
+        timing_type : setup_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.944, -1.88", \
+            "-1.976, -1.912", \
+            "-2.04, -1.976"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.584, -1.376", \
+            "-1.616, -1.408", \
+            "-1.68, -1.472"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk0;
+        timing_type : hold_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.96, 1.88", \
+            "1.992, 1.928", \
+            "2.056, 1.992"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.608, 1.384", \
+            "1.64, 1.424", \
+            "1.704, 1.488"
+          );
+        }
+      }
     }
     bus (addr0) {
       bus_type : addr;
@@ -85,6 +135,50 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
       capacitance : 0.00472929;
       rise_capacitance : 0.00472929;
       fall_capacitance : 0.00472077;
+      timing () {
+        related_pin : clk0;
+        timing_type : setup_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.944, -1.864", \
+            "-1.976, -1.912", \
+            "-2.04, -1.976"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.584, -1.376", \
+            "-1.616, -1.408", \
+            "-1.68, -1.472"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk0;
+        timing_type : hold_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.96, 1.88", \
+            "1.992, 1.928", \
+            "2.056, 1.992"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.592, 1.384", \
+            "1.64, 1.416", \
+            "1.704, 1.48"
+          );
+        }
+      }
     }
     bus (addr1) {
       bus_type : addr;
@@ -92,24 +186,200 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
       capacitance : 0.00472901;
       rise_capacitance : 0.00472901;
       fall_capacitance : 0.00472168;
+      timing () {
+        related_pin : clk1;
+        timing_type : setup_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-0.48, -0.372", \
+            "-0.516, -0.408", \
+            "-0.58, -0.468"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 0.800625, 1.6");
+          values ( \
+            "-0.294, -0.187, -0.13", \
+            "-0.33, -0.222295, -0.166", \
+            "-0.394, -0.286, -0.23"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk1;
+        timing_type : hold_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "0.484, 0.374", \
+            "0.52, 0.41", \
+            "0.584, 0.474"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 0.800625, 1.6");
+          values ( \
+            "0.296, 0.1885, 0.131", \
+            "0.332, 0.223795, 0.167", \
+            "0.396, 0.2875, 0.231"
+          );
+        }
+      }
     }
     pin (csb0) {
       direction : input;
       capacitance : 0.00472929;
       rise_capacitance : 0.00472929;
       fall_capacitance : 0.00472077;
+      timing () {
+        related_pin : clk0;
+        timing_type : setup_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.96, -1.88", \
+            "-1.992, -1.912", \
+            "-2.056, -1.976"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.584, -1.368", \
+            "-1.616, -1.408", \
+            "-1.68, -1.472"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk0;
+        timing_type : hold_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.976, 1.896", \
+            "2.008, 1.928", \
+            "2.072, 1.992"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.592, 1.376", \
+            "1.624, 1.416", \
+            "1.688, 1.48"
+          );
+        }
+      }
     }
     pin (csb1) {
       direction : input;
       capacitance : 0.00472901;
       rise_capacitance : 0.00472901;
       fall_capacitance : 0.00472168;
+      timing () {
+        related_pin : clk1;
+        timing_type : setup_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-0.484, -0.374", \
+            "-0.52, -0.41", \
+            "-0.584, -0.474"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 0.400938, 0.800625, 1.6");
+          values ( \
+            "-0.29, -0.2205, -0.183, -0.126", \
+            "-0.326, -0.256544, -0.218295, -0.162", \
+            "-0.39, -0.32, -0.282, -0.226"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk1;
+        timing_type : hold_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "0.488, 0.376", \
+            "0.524, 0.412", \
+            "0.588, 0.476"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 0.800625, 1.6");
+          values ( \
+            "0.292, 0.1845, 0.127", \
+            "0.328, 0.219795, 0.163", \
+            "0.392, 0.2835, 0.227"
+          );
+        }
+      }
     }
     pin (web0) {
       direction : input;
       capacitance : 0.00472929;
       rise_capacitance : 0.00472929;
       fall_capacitance : 0.00472077;
+      timing () {
+        related_pin : clk0;
+        timing_type : setup_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.944, -1.864", \
+            "-1.976, -1.912", \
+            "-2.04, -1.976"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.584, -1.376", \
+            "-1.616, -1.408", \
+            "-1.68, -1.472"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk0;
+        timing_type : hold_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.96, 1.88", \
+            "1.992, 1.928", \
+            "2.056, 1.992"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.592, 1.384", \
+            "1.64, 1.416", \
+            "1.704, 1.48"
+          );
+        }
+      }
     }
     pin (clk0) {
       clock : true;
@@ -145,6 +415,50 @@ library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
       capacitance : 0.00472929;
       rise_capacitance : 0.00472929;
       fall_capacitance : 0.00472077;
+      timing () {
+        related_pin : clk0;
+        timing_type : setup_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.944, -1.88", \
+            "-1.976, -1.912", \
+            "-2.04, -1.976"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "-1.592, -1.376", \
+            "-1.624, -1.416", \
+            "-1.688, -1.48"
+          );
+        }
+      }
+      timing () {
+        related_pin : clk0;
+        timing_type : hold_rising;
+        rise_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.96, 1.896", \
+            "1.992, 1.928", \
+            "2.056, 1.992"
+          );
+        }
+        fall_constraint (constraint_table) {
+          index_1 ("0.00125, 0.2, 1.6");
+          index_2 ("0.00125, 1.6");
+          values ( \
+            "1.608, 1.384", \
+            "1.64, 1.424", \
+            "1.704, 1.488"
+          );
+        }
+      }
     }
     bus (dout0) {
       bus_type : data;

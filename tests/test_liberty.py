@@ -221,13 +221,16 @@ def test_opensta_holds_each_clock_to_its_minimum_period(written, tmp_path):
     report = opensta_checks(written, short, {port: short[port] / 2 for port in arcs.PORTS}, tmp_path)
     print(report)
     for port in arcs.PORTS:
-        line = next(line for line in report.splitlines() if line.strip().startswith(f"u_mem/clk{port}"))
+        # the period lines name the pin alone; the pulse-width lines add (high) or (low)
+        line = next(line for line in report.splitlines() if line.split()[:1] == [f"u_mem/clk{port}"]
+                    and "(" not in line.split()[1])
         assert "VIOLATED" in line
         assert float(line.split()[2]) == pytest.approx(figures[port]["period"] / 1000, abs=0.01)
-    # at the published period neither does
+    # at the published period, with each phase inside its pulse widths, neither does
     at = {port: figures[port]["period"] / 1000 + 0.001 for port in arcs.PORTS}
-    wide = {port: at[port] / 2 + 1.5 for port in arcs.PORTS}
-    assert "VIOLATED" not in opensta_checks(written, at, {p: min(wide[p], at[p] - 0.1) for p in at}, tmp_path)
+    highs = {port: (figures[port]["high"] + (1000 * at[port] - figures[port]["high"] - figures[port]["low"]) / 2)
+             / 1000 for port in arcs.PORTS}
+    assert "VIOLATED" not in opensta_checks(written, at, highs, tmp_path)
 
 
 def test_opensta_holds_each_clock_to_its_pulse_widths(written, tmp_path):
@@ -238,8 +241,11 @@ def test_opensta_holds_each_clock_to_its_pulse_widths(written, tmp_path):
     report = opensta_checks(written, periods, {port: 0.95 * figures[port]["high"] / 1000 for port in arcs.PORTS},
                             tmp_path)
     print(report)
-    listed_miss("idras:macro-liberty:pulse-width-check", "VIOLATED" in report,
-                "OpenSTA reports a high phase 5% short of each clock's min_pulse_width")
+    # OpenSTA applies the groups once the pins carry check arcs
+    for port in arcs.PORTS:
+        line = next(line for line in report.splitlines() if line.split()[:2] == [f"u_mem/clk{port}", "(high)"])
+        assert "VIOLATED" in line
+        assert float(line.split()[2]) == pytest.approx(figures[port]["high"] / 1000, abs=0.01)
 
 
 def cycle_case(rows: list[str]):
@@ -277,3 +283,73 @@ def test_close_row_refuses_a_port_that_worked_short():
     with pytest.raises(liberty.LibertyError, match="worked 5% short"):
         liberty.close_row(cycle_case(["period,0,works_close,1,1", "period,0,t_close,ps,1000",
                                       "period,0,cell_fall_close,ps,3100"]), CLOSE_TABLES, "period", 0, {}, "c", "c")
+
+
+def test_written_liberty_holds_the_constraints(written):
+    from idras import constraints
+    cell, time_scale, _ = liberty.committed(written)
+    frame = constraints.read()
+    dropped = liberty.left_out_constraints(frame)
+    for pin in constraints.PINS:
+        for check in constraints.CHECKS:
+            for edge in constraints.EDGES:
+                found = liberty.liberty_constraint(cell, pin.name, check, edge, time_scale)
+                if (pin.name, check, edge) in dropped:
+                    assert found is None
+                    continue
+                related, constrained, values = constraints.table(frame, pin.name, check, edge)
+                assert np.allclose(found[0], related) and np.allclose(found[1], constrained)
+                assert np.allclose(found[2], values, rtol=1e-5, atol=1e-3)
+    text = written.read_text()
+    assert text.count("timing_type : setup_rising;") + text.count("timing_type : hold_rising;") == \
+        2 * len(constraints.PINS) - len({(pin, check) for pin, check, _ in dropped
+                                         if all((pin, check, e) in dropped for e in constraints.EDGES)})
+
+
+def test_a_constraint_that_misses_between_points_is_left_out(monkeypatch, tmp_path):
+    from idras import constraints
+    frame = constraints.read()
+    bent = frame.copy()
+    row = bent[(bent["kind"] == "between") & (bent["pin"] == "csb1") & (bent["check"] == "hold")
+               & (bent["edge"] == "fall") & (bent["quantity"] == "value")].index[0]
+    bent.loc[row, "value"] = bent.loc[row, "value"] + 2 * arcs.allowed(bent.loc[row, "value"])
+    monkeypatch.setattr(constraints, "read", lambda *args, **kwargs: bent)
+    written = liberty.write(folder=tmp_path)
+    cell, time_scale, _ = liberty.committed(written)
+    assert liberty.liberty_constraint(cell, "csb1", "hold", "fall", time_scale) is None
+    assert liberty.liberty_constraint(cell, "csb1", "hold", "rise", time_scale) is not None
+    assert liberty.liberty_constraint(cell, "csb1", "setup", "fall", time_scale) is not None
+
+
+def test_constraint_rows_bracket_each_sampled_value_by_hand(written):
+    from idras import constraints
+    rows = {row["name"]: row for row in liberty.spec_rows(written)}
+    cell, time_scale, _ = liberty.committed(written)
+    for name in liberty.CONSTRAINT_PINS:
+        pin = constraints.BY_NAME[name]
+        for check in constraints.CHECKS:
+            for edge in constraints.EDGES:
+                related, constrained, values = liberty.liberty_constraint(cell, name, check, edge, time_scale)
+                i = int(np.argmin(np.abs(np.array(related) - constraints.GRID_POINT[0])))
+                j = int(np.argmin(np.abs(np.array(constrained) - constraints.GRID_POINT[1])))
+                assert related[i] == pytest.approx(constraints.GRID_POINT[0])
+                assert constrained[j] == pytest.approx(constraints.GRID_POINT[1])
+                value = values[i, j]
+                works, short = rows[f"{name}_{check}_{edge}_works"], rows[f"{name}_{check}_{edge}_fails_short"]
+                assert (works["min"], works["max"], short["min"], short["max"]) == (1, None, None, 0)
+                def at_ps(row: dict, parameter: str) -> float:
+                    # a row names only what differs from the deck
+                    given = row["at"].get(parameter)
+                    template = arcs.decks.template(constraints.TEMPLATE)
+                    return 1e12 * (arcs.decks.spice_number(given) if given is not None else
+                                   arcs.decks.param(template, parameter))
+                moved, edge_name = f"{name}_at", f"edge{pin.port}"
+                edge_ps, arrival_ps = at_ps(works, edge_name), at_ps(works, moved)
+                # setup arrives before the edge, hold leaves after it
+                assert arrival_ps == pytest.approx(edge_ps - value if check == "setup" else edge_ps + value, abs=1e-3)
+                short_ps = at_ps(short, moved) - at_ps(short, edge_name)
+                assert short_ps == pytest.approx(-0.7 * value if check == "setup" and value > 0 else
+                                                 -1.3 * value if check == "setup" else
+                                                 0.7 * value if value > 0 else 1.3 * value, abs=1e-3)
+                held = rows.get(f"{name}_{check}_{edge}_fails_within")
+                assert (held is not None) is (edge == liberty.HELD_EDGE)

@@ -77,6 +77,8 @@ kit's model files into each run deck.
 | `idras characterise arcs` | dout0's and dout1's four tables over clock transition and load at every grid point and cell centre, splitting a cell that misses, writes `models/tt_1v80_25C/arcs.csv` |
 | `idras characterise cycle` | each clock's minimum period and high and low pulse widths by bisection of the read and port 0's write, checked at the value and 5% and 30% short, writes `models/tt_1v80_25C/cycle.csv` |
 | `idras characterise pins` | each input's charge over VDD, rising and falling, writes `models/tt_1v80_25C/pins.csv` |
+| `idras characterise constraints` | setup and hold of every input of both ports over clock and input transition, each searched on one port's reduced macro and tried 30% short, writes `models/tt_1v80_25C/constraints.csv` and the clock of `models/tt_1v80_25C/flop_clock.csv` |
+| `idras check constraints` | searches addr0's setup at the CI grid point on the macro's flip-flop alone under the recorded clock, and holds the table's value to it within 5% or 2 ps |
 | `idras liberty [--out DIR]` | writes the macro's Liberty from those tables into `liberty/` (or DIR), leaving out an arc that misses between grid points |
 | `idras liberty --compare` | writes `report/liberty_compare.md`, the committed Liberty beside the shipped one |
 | `idras spec --liberty` | writes `signoff/macro_rows.toml`, the rows that hold the committed Liberty to fresh runs |
@@ -563,14 +565,16 @@ thresholds (50% delays, 10 to 90% slews) and delay template's first index come f
 macro Liberty, read with liberty-parser, its area from the kit's LEF (376.48 um by 446.235 um), and
 its pins from the netlist's ports, so it has no `wmask1`. The bus types run MSB first with `downto :
 true` (M4). Each bus carries bit 0's figures, because the reduced macro leaves the other bits'
-dout unconnected. Setup and hold are not in it yet (`idras:macro-setup-hold`).
+dout unconnected; the setup and hold of `addr0` are those of `addr0[1]`, the row bit that the study
+moves.
 
 | pin | what the Liberty gives |
 |---|---|
 | `clk0`, `clk1` | `clock`; capacitance; `minimum_period`; `min_pulse_width` high (rise constraint) and low (fall constraint) |
 | `dout0`, `dout1` | `memory_read`; a `falling_edge` arc with `cell_rise` and `rise_transition` (the read 1) and a `rising_edge` arc with `cell_fall` and `fall_transition` (the return to zero); `max_capacitance`; no capacitance of its own |
-| `din0` | capacitance; `memory_write` on `clk0` |
-| `addr0`, `addr1`, `csb0`, `csb1`, `web0`, `wmask0` | capacitance |
+| `din0` | capacitance; `memory_write` on `clk0`; `setup_rising` and `hold_rising` on `clk0` |
+| `addr0`, `csb0`, `web0`, `wmask0` | capacitance; `setup_rising` and `hold_rising` on `clk0` |
+| `addr1`, `csb1` | capacitance; `setup_rising` and `hold_rising` on `clk1` |
 
 dout is the sense amplifier's output. It rises after the falling edge in a read 1 and falls after
 the next rising edge, when the precharge reopens the amplifier, whatever the next read holds; so
@@ -634,6 +638,47 @@ value t is within 1.9 ps of its value at 8 ns, and the precharge is 1,190 ps or 
 Each input is a D pin of the macro's own `dff`: 4.73 fF rising and 4.72 fF falling, against 4.99 fF
 from its gate area (0.6 um^2 at 8.33 fF/um^2; `tests/test_arcs.py`). Each clock is 1.83 fF, against
 1.85 fF from 0.222 um^2. The Liberty gives the larger edge as `capacitance`, with both edges.
+
+Setup and hold come from `idras characterise constraints` (`models/tt_1v80_25C/constraints.csv`).
+Each value is the latest arrival before the clock's 50% point (setup) or the earliest removal after
+it (hold) at which one edge of the reduced macro, with one port's logic alone, still reads or
+writes right, found by a search to 1% or 1 ps (*Deck notes*). Each input's check sees the failure
+it guards: a late address reads the other row, which holds the other level; a late chip select
+starts or drops the access; a late write enable turns the read into a write or back; a late data or
+mask bit writes the wrong level or none. `rise_constraint` is the input's rising edge, and
+`fall_constraint` its falling one. The tables run over the clock's transition (1.25, 200 and
+1,600 ps) and the input's (1.25 and 1,600 ps), past the slowest hd clock edge (M5). Every cell's
+centre is searched too, and a table whose centre misses its bilinear lookup by more than 5% or
+2 ps gains a point along its faster axis: port 1's four `fall_constraint` tables gained 800.6 ps
+of input transition, and `csb1`'s setup 400.9 ps too.
+
+At the CI grid point, a 200 ps clock and a 1.25 ps input edge, in ps:
+
+| input | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|
+| `addr0`, `din0`, `web0` | -1,976 | -1,616 | 1,992 | 1,640 |
+| `csb0` | -1,992 | -1,616 | 2,008 | 1,624 |
+| `wmask0` | -1,976 | -1,624 | 1,992 | 1,640 |
+| `addr1` | -516 | -330 | 520 | 332 |
+| `csb1` | -520 | -326 | 524 | 328 |
+
+Port 0's flip-flops sample about 2 ns after clk0 rises, because its clock buffer ramps over about
+3 ns into 46 flip-flops; port 1's, with 9, sample about 0.5 ns after clk1. So every setup is
+negative and every hold positive, and the window in which an input may not move lies 1.6 to 2 ns
+after clk0's edge. A rising input is sampled about 360 ps later than a falling one on port 0 and
+190 ps later on port 1; the runs show the difference at each edge of the `dff`, and no run here
+traced it through the flip-flop's nodes. Each setup and the hold of the same edge differ by the
+search's resolution, 2 to 24 ps apart at the grid point. Every value grows with the clock's
+transition, by 96 to 112 ps over 1,600 ps, and shrinks with the input's, by 64 to 224 ps. No search found a value that works
+below one that failed, and every point failed 30% short of its value. The shipped file gives
+0.165 ns of setup and -0.052 ns of hold on every input.
+
+Three more runs back the tables. Searched again with a 5 ps largest step, addr0's setup rise at
+the grid point is -1,984 ps against -1,976 ps (within the 1% resolution). With clk0 high for its
+min_pulse_width, 2,828 ps, where clk_buf0 stops short of the rail, addr0's four values move by 8
+ps or less. And the macro's `dff` alone, clocked by the clk_buf0 that the reduced macro gave
+(`idras check constraints`, in CI), puts addr0's setup rise at -1,984 ps against -1,976 ps; the
+fall table's -1,616 ps would miss it by 368 ps.
 
 `idras liberty --compare` writes `report/liberty_compare.md`, the shipped macro Liberty beside this
 one. The shipped file's tables are constants from OpenRAM's analytical model, so the comparison is
@@ -706,7 +751,7 @@ holds it to the kit's cell.
 ports and its area to the kit's LEF. The macro is a `[[cell]]` whose netlist is the reduced macro
 at the window, with a bench and a reason, because the full macro cannot be simulated arc by arc
 (R5); its `logic` and `arcs` are judged by that bench's binding rows. `idras spec --liberty` writes
-the 37 rows of `signoff/macro_rows.toml` from the committed Liberty, over five runs:
+the 67 rows of `signoff/macro_rows.toml` from the committed Liberty, over 35 runs:
 
 | rows | run | bound |
 |---|---|---|
@@ -715,8 +760,14 @@ the 37 rows of `signoff/macro_rows.toml` from the committed Liberty, over five r
 | each port fails 5% short of its period | the same, 5% short | 0 |
 | port 0 writes a 1 and a 0 at clk0's `min_period` | `decks/macro_write.sp` | 1 |
 | each input's rising and falling capacitance | `decks/macro_pins.sp` | within 5% |
+| addr0, din0 and web0 work at the setup and hold of each of their four tables at the grid point (200 ps of clock, 1.25 ps of input transition) | `decks/macro_constraints.sp`, one run each | 1 |
+| the same fail 30% short of each value | the same | 0 |
+| for the rising tables, the same fail 5% or 2 ps short of the setup and of the hold, so that a fresh search would land within 5% or 2 ps of the Liberty's value | the same | 0 |
 
-These rows are the Liberty's CI sample: accuracy gates, which never stand in `signoff/pending`.
+These rows are the Liberty's CI sample: accuracy gates, which never stand in `signoff/pending`. A
+constraint row names only the parameters that differ from the deck's own, whose defaults are the
+grid point's: signoff names each run's folder after all of them, and the whole set ran past the
+file system's 255 characters.
 `[[rebuilt]]` holds the committed Liberty to the one that `idras liberty --out build/liberty`
 writes from the committed tables. The pulse widths have no row: `idras characterise cycle`, which
 `make full` runs, checks each at its value and 5% and 30% short of it, with the write. Rows at both

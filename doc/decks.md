@@ -325,6 +325,49 @@ the same point of the next, so a read that fails gives a 0 rather than a measure
 crossing. By then the last read's s_en has fallen on both ports, and the next one has not risen.
 In arcs mode the read 0 of cycle 3 is cut off, and `pP_works` means nothing.
 
+## Setup and hold (`macro_constraints.sp`, `flop_setup.sp`)
+
+Each trial runs one rising edge of one port's clock on the reduced macro at the window, and judges
+the access that follows it. The run starts with every cell of bit 0 holding its row's number (row r
+holds r), every kept bitline precharged, and each port's chip-select flip-flop deselected by `.ic`,
+so that nothing moves before the edge whatever the operating point leaves in the other flip-flops.
+The clock rises at `edgeP` (its 50% point), stays high for `high` (4 ns, as in the arcs deck's
+reference cycle) and falls; `idras` ends the run (`t_stop`) 4 ns and a quarter of the clock's
+ramp later, after port 0's sense enable has passed 90% at a 1,600 ps clock. `relatedP` and `constrainedP` are
+the clock's and the inputs' 10 to 90% times, each a straight ramp of that time over 0.8.
+
+Each input of the port moves once, from `<pin>_from` to `<pin>_to` with its 50% point at `<pin>_at`.
+A setup trial moves the checked input onto the level that the edge must capture, its setup before
+the edge; a hold trial starts it there and moves it off, its hold after the edge. Every other input
+rests at its operation's level, and the idle port's clock stays low with its chip select high.
+Port 0 works on column 0 and port 1 on column 1, each on the row that `addr<P>[1]` selects:
+
+| input | operation | right when captured 0 | right when captured 1 |
+|---|---|---|---|
+| `addr0`, `addr1` | read | the read gives row 0's 0 | the read gives row 1's 1 |
+| `csb0`, `csb1` | read of row 1 | the sense enable fires and the read gives 1 | the sense enable stays below 90% |
+| `web0` | row 1, din 0, mask 1 | the write stores 0 over the 1, and the sense enable stays low | the read gives 1 and the cell keeps it |
+| `din0` | write with the mask set | row 1, which held 1, stores 0 | row 0, which held 0, stores 1 |
+| `wmask0` | write of 0 into row 1 | row 1 keeps its 1 | row 1 stores 0 |
+
+`pP_works` is 1 when the sense enable does what the operation asks (for a read, reaches 90% of VDD
+with dout at the row's level for most of the time that it is there), and both cells of the port's
+column hold the levels the operation leaves. A line that ends in `$ port P` names port P's own
+nets: `idras` drops the other port's lines to run one port's netlist alone (M3), and signoff keeps
+them all on the whole reduced macro, where the idle port's verdict is also 1.
+
+The search starts at a guess, steps away from it by a doubling step until the verdict turns, then
+bisects to 1% of the value or 1 ps, whichever is larger; a verdict that does not turn within 8
+steps fails. Each searched point is then tried 30% short of its value. A point where a trial works
+below a value that failed, or where the trial 30% short works, is reported as not monotonic with
+both values, and its table is left out of the Liberty; the search samples the arrival only at its
+own trials, so a narrower window of failure goes unseen.
+
+`flop_setup.sp` runs the macro's `dff` alone, its clock pin driven by the points of `clk_buf0`
+that `idras characterise constraints` records from the reduced macro (`models/tt_1v80_25C/
+flop_clock.csv`), its D moving as addr0's does. Its verdict is Q's level at the clock's falling
+edge. It has no load on Q.
+
 ## Input capacitance (`macro_pins.sp`)
 
 With both clocks low, every connected input (`din0[0]`, `wmask0[0]`, `addr0`, `addr1`, `csb0`,

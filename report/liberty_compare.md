@@ -96,6 +96,153 @@ Written by `idras liberty --compare`, which read `liberty/sram_1rw1r_32_256_8_sk
 | dout1 | clk1 | cell_fall | rising_edge | - | only in ours | - | - | - | - | - | - | - |
 | dout1 | clk1 | fall_transition | rising_edge | - | only in ours | - | - | - | - | - | - | - |
 
+## Setup and hold
+
+| pin | related_pin | check | constraint | point | related_ps | constrained_ps | ours_ps | theirs_ps | difference_ps | difference_pct | extrapolated |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| din0 | clk0 | setup | rise | middle | 5 | 5 | -1944 | 165 | -2109 | -1278 | no |
+| din0 | clk0 | setup | rise | related low, constrained low | 1.25 | 1.25 | -1944 | 165 | -2109 | -1278 | no |
+| din0 | clk0 | setup | rise | related low, constrained high | 1.25 | 40 | -1942 | 165 | -2107 | -1277 | no |
+| din0 | clk0 | setup | rise | related high, constrained low | 40 | 1.25 | -1950 | 165 | -2115 | -1282 | no |
+| din0 | clk0 | setup | rise | related high, constrained high | 40 | 40 | -1949 | 165 | -2114 | -1281 | no |
+| din0 | clk0 | setup | fall | middle | 5 | 5 | -1584 | 165 | -1749 | -1060 | no |
+| din0 | clk0 | setup | fall | related low, constrained low | 1.25 | 1.25 | -1584 | 165 | -1749 | -1060 | no |
+| din0 | clk0 | setup | fall | related low, constrained high | 1.25 | 40 | -1579 | 165 | -1744 | -1057 | no |
+| din0 | clk0 | setup | fall | related high, constrained low | 40 | 1.25 | -1590 | 165 | -1755 | -1064 | no |
+| din0 | clk0 | setup | fall | related high, constrained high | 40 | 40 | -1585 | 165 | -1750 | -1061 | no |
+| din0 | clk0 | hold | rise | middle | 5 | 5 | 1960 | -52 | 2012 | 3870 | no |
+| din0 | clk0 | hold | rise | related low, constrained low | 1.25 | 1.25 | 1960 | -52 | 2012 | 3869 | no |
+| din0 | clk0 | hold | rise | related low, constrained high | 1.25 | 40 | 1958 | -52 | 2010 | 3866 | no |
+| din0 | clk0 | hold | rise | related high, constrained low | 40 | 1.25 | 1966 | -52 | 2018 | 3881 | no |
+| din0 | clk0 | hold | rise | related high, constrained high | 40 | 40 | 1964 | -52 | 2016 | 3878 | no |
+| din0 | clk0 | hold | fall | middle | 5 | 5 | 1608 | -52 | 1660 | 3192 | no |
+| din0 | clk0 | hold | fall | related low, constrained low | 1.25 | 1.25 | 1608 | -52 | 1660 | 3192 | no |
+| din0 | clk0 | hold | fall | related low, constrained high | 1.25 | 40 | 1603 | -52 | 1655 | 3182 | no |
+| din0 | clk0 | hold | fall | related high, constrained low | 40 | 1.25 | 1614 | -52 | 1666 | 3204 | no |
+| din0 | clk0 | hold | fall | related high, constrained high | 40 | 40 | 1609 | -52 | 1661 | 3194 | no |
+| addr0 | clk0 | setup | rise | middle | 5 | 5 | -1944 | 165 | -2109 | -1278 | no |
+| addr0 | clk0 | setup | rise | related low, constrained low | 1.25 | 1.25 | -1944 | 165 | -2109 | -1278 | no |
+| addr0 | clk0 | setup | rise | related low, constrained high | 1.25 | 40 | -1942 | 165 | -2107 | -1277 | no |
+| addr0 | clk0 | setup | rise | related high, constrained low | 40 | 1.25 | -1950 | 165 | -2115 | -1282 | no |
+| addr0 | clk0 | setup | rise | related high, constrained high | 40 | 40 | -1948 | 165 | -2113 | -1281 | no |
+| addr0 | clk0 | setup | fall | middle | 5 | 5 | -1584 | 165 | -1749 | -1060 | no |
+| addr0 | clk0 | setup | fall | related low, constrained low | 1.25 | 1.25 | -1584 | 165 | -1749 | -1060 | no |
+| addr0 | clk0 | setup | fall | related low, constrained high | 1.25 | 40 | -1579 | 165 | -1744 | -1057 | no |
+| addr0 | clk0 | setup | fall | related high, constrained low | 40 | 1.25 | -1590 | 165 | -1755 | -1064 | no |
+| addr0 | clk0 | setup | fall | related high, constrained high | 40 | 40 | -1585 | 165 | -1750 | -1061 | no |
+| addr0 | clk0 | hold | rise | middle | 5 | 5 | 1960 | -52 | 2012 | 3870 | no |
+| addr0 | clk0 | hold | rise | related low, constrained low | 1.25 | 1.25 | 1960 | -52 | 2012 | 3869 | no |
+| addr0 | clk0 | hold | rise | related low, constrained high | 1.25 | 40 | 1958 | -52 | 2010 | 3866 | no |
+| addr0 | clk0 | hold | rise | related high, constrained low | 40 | 1.25 | 1966 | -52 | 2018 | 3881 | no |
+| addr0 | clk0 | hold | rise | related high, constrained high | 40 | 40 | 1964 | -52 | 2016 | 3878 | no |
+| addr0 | clk0 | hold | fall | middle | 5 | 5 | 1592 | -52 | 1644 | 3162 | no |
+| addr0 | clk0 | hold | fall | related low, constrained low | 1.25 | 1.25 | 1592 | -52 | 1644 | 3162 | no |
+| addr0 | clk0 | hold | fall | related low, constrained high | 1.25 | 40 | 1587 | -52 | 1639 | 3152 | no |
+| addr0 | clk0 | hold | fall | related high, constrained low | 40 | 1.25 | 1601 | -52 | 1653 | 3180 | no |
+| addr0 | clk0 | hold | fall | related high, constrained high | 40 | 40 | 1596 | -52 | 1648 | 3170 | no |
+| wmask0 | clk0 | setup | rise | middle | 5 | 5 | -1944 | 165 | -2109 | -1278 | no |
+| wmask0 | clk0 | setup | rise | related low, constrained low | 1.25 | 1.25 | -1944 | 165 | -2109 | -1278 | no |
+| wmask0 | clk0 | setup | rise | related low, constrained high | 1.25 | 40 | -1942 | 165 | -2107 | -1277 | no |
+| wmask0 | clk0 | setup | rise | related high, constrained low | 40 | 1.25 | -1950 | 165 | -2115 | -1282 | no |
+| wmask0 | clk0 | setup | rise | related high, constrained high | 40 | 40 | -1949 | 165 | -2114 | -1281 | no |
+| wmask0 | clk0 | setup | fall | middle | 5 | 5 | -1592 | 165 | -1757 | -1065 | no |
+| wmask0 | clk0 | setup | fall | related low, constrained low | 1.25 | 1.25 | -1592 | 165 | -1757 | -1065 | no |
+| wmask0 | clk0 | setup | fall | related low, constrained high | 1.25 | 40 | -1587 | 165 | -1752 | -1062 | no |
+| wmask0 | clk0 | setup | fall | related high, constrained low | 40 | 1.25 | -1598 | 165 | -1763 | -1069 | no |
+| wmask0 | clk0 | setup | fall | related high, constrained high | 40 | 40 | -1593 | 165 | -1758 | -1065 | no |
+| wmask0 | clk0 | hold | rise | middle | 5 | 5 | 1960 | -52 | 2012 | 3870 | no |
+| wmask0 | clk0 | hold | rise | related low, constrained low | 1.25 | 1.25 | 1960 | -52 | 2012 | 3869 | no |
+| wmask0 | clk0 | hold | rise | related low, constrained high | 1.25 | 40 | 1958 | -52 | 2010 | 3866 | no |
+| wmask0 | clk0 | hold | rise | related high, constrained low | 40 | 1.25 | 1966 | -52 | 2018 | 3881 | no |
+| wmask0 | clk0 | hold | rise | related high, constrained high | 40 | 40 | 1965 | -52 | 2017 | 3878 | no |
+| wmask0 | clk0 | hold | fall | middle | 5 | 5 | 1608 | -52 | 1660 | 3192 | no |
+| wmask0 | clk0 | hold | fall | related low, constrained low | 1.25 | 1.25 | 1608 | -52 | 1660 | 3192 | no |
+| wmask0 | clk0 | hold | fall | related low, constrained high | 1.25 | 40 | 1603 | -52 | 1655 | 3182 | no |
+| wmask0 | clk0 | hold | fall | related high, constrained low | 40 | 1.25 | 1614 | -52 | 1666 | 3204 | no |
+| wmask0 | clk0 | hold | fall | related high, constrained high | 40 | 40 | 1609 | -52 | 1661 | 3194 | no |
+| csb0 | clk0 | setup | rise | middle | 5 | 5 | -1960 | 165 | -2125 | -1288 | no |
+| csb0 | clk0 | setup | rise | related low, constrained low | 1.25 | 1.25 | -1960 | 165 | -2125 | -1288 | no |
+| csb0 | clk0 | setup | rise | related low, constrained high | 1.25 | 40 | -1958 | 165 | -2123 | -1287 | no |
+| csb0 | clk0 | setup | rise | related high, constrained low | 40 | 1.25 | -1966 | 165 | -2131 | -1292 | no |
+| csb0 | clk0 | setup | rise | related high, constrained high | 40 | 40 | -1964 | 165 | -2129 | -1290 | no |
+| csb0 | clk0 | setup | fall | middle | 5 | 5 | -1584 | 165 | -1749 | -1060 | no |
+| csb0 | clk0 | setup | fall | related low, constrained low | 1.25 | 1.25 | -1584 | 165 | -1749 | -1060 | no |
+| csb0 | clk0 | setup | fall | related low, constrained high | 1.25 | 40 | -1579 | 165 | -1744 | -1057 | no |
+| csb0 | clk0 | setup | fall | related high, constrained low | 40 | 1.25 | -1590 | 165 | -1755 | -1064 | no |
+| csb0 | clk0 | setup | fall | related high, constrained high | 40 | 40 | -1585 | 165 | -1750 | -1061 | no |
+| csb0 | clk0 | hold | rise | middle | 5 | 5 | 1976 | -52 | 2028 | 3901 | no |
+| csb0 | clk0 | hold | rise | related low, constrained low | 1.25 | 1.25 | 1976 | -52 | 2028 | 3900 | no |
+| csb0 | clk0 | hold | rise | related low, constrained high | 1.25 | 40 | 1974 | -52 | 2026 | 3896 | no |
+| csb0 | clk0 | hold | rise | related high, constrained low | 40 | 1.25 | 1982 | -52 | 2034 | 3912 | no |
+| csb0 | clk0 | hold | rise | related high, constrained high | 40 | 40 | 1980 | -52 | 2032 | 3908 | no |
+| csb0 | clk0 | hold | fall | middle | 5 | 5 | 1592 | -52 | 1644 | 3162 | no |
+| csb0 | clk0 | hold | fall | related low, constrained low | 1.25 | 1.25 | 1592 | -52 | 1644 | 3162 | no |
+| csb0 | clk0 | hold | fall | related low, constrained high | 1.25 | 40 | 1587 | -52 | 1639 | 3151 | no |
+| csb0 | clk0 | hold | fall | related high, constrained low | 40 | 1.25 | 1598 | -52 | 1650 | 3174 | no |
+| csb0 | clk0 | hold | fall | related high, constrained high | 40 | 40 | 1593 | -52 | 1645 | 3164 | no |
+| web0 | clk0 | setup | rise | middle | 5 | 5 | -1944 | 165 | -2109 | -1278 | no |
+| web0 | clk0 | setup | rise | related low, constrained low | 1.25 | 1.25 | -1944 | 165 | -2109 | -1278 | no |
+| web0 | clk0 | setup | rise | related low, constrained high | 1.25 | 40 | -1942 | 165 | -2107 | -1277 | no |
+| web0 | clk0 | setup | rise | related high, constrained low | 40 | 1.25 | -1950 | 165 | -2115 | -1282 | no |
+| web0 | clk0 | setup | rise | related high, constrained high | 40 | 40 | -1948 | 165 | -2113 | -1281 | no |
+| web0 | clk0 | setup | fall | middle | 5 | 5 | -1584 | 165 | -1749 | -1060 | no |
+| web0 | clk0 | setup | fall | related low, constrained low | 1.25 | 1.25 | -1584 | 165 | -1749 | -1060 | no |
+| web0 | clk0 | setup | fall | related low, constrained high | 1.25 | 40 | -1579 | 165 | -1744 | -1057 | no |
+| web0 | clk0 | setup | fall | related high, constrained low | 40 | 1.25 | -1590 | 165 | -1755 | -1064 | no |
+| web0 | clk0 | setup | fall | related high, constrained high | 40 | 40 | -1585 | 165 | -1750 | -1061 | no |
+| web0 | clk0 | hold | rise | middle | 5 | 5 | 1960 | -52 | 2012 | 3870 | no |
+| web0 | clk0 | hold | rise | related low, constrained low | 1.25 | 1.25 | 1960 | -52 | 2012 | 3869 | no |
+| web0 | clk0 | hold | rise | related low, constrained high | 1.25 | 40 | 1958 | -52 | 2010 | 3866 | no |
+| web0 | clk0 | hold | rise | related high, constrained low | 40 | 1.25 | 1966 | -52 | 2018 | 3881 | no |
+| web0 | clk0 | hold | rise | related high, constrained high | 40 | 40 | 1964 | -52 | 2016 | 3878 | no |
+| web0 | clk0 | hold | fall | middle | 5 | 5 | 1592 | -52 | 1644 | 3162 | no |
+| web0 | clk0 | hold | fall | related low, constrained low | 1.25 | 1.25 | 1592 | -52 | 1644 | 3162 | no |
+| web0 | clk0 | hold | fall | related low, constrained high | 1.25 | 40 | 1587 | -52 | 1639 | 3152 | no |
+| web0 | clk0 | hold | fall | related high, constrained low | 40 | 1.25 | 1601 | -52 | 1653 | 3180 | no |
+| web0 | clk0 | hold | fall | related high, constrained high | 40 | 40 | 1596 | -52 | 1648 | 3170 | no |
+| addr1 | clk1 | setup | rise | middle | 5 | 5 | -480.4 | 165 | -645.4 | -391.2 | no |
+| addr1 | clk1 | setup | rise | related low, constrained low | 1.25 | 1.25 | -480 | 165 | -645 | -390.9 | no |
+| addr1 | clk1 | setup | rise | related low, constrained high | 1.25 | 40 | -477.4 | 165 | -642.4 | -389.3 | no |
+| addr1 | clk1 | setup | rise | related high, constrained low | 40 | 1.25 | -487 | 165 | -652 | -395.2 | no |
+| addr1 | clk1 | setup | rise | related high, constrained high | 40 | 40 | -484.4 | 165 | -649.4 | -393.6 | no |
+| addr1 | clk1 | setup | fall | middle | 5 | 5 | -294.2 | 165 | -459.2 | -278.3 | no |
+| addr1 | clk1 | setup | fall | related low, constrained low | 1.25 | 1.25 | -294 | 165 | -459 | -278.2 | no |
+| addr1 | clk1 | setup | fall | related low, constrained high | 1.25 | 40 | -288.8 | 165 | -453.8 | -275 | no |
+| addr1 | clk1 | setup | fall | related high, constrained low | 40 | 1.25 | -301 | 165 | -466 | -282.4 | no |
+| addr1 | clk1 | setup | fall | related high, constrained high | 40 | 40 | -295.8 | 165 | -460.8 | -279.3 | no |
+| addr1 | clk1 | hold | rise | middle | 5 | 5 | 484.4 | -52 | 536.4 | 1032 | no |
+| addr1 | clk1 | hold | rise | related low, constrained low | 1.25 | 1.25 | 484 | -52 | 536 | 1031 | no |
+| addr1 | clk1 | hold | rise | related low, constrained high | 1.25 | 40 | 481.3 | -52 | 533.3 | 1026 | no |
+| addr1 | clk1 | hold | rise | related high, constrained low | 40 | 1.25 | 491 | -52 | 543 | 1044 | no |
+| addr1 | clk1 | hold | rise | related high, constrained high | 40 | 40 | 488.4 | -52 | 540.4 | 1039 | no |
+| addr1 | clk1 | hold | fall | middle | 5 | 5 | 296.2 | -52 | 348.2 | 669.6 | no |
+| addr1 | clk1 | hold | fall | related low, constrained low | 1.25 | 1.25 | 296 | -52 | 348 | 669.2 | no |
+| addr1 | clk1 | hold | fall | related low, constrained high | 1.25 | 40 | 290.8 | -52 | 342.8 | 659.2 | no |
+| addr1 | clk1 | hold | fall | related high, constrained low | 40 | 1.25 | 303 | -52 | 355 | 682.7 | no |
+| addr1 | clk1 | hold | fall | related high, constrained high | 40 | 40 | 297.8 | -52 | 349.8 | 672.7 | no |
+| wmask1 | clk1 | setup | - | only in theirs | - | - | - | - | - | - | - |
+| wmask1 | clk1 | hold | - | only in theirs | - | - | - | - | - | - | - |
+| csb1 | clk1 | setup | rise | middle | 5 | 5 | -484.4 | 165 | -649.4 | -393.6 | no |
+| csb1 | clk1 | setup | rise | related low, constrained low | 1.25 | 1.25 | -484 | 165 | -649 | -393.3 | no |
+| csb1 | clk1 | setup | rise | related low, constrained high | 1.25 | 40 | -481.3 | 165 | -646.3 | -391.7 | no |
+| csb1 | clk1 | setup | rise | related high, constrained low | 40 | 1.25 | -491 | 165 | -656 | -397.6 | no |
+| csb1 | clk1 | setup | rise | related high, constrained high | 40 | 40 | -488.4 | 165 | -653.4 | -396 | no |
+| csb1 | clk1 | setup | fall | middle | 5 | 5 | -290 | 165 | -455 | -275.8 | no |
+| csb1 | clk1 | setup | fall | related low, constrained low | 1.25 | 1.25 | -290 | 165 | -455 | -275.8 | no |
+| csb1 | clk1 | setup | fall | related low, constrained high | 1.25 | 40 | -283.3 | 165 | -448.3 | -271.7 | no |
+| csb1 | clk1 | setup | fall | related high, constrained low | 40 | 1.25 | -297 | 165 | -462 | -280 | no |
+| csb1 | clk1 | setup | fall | related high, constrained high | 40 | 40 | -290.3 | 165 | -455.3 | -275.9 | no |
+| csb1 | clk1 | hold | rise | middle | 5 | 5 | 488.4 | -52 | 540.4 | 1039 | no |
+| csb1 | clk1 | hold | rise | related low, constrained low | 1.25 | 1.25 | 488 | -52 | 540 | 1038 | no |
+| csb1 | clk1 | hold | rise | related low, constrained high | 1.25 | 40 | 485.3 | -52 | 537.3 | 1033 | no |
+| csb1 | clk1 | hold | rise | related high, constrained low | 40 | 1.25 | 495 | -52 | 547 | 1052 | no |
+| csb1 | clk1 | hold | rise | related high, constrained high | 40 | 40 | 492.3 | -52 | 544.3 | 1047 | no |
+| csb1 | clk1 | hold | fall | middle | 5 | 5 | 292.2 | -52 | 344.2 | 661.9 | no |
+| csb1 | clk1 | hold | fall | related low, constrained low | 1.25 | 1.25 | 292 | -52 | 344 | 661.5 | no |
+| csb1 | clk1 | hold | fall | related low, constrained high | 1.25 | 40 | 286.8 | -52 | 338.8 | 651.5 | no |
+| csb1 | clk1 | hold | fall | related high, constrained low | 40 | 1.25 | 299 | -52 | 351 | 675 | no |
+| csb1 | clk1 | hold | fall | related high, constrained high | 40 | 40 | 293.8 | -52 | 345.8 | 665 | no |
+
 ## Cycle
 
 | pin | timing_type | edge | ours_ps | theirs_ps | difference_ps | difference_pct |
@@ -157,19 +304,5 @@ Written by `idras liberty --compare`, which read `liberty/sram_1rw1r_32_256_8_sk
 | dout1 clk1 falling_edge fall_transition | arc | no | yes | - |
 | dout1 clk1 rising_edge cell_fall | arc | yes | no | - |
 | dout1 clk1 rising_edge fall_transition | arc | yes | no | - |
-| addr0 clk0 hold_rising | hold | no | yes | - |
-| addr0 clk0 setup_rising | setup | no | yes | - |
-| addr1 clk1 hold_rising | hold | no | yes | - |
-| addr1 clk1 setup_rising | setup | no | yes | - |
-| csb0 clk0 hold_rising | hold | no | yes | - |
-| csb0 clk0 setup_rising | setup | no | yes | - |
-| csb1 clk1 hold_rising | hold | no | yes | - |
-| csb1 clk1 setup_rising | setup | no | yes | - |
-| din0 clk0 hold_rising | hold | no | yes | - |
-| din0 clk0 setup_rising | setup | no | yes | - |
-| web0 clk0 hold_rising | hold | no | yes | - |
-| web0 clk0 setup_rising | setup | no | yes | - |
-| wmask0 clk0 hold_rising | hold | no | yes | - |
-| wmask0 clk0 setup_rising | setup | no | yes | - |
-| wmask1 clk1 hold_rising | hold | no | yes | - |
 | wmask1 clk1 setup_rising | setup | no | yes | - |
+| wmask1 clk1 hold_rising | hold | no | yes | - |
