@@ -69,10 +69,12 @@ macro: cells
 	$(IDRAS) check macro
 	$(IDRAS) check constraints
 
-# the macro's Liberty rebuilt from the committed tables, and signoff's rows on fresh runs of the reduced macro
+# the macro's Liberty rebuilt from the committed tables, and signoff's rows on fresh runs of the reduced macro,
+# port 0's setup and hold on its logic alone
 liberty: cells
 	$(IDRAS) liberty --out build/liberty
 	signoff run signoff/idras-macro.toml
+	signoff run signoff/idras-macro-port0.toml
 
 report: cells
 	$(IDRAS) report --corner $(CORNER)

@@ -492,8 +492,9 @@ and its sense timing are built; the Liberty and STA are not.
        replica deck (README, CI budget). The Liberty's full tables run under ``make full`` (71
        points, the cycle bisections, the pins and the setup and hold searches, each on one port's
        netlist alone); CI's sample is signoff's rows: two runs of the arcs deck, two at clk0's and
-       clk1's period, one write, one pin run, and 30 single-edge runs that hold addr0, din0 and
-       web0 at the grid point of each of their constraint tables.
+       clk1's period, one write, one pin run, and 30 single-edge runs on port 0's logic alone
+       (``signoff/idras-macro-port0.toml``) that hold addr0, din0 and web0 at the grid point of
+       each of their constraint tables.
    * - M4
      - The shipped header declares the buses LSB first, while the kit's Verilog and SPICE list them
        MSB first, so OpenSTA binds Verilog bit 0 to Liberty bit 31.
@@ -863,8 +864,9 @@ runs of the reduced macro and of its flip-flop alone.
        operating point failed ("timestep too small").
      - blocks the mission
      - Mark each line that names one port's nets with ``$ port P``; ``idras`` drops the other
-       port's lines, and signoff keeps them all on the whole reduced macro.
-     - ``test_port_text_keeps_one_ports_lines``; signoff's ``constraints`` rows.
+       port's lines, in its own runs and in the bench deck of port 0's configuration.
+     - ``test_port_text_keeps_one_ports_lines``; ``test_port_deck_is_the_template_less_port_1``;
+       signoff's run of ``signoff/idras-macro-port0.toml``.
    * - AA4
      - Port 1's four ``fall_constraint`` tables missed their bilinear lookup between grid points by
        up to 20.7 ps against 12 ps, and then ``csb1``'s setup by 0.9 ps past its bound.

@@ -81,7 +81,7 @@ kit's model files into each run deck.
 | `idras check constraints` | searches addr0's setup at the CI grid point on the macro's flip-flop alone under the recorded clock, and holds the table's value to it within 5% or 2 ps |
 | `idras liberty [--out DIR]` | writes the macro's Liberty from those tables into `liberty/` (or DIR), leaving out an arc that misses between grid points |
 | `idras liberty --compare` | writes `report/liberty_compare.md`, the committed Liberty beside the shipped one |
-| `idras spec --liberty` | writes `signoff/macro_rows.toml`, the rows that hold the committed Liberty to fresh runs |
+| `idras spec --liberty` | writes `signoff/macro_rows.toml`, the rows that hold the committed Liberty to fresh runs, and `signoff/macro_port0_rows.toml` with its deck `decks/macro_constraints_port0.sp`, the setup and hold rows on port 0's logic alone |
 | `idras report [--corner C]` | writes `report/C.md` |
 
 Run them as `.venv/bin/python -m idras ...` or, inside the environment, as `idras ...`. A corner
@@ -688,12 +688,19 @@ first. The shipped access time is 0.478 ns at the middle point against 2,933 ps 
 (port 0's is left out); the shipped cell_fall, also from the falling edge, is 0.478 ns against
 3,572 and 2,144 ps from the rising edge here; its transitions are 2 to 16 ps against 76 to 1,457
 ps; its cycle is 0.119 ns and its pulse width 0.0595 ns against 5.1 to 5.7 ns and 1.2 to 2.8 ns;
-and every input is 6.89 fF against 4.73 fF (1.83 fF on the clocks). The shipped file has `wmask1`,
-which the netlist lacks.
+and every input is 6.89 fF against 4.73 fF (1.83 fF on the clocks). Its setup is 0.165 ns and its
+hold -0.052 ns on every input; at its middle point, a 5 ps clock and a 5 ps input edge, this file
+gives a setup of -1,944 to -1,960 ps rising and -1,584 to -1,592 ps falling on port 0 and -480 to
+-484 and -290 to -294 ps on port 1, and a hold of 1,960 to 1,976 and 1,592 to 1,608 ps on port 0
+and 484 to 488 and 292 to 296 ps on port 1. The shipped file has `wmask1`, which the netlist
+lacks.
 
 signoff judges the Liberty in `signoff/idras-macro.toml` (*Sign-off*). On 2026-12-21 the cycle
 study took 28 minutes of wall time on 8 cores, side by side with the arcs study, whose 71 runs
-ended 3 minutes later; CI runs neither.
+ended 3 minutes later; CI runs neither. The constraints study's first pass, 28 tables of 8 points,
+took 80 minutes of wall time on 8 cores that day, and its two rounds of added points with the three
+searches that back the tables another 24; its 259 points took 1,791 runs, each a single edge of one
+port's netlist alone.
 
 ## Sign-off
 
@@ -751,7 +758,11 @@ holds it to the kit's cell.
 ports and its area to the kit's LEF. The macro is a `[[cell]]` whose netlist is the reduced macro
 at the window, with a bench and a reason, because the full macro cannot be simulated arc by arc
 (R5); its `logic` and `arcs` are judged by that bench's binding rows. `idras spec --liberty` writes
-the 67 rows of `signoff/macro_rows.toml` from the committed Liberty, over 35 runs:
+the 37 rows of `signoff/macro_rows.toml` from the committed Liberty, over five runs, and the 30
+rows of `signoff/macro_port0_rows.toml`, over 30 runs of `signoff/idras-macro-port0.toml`, whose
+cell is the reduced macro with port 0's logic alone (M3) and whose bench deck,
+`decks/macro_constraints_port0.sp`, is the constraints deck less port 1's lines, which `idras spec
+--liberty` writes:
 
 | rows | run | bound |
 |---|---|---|
@@ -760,11 +771,13 @@ the 67 rows of `signoff/macro_rows.toml` from the committed Liberty, over 35 run
 | each port fails 5% short of its period | the same, 5% short | 0 |
 | port 0 writes a 1 and a 0 at clk0's `min_period` | `decks/macro_write.sp` | 1 |
 | each input's rising and falling capacitance | `decks/macro_pins.sp` | within 5% |
-| addr0, din0 and web0 work at the setup and hold of each of their four tables at the grid point (200 ps of clock, 1.25 ps of input transition) | `decks/macro_constraints.sp`, one run each | 1 |
+| addr0, din0 and web0 work at the setup and hold of each of their four tables at the grid point (200 ps of clock, 1.25 ps of input transition) | `decks/macro_constraints_port0.sp`, one run each | 1 |
 | the same fail 30% short of each value | the same | 0 |
 | for the rising tables, the same fail 5% or 2 ps short of the setup and of the hold, so that a fresh search would land within 5% or 2 ps of the Liberty's value | the same | 0 |
 
-These rows are the Liberty's CI sample: accuracy gates, which never stand in `signoff/pending`. A
+These rows are the Liberty's CI sample: accuracy gates, which never stand in `signoff/pending`. The
+same 30 rows on the whole reduced macro passed on 2026-12-21 (`signoff run`, 8 cores), and took
+about twice the CPU. A
 constraint row names only the parameters that differ from the deck's own, whose defaults are the
 grid point's: signoff names each run's folder after all of them, and the whole set ran past the
 file system's 255 characters.
@@ -899,7 +912,7 @@ cut it, and no signoff row lost a sample:
 | `idras/` | the kit access, run pool, deck rendering, fits, tables and plots (`plots.py`, which imports no other module of IDRAS), the reduced macro's writer (`macro.py`), a module per study (`studies.py` for the device and inventory studies, `grid.py` for the device grid and its interpolation errors, `keff.py`, `threshold.py`, `timer.py`, `readpath.py` for the direct Monte Carlo's plan and validation, `access.py` for the macro's read through its pins, `arcs.py`, `cycle.py` and `pins.py` for its Liberty's tables), the kit's own Liberty and LEF read (`shipped.py`), the Liberty writer (`liberty.py`) and its comparison with the shipped one (`compare.py`), a corner's four input tables read once (`inputs.py`), the yield engine (`yieldsim.py`), its window command (`window.py`) and its benchmark (`bench.py`), CI's fixed sample against the committed tables (`sample.py`), spec rows, report and command line. Imports run one way, from the kit up to the report and the command line |
 | `decks/` | the SPICE templates |
 | `models/` | the fitted tables, committed, each with the command and seeds that made it, and in `sample/` CI's fixed sample as `make full` wrote it; `grid/` holds the interpolation errors at the grid's off-grid points |
-| `signoff/` | `idras-tables.toml` and `idras-macro.toml`, the generated `rows.toml` and `macro_rows.toml`, and `pending` |
+| `signoff/` | `idras-tables.toml`, `idras-macro.toml` and `idras-macro-port0.toml`, the generated `rows.toml`, `macro_rows.toml` and `macro_port0_rows.toml`, and `pending` |
 | `liberty/` | the macro's Liberty at tt, 1.8 V and 25 C, written by `idras liberty` |
 | `tests/` | the tests, with `cases/`, `fixtures/` and `faults/` |
 | `report/` | the report of the embedded default, the read-path validation that `idras validate` writes after signoff, and the Liberty comparison |

@@ -353,8 +353,9 @@ Port 0 works on column 0 and port 1 on column 1, each on the row that `addr<P>[1
 `pP_works` is 1 when the sense enable does what the operation asks (for a read, reaches 90% of VDD
 with dout at the row's level for most of the time that it is there), and both cells of the port's
 column hold the levels the operation leaves. A line that ends in `$ port P` names port P's own
-nets: `idras` drops the other port's lines to run one port's netlist alone (M3), and signoff keeps
-them all on the whole reduced macro, where the idle port's verdict is also 1.
+nets: `idras` drops the other port's lines to run one port's netlist alone (M3), in its own runs
+and in `decks/macro_constraints_port0.sp`, the generated bench deck of signoff's port 0
+configuration. On the whole reduced macro, with every line kept, the idle port's verdict is also 1.
 
 The search starts at a guess, steps away from it by a doubling step until the verdict turns, then
 bisects to 1% of the value or 1 ps, whichever is larger; a verdict that does not turn within 8
