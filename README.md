@@ -836,41 +836,39 @@ catches it by hand. Leakage added moves the window by 0.0003 ps, because N mu_le
 
 ## CI budget
 
-CI must end within 60 minutes on 2 cores. A clean clone of commit ee80917 ran `.ci/run` on this
+CI must end within 60 minutes on 2 cores. A clean clone of commit 9319046 ran `.ci/run` on this
 machine on 2026-12-21, held to 2 cores with `taskset -c 6,7` while the other cores stood idle,
-with an empty HOME and `CI=true`. It passed in 2,608 s (43.5 minutes) of wall time and 4,642
-CPU-seconds (user plus system); it rewrote the report's two write-pulse lines, which the next
-commit carries. The wall seconds of each step come from the time at which the step's command, or
-signoff's line for the group, appeared in the output. The other columns are the same kind of run
-of commits b68b63d and 661be5b, on 2026-12-21 and 2026-12-20.
+with an empty HOME and `CI=true`. It passed in 3,554 s of wall time and 6,393 CPU-seconds (user
+plus system), 59.2 minutes, inside the hour by 46 s. The wall seconds of each step come from the
+time at which the step's command, or signoff's line for the group, appeared in the output. The
+other columns are the same kind of run of b1b9f55 (two hours earlier that day, with the setup and hold rows on the whole
+reduced macro), of ee80917 (earlier that day) and of b68b63d.
 
-| step | wall seconds on 2 cores | b68b63d | 661be5b |
-|---|---|---|---|
-| install and cells | 72 | 92 | 79 |
-| fixed sample: device decks 2 x 200 at five grid points | 74 | 116 | 94 |
-| fixed sample: inventory 50 | 12 | 17 | 15 |
-| fixed sample: threshold 40, and the nominal amplifier | 159 | 262 | 205 |
-| fixed sample: timer 100 | 130 | 179 | 134 |
-| `check sample`, `check interpolation`, `check scaling`, `sweep`, `check keff`, `check threshold`, `spec` | 90 | 87 | 58 |
-| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 28 | 28 | 21 |
-| `check macro` (the read at the window and the write side by side, the replica deck) | 116 | 164 | |
-| `liberty`: `idras liberty` and `signoff run signoff/idras-macro.toml` (seven runs of the reduced macro, OpenSTA and Yosys) | 297 | | |
-| unit tests | 197 | 268 | 178 |
-| signoff: spec rows (iread and leak benches at 200 samples each at tt and at the two unseen points, threshold and timer at 100, the read path at 200, the nominal read path) | 1,149 | 1,590 | 1,093 |
-| signoff: 10 faults | 214 | 207 | 160 |
-| validate (the read path's frame check, the prediction, the histograms) | 71 | 64 | 52 |
-| total | 2,608 | 3,075 | 2,090 |
+| step | 9319046 | b1b9f55 | ee80917 | b68b63d |
+|---|---|---|---|---|
+| install and cells | 82 | 61 | 72 | 92 |
+| fixed sample: device decks 2 x 200 at five grid points | 108 | 77 | 74 | 116 |
+| fixed sample: inventory 50 | 17 | 13 | 12 | 17 |
+| fixed sample: threshold 40, and the nominal amplifier | 231 | 195 | 159 | 262 |
+| fixed sample: timer 100 | 181 | 153 | 130 | 179 |
+| `check sample`, `check interpolation`, `check scaling`, `sweep`, `check keff`, `check threshold`, `spec` | 93 | 78 | 90 | 87 |
+| window (its check against the report, the search, 10,000 dies of the literal sampler, the curve) and report | 33 | 29 | 28 | 28 |
+| `check macro` (the read at the window and the write side by side, the replica deck) | 156 | 117 | 116 | 164 |
+| `check constraints` (addr0's setup on its flip-flop alone) | 12 | 9 | | |
+| `liberty`: `idras liberty`, `signoff run signoff/idras-macro.toml` (five runs of the reduced macro, OpenSTA and Yosys) and, from 9319046, `signoff run signoff/idras-macro-port0.toml` (30 runs of port 0 alone) | 593 | 890 | 297 | |
+| unit tests | 267 | 232 | 197 | 268 |
+| signoff: spec rows (iread and leak benches at 200 samples each at tt and at the two unseen points, threshold and timer at 100, the read path at 200, the nominal read path) | 1,476 | 1,565 | 1,149 | 1,590 |
+| signoff: 10 faults | 236 | 214 | 214 | 207 |
+| validate (the read path's frame check, the prediction, the histograms) | 70 | 60 | 71 | 64 |
+| total | 3,554 | 3,693 | 2,608 | 3,075 |
 
-The macro's Liberty adds 297 s, of which signoff's macro run took 291 s and about 700
-CPU-seconds (a run of the same configuration on 8 cores: 11 minutes 20 seconds of user and 14 s
-of system time). This machine ran at about the speed of 661be5b's day: the threshold and timer
-samples took 0.78 and 0.97 times as long, and signoff's spec rows 1.05 times. On a day as slow
-as b68b63d's, whose unchanged steps ran 1.4 to 1.65 times as long as here, this run would have
-taken about 3,600 s, at the hour. The two runs of the reduced macro at the clocks' pulse widths
-(about 100 s here) therefore left CI in the next commit, and signoff's macro run holds five runs:
-between grid points at 8 ns, at each clock's `min_period` and 5% short of it, the write at clk0's,
-and the pins. Measure on an idle machine: a run of 4160097's parent while other work loaded cores
-0 to 5 took 2,138 s against 1,814 s.
+The setup and hold rows first ran on the whole reduced macro (b1b9f55): the Liberty step grew from
+297 to 890 s and the run to 3,693 s, over the hour. 9319046 runs them on port 0's logic alone, as
+M3 asks, and its Liberty step took 593 s although the machine ran slower still: the unchanged
+steps took 1.1 to 1.46 times as long as in ee80917's run. At ee80917's speed the Liberty step of
+9319046 would take about 440 s and the whole run about 2,800 s. Measure on an idle
+machine: a run of 4160097's parent while other work loaded cores 0 to 5 took 2,138 s against
+1,814 s.
 
 `make full` writes the grid with 1,000 samples (`idras characterise grid --samples 1000`, 1,097 s
 of wall time and 6,452 CPU-seconds on cores 0 to 5 on 2026-12-20), which CI does not run.
