@@ -157,10 +157,10 @@ def prepare(kit: kitmod.Kit) -> list[Path]:
             for port in PORTS]
 
 
-def port_text(port: int, path: Path) -> str:
-    """The template for one port's netlist: lines marked with the other port's mark are dropped."""
+def port_lines(lines: list[str], port: int) -> list[str]:
+    """The lines that one port's netlist can run: those marked with another port's mark are dropped."""
     kept = []
-    for line in access.deck_text(TEMPLATE, path).splitlines():
+    for line in lines:
         mark = PORT_MARK.search(line)
         if mark is None:
             kept.append(line)
@@ -168,7 +168,12 @@ def port_text(port: int, path: Path) -> str:
             raise decks.DeckError(f"{TEMPLATE} marks a line with port {mark.group(1)}, which the macro lacks")
         elif int(mark.group(1)) == port:
             kept.append(line)
-    return "\n".join(kept) + "\n"
+    return kept
+
+
+def port_text(port: int, path: Path) -> str:
+    """The template for one port's netlist, including it."""
+    return "\n".join(port_lines(access.deck_text(TEMPLATE, path).splitlines(), port)) + "\n"
 
 
 def render(kit: kitmod.Kit, port: int, values: dict, tmax_ps: float | None = None) -> str:
@@ -199,25 +204,14 @@ def search(works, guess: float, step: float, expansions: int = EXPANSIONS) -> Se
         found.trials.append((value, verdict))
         return verdict
 
-    good = bad = None
-    if trial(guess):
-        good = guess
-    else:
-        bad = guess
+    good, bad = (guess, None) if trial(guess) else (None, guess)
     for count in range(expansions):
-        distance = step * 2 ** count
-        if bad is None:
-            candidate = good - distance
-            if trial(candidate):
-                good = candidate
-            else:
-                bad = candidate
-        elif good is None:
-            candidate = bad + distance
-            if trial(candidate):
-                good = candidate
-            else:
-                bad = candidate
+        # step down from a working value, or up from a failing one
+        candidate = good - step * 2 ** count if bad is None else bad + step * 2 ** count
+        if trial(candidate):
+            good = candidate
+        else:
+            bad = candidate
         if good is not None and bad is not None:
             break
     if good is None or bad is None:
@@ -539,6 +533,11 @@ FLOP_COLUMNS = ["time_ps", "volts"]
 FLOP_POINTS = 2000
 
 
+def flop_value(frame: pd.DataFrame) -> float:
+    """The flip-flop case's value at the grid point, as the table gives it."""
+    return float(arcs.interpolate(*table(frame, *FLOP_CASE), *GRID_POINT))
+
+
 def flop_clock_path() -> Path:
     return tables.path(CORNER.name, "flop_clock")
 
@@ -547,7 +546,7 @@ def record_flop_clock(kit: kitmod.Kit, frame: pd.DataFrame) -> Path:
     """clk_buf0 in a run of the reduced macro with addr0 at its setup at the grid point, written with the run's
     clk0 edge."""
     pin, check, edge = BY_NAME[FLOP_CASE[0]], FLOP_CASE[1], FLOP_CASE[2]
-    value = float(arcs.interpolate(*table(frame, *FLOP_CASE), *GRID_POINT))
+    value = flop_value(frame)
     values = params(pin, check, edge, value, *GRID_POINT)
     folder = runs.RUNS / STUDY / CORNER.name / "flop_clock"
     text = render(kit, pin.port, values).replace("\n.end\n", "\n.control\nrun\nwrdata clock.txt v(xmacro.clk_buf0)\n"
@@ -623,7 +622,7 @@ def check(corner_name: str = corners.DEFAULT.name, kit: kitmod.Kit | None = None
     access.prepare(kit)
     prepare(kit)
     frame = read()
-    value = float(arcs.interpolate(*table(frame, *FLOP_CASE), *GRID_POINT))
+    value = flop_value(frame)
     clock, edge_ps, falling_ps = read_flop_clock()
     alone = flop_setup(kit, clock, edge_ps, falling_ps, value)
     print(f"addr0 setup rise at {GRID_POINT[0]:g} and {GRID_POINT[1]:g} ps: {value:.1f} ps in the reduced macro, "
