@@ -713,6 +713,12 @@ issue and the committed macro table and by runs of single decks.
        Liberty must define the read 0's arc and dout's slew on this waveform.
      - *Deck notes*. The Liberty gives dout's fall as a ``rising_edge`` arc; dout0's rise, whose
        slew cannot be tabulated, is left out (``idras:macro-liberty:dout0-rise``).
+   * - Y7
+     - With the layout's capacitance, or at tt, 1.60 V and -55 C, the reduced macro at the window
+       reads wrong. Port 1's column is not characterised.
+     - degrades
+     - None. The documents say so.
+     - ``idras:macro-wiring-capacitance``; ``idras:process-corners``; *Minimum window*.
 
 Review of the macro Liberty
 ---------------------------

@@ -150,8 +150,9 @@ def write(kit: kitmod.Kit | None = None, folder: Path = FOLDER, netlist: Path | 
                         for name in ("macro", "arcs", "cycle", "pins", "constraints"))
     lines = [f"/* made by: idras liberty; {macro.NAME} at {CORNER.process}, {CORNER.vdd:g} V and {CORNER.temp:g} C "
              f"with the sensing window {window_ps:.2f} ps from the statistics at tt, 1.8 V and 27 C; delay_chain "
-             f"{chain.describe()}; from {sources}; nominal ngspice runs of the reduced macro, whose dout0[1..31] and "
-             f"dout1[1..31] are unconnected, so each bus carries bit 0's figures */",
+             f"{chain.describe()}; from {sources}; models the kit's SPICE netlist, without wiring capacitance; nominal "
+             f"ngspice runs of the reduced macro, whose dout0[1..31] and dout1[1..31] are unconnected, so each bus "
+             f"carries bit 0's figures */",
              f"library ({LIBRARY}) {{",
              "  delay_model : table_lookup;"]
     lines += [f'  {name} : "{value}";' for name, value in head.units.items()]

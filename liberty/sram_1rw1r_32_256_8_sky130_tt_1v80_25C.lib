@@ -1,4 +1,4 @@
-/* made by: idras liberty; sram_1rw1r_32_256_8_sky130 at tt, 1.8 V and 25 C with the sensing window 1027.09 ps from the statistics at tt, 1.8 V and 27 C; delay_chain port 0 5 stages and 0.400 fF; port 1 1 stage and 19.413 fF; from models/tt_1v80_25C/macro.csv, models/tt_1v80_25C/arcs.csv, models/tt_1v80_25C/cycle.csv, models/tt_1v80_25C/pins.csv, models/tt_1v80_25C/constraints.csv; nominal ngspice runs of the reduced macro, whose dout0[1..31] and dout1[1..31] are unconnected, so each bus carries bit 0's figures */
+/* made by: idras liberty; sram_1rw1r_32_256_8_sky130 at tt, 1.8 V and 25 C with the sensing window 1027.09 ps from the statistics at tt, 1.8 V and 27 C; delay_chain port 0 5 stages and 0.400 fF; port 1 1 stage and 19.413 fF; from models/tt_1v80_25C/macro.csv, models/tt_1v80_25C/arcs.csv, models/tt_1v80_25C/cycle.csv, models/tt_1v80_25C/pins.csv, models/tt_1v80_25C/constraints.csv; models the kit's SPICE netlist, without wiring capacitance; nominal ngspice runs of the reduced macro, whose dout0[1..31] and dout1[1..31] are unconnected, so each bus carries bit 0's figures */
 library (sram_1rw1r_32_256_8_sky130_tt_1v80_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -12,8 +12,13 @@ the macro's read yield, with the worst-case design beside it. A direct Monte Car
 read path, driven by its own timer, checks the method's predicted failure of a read 0 and a
 read 1. The bit cell's statistics also cover a grid over VDD 1.60 to 1.95 V and -55 to 125 C,
 read between its points by bilinear interpolation, so that you can take them where the part will
-fly. A reduced macro, written from the kit's netlist and read through its own pins, then sets each
-port's delay chain to the window and shows what the window buys against the macro as shipped.
+fly. At tt, 1.60 V and -55 C, however, the reduced macro described next reads wrong with the kit's
+delay chain as with the window's, because the sense amplifier keeps its previous result. A reduced
+macro, written from the kit's netlist and read through its own pins, then sets each port's delay
+chain to the window and shows what the window buys against the macro as shipped. Every figure here,
+the window and the macro's Liberty among them, is taken on the kit's SPICE netlist, which holds no
+wiring capacitance. The figures do not hold for the macro as laid out: with the layout's
+capacitance, the reduced macro at the window reads wrong.
 
 ## Set-up
 
@@ -421,8 +426,9 @@ means.
 
 `idras window` (the last step of `make run`) gives these figures for the macro at a read yield of
 0.999. The memory is two banks, one per port, each with its own window draw and 32 amplifiers of
-256 cells. The slopes and thresholds are those of the dual-port read. m is 17, the gates from the
-macro's clock pin to a wordline, which `idras/timer.py` counts in the netlist: the clock buffer
+256 cells. The slopes and thresholds are those of the dual-port read. Both banks take them from
+port 0's column, and port 1's own column is not characterised. m is 17, the gates from the macro's
+clock pin to a wordline, which `idras/timer.py` counts in the netlist: the clock buffer
 (6), the clock inverter (1), the gated clock (2), the wordline enable buffer (6) and the wordline
 driver (2).
 
@@ -557,11 +563,12 @@ on 8 cores on 2026-12-21, which CI does not run. Its costs are in the CI budget 
 
 ### The macro's Liberty
 
-`liberty/sram_1rw1r_32_256_8_sky130_tt_1v80_25C.lib` is the macro at tt, 1.8 V and 25 C with the
-window above. `idras liberty` writes it from four tables of `models/tt_1v80_25C/`: `macro.csv`
-(the chain), `arcs.csv`, `cycle.csv` and `pins.csv`, which `idras characterise arcs`, `cycle` and
-`pins` make from nominal runs of the reduced macro at the window (*Deck notes*). Its units,
-thresholds (50% delays, 10 to 90% slews) and delay template's first index come from the shipped
+`liberty/sram_1rw1r_32_256_8_sky130_tt_1v80_25C.lib` models the kit's netlist of the macro, without
+wiring capacitance, at tt, 1.8 V and 25 C with the window above. `idras liberty` writes it from
+four tables of `models/tt_1v80_25C/`: `macro.csv` (the chain), `arcs.csv`, `cycle.csv` and
+`pins.csv`, which `idras characterise arcs`, `cycle` and `pins` make from nominal runs of the
+reduced macro at the window (*Deck notes*). Its units, thresholds (50% delays, 10 to 90% slews)
+and delay template's first index come from the shipped
 macro Liberty, read with liberty-parser, its area from the kit's LEF (376.48 um by 446.235 um), and
 its pins from the netlist's ports, so it has no `wmask1`. The bus types run MSB first with `downto :
 true` (M4). Each bus carries bit 0's figures, because the reduced macro leaves the other bits'
